@@ -1,0 +1,137 @@
+TODRA gain-of-2 stage, clocked at 25 MHz
+
+* SEQUENCE
+* Periods of 40 ns, p1 in the first half, p2 in the second. The input is held at +0.2 V
+* (differential) for na periods from power-up, at -0.2 V for nb periods, then +0.2 V once,
+* then 16 levels spanning -0.2 to +0.2 V in the order 0 7 14 5 12 3 10 1 8 15 6 13 4 11 2 9
+* (steps of 7/15 of the range). The input of period k changes at 40k-10 ns, mid p2 of the
+* previous period; each output is read 0.3 ns before the end of its p2.
+.param na=100 nb=100
+.csparam t1={na*40n} t2={(na+nb)*40n} t3={(na+nb+1)*40n}
+.param t1={na*40n} t2={(na+nb)*40n} t3={(na+nb+1)*40n}
+.param tr=100p
+
+* SUPPLY AND REFERENCES
+Vdd vdds 0 pwl(0 0 100n {vdd})
+Rdd vdds vdd 0.5
+Vocm vocms 0 {vdd/2}
+Rocm vocms vocm 50
+Vicm vicms 0 0.3
+Ricm vicms vicm 50
+Vrefp vrefps 0 {vdd/2}
+Rrefp vrefps vrefp 50
+Vrefn vrefns 0 {vdd/2}
+Rrefn vrefns vrefn 50
+
+* BIAS CURRENT
+* 20 uA with 10 Mohm and 1 pF of source
+Ib vdd ibias 20u
+Rib vdd ibias 10meg
+Cib ibias 0 1p
+
+* CLOCK
+Vclk clks 0 pulse(0 {vdd} 20n {tr} {tr} 19.9n 40n)
+Rclk clks clk 50
+
+* INPUT
+* vid(k) as listed above, through 50 ohm per side
+.param v0=-0.2 v1=-0.01333 v2=0.17333 v3=-0.06667 v4=0.12 v5=-0.12 v6=0.06667 v7=-0.17333
+.param v8=0.01333 v9=0.2 v10=-0.04 v11=0.14667 v12=-0.09333 v13=0.09333 v14=-0.14667 v15=0.04
+Vid vid 0 pwl(0 0.2 {t1-10n} 0.2 {t1-10n+tr} -0.2 {t2-10n} -0.2 {t2-10n+tr} 0.2
++ {t3-10n} 0.2 {t3-10n+tr} {v0} {t3+30n} {v0} {t3+30n+tr} {v1} {t3+70n} {v1} {t3+70n+tr} {v2}
++ {t3+110n} {v2} {t3+110n+tr} {v3} {t3+150n} {v3} {t3+150n+tr} {v4} {t3+190n} {v4} {t3+190n+tr} {v5}
++ {t3+230n} {v5} {t3+230n+tr} {v6} {t3+270n} {v6} {t3+270n+tr} {v7} {t3+310n} {v7} {t3+310n+tr} {v8}
++ {t3+350n} {v8} {t3+350n+tr} {v9} {t3+390n} {v9} {t3+390n+tr} {v10} {t3+430n} {v10} {t3+430n+tr} {v11}
++ {t3+470n} {v11} {t3+470n+tr} {v12} {t3+510n} {v12} {t3+510n+tr} {v13} {t3+550n} {v13} {t3+550n+tr} {v14}
++ {t3+590n} {v14} {t3+590n+tr} {v15})
+Einp vinps vocms vid 0 0.5
+Einn vinns vocms vid 0 -0.5
+Rinp vinps vinp 50
+Rinn vinns vinn 50
+
+.include cells/todra_ota.spice
+.include cells/todra_stage.spice
+Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk vdd 0 todra_stage
+
+.options method=gear reltol=1e-3
+.save v(voutp) v(voutn) v(vid) v(xdut.p2) v(vdd)
+
+.control
+set num_threads=1
+let tstop = t3 + 640e-9
+tran 20p $&tstop 0 200p
+let vod = v(voutp) - v(voutn)
+let vcm = 0.5*(v(voutp) + v(voutn))
+let vh = 0.5*vecmax(v(vdd))
+
+* HOLD SAMPLES
+* e = vod - 2 vid in % of 0.8 V, vid read at the end of p1 of the same period
+let nbad = 0
+let emax = 0
+let tread = vector(4)
+let tread[0] = t1 - 0.3e-9
+let tread[1] = t1 + 39.7e-9
+let tread[2] = t2 - 0.3e-9
+let tread[3] = t2 + 39.7e-9
+let ehold = vector(4)
+let j = 0
+while j < 4
+  let ta = tread[j]
+  let tb = ta - 20.7e-9
+  let y = 99
+  let x = 99
+  meas tran y find vod at=ta
+  meas tran x find v(vid) at=tb
+  if (y = 99) | (x = 99)
+    let nbad = nbad + 1
+  else
+    let ehold[j] = 100*(y - 2*x)/0.8
+    let emax = max(emax, abs(ehold[j]))
+  end
+  let j = j + 1
+end
+let mem = max(abs(ehold[1] - ehold[2]), abs(ehold[3] - ehold[0]))
+
+* SIXTEEN SAMPLES
+* settling from the p2 edge to the last exit from +-0.8 mV of the read value
+let tsmax = 0
+let k = 0
+while k < 16
+  let ta = t3 + 39.7e-9 + k*40e-9
+  let tb = ta - 20.7e-9
+  let y = 99
+  let x = 99
+  let tp2 = -1
+  meas tran y find vod at=ta
+  meas tran x find v(vid) at=tb
+  meas tran tp2 when v(xdut.p2)=vh rise=1 from=tb to=ta
+  if (y = 99) | (x = 99) | (tp2 < 0)
+    let nbad = nbad + 1
+  else
+    let emax = max(emax, abs(100*(y - 2*x)/0.8))
+    let yh = y + 0.8e-3
+    let yl = y - 0.8e-3
+    let thi = -1
+    let tlo = -1
+    meas tran thi when vod=yh cross=last from=tp2 to=ta
+    meas tran tlo when vod=yl cross=last from=tp2 to=ta
+    if (thi < 0) & (tlo < 0)
+      let nbad = nbad + 1
+    else
+      let tsmax = max(tsmax, max(thi, tlo) - tp2)
+    end
+  end
+  let k = k + 1
+end
+
+* FIGURES
+if nbad = 0
+  echo "err_pct = $&emax"
+  echo "memory_pct = $&mem"
+  let tns = tsmax*1e9
+  echo "t01_clocked_ns = $&tns"
+else
+  echo "stage: $&nbad measures found nothing"
+end
+.endc
+.end

@@ -1,0 +1,27 @@
+.subckt todra_bias ibias vbp vbnc vbpc vbp3 vcmref vdd vss
+
+* INPUT DIODE
+XMB1 ibias ibias vss vss sg13_lv_nmos w=22u l=2u ng=2 as=7.48p ad=4.18p ps=45.36u pd=22.76u ; 20 uA, the folding sources' current density
+CWB ibias vss 20f ; wire estimate to the pad side
+
+* TAIL BIAS
+XMB2 vbp ibias vss vss sg13_lv_nmos w=22u l=2u ng=2 as=7.48p ad=4.18p ps=45.36u pd=22.76u
+XMB3 vbp vbp vdd vdd sg13_lv_pmos w=12.8u l=0.5u ng=2 as=4.352p ad=2.432p ps=26.96u pd=13.56u ; 20 uA, 1:10 of the main tail, 1:5 of the FF tail
+
+* OUTPUT STAGE PMOS BIAS
+* Feeds R2, which sets the DC gate voltage of M3.
+XMB4 vbp3 ibias vss vss sg13_lv_nmos w=22u l=2u ng=2 as=7.48p ad=4.18p ps=45.36u pd=22.76u
+XMB5 vbp3 vbp3 vdd vdd sg13_lv_pmos w=12u l=0.45u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; 20 uA, 1:10 of M3
+
+* NMOS CASCODE BIAS
+XMB6 vbnc vbp vdd vdd sg13_lv_pmos w=12.8u l=0.5u ng=2 as=4.352p ad=2.432p ps=26.96u pd=13.56u
+XMB7 vbnc vbnc vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; narrow diode, about 0.6 V at 20 uA
+
+* PMOS CASCODE BIAS
+XMB8 vbpc ibias vss vss sg13_lv_nmos w=22u l=2u ng=2 as=7.48p ad=4.18p ps=45.36u pd=22.76u
+XMB9 vbpc vbpc vdd vdd sg13_lv_pmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; narrow diode, about vdd - 0.78 V at 20 uA
+
+* CMFB REFERENCE
+XMB10 vcmref vbp vdd vdd sg13_lv_pmos w=6.4u l=0.5u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u ; 10 uA
+XMB11 vcmref vcmref vss vss sg13_lv_nmos w=10.5u l=0.5u ng=2 as=3.57p ad=1.995p ps=22.36u pd=11.26u ; replica of the CMFB control device at its current density
+.ends todra_bias

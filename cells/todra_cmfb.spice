@@ -1,0 +1,31 @@
+.subckt todra_cmfb outp outn vocm vcmref vpl p1 p1b p2 p2b vdd vss
+
+* SENSE CAPACITORS
+XCSA outp vctl cap_cmim w=6.3u l=6.3u ; 60 fF each, a small share of the 0.5 pF load
+XCSB outn vctl cap_cmim w=6.3u l=6.3u
+
+* REFRESH CAPACITORS
+XCRA ra1 ra2 cap_cmim w=4.5u l=4.5u ; 30 fF, half the sense capacitance: the CM error halves each clock
+XCRB rb1 rb2 cap_cmim w=4.5u l=4.5u
+
+* P1: CHARGE TO VOCM - VCMREF
+XN1A ra1 p1 vocm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XP1A ra1 p1b vocm vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XN2A ra2 p1 vcmref vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; vcmref sits near 0.45 V, an NMOS alone passes it
+XN1B rb1 p1 vocm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XP1B rb1 p1b vocm vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XN2B rb2 p1 vcmref vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* P2: ACROSS OUTPUT AND VCTL
+XN3A ra1 p2 outp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XP3A ra1 p2b outp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XN4A ra2 p2 vctl vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XN3B rb1 p2 outn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XP3B rb1 p2b outn vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XN4B rb2 p2 vctl vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* CONTROL MIRROR
+* vout CM up: vctl up, more current in the fc PMOS loads, X up, vout CM down.
+XMC vpl vctl vss vss sg13_lv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 60 uA at gm/Id 20: the CM error is the imbalance current over gm of this device
+XMPD vpl vpl vdd vdd sg13_lv_pmos w=48u l=1u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u ; equal to one fc load device, 1:1
+.ends todra_cmfb
