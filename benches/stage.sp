@@ -53,6 +53,12 @@ Rinn vinns vinn 50
 .include cells/todra_stage.spice
 Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk vdd 0 todra_stage
 
+* NEXT STAGE
+* its sampling capacitance, 0.5 pF per side
+Clp voutp 0 0.5p
+Cln voutn 0 0.5p
+
+* reltol 1e-3 moved err_pct by 0.008 % against 1e-4 at tt and halves the CPU time
 .options method=gear reltol=1e-3
 .save v(voutp) v(voutn) v(vid) v(xdut.p2) v(vdd)
 

@@ -1,11 +1,15 @@
 .subckt todra_bias ibias vbp vbnc vbpc vbp3 vcmref vdd vss
 
 * INPUT DIODE
-XMB1 ibias ibias vss vss sg13_lv_nmos w=22u l=2u ng=2 as=7.48p ad=4.18p ps=45.36u pd=22.76u ; 20 uA, the folding sources' current density
+* The cascode holds the diode's drain at the fold node's voltage, so the folding sources
+* and the tail mirror keep their ratio over the corners.
+XMB1 d1 ibias vss vss sg13_lv_nmos w=22u l=2u ng=2 as=7.48p ad=4.18p ps=45.36u pd=22.76u ; 20 uA, the folding sources' current density
+XMB1C ibias vbnc d1 vss sg13_lv_nmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u ; current density of the fc cascodes
 CWB ibias vss 20f ; wire estimate to the pad side
 
 * TAIL BIAS
-XMB2 vbp ibias vss vss sg13_lv_nmos w=22u l=2u ng=2 as=7.48p ad=4.18p ps=45.36u pd=22.76u
+XMB2 d2 ibias vss vss sg13_lv_nmos w=22u l=2u ng=2 as=7.48p ad=4.18p ps=45.36u pd=22.76u
+XMB2C vbp vbnc d2 vss sg13_lv_nmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 XMB3 vbp vbp vdd vdd sg13_lv_pmos w=12.8u l=0.5u ng=2 as=4.352p ad=2.432p ps=26.96u pd=13.56u ; 20 uA, 1:10 of the main tail, 1:5 of the FF tail
 
 * OUTPUT STAGE PMOS BIAS
@@ -15,7 +19,7 @@ XMB5 vbp3 vbp3 vdd vdd sg13_lv_pmos w=12u l=0.45u ng=1 as=4.08p ad=4.08p ps=24.6
 
 * NMOS CASCODE BIAS
 XMB6 vbnc vbp vdd vdd sg13_lv_pmos w=12.8u l=0.5u ng=2 as=4.352p ad=2.432p ps=26.96u pd=13.56u
-XMB7 vbnc vbnc vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; narrow diode, about 0.6 V at 20 uA
+XMB7 vbnc vbnc vss vss sg13_lv_nmos w=1.4u l=1u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u ; narrow diode, about 0.6 V at 20 uA
 
 * PMOS CASCODE BIAS
 XMB8 vbpc ibias vss vss sg13_lv_nmos w=22u l=2u ng=2 as=7.48p ad=4.18p ps=45.36u pd=22.76u
@@ -23,5 +27,5 @@ XMB9 vbpc vbpc vdd vdd sg13_lv_pmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd
 
 * CMFB REFERENCE
 XMB10 vcmref vbp vdd vdd sg13_lv_pmos w=6.4u l=0.5u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u ; 10 uA
-XMB11 vcmref vcmref vss vss sg13_lv_nmos w=10.5u l=0.5u ng=2 as=3.57p ad=1.995p ps=22.36u pd=11.26u ; replica of the CMFB control device at its current density
+XMB11 vcmref vcmref vss vss sg13_lv_nmos w=5.8u l=0.5u ng=1 as=1.972p ad=1.972p ps=12.28u pd=12.28u ; replica of the CMFB control device at its current density
 .ends todra_bias

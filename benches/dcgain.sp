@@ -1,0 +1,174 @@
+TODRA amplifier, open-loop DC gain in the amplification phase
+
+* SEQUENCE
+* Clocked at 25 MHz from the supply ramp for nh periods, then held in p2 from the rising edge
+* at th on; the sum nodes, vctl and the outputs are read 150 ns into the hold. The DC runs that
+* follow hold p2 through the DC values of Vdd and Vhold (vdd), with the capacitor-only nodes fed
+* through 1e16 H as below.
+.param nh=30
+.param tr=100p
+.param th={20n + nh*40n}
+.csparam th={20n + nh*40n}
+
+* SUPPLY AND REFERENCES
+Vdd vdds 0 dc {vdd} pwl(0 0 100n {vdd})
+Rdd vdds vdd 0.5
+Vocm vocms 0 {vdd/2}
+Rocm vocms vocm 50
+Vicm vicms 0 0.3
+Ricm vicms vicm 50
+Vrefp vrefps 0 {vdd/2}
+Rrefp vrefps vrefp 50
+Vrefn vrefns 0 {vdd/2}
+Rrefn vrefns vrefn 50
+
+* BIAS CURRENT
+* 20 uA with 10 Mohm and 1 pF of source
+Ib vdd ibias 20u
+Rib vdd ibias 10meg
+Cib ibias 0 1p
+
+* CLOCK
+* the running clock, held high from the rising edge at th on (and in the DC runs)
+Vck ck 0 dc 0 pulse(0 {vdd} 20n {tr} {tr} 19.9n 40n)
+Vhold hold 0 dc {vdd} pwl(0 0 {th} 0 {th+tr} {vdd})
+Bclk clks 0 v = max(v(ck), v(hold))
+Rclk clks clk 50
+
+* INPUT
+* differential zero at vocm
+Rinp vocms vinp 50
+Rinn vocms vinn 50
+
+.include cells/todra_ota.spice
+.include cells/todra_stage.spice
+Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk vdd 0 todra_stage
+
+* NEXT STAGE
+* its sampling capacitance, 0.5 pF per side
+Clp voutp 0 0.5p
+Cln voutn 0 0.5p
+
+* SUM NODE SERVO
+* In p2 the amplifier's DC loop is open (its network is capacitors), so each sum node is fed:
+* the common mode read in the hold (Vscm) and a difference that keeps vod at the target (Vtgt).
+* During the transient each feed is open (1e15 ohm); after it, 1e-3 ohm into 1e16 H, which with
+* the node's 1.2 pF resonates near 1.5 mHz, far below any frequency used.
+Vscm scm 0 dc 0
+Vtgt tgt 0 dc 0
+Bsp fsp 0 v = v(scm) + 0.5*(v(voutp) - v(voutn) - v(tgt))
+Bsn fsn 0 v = v(scm) - 0.5*(v(voutp) - v(voutn) - v(tgt))
+Rsp fsp lsp 1e15
+Lsp lsp xdut.sump 1
+Rsn fsn lsn 1e15
+Lsn lsn xdut.sumn 1
+
+* CMFB DC LAW
+* The SC CMFB settles to vctl = vcmref + vout_cm - vocm; Vdq adds the offset that charge
+* injection leaves, read in the hold. Fed as the sum nodes are (pole near 3 mHz).
+Vdq dq 0 dc 0
+Bct fct 0 v = v(xdut.xota.vcmref) + 0.5*(v(voutp) + v(voutn)) - v(vocm) + v(dq)
+Rct fct lct 1e15
+Lct lct xdut.xota.xcmfb.vctl 1
+
+.options method=gear reltol=1e-3
+.save v(voutp) v(voutn) v(vocm) v(xdut.sump) v(xdut.sumn) v(xdut.xota.xcmfb.vctl) v(xdut.xota.vcmref)
+
+.control
+set num_threads=1
+* results kept across analyses live in the const plot
+setplot const
+let nbad = 0
+let adb = vector(3)
+let g1 = 0
+let g2 = 0
+let tstop = th + 160e-9
+tran 20p $&tstop 0 2n
+
+* HELD STATE
+let ta = th + 150e-9
+let vsp = -1
+let vsn = -1
+let vct = -1
+let vcr = -1
+let vop = -1
+let von = -1
+let vcm0 = -1
+meas tran vsp find v(xdut.sump) at=ta
+meas tran vsn find v(xdut.sumn) at=ta
+meas tran vct find v(xdut.xota.xcmfb.vctl) at=ta
+meas tran vcr find v(xdut.xota.vcmref) at=ta
+meas tran vop find v(voutp) at=ta
+meas tran von find v(voutn) at=ta
+meas tran vcm0 find v(vocm) at=ta
+if (vsp < 0) | (vsn < 0) | (vct < 0) | (vcr < 0) | (vop < 0) | (von < 0) | (vcm0 < 0)
+  let const.nbad = 1
+else
+  let scmv = 0.5*(vsp + vsn)
+  let dqv = vct - (vcr + 0.5*(vop + von) - vcm0)
+  set scms = "$&scmv"
+  set dqs = "$&dqv"
+  alter Vscm dc = $scms
+  alter Vdq dc = $dqs
+  alter Rsp = 1e-3
+  alter Rsn = 1e-3
+  alter Rct = 1e-3
+  alter Lsp = 1e16
+  alter Lsn = 1e16
+  alter Lct = 1e16
+end
+
+* INCREMENTAL GAIN
+* d(vod)/d(vtgt) over d(vid)/d(vtgt), vid = v(sump) - v(sumn), at each target vod
+option reltol=1e-4
+save all
+foreach tv 0 0.5 -0.5
+  if nbad = 0
+    alter Vtgt dc = $tv
+    let const.g1 = 0
+    let const.g2 = 0
+    tf v(voutp,voutn) Vtgt
+    let const.g1 = transfer_function
+    tf v(xdut.sump,xdut.sumn) Vtgt
+    let const.g2 = transfer_function
+    op
+    let vod = v(voutp) - v(voutn)
+    let vcm = 0.5*(v(voutp) + v(voutn))
+    echo "target $tv V: vod $&vod V, vout_cm $&vcm V"
+    if (abs(vod - $tv) > 0.01) | (g2 = 0)
+      let const.nbad = 1
+    else
+      let av = -g1/g2
+      if av > 0
+        if $tv = 0
+          let const.adb[0] = 20*log10(av)
+        end
+        if $tv > 0
+          let const.adb[1] = 20*log10(av)
+        end
+        if $tv < 0
+          let const.adb[2] = 20*log10(av)
+        end
+      else
+        let const.nbad = 1
+      end
+    end
+  end
+end
+
+* FIGURES
+if nbad = 0
+  let a0 = adb[0]
+  let a1 = min(adb[1], adb[2])
+  let a0p = adb[1]
+  let a0n = adb[2]
+  echo "a0_db = $&a0"
+  echo "a1v_db = $&a1"
+  echo "a0p_db = $&a0p"
+  echo "a0n_db = $&a0n"
+else
+  echo "dcgain: a step found nothing"
+end
+rusage time
+.endc
+.end

@@ -1,0 +1,103 @@
+TODRA stage start-up from the supply ramp
+
+* SEQUENCE
+* Supply ramps 0 to vdd in 100 ns from t = 0, clock and bias present from t = 0, input held
+* at +0.1 V differential, references at zero differential. Each of the 50 samples of the
+* 2 us run is read 0.3 ns before the end of its p2.
+.param vid=0.1
+.csparam vid=0.1
+.param tr=100p
+
+* SUPPLY AND REFERENCES
+Vdd vdds 0 pwl(0 0 100n {vdd})
+Rdd vdds vdd 0.5
+Vocm vocms 0 {vdd/2}
+Rocm vocms vocm 50
+Vicm vicms 0 0.3
+Ricm vicms vicm 50
+Vrefp vrefps 0 {vdd/2}
+Rrefp vrefps vrefp 50
+Vrefn vrefns 0 {vdd/2}
+Rrefn vrefns vrefn 50
+
+* BIAS CURRENT
+* 20 uA with 10 Mohm and 1 pF of source
+Ib vdd ibias 20u
+Rib vdd ibias 10meg
+Cib ibias 0 1p
+
+* CLOCK
+Vclk clks 0 pulse(0 {vdd} 20n {tr} {tr} 19.9n 40n)
+Rclk clks clk 50
+
+* INPUT
+Vinp vinps vocms {vid/2}
+Vinn vinns vocms {-vid/2}
+Rinp vinps vinp 50
+Rinn vinns vinn 50
+
+.include cells/todra_ota.spice
+.include cells/todra_stage.spice
+Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk vdd 0 todra_stage
+
+* NEXT STAGE
+* its sampling capacitance, 0.5 pF per side
+Clp voutp 0 0.5p
+Cln voutn 0 0.5p
+
+.options method=gear reltol=1e-3
+.save v(voutp) v(voutn) v(vocm)
+
+.control
+set num_threads=1
+let nk = 50
+let tstop = nk*40e-9 + 1e-9
+tran 20p $&tstop 0 200p
+let vod = v(voutp) - v(voutn)
+let vcm = 0.5*(v(voutp) + v(voutn))
+
+* SAMPLES
+* a sample is good when the output CM is within 10 mV of vocm and vod within 8 mV of 2 vid
+let nbad = 0
+let klast = -1
+let kfirst = -1
+let k = 0
+while k < nk
+  let ta = (k + 1)*40e-9 - 0.3e-9
+  let y = 99
+  let c = 99
+  let o = 99
+  meas tran y find vod at=ta
+  meas tran c find vcm at=ta
+  meas tran o find v(vocm) at=ta
+  if (y = 99) | (c = 99) | (o = 99)
+    let nbad = nbad + 1
+  else
+    let cme = c - o
+    let e = y - 2*vid
+    if (abs(cme) < 10e-3) & (abs(e) < 8e-3)
+      if kfirst < 0
+        let kfirst = k
+      end
+    else
+      let klast = k
+    end
+  end
+  let k = k + 1
+end
+
+* FIGURES
+if (nbad = 0) & (klast < nk - 1) & (kfirst >= 0)
+  let tns = (klast + 2)*40 - 0.3
+  let fns = (kfirst + 1)*40 - 0.3
+  let cmmv = 1e3*cme
+  let emv = 1e3*e
+  echo "startup: last sample vod error $&emv mV"
+  echo "t_ns = $&tns"
+  echo "first_ok_ns = $&fns"
+  echo "cm_err_mv = $&cmmv"
+else
+  echo "startup: $&nbad measures found nothing, last bad sample $&klast of $&nk"
+end
+.endc
+.end
