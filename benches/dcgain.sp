@@ -52,16 +52,16 @@ Cln voutn 0 0.5p
 * SUM NODE SERVO
 * In p2 the amplifier's DC loop is open (its network is capacitors), so each sum node is fed:
 * the common mode read in the hold (Vscm) and a difference that keeps vod at the target (Vtgt).
-* During the transient each feed is open (1e15 ohm); after it, 1e-3 ohm into 1e16 H, which with
-* the node's 1.2 pF resonates near 1.5 mHz, far below any frequency used.
+* During the transient each feed is open (1e15 ohm, 1 pH); after it, 1e-3 ohm into 1e16 H, which
+* with the node's 1.2 pF resonates near 1.5 mHz, far below any frequency used.
 Vscm scm 0 dc 0
 Vtgt tgt 0 dc 0
 Bsp fsp 0 v = v(scm) + 0.5*(v(voutp) - v(voutn) - v(tgt))
 Bsn fsn 0 v = v(scm) - 0.5*(v(voutp) - v(voutn) - v(tgt))
 Rsp fsp lsp 1e15
-Lsp lsp xdut.sump 1
+Lsp lsp xdut.sump 1p
 Rsn fsn lsn 1e15
-Lsn lsn xdut.sumn 1
+Lsn lsn xdut.sumn 1p
 
 * CMFB DC LAW
 * The SC CMFB settles to vctl = vcmref + vout_cm - vocm; Vdq adds the offset that charge
@@ -69,7 +69,7 @@ Lsn lsn xdut.sumn 1
 Vdq dq 0 dc 0
 Bct fct 0 v = v(xdut.xota.vcmref) + 0.5*(v(voutp) + v(voutn)) - v(vocm) + v(dq)
 Rct fct lct 1e15
-Lct lct xdut.xota.xcmfb.vctl 1
+Lct lct xdut.xota.xcmfb.vctl 1p
 
 .options method=gear reltol=1e-3
 .save v(voutp) v(voutn) v(vocm) v(xdut.sump) v(xdut.sumn) v(xdut.xota.xcmfb.vctl) v(xdut.xota.vcmref)

@@ -4,15 +4,19 @@ TODRA stage, 0.1% settling of a 0.8 Vppd step held in p2
 * Clocked at 25 MHz from the supply ramp for nh periods; from the rising edge at th the clock
 * stays high (held in p2). The reference steps from +0.4 to -0.4 V differential at ts1 (vod
 * -0.4 to +0.4 V) and back at ts2; each final value is read 10 us after its step.
-.param nh=45
+* The step comes 10 us into the hold, not a few ns: the M3 gates are AC coupled (R2 C2, about
+* 1.8 us in the clocked loop) and are still 0.1 V off their steady state after 1.5 us of clock;
+* their steady state is vbp3 both clocked and held, which the hold reaches.
+.param nh=37
 .param tr=100p
 .param th={20n + nh*40n}
-.param ts1={th + 30n}
+.param ts1={th + 10u}
 .param ts2={ts1 + 10.01u}
 .csparam th={20n + nh*40n}
-.csparam ts1={th + 30n}
+.csparam ts1={th + 10u}
 .csparam ts2={ts1 + 10.01u}
 .csparam tr=100p
+.csparam tmx=1n
 
 * SUPPLY AND REFERENCES
 Vdd vdds 0 pwl(0 0 100n {vdd})
@@ -33,10 +37,9 @@ Rib vdd ibias 10meg
 Cib ibias 0 1p
 
 * CLOCK
-* the running clock, held high from the rising edge at th on
-Vck ck 0 pulse(0 {vdd} 20n {tr} {tr} 19.9n 40n)
-Vhold hold 0 pwl(0 0 {th} 0 {th+tr} {vdd})
-Bclk clks 0 v = max(v(ck), v(hold))
+* nh periods of the running clock, then a step in series holds it high from th on
+Vck ck 0 pulse(0 {vdd} 20n {tr} {tr} 19.9n 40n {nh})
+Vhold clks ck pwl(0 0 {th} 0 {th+tr} {vdd})
 Rclk clks clk 50
 
 * INPUT
@@ -58,10 +61,17 @@ Cln voutn 0 0.5p
 * to ground so the pair is off (its tail device then sinks into ground).
 Rffoff xdut.xota.xff.ftail 0 1e12
 
-* tmax 2 ns: the held phase needs no finer step, and the step responses are kept
-* fine by the truncation-error control (checked against tmax 20 ps: same t01 within 0.1 ns)
+* TIME STEP
+* tmax 1 ns: 5 ns stops with "timestep too small" at a clock edge at ff_cold.
+* These dummy sources put a breakpoint every 50 ps in the 80 ns after each step.
+Vbk1 bk1 0 pulse(0 1 {ts1} 50p 50p 50p 200p 400)
+Rbk1 bk1 0 1k
+Vbk2 bk2 0 pulse(0 1 {ts2} 50p 50p 50p 200p 400)
+Rbk2 bk2 0 1k
+
 .options method=gear reltol=1e-4
-.save v(voutp) v(voutn) v(vocm) v(xdut.xota.xff.fdn) v(xdut.xota.xff.fdp)
+.save v(voutp) v(voutn) v(vocm) v(xdut.xota.xff.fdn) v(xdut.xota.xff.fdp) v(xdut.xota.gn) v(xdut.xota.gp)
++ v(xdut.xota.xff.ftail) v(xdut.sump) v(xdut.sumn)
 
 .control
 set num_threads=1
@@ -74,17 +84,23 @@ let tstop3 = tf1 + 1e-9
 let tcm1 = th - 20.3e-9
 let tcm0 = tcm1 - 400e-9
 let tpre = ts1 - 0.1e-9
-let tpre0 = ts1 - 10e-9
+let tpre0 = ts1 - 1e-6
 let tgo = tsm1 + 50e-9
 let vsl = 0.8*0.9 - 0.4
 let nbad = 0
 
-tran 20p $&tstop 0 2n
+tran 20p $&tstop 0 $&tmx
 let vod = v(voutp) - v(voutn)
 let vcm = 0.5*(v(voutp) + v(voutn))
 
 * CLOCKED STEADY STATE
-* output CM and vod at the end of p2, ten periods apart, and the drift before the step
+* output CM and vod at the end of p2, ten periods apart; vod and the M3 gate CM over the
+* last 1 us before the step
+let gcm = 0.5*(v(xdut.xota.gn) + v(xdut.xota.gp))
+let g0 = 99
+let g1 = 99
+meas tran g0 find gcm at=tpre0
+meas tran g1 find gcm at=tpre
 let c0 = 99
 let c1 = 99
 let v1 = 99
@@ -97,14 +113,15 @@ meas tran v1 find vod at=tcm1
 meas tran p0 find vod at=tpre0
 meas tran p1 find vod at=tpre
 meas tran vo find v(vocm) at=tcm1
-if (c0 = 99) | (c1 = 99) | (v1 = 99) | (p0 = 99) | (p1 = 99) | (vo = 99)
+if (c0 = 99) | (c1 = 99) | (v1 = 99) | (p0 = 99) | (p1 = 99) | (vo = 99) | (g0 = 99) | (g1 = 99)
   let nbad = nbad + 1
 else
   let cmerr = 1e3*(c1 - vo)
   let cmdrift = 1e3*(c1 - c0)
   let predrift = 1e3*(p1 - p0)
+  let gdrift = 1e3*(g1 - g0)
   echo "settle: end of p2 before hold: vod $&v1 V, cm - vocm $&cmerr mV, cm drift over 10 periods $&cmdrift mV"
-  echo "settle: vod before the step $&p1 V, drift over its last 10 ns $&predrift mV"
+  echo "settle: before the step: vod $&p1 V, drift $&predrift mV; M3 gate CM $&g1 V, drift $&gdrift mV over 1 us"
 end
 
 * RISING STEP
@@ -175,7 +192,7 @@ end
 * RISING STEP WITH THE FF PAIR OFF
 * rerun from the supply ramp, so the clocked steady state is reached with the pair off
 alter Rffoff 1
-tran 20p $&tstop3 0 2n
+tran 20p $&tstop3 0 $&tmx
 let vod = v(voutp) - v(voutn)
 let fc = 99
 let t3hi = -1
@@ -186,7 +203,13 @@ let fdd = v(xdut.xota.xff.fdn) - v(xdut.xota.xff.fdp)
 meas tran fc find vod at=tf1
 meas tran ga max fdd from=tsm1 to=tgo
 meas tran gb min fdd from=tsm1 to=tgo
-if (fc = 99) | (ga = 99) | (gb = 99)
+let ft = 99
+let sm = 99
+let sn = 99
+meas tran ft max v(xdut.xota.xff.ftail) from=tsm1 to=tf1
+meas tran sm min v(xdut.sump) from=tsm1 to=tf1
+meas tran sn min v(xdut.sumn) from=tsm1 to=tf1
+if (fc = 99) | (ga = 99) | (gb = 99) | (ft = 99) | (sm = 99) | (sn = 99)
   echo "settle: FF-off run, final value not found"
 else
   let yh = fc + 0.8e-3
@@ -198,7 +221,9 @@ else
   else
     let t01n = 1e9*(max(t3hi, t3lo) - tsm1)
     let gsw = 1e3*(ga - gb)
+    let vsg = 1e3*(ft - min(sm, sn))
     echo "settle: FF off: final $&fc V, FF pair drains move $&gsw mV differential in the first 50 ns"
+    echo "settle: FF off: pair source-gate voltage at most $&vsg mV after the step"
     echo "t01_noff_ns = $&t01n"
   end
 end

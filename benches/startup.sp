@@ -45,14 +45,14 @@ Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk vdd 0 todra_stage
 Clp voutp 0 0.5p
 Cln voutn 0 0.5p
 
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-4
 .save v(voutp) v(voutn) v(vocm)
 
 .control
 set num_threads=1
 let nk = 50
 let tstop = nk*40e-9 + 1e-9
-tran 20p $&tstop 0 200p
+tran 20p $&tstop 0 1n
 let vod = v(voutp) - v(voutn)
 let vcm = 0.5*(v(voutp) + v(voutn))
 
@@ -87,17 +87,23 @@ while k < nk
 end
 
 * FIGURES
-if (nbad = 0) & (klast < nk - 1) & (kfirst >= 0)
-  let tns = (klast + 2)*40 - 0.3
-  let fns = (kfirst + 1)*40 - 0.3
+if nbad = 0
   let cmmv = 1e3*cme
   let emv = 1e3*e
-  echo "startup: last sample vod error $&emv mV"
-  echo "t_ns = $&tns"
-  echo "first_ok_ns = $&fns"
+  echo "startup: last sample CM error $&cmmv mV, vod error $&emv mV"
   echo "cm_err_mv = $&cmmv"
+  if kfirst >= 0
+    let fns = (kfirst + 1)*40 - 0.3
+    echo "first_ok_ns = $&fns"
+  end
+  if klast < nk - 1
+    let tns = (klast + 2)*40 - 0.3
+    echo "t_ns = $&tns"
+  else
+    echo "startup: the last sample is still out of bounds, no t_ns"
+  end
 else
-  echo "startup: $&nbad measures found nothing, last bad sample $&klast of $&nk"
+  echo "startup: $&nbad measures found nothing"
 end
 .endc
 .end

@@ -1,8 +1,13 @@
-.subckt todra_cmfb outp outn vocm vcmref vpl p1 p1b p2 p2b vdd vss
+.subckt todra_cmfb outp outn vocm vcmref vbnc vpl p1 p1b p2 p2b vdd vss
 
 * SENSE CAPACITORS
 XCSA outp vctl cap_cmim w=6.3u l=6.3u ; 60 fF each, a small share of the 0.5 pF load
 XCSB outn vctl cap_cmim w=6.3u l=6.3u
+
+* CM LOOP GAIN
+* Divides the sensed CM with the sense capacitors, so the CM crossover sits below the
+* mirror pole at vpl. The switched-capacitor equilibrium does not depend on it.
+XCG vctl vss cap_cmim w=14.1u l=14.1u ; 300 fF
 
 * REFRESH CAPACITORS
 XCRA ra1 ra2 cap_cmim w=4.5u l=4.5u ; 30 fF, half the sense capacitance: the CM error halves each clock
@@ -26,6 +31,8 @@ XN4B rb2 p2 vctl vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 
 * CONTROL MIRROR
 * vout CM up: vctl up, more current in the fc PMOS loads, X up, vout CM down.
-XMC vpl vctl vss vss sg13_lv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 60 uA at gm/Id 20: the CM error is the imbalance current over gm of this device
-XMPD vpl vpl vdd vdd sg13_lv_pmos w=48u l=1u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u ; equal to one fc load device, 1:1
+XMC ccd vctl vss vss sg13_lv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 60 uA at gm/Id 20: the CM error is the imbalance current over gm of this device
+* The cascode holds the control device near the replica diode\'s Vds at every supply.
+XMCC vpl vbnc ccd vss sg13_lv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMPD vpl vpl vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u ; equal to one fc load device, 1:1
 .ends todra_cmfb

@@ -19,13 +19,13 @@ XM5B xp vbnc fp vss sg13_lv_nmos w=36u l=1u ng=6 as=8.64p ad=6.84p ps=50.88u pd=
 * PMOS CASCODE LOADS
 XM6A xn vbpc pn vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 60 uA
 XM6B xp vbpc pp vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-XM7A pn vpl vdd vdd sg13_lv_pmos w=48u l=1u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u ; 60 uA, the CMFB mirror sets vpl
-XM7B pp vpl vdd vdd sg13_lv_pmos w=48u l=1u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
+XM7A pn vpl vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u ; 60 uA; short, so the CM mirror pole at vpl sits well above the CM crossover
+XM7B pp vpl vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 
 * RX, TWO HALVES ACROSS X
 * Rx/2 sets A1 and wp1; R1 of the feedforward network is the same resistor.
-XRXA xp xmid vss rppd w=0.5u l=490u b=0 ; 250 kohm
-XRXB xmid xn vss rppd w=0.5u l=490u b=0
+XRXA xp xmid vss rppd w=0.5u l=588u b=0 ; 300 kohm
+XRXB xmid xn vss rppd w=0.5u l=588u b=0
 
 * WIRE ESTIMATES
 CWXP xp vss 15f

@@ -16,8 +16,8 @@ XRCB fcm fdp vss rppd w=0.5u l=58u b=0
 
 * LOW-PASS R1 C1
 * R1 = Rx/2 and C1 plus C2 in series with Cgs3 near Cc, so the high pole tracks wz = 2/(Rx Cc).
-XR1A fdn fln vss rppd w=0.5u l=490u b=0
-XR1B fdp flp vss rppd w=0.5u l=490u b=0
+XR1A fdn fln vss rppd w=0.5u l=588u b=0
+XR1B fdp flp vss rppd w=0.5u l=588u b=0
 XC1A fln vss cap_cmim w=14u l=14u ; 0.3 pF
 XC1B flp vss cap_cmim w=14u l=14u
 
@@ -25,8 +25,8 @@ XC1B flp vss cap_cmim w=14u l=14u
 * Low pole near 2 wp1, where settling is least sensitive to it.
 XC2A fln gn cap_cmim w=26u l=26u ; 1 pF
 XC2B flp gp cap_cmim w=26u l=26u
-XR2A gn vbp3 vss rppd w=0.5u l=1960u b=0 ; 4 Rx/2, 1 Mohm
-XR2B gp vbp3 vss rppd w=0.5u l=1960u b=0
+XR2A gn vbp3 vss rppd w=0.5u l=2352u b=0 ; 4 Rx/2, 1.2 Mohm
+XR2B gp vbp3 vss rppd w=0.5u l=2352u b=0
 
 * WIRE ESTIMATES
 CWFDN fdn vss 10f

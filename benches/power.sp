@@ -1,0 +1,72 @@
+TODRA gain-of-2 stage, supply power while clocked
+
+* SEQUENCE
+* Clocked at 25 MHz from the supply ramp; the input alternates between +0.2 and -0.2 V
+* (differential) each period, so the output swings +-0.4 V. Power and current are averaged over
+* the ten periods from 1 us on. Vdd feeds everything on the die, the clock generator included.
+.param tr=100p
+
+* SUPPLY AND REFERENCES
+Vdd vdds 0 pwl(0 0 100n {vdd})
+Rdd vdds vdd 0.5
+Vocm vocms 0 {vdd/2}
+Rocm vocms vocm 50
+Vicm vicms 0 0.3
+Ricm vicms vicm 50
+Vrefp vrefps 0 {vdd/2}
+Rrefp vrefps vrefp 50
+Vrefn vrefns 0 {vdd/2}
+Rrefn vrefns vrefn 50
+
+* BIAS CURRENT
+* 20 uA with 10 Mohm and 1 pF of source
+Ib vdd ibias 20u
+Rib vdd ibias 10meg
+Cib ibias 0 1p
+
+* CLOCK
+Vclk clks 0 pulse(0 {vdd} 20n {tr} {tr} 19.9n 40n)
+Rclk clks clk 50
+
+* INPUT
+* +-0.2 V, changing mid p2 of the period before
+Vid vid 0 pulse(0.2 -0.2 30n {tr} {tr} 39.9n 80n)
+Einp vinps vocms vid 0 0.5
+Einn vinns vocms vid 0 -0.5
+Rinp vinps vinp 50
+Rinn vinns vinn 50
+
+.include cells/todra_ota.spice
+.include cells/todra_stage.spice
+Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk vdd 0 todra_stage
+
+* NEXT STAGE
+* its sampling capacitance, 0.5 pF per side
+Clp voutp 0 0.5p
+Cln voutn 0 0.5p
+
+.options method=gear reltol=1e-3
+.save v(vdd) i(Vdd) v(voutp) v(voutn)
+
+.control
+set num_threads=1
+tran 20p 1.41u 0 2n
+let pdd = -v(vdd)*i(Vdd)
+let idd = -i(Vdd)
+let pav = -1
+let iav = -1
+meas tran pav avg pdd from=1u to=1.4u
+meas tran iav avg idd from=1u to=1.4u
+
+* FIGURES
+if (pav > 0) & (iav > 0)
+  let pmw = pav*1e3
+  let ima = iav*1e3
+  echo "p_mw = $&pmw"
+  echo "i_ma = $&ima"
+else
+  echo "power: a measure found nothing"
+end
+rusage time
+.endc
+.end

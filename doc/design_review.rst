@@ -1,0 +1,152 @@
+Design review
+=============
+
+The plan of record was reviewed before design work (cases R1 to R13) and read a second
+time against the specification (cases S1 to S4). The table keeps each failing case, its
+severity, what was done about it, and the bench or run that covers it. Figures are from the
+schematic at the commit named in the README's table of results, unless a row says
+otherwise. Cases D1 to D3 record where the first-cut circuit departs from the plan, and why.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 35 20
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - CMFB sign: a sense of vout_cm that pulls the folding sinks closes a positive loop
+       and latches the outputs.
+     - serious
+     - vctl drives ``XMC``, mirrored 1:1 by the PMOS diode ``XMPD`` onto the fc loads:
+       vout_cm up, load current up, X up, vout_cm down. A +10 mV step on vocm moves the
+       output CM up (``cm_step_sign = 1`` at every corner).
+     - ``cmloop`` (``cm_step_sign``, ``cm_gain``, ``pm_deg``), ``startup``
+   * - R2
+     - Rx across X loads each half with Rx/2, so A1 and wp1 come out 2x off.
+     - serious
+     - Sized as A1 = gm1 (Rx/2 || Rout). Rx/2 = 250 kohm. See D1 for Rout.
+     - ``dcgain`` (``a0_db``) at every corner
+   * - R3
+     - Feedforward poles placed at fixed frequencies give a slow tail in the A + H S form.
+     - serious
+     - Network poles set as ratios of Rx Cc with the same devices: R1 = Rx/2, C1 plus
+       C2 in series with Cgs3 near Cc (high pole near wz), R2 = 4 Rx/2 (low pole near
+       2 wp1, where the linear A + H S sketch is least sensitive to it).
+     - ``settle`` (``t01_ns``, ``t01_noff_ns``)
+   * - R4
+     - Slewing of X at I_tail/(2 Cc) takes 4.8 ns of the budget.
+     - serious
+     - Tail 200 uA, load branch 60 uA per side. Measured slewing to 90 % of the step:
+       4.9 ns at tt, 5.8 ns at ss_hot (over the 2.5 ns budget, see the README).
+     - ``settle`` (``slew_ns``, both polarities)
+   * - R5
+     - Held-phase and AC benches have no DC path on the sum nodes and vctl.
+     - serious
+     - Every held or small-signal bench runs the clocked transient from the supply ramp
+       first; the sum nodes and vctl are then fed through 1e16 H (resonance in the mHz
+       range) from the values read, and vctl from the CMFB's DC law.
+     - ``settle``, ``dcgain``, ``loop``, ``cmloop``, ``noise``
+   * - R6
+     - Mid-rail TGs at ss_cold, 1.08 V, are 4.9 kohm at 10/20 um.
+     - serious
+     - NMOS in two wide fingers (narrow fingers raise the threshold): input TG 818 ohm,
+       feedback TG 540 ohm at ss_cold. Gate boosting not needed.
+     - ``switch`` (``ron_fb_ohm``, ``ron_in_ohm``, ``ron_rst_ohm``) at every corner
+   * - R7
+     - M2 at gm/Id 10 leaves 60 dB at 1.0 Vppd short at ss_hot.
+     - serious
+     - M2 and M3 at gm/Id 12 to 13.
+     - ``dcgain`` (``a1v_db``) at ss_hot
+   * - R8
+     - gm3 = 2 to 2.5 gm2 needs a huge M3 whose capacitance costs phase margin.
+     - serious
+     - gm3/gm2 near 1, the feedforward gain is taken in the pair (and kept small, see S1).
+     - ``loop`` (``pm_deg``), ``settle``
+   * - R9
+     - Noise split underestimates the feedforward branch.
+     - moderate
+     - Feedforward pair at gm/Id 15 and 0.75 mS. The row is missed (16 to 18 nV/rtHz at
+       tt and ss_hot); the main pair, its loads and the folding sources dominate. Listed
+       in ``signoff/pending``.
+     - ``noise`` at every corner
+   * - R10
+     - beta and the switch poles were left out of the PM budget.
+     - moderate
+     - The ``loop`` bench breaks the loop inside the real network, switches and
+       mirrors included.
+     - ``loop``
+   * - R11
+     - The p1 reset shorts the outputs but leaves X apart by A1 Vos.
+     - moderate
+     - p1 also shorts X+ to X- (``todra_sc``). Clocked settling is measured from the
+       p2 edge.
+     - ``stage`` (``t01_clocked_ns``), ``offset``
+   * - R12
+     - The doublet's slow mode spans tens of periods; a final value at 300 ns hides it.
+     - moderate
+     - ``settle`` reads the final value 10 us after the step; ``stage`` prints
+       ``memory_pct``. Measured memory is 0.05 % of 0.8 V at tt, so the feedforward
+       network is not reset in p1.
+     - ``stage`` (``memory_pct``), ``settle``
+   * - R13
+     - An 8-clock hold in p1 starves the CMFB; CI CPU near its limit.
+     - moderate
+     - The control logic is not built yet; its hold must keep the CMFB phases toggling
+       (listed). CPU per bench is in the README.
+     - ``startup`` (without logic), README bench table
+   * - S1
+     - A feedforward share of 43 % of a full step moves M3's gate and X by 0.17 V, nearly
+       turning off one side of the class-A output.
+     - serious
+     - Feedforward share cut to about 6 % (g1 near 11, gm3/gm2 near 1, A1 near 150); the
+       pair saturates on a full step, but R1 C1 (83 ns) limits the M3 gate excursion
+       within the settling time.
+     - ``settle`` (``t01_rise_ns``, ``t01_fall_ns``); a probe of M3's current during the
+       step is not printed yet
+   * - S2
+     - Offset times g1 = 50 to 100 saturates the open-loop feedforward pair.
+     - serious
+     - g1 near 11 with rppd CM-sense loads (30 kohm each), so 3 sigma of 2.8 mV moves the
+       pair's outputs by about 0.1 V. A settling run with the offset forced on the
+       feedforward pair is not built yet (listed).
+     - ``offset`` (30 samples); forced-offset run pending
+   * - S3
+     - ``ready`` rises after 8 clocks while M3's gates settle over microseconds.
+     - serious
+     - Not built yet: the control logic does not exist. Measured here: with the clock
+       running from power-up the samples are correct after 520 ns at tt, while M3's gates
+       still creep towards vbp3 (R2 (C2 + Cgs3) near 1.5 us); the loop absorbs it.
+       The logic's hold must outlast this, or switch M3's gates to vbp3 (listed).
+     - ``startup`` (power-up only); logic case pending
+   * - S4
+     - 16 samples are too short to see the slow state.
+     - moderate
+     - ``stage`` now holds +0.2 V for 100 periods, then -0.2 V for 100 periods, then
+       +0.2 V, before the 16 samples, and takes all of them into ``err_pct`` and
+       ``memory_pct``. 100 periods is 2.7 time constants of the high-pass, not 5/wp1
+       (CPU, listed).
+     - ``stage``
+   * - D1
+     - Departure: Rout of the fc is about Rx/2, not 10 Rx/2, so wp1 and wz are not set by
+       Rx Cc alone.
+     - moderate
+     - The NMOS side of the fold has 0.2 V per device under X near 0.4 V, which limits its
+       output resistance. Accepted for the first cut; the network ratios are to be refitted
+       by the model.
+     - ``dcgain``, model fit (pending)
+   * - D2
+     - Departure: the feedforward share is about 6 % of the plan's 75 %.
+     - moderate
+     - Taken for S1 and S2. The measured effect of the feedforward path on settling is
+       small (``t01_noff_ns`` against ``t01_ns``, README).
+     - ``settle``
+   * - D3
+     - Departure: the CMFB control device is cascoded, and a 100 fF capacitor on vctl
+       divides the sensed CM.
+     - moderate
+     - The cascode keeps the output CM within 10 mV of vocm at every corner; the divider
+       moved the CM mirror pole above the CM crossover (the CM loop rang at 140 MHz).
+     - ``cmloop``, ``startup``
