@@ -7,7 +7,7 @@ XCSB outn vctl cap_cmim w=6.3u l=6.3u
 * CM LOOP GAIN
 * Divides the sensed CM with the sense capacitors, so the CM crossover sits below the
 * mirror pole at vpl. The switched-capacitor equilibrium does not depend on it.
-XCG vctl vss cap_cmim w=14.1u l=14.1u ; 300 fF
+XCG vctl vss cap_cmim w=11.5u l=11.5u ; 200 fF
 
 * REFRESH CAPACITORS
 XCRA ra1 ra2 cap_cmim w=4.5u l=4.5u ; 30 fF, half the sense capacitance: the CM error halves each clock

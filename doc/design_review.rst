@@ -39,8 +39,8 @@ otherwise. Cases D1 to D3 record where the first-cut circuit departs from the pl
    * - R4
      - Slewing of X at I_tail/(2 Cc) takes 4.8 ns of the budget.
      - serious
-     - Tail 200 uA, load branch 60 uA per side. Measured slewing to 90 % of the step:
-       4.9 ns at tt, 5.8 ns at ss_hot (over the 2.5 ns budget, see the README).
+     - Tail 200 uA, load branch 60 uA per side. Measured slewing to 90 % of the step is
+       4 to 6 ns (README), over the plan's 2.5 ns budget (listed).
      - ``settle`` (``slew_ns``, both polarities)
    * - R5
      - Held-phase and AC benches have no DC path on the sum nodes and vctl.
@@ -68,9 +68,10 @@ otherwise. Cases D1 to D3 record where the first-cut circuit departs from the pl
    * - R9
      - Noise split underestimates the feedforward branch.
      - moderate
-     - Feedforward pair at gm/Id 15 and 0.75 mS. The row is missed (16 to 18 nV/rtHz at
-       tt and ss_hot); the main pair, its loads and the folding sources dominate. Listed
-       in ``signoff/pending``.
+     - Feedforward pair at gm/Id 15 and 0.75 mS. The row is missed at every corner
+       (README); a .noise run with per-device output shows the main pair, its PMOS loads
+       and the folding sources (gm/Id 15, gm above gm1) on top. A longer input pair
+       (0.5 um) made it worse (18.6 against 17.6 nV/rtHz at tt). Listed.
      - ``noise`` at every corner
    * - R10
      - beta and the switch poles were left out of the PM budget.
@@ -88,8 +89,8 @@ otherwise. Cases D1 to D3 record where the first-cut circuit departs from the pl
      - The doublet's slow mode spans tens of periods; a final value at 300 ns hides it.
      - moderate
      - ``settle`` reads the final value 10 us after the step; ``stage`` prints
-       ``memory_pct``. Measured memory is 0.05 % of 0.8 V at tt, so the feedforward
-       network is not reset in p1.
+       ``memory_pct``. Measured memory is at most 0.05 % of 0.8 V (README), so the
+       feedforward network is not reset in p1.
      - ``stage`` (``memory_pct``), ``settle``
    * - R13
      - An 8-clock hold in p1 starves the CMFB; CI CPU near its limit.
@@ -101,18 +102,24 @@ otherwise. Cases D1 to D3 record where the first-cut circuit departs from the pl
      - A feedforward share of 43 % of a full step moves M3's gate and X by 0.17 V, nearly
        turning off one side of the class-A output.
      - serious
-     - Feedforward share cut to about 6 % (g1 near 11, gm3/gm2 near 1, A1 near 150); the
-       pair saturates on a full step, but R1 C1 (83 ns) limits the M3 gate excursion
-       within the settling time.
-     - ``settle`` (``t01_rise_ns``, ``t01_fall_ns``); a probe of M3's current during the
-       step is not printed yet
+     - Feedforward share cut to about 6 % (g1 near 11, gm3/gm2 near 1, A1 near 150). A
+       probe run of the settle deck (scratch copy with the M2 and M3 currents saved, tt and
+       ss_hot, commit c8c237d cells with Rx/2 = 250 kohm) showed the M3 gates moving by
+       20 mV at most and M3's current falling to 78 % (tt) and 80 % (ss_hot) of its
+       standing value. M2 on one side falls to 14 % (tt) and 19 % (ss_hot) while the
+       output slews: that is the class-A stage slewing a 0.8 V step, not the feedforward
+       share, and it is inside the measured ``slew_ns``.
+     - ``settle`` (``t01_rise_ns``, ``t01_fall_ns``, ``slew_ns``); the current probe is a
+       scratch run, not in CI
    * - S2
      - Offset times g1 = 50 to 100 saturates the open-loop feedforward pair.
      - serious
-     - g1 near 11 with rppd CM-sense loads (30 kohm each), so 3 sigma of 2.8 mV moves the
-       pair's outputs by about 0.1 V. A settling run with the offset forced on the
-       feedforward pair is not built yet (listed).
-     - ``offset`` (30 samples); forced-offset run pending
+     - g1 near 11 with rppd CM-sense loads (30 kohm each). A scratch settle run at ss_hot
+       with 8.4 mV (3 sigma of the 2.8 mV difference of the two pairs' offsets) forced on
+       one feedforward device through its threshold (``delvto``) gave t01 = 19.55 ns
+       against 19.52 ns without it (cells with Rx/2 = 300 kohm, C2 = 1 pF, before
+       b999419). A forced-offset run at every corner in CI is not built (listed).
+     - ``offset`` (30 samples); forced-offset scratch run; CI run pending
    * - S3
      - ``ready`` rises after 8 clocks while M3's gates settle over microseconds.
      - serious
@@ -140,13 +147,20 @@ otherwise. Cases D1 to D3 record where the first-cut circuit departs from the pl
    * - D2
      - Departure: the feedforward share is about 6 % of the plan's 75 %.
      - moderate
-     - Taken for S1 and S2. The measured effect of the feedforward path on settling is
-       small (``t01_noff_ns`` against ``t01_ns``, README).
+     - Taken for S1 and S2. In this first cut the feedforward path does not shorten
+       settling: with the pair off the step settles about as fast or faster
+       (``t01_noff_ns`` against ``t01_ns`` in the README). With C2 = 2 pF the gap grew
+       (14.8 against 12.6 ns at tt), so C2 stayed at 1 pF. The network is to be refitted
+       with the model.
      - ``settle``
    * - D3
-     - Departure: the CMFB control device is cascoded, and a 100 fF capacitor on vctl
+     - Departure: the CMFB control device is cascoded, and a 200 fF capacitor on vctl
        divides the sensed CM.
      - moderate
      - The cascode keeps the output CM within 10 mV of vocm at every corner; the divider
-       moved the CM mirror pole above the CM crossover (the CM loop rang at 140 MHz).
+       and shorter fc loads moved the CM crossover below the mirror pole at vpl (the CM
+       loop first rang at about 140 MHz with a phase margin near 15 deg). The ``cmloop``
+       probe reads about -177 deg at 1 kHz and takes the margin as 180 deg plus the phase
+       at crossover; a held-p2 transient kick of the output CM (scratch) settled within
+       about 5 ns with one undershoot.
      - ``cmloop``, ``startup``

@@ -1,7 +1,7 @@
 """Print the README's table of results from a signoff run's spec/table.md and the pending list."""
 import sys
 
-LIMITS = "signoff/todra.limits.toml"
+CONFIGS = ["signoff/todra.limits.toml", "signoff/todra.toml"]
 
 
 def row_names(path):
@@ -21,9 +21,9 @@ def pending_keys(path):
 
 def main(table_path, commit):
     lines = [line for line in open(table_path) if line.startswith("|")][2:]
-    names = row_names(LIMITS)
+    names = [name for path in CONFIGS for name in row_names(path)]
     if len(lines) != len(names):
-        sys.exit(f"{table_path}: {len(lines)} rows against {len(names)} in {LIMITS}")
+        sys.exit(f"{table_path}: {len(lines)} rows against {len(names)} in {CONFIGS}")
     pending = pending_keys("signoff/pending")
     print("| row | limit | worst | unit | corner | status | run |")
     print("|---|---|---|---|---|---|---|")
@@ -38,5 +38,38 @@ def main(table_path, commit):
         print(f"| {name} | {limit} | {worst} | {unit} | {where} | {status} | {run} |")
 
 
+FURTHER = [
+    ("stage", "t01_clocked_ns", "0.1 % settling in the clocked stage from the p2 edge, ns"),
+    ("stage", "memory_pct", "sample-to-sample memory after 100-period holds, % of 0.8 V"),
+    ("settle", "t01_noff_ns", "0.1 % settling with the feedforward pair off, ns"),
+    ("settle", "slew_ns", "step to 90 % of its size, ns"),
+    ("loop", "fc_mhz", "crossover of the gain-of-2 loop, MHz"),
+    ("cmloop", "cm_step_sign", "sign of the output CM response to a vocm step (+1 correct)"),
+    ("startup", "cm_err_mv", "output CM minus vocm after start-up, mV"),
+    ("noise", "vn_10m_nv", "input-referred noise at 10 MHz, nV/rtHz"),
+]
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
+
+
+def figure(run_dir, bench, corner, name):
+    try:
+        for line in open(f"{run_dir}/{bench}/{corner}/run.log"):
+            if line.startswith(name + " = "):
+                return line.split("=", 1)[1].strip()
+    except OSError:
+        pass
+    return "none"
+
+
+def further(run_dir):
+    print("| figure | " + " | ".join(CORNERS) + " |")
+    print("|---|" + "---|" * len(CORNERS))
+    for bench, name, about in FURTHER:
+        values = [figure(run_dir, bench, corner, name) for corner in CORNERS]
+        print(f"| {about} (`{bench}.{name}`) | " + " | ".join(values) + " |")
+
+
 if __name__ == "__main__":
     main(sys.argv[1], sys.argv[2])
+    print()
+    further(sys.argv[1].rsplit("/", 1)[0])

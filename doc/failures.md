@@ -68,3 +68,67 @@ benches), on the schematic, on the working tree before the commit named.
 - Fix so far: reltol 1e-3 (moves err_pct by 0.008 % against 1e-4), holds of 100 periods
   (4 us, 2.7 time constants of the feedforward high-pass) instead of 5/wp1. Still over
   budget, and the hold is shorter than the plan's 5/wp1; both are listed.
+
+## Common-mode loop ringing at 140 MHz
+- Seen: `cmloop` at b999419's parent (phase margin 11 to 26 deg at the four corners), and a
+  scratch held-p2 transient that kicked the output CM with 50 uA for 1 ns: ringing at about
+  7 ns period, halving each half cycle (tt).
+- Cause: the CMFB mirror node vpl carried the gates of both fc loads and the diode, three
+  48/1 um PMOS devices (about 1 pF) at 0.6 mS, a pole near 95 MHz, at the CM crossover.
+- Fix: fc loads and the diode at 24/0.5 um (a quarter of the capacitance), and a 300 fF
+  capacitor from vctl to ground (200 fF), which divides the sensed CM and does not move the
+  switched-capacitor equilibrium. The kick then settled in about 5 ns; `cmloop` reads 47
+  to 53 deg with 100 fF and 50 to 52 deg with 200 fF (tt, ff_cold, ss_hot). 300 fF gave 54 deg but slowed the differential step at tt past 15 ns under mismatch (15.2 to 15.7 ns, whole `signoff run` before this note), so 200 fF was kept.
+
+## DC gain 65.87 dB at ss_hot
+- Seen: first whole `signoff run` (commit 5b0e365 cells with the CM fixes), `dcgain` at
+  ss_hot.
+- Cause: the fc output resistance falls at 85 C and Rx/2 = 250 kohm set A1 near 110.
+- Fix: Rx/2 (and R1 with it) 300 kohm, R2 1.2 Mohm. 66.33 dB at ss_hot (`dcgain`,
+  scratch copy of the configuration, before b999419). The margin is 0.3 dB.
+
+## Settling 26 ns at ss_hot
+- Seen: the same run, `settle` at ss_hot: 17.9 ns rising, 26.3 ns falling, 26.5 ns with
+  the feedforward pair off.
+- Cause: a linear slow part of about 0.05 % of the step that decays over about 1.5 us,
+  present with the pair off. The M3 gates sit on R2 (C2 + Cgs3), so the output step that
+  Cgd3 couples onto them decays with that time constant and the loop only partly
+  suppresses the resulting M3 current.
+- Fix so far: with Rx/2 = 300 kohm the loop gain rose and ss_hot settled in 19.5 ns;
+  C2 = 2 pF to divide the coupling made tt worse (14.8 ns) and ss_hot no better (20.0 ns),
+  so it was not kept. Still open and listed.
+
+## Feedforward path slows settling instead of speeding it
+- Seen: `settle` at every corner prints `t01_noff_ns` (pair off) at or below `t01_ns`
+  (README).
+- Cause: the network was placed by ratio to Rx Cc from the hand form A + H S, with a
+  share of about 6 % (kept small for the second review's cases S1 and S2), and Rout of
+  the fc is near Rx/2, so wp1 and wz are not where the ratios assume.
+- Fix: none yet. The model, fitted per corner, is to place H0, w0 and Q.
+
+## Input-referred noise 16 to 19 nV/rtHz
+- Seen: `noise` at every corner.
+- Cause: the main pair, its PMOS loads and the folding sources (gm/Id 15, more gm than
+  the input pair) dominate; shortening the fc loads for the CM loop added flicker noise.
+- Attempt: input pair at 120/0.5 um instead of 72/0.3 um gave 18.6 against 17.6 nV/rtHz
+  at tt (`noise`, scratch configuration), so it was reverted. Still open and listed.
+
+## Settle bench steps from an unsettled M3 bias
+- Seen: `settle` with the step a few ns into the hold: 12.1 ns rising against 42.3 ns
+  falling at tt.
+- Cause: the M3 gates follow their bias through R2 (C2 + Cgs3), about 1.8 us, and were
+  still 0.1 V off after 1.5 us of clocking.
+- Fix: the step comes 10 us into the hold; rising and falling then agree within 0.1 ns at
+  tt.
+
+## Start-up bench CM error wandering at reltol 1e-3
+- Seen: `startup` at tt, two equivalent runs 1 mV apart in CM error.
+- Fix: reltol 1e-4 in that deck (56 s per run).
+
+## Held benches stopped at the first time point
+- Seen: `dcgain` and `cmloop` with 1e16 H feeds in the transient ("trouble with node
+  vdd", then "timestep too small" at ff_cold and ss_hot).
+- Cause: the huge inductance and a node with no capacitance make the transient matrix
+  stiff.
+- Fix: during the transient each feed is 1e15 ohm and 1 pH; `alter` sets 1e-3 ohm and
+  1e16 H before .op, .ac and .noise.
