@@ -173,5 +173,9 @@ if iav < 0
   let x = -iav*1e6
   echo "iavg_ua = $&x"
 end
+
+* CPU
+* analysis time of this run, for the README's bench table (ngspice counts CPU seconds)
+rusage time
 .endc
 .end

@@ -83,5 +83,9 @@ if nbad = 0
 else
   echo "offset: $&nbad measures found nothing"
 end
+
+* CPU
+* analysis time of this run, for the README's bench table (ngspice counts CPU seconds)
+rusage time
 .endc
 .end

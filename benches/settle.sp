@@ -227,5 +227,9 @@ else
     echo "t01_noff_ns = $&t01n"
   end
 end
+
+* CPU
+* analysis time of this run, for the README's bench table (ngspice counts CPU seconds)
+rusage time
 .endc
 .end

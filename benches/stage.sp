@@ -6,7 +6,11 @@ TODRA gain-of-2 stage, clocked at 25 MHz
 * then 16 levels spanning -0.2 to +0.2 V in the order 0 7 14 5 12 3 10 1 8 15 6 13 4 11 2 9
 * (steps of 7/15 of the range). The input of period k changes at 40k-10 ns, mid p2 of the
 * previous period; each output is read 0.3 ns before the end of its p2.
-.param na=100 nb=100
+* HOLD LENGTH
+* 250 periods (10 us) a polarity: the plan's 5/wp1, and more than six time constants of the
+* feedforward high-pass R2 (C2 + Cgs3), about 1.5 us, which the p1 reset does not clear. The
+* first sample after each change of polarity then carries the whole memory of the slow state.
+.param na=250 nb=250
 .csparam t1={na*40n} t2={(na+nb)*40n} t3={(na+nb+1)*40n}
 .param t1={na*40n} t2={(na+nb)*40n} t3={(na+nb+1)*40n}
 .param tr=100p
@@ -139,5 +143,9 @@ if nbad = 0
 else
   echo "stage: $&nbad measures found nothing"
 end
+
+* CPU
+* analysis time of this run, for the README's bench table (ngspice counts CPU seconds)
+rusage time
 .endc
 .end

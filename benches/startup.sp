@@ -105,5 +105,9 @@ if nbad = 0
 else
   echo "startup: $&nbad measures found nothing"
 end
+
+* CPU
+* analysis time of this run, for the README's bench table (ngspice counts CPU seconds)
+rusage time
 .endc
 .end

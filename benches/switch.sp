@@ -82,5 +82,9 @@ if ir > 1e-9
   let rr = (v(voutp) - v(voutn))/ir
   echo "ron_rst_ohm = $&rr"
 end
+
+* CPU
+* analysis time of this run, for the README's bench table (ngspice counts CPU seconds)
+rusage time
 .endc
 .end

@@ -27,7 +27,7 @@ otherwise. Cases D1 to D3 record where the first-cut circuit departs from the pl
    * - R2
      - Rx across X loads each half with Rx/2, so A1 and wp1 come out 2x off.
      - serious
-     - Sized as A1 = gm1 (Rx/2 || Rout). Rx/2 = 250 kohm. See D1 for Rout.
+     - Sized as A1 = gm1 (Rx/2 || Rout). Rx/2 = 300 kohm. See D1 for Rout.
      - ``dcgain`` (``a0_db``) at every corner
    * - R3
      - Feedforward poles placed at fixed frequencies give a slow tail in the A + H S form.
@@ -83,7 +83,8 @@ otherwise. Cases D1 to D3 record where the first-cut circuit departs from the pl
      - The p1 reset shorts the outputs but leaves X apart by A1 Vos.
      - moderate
      - p1 also shorts X+ to X- (``todra_sc``). Clocked settling is measured from the
-       p2 edge.
+       p2 edge (README); at ss_cold it is the slowest of the corners, inside the 19 ns of
+       p2 but over the step row's 15 ns (listed).
      - ``stage`` (``t01_clocked_ns``), ``offset``
    * - R12
      - The doublet's slow mode spans tens of periods; a final value at 300 ns hides it.
@@ -114,12 +115,14 @@ otherwise. Cases D1 to D3 record where the first-cut circuit departs from the pl
    * - S2
      - Offset times g1 = 50 to 100 saturates the open-loop feedforward pair.
      - serious
-     - g1 near 11 with rppd CM-sense loads (30 kohm each). A scratch settle run at ss_hot
-       with 8.4 mV (3 sigma of the 2.8 mV difference of the two pairs' offsets) forced on
-       one feedforward device through its threshold (``delvto``) gave t01 = 19.55 ns
-       against 19.52 ns without it (cells with Rx/2 = 300 kohm, C2 = 1 pF, before
-       b999419). A forced-offset run at every corner in CI is not built (listed).
-     - ``offset`` (30 samples); forced-offset scratch run; CI run pending
+     - g1 near 11 with rppd CM-sense loads (30 kohm each). The ``ffoffset`` bench forces
+       8.4 mV (3 sigma of the 2.8 mV difference of the two pairs' offsets at 2 mV each) on
+       one feedforward device through its threshold (``delvto``), each sign, and settles
+       both step polarities at every corner. Its drains then sit about 90 mV apart and
+       settling moves by a few hundredths of a ns against the ``settle`` bench (figures in
+       the README). Kept as the own row ``ff_offset_settling`` (15 ns), missed at ss_hot
+       with the settling row (listed).
+     - ``ffoffset`` (``t01_ns``, ``ff_split_mv``), ``offset`` (30 samples)
    * - S3
      - ``ready`` rises after 8 clocks while M3's gates settle over microseconds.
      - serious
@@ -131,11 +134,14 @@ otherwise. Cases D1 to D3 record where the first-cut circuit departs from the pl
    * - S4
      - 16 samples are too short to see the slow state.
      - moderate
-     - ``stage`` now holds +0.2 V for 100 periods, then -0.2 V for 100 periods, then
-       +0.2 V, before the 16 samples, and takes all of them into ``err_pct`` and
-       ``memory_pct``. 100 periods is 2.7 time constants of the high-pass, not 5/wp1
-       (CPU, listed).
-     - ``stage``
+     - ``stage`` now holds +0.2 V for 250 periods (10 us, the plan's 5/wp1 and more than
+       six time constants of the high-pass R2 (C2 + Cgs3)), then -0.2 V for 250 periods,
+       then +0.2 V, before the 16 samples, and takes all of them into ``err_pct`` and
+       ``memory_pct``. At tt the memory read 0.023 % after 100-period holds and 0.055 %
+       after 250 (``signoff sim``, tt): the longer hold does show more of the slow state.
+       Kept as the own row ``stage_memory`` (0.1 %). The run takes about 7 min at one
+       thread (CPU, listed).
+     - ``stage`` (``err_pct``, ``memory_pct``)
    * - D1
      - Departure: Rout of the fc is about Rx/2, not 10 Rx/2, so wp1 and wz are not set by
        Rx Cc alone.

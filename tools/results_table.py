@@ -1,4 +1,5 @@
 """Print the README's table of results from a signoff run's spec/table.md and the pending list."""
+import glob
 import sys
 
 CONFIGS = ["signoff/todra.limits.toml", "signoff/todra.toml"]
@@ -40,8 +41,12 @@ def main(table_path, commit):
 
 FURTHER = [
     ("stage", "t01_clocked_ns", "0.1 % settling in the clocked stage from the p2 edge, ns"),
-    ("stage", "memory_pct", "sample-to-sample memory after 100-period holds, % of 0.8 V"),
-    ("settle", "t01_noff_ns", "0.1 % settling with the feedforward pair off, ns"),
+    ("stage", "memory_pct", "sample-to-sample memory after 250-period holds, % of 0.8 V"),
+    ("settle", "t01_ns", "0.1 % settling of the held step, both polarities, ns"),
+    ("settle", "t01_noff_ns", "0.1 % settling of the rising step with the feedforward pair off, ns"),
+    ("ffoffset", "t01_ns", "0.1 % settling with 8.4 mV forced at the feedforward pair, ns"),
+    ("ffoffset", "ff_split_mv", "feedforward pair's drains apart under that offset, mV"),
+    ("ffoffset", "ff_vsd_min_mv", "smallest source-drain voltage of the feedforward pair under that offset, mV"),
     ("settle", "slew_ns", "step to 90 % of its size, ns"),
     ("loop", "fc_mhz", "crossover of the gain-of-2 loop, MHz"),
     ("cmloop", "cm_step_sign", "sign of the output CM response to a vocm step (+1 correct)"),
@@ -61,6 +66,39 @@ def figure(run_dir, bench, corner, name):
     return "none"
 
 
+BENCHES = [
+    ("stage", 60), ("settle", 120), ("ffoffset", 120), ("dcgain", 60), ("loop", 60),
+    ("cmloop", 60), ("noise", 60), ("power", 60), ("startup", 60), ("offset", 60),
+    ("switch", 60), ("clkgen", 60),
+]
+
+
+def cpu_seconds(path):
+    """Last 'Total analysis time' that the deck's rusage printed, or None."""
+    seconds = None
+    try:
+        for line in open(path):
+            if line.startswith("Total analysis time (seconds) = "):
+                seconds = float(line.split("=", 1)[1])
+    except OSError:
+        pass
+    return seconds
+
+
+def cpu(run_dir):
+    print("| bench | CPU at tt, s | largest over its runs, s | runs | budget, s |")
+    print("|---|---|---|---|---|")
+    for bench, budget in BENCHES:
+        logs = sorted(glob.glob(f"{run_dir}/{bench}/*/run.log"))
+        times = [cpu_seconds(path) for path in logs]
+        tt = cpu_seconds(f"{run_dir}/{bench}/tt/run.log")
+        found = [t for t in times if t is not None]
+        if tt is None or len(found) != len(logs):
+            print(f"| {bench} | none | none | {len(logs)} | {budget} |")
+            continue
+        print(f"| {bench} | {tt:.0f} | {max(found):.0f} | {len(logs)} | {budget} |")
+
+
 def further(run_dir):
     print("| figure | " + " | ".join(CORNERS) + " |")
     print("|---|" + "---|" * len(CORNERS))
@@ -73,3 +111,5 @@ if __name__ == "__main__":
     main(sys.argv[1], sys.argv[2])
     print()
     further(sys.argv[1].rsplit("/", 1)[0])
+    print()
+    cpu(sys.argv[1].rsplit("/", 1)[0])

@@ -61,13 +61,16 @@ benches), on the schematic, on the working tree before the commit named.
 - Fix: two wide fingers. 818 ohm (input TG) and 540 ohm (feedback TG) at ss_cold.
 
 ## Stage bench over its CPU budget
-- Seen: `stage` at tt took 2 min 25 s at one thread (budget 1 min).
+- Seen: `stage` at tt took 2 min 25 s at one thread (budget 1 min) with 100-period holds,
+  and 6 min 48 s with 250-period holds (`signoff sim`, tt).
 - Cause: about 2.4 ms per time point for the whole stage with the PSP models, and 12
   points per ns at the clock edges; the hold periods that expose the feedforward
-  network's slow state make the run 9 us long.
-- Fix so far: reltol 1e-3 (moves err_pct by 0.008 % against 1e-4), holds of 100 periods
-  (4 us, 2.7 time constants of the feedforward high-pass) instead of 5/wp1. Still over
-  budget, and the hold is shorter than the plan's 5/wp1; both are listed.
+  network's slow state make the run 20 us long. A 1 ns step limit instead of 200 ps saved
+  6 % and moved `err_pct` and `t01_clocked_ns` (0.115 against 0.122 %, 8.8 against
+  8.1 ns at tt), so it was not kept.
+- Fix so far: reltol 1e-3 (moves err_pct by 0.008 % against 1e-4). The holds are the
+  plan's 5/wp1 (10 us), since 100-period holds read less than half the memory (0.023
+  against 0.055 % at tt). Over budget; listed.
 
 ## Common-mode loop ringing at 140 MHz
 - Seen: `cmloop` at b999419's parent (phase margin 11 to 26 deg at the four corners), and a
@@ -94,9 +97,15 @@ benches), on the schematic, on the working tree before the commit named.
   present with the pair off. The M3 gates sit on R2 (C2 + Cgs3), so the output step that
   Cgd3 couples onto them decays with that time constant and the loop only partly
   suppresses the resulting M3 current.
-- Fix so far: with Rx/2 = 300 kohm the loop gain rose and ss_hot settled in 19.5 ns;
-  C2 = 2 pF to divide the coupling made tt worse (14.8 ns) and ss_hot no better (20.0 ns),
-  so it was not kept. Still open and listed.
+- Attempts: (1) Rx/2 = 300 kohm raised the loop gain: 19.52 ns at ss_hot (whole
+  `signoff run`, commit 99e3af7). (2) C2 = 2 pF to divide the coupling: 14.8 ns at tt and
+  20.0 ns at ss_hot, not kept.
+- Now: a scratch copy of the `settle` deck at ss_hot (commit 99e3af7, vod written out)
+  shows the rising step 3.7 % over at 8 ns, 3 mV (0.37 %) under at 15 ns, and a slow part
+  of 0.7 mV (0.09 %) that decays over microseconds (0.29 mV left 1 us after the step,
+  0.06 mV after 5 us): the ringing dies near 18 ns, and the slow part then takes most of
+  the 0.8 mV band. Still open and listed, with two attempts recorded; the feedforward
+  network is still to be refitted with the model.
 
 ## Feedforward path slows settling instead of speeding it
 - Seen: `settle` at every corner prints `t01_noff_ns` (pair off) at or below `t01_ns`
