@@ -80,6 +80,8 @@ set num_threads=1
 setplot const
 let nbad = 0
 let adb = vector(3)
+let gr = 0
+let itail = 0
 let g1 = 0
 let g2 = 0
 let tstop = th + 160e-9
@@ -135,6 +137,11 @@ foreach tv 0 0.5 -0.5
     let vod = v(voutp) - v(voutn)
     let vcm = 0.5*(v(voutp) + v(voutn))
     echo "target $tv V: vod $&vod V, vout_cm $&vcm V"
+    * plan targets at zero output: gm3/gm2 of one output side and the input pair's tail
+    if $tv = 0
+      let const.gr = @n.xdut.xota.xout.xm3a.nsg13_lv_pmos[gm]/@n.xdut.xota.xout.xm2a.nsg13_lv_nmos[gm]
+      let const.itail = 1e6*abs(@n.xdut.xota.xfc.xm0.nsg13_lv_pmos[ids])
+    end
     if (abs(vod - $tv) > 0.01) | (g2 = 0)
       let const.nbad = 1
     else
@@ -166,6 +173,8 @@ if nbad = 0
   echo "a1v_db = $&a1"
   echo "a0p_db = $&a0p"
   echo "a0n_db = $&a0n"
+  echo "gm3_gm2 = $&gr"
+  echo "tail_ua = $&itail"
 else
   echo "dcgain: a step found nothing"
 end

@@ -90,8 +90,9 @@ otherwise. Cases D1 to D3 record where the first-cut circuit departs from the pl
      - The doublet's slow mode spans tens of periods; a final value at 300 ns hides it.
      - moderate
      - ``settle`` reads the final value 10 us after the step; ``stage`` prints
-       ``memory_pct``. Measured memory is at most 0.05 % of 0.8 V (README), so the
-       feedforward network is not reset in p1.
+       ``memory_pct``. Measured memory after 250-period holds is at most 0.055 % of
+       0.8 V (tt, README), under the own row's 0.1 %, so the feedforward network is not
+       reset in p1.
      - ``stage`` (``memory_pct``), ``settle``
    * - R13
      - An 8-clock hold in p1 starves the CMFB; CI CPU near its limit.
@@ -118,16 +119,17 @@ otherwise. Cases D1 to D3 record where the first-cut circuit departs from the pl
      - g1 near 11 with rppd CM-sense loads (30 kohm each). The ``ffoffset`` bench forces
        8.4 mV (3 sigma of the 2.8 mV difference of the two pairs' offsets at 2 mV each) on
        one feedforward device through its threshold (``delvto``), each sign, and settles
-       both step polarities at every corner. Its drains then sit about 90 mV apart and
-       settling moves by a few hundredths of a ns against the ``settle`` bench (figures in
-       the README). Kept as the own row ``ff_offset_settling`` (15 ns), missed at ss_hot
+       both step polarities at every corner. Its drains then sit 89 to 105 mV apart, each
+       device keeps at least 229 mV from source to drain (ss_hot), and settling moves by at
+       most 0.09 ns against the ``settle`` bench (whole ``signoff run``, commit 7348110). Kept as the own row ``ff_offset_settling`` (15 ns), missed at ss_hot
        with the settling row (listed).
      - ``ffoffset`` (``t01_ns``, ``ff_split_mv``), ``offset`` (30 samples)
    * - S3
      - ``ready`` rises after 8 clocks while M3's gates settle over microseconds.
      - serious
      - Not built yet: the control logic does not exist. Measured here: with the clock
-       running from power-up the samples are correct after 520 ns at tt, while M3's gates
+       running from power-up the samples are correct 320 ns after the supply ramp at tt
+       and 760 ns at ss_cold (``startup``, whole ``signoff run``, commit 99e3af7), while M3's gates
        still creep towards vbp3 (R2 (C2 + Cgs3) near 1.5 us); the loop absorbs it.
        The logic's hold must outlast this, or switch M3's gates to vbp3 (listed).
      - ``startup`` (power-up only); logic case pending

@@ -66,6 +66,34 @@ def figure(run_dir, bench, corner, name):
     return "none"
 
 
+def number(run_dir, bench, corner, name):
+    text = figure(run_dir, bench, corner, name)
+    return None if text == "none" else float(text)
+
+
+def targets(run_dir):
+    """The plan's first-cut targets; GBW is estimated as fc / beta with beta = T0 / A0."""
+    print("| first-cut target | " + " | ".join(CORNERS) + " |")
+    print("|---|" + "---|" * len(CORNERS))
+    rows = [
+        ("A0 >= 2400 at tt (V/V)", lambda c: 10 ** (number(run_dir, "dcgain", c, "a0_db") / 20)),
+        ("GBW near 200 MHz, estimated as fc A0 / T0 (MHz)",
+         lambda c: number(run_dir, "loop", c, "fc_mhz")
+         * 10 ** ((number(run_dir, "dcgain", c, "a0_db") - number(run_dir, "loop", c, "t0_db")) / 20)),
+        ("input pair's tail >= 150 uA (uA)", lambda c: number(run_dir, "dcgain", c, "tail_ua")),
+        ("gm3/gm2 <= 1.3", lambda c: number(run_dir, "dcgain", c, "gm3_gm2")),
+        ("power <= 5 mW (mW)", lambda c: number(run_dir, "power", c, "p_mw")),
+    ]
+    for about, value in rows:
+        cells = []
+        for corner in CORNERS:
+            try:
+                cells.append(f"{value(corner):.4g}")
+            except TypeError:
+                cells.append("none")
+        print(f"| {about} | " + " | ".join(cells) + " |")
+
+
 BENCHES = [
     ("stage", 60), ("settle", 120), ("ffoffset", 120), ("dcgain", 60), ("loop", 60),
     ("cmloop", 60), ("noise", 60), ("power", 60), ("startup", 60), ("offset", 60),
@@ -85,18 +113,24 @@ def cpu_seconds(path):
     return seconds
 
 
+def seconds_text(seconds):
+    return f"{seconds:.0f}" if seconds >= 10 else f"{seconds:.2g}"
+
+
 def cpu(run_dir):
     print("| bench | CPU at tt, s | largest over its runs, s | runs | budget, s |")
     print("|---|---|---|---|---|")
     for bench, budget in BENCHES:
         logs = sorted(glob.glob(f"{run_dir}/{bench}/*/run.log"))
         times = [cpu_seconds(path) for path in logs]
-        tt = cpu_seconds(f"{run_dir}/{bench}/tt/run.log")
+        # a bench that runs only mismatch samples at tt has no plain tt run: take its first
+        tt_logs = [path for path in logs if path.split("/")[-2] in ("tt", "tt_sample_1")]
+        tt = cpu_seconds(tt_logs[0]) if tt_logs else None
         found = [t for t in times if t is not None]
         if tt is None or len(found) != len(logs):
             print(f"| {bench} | none | none | {len(logs)} | {budget} |")
             continue
-        print(f"| {bench} | {tt:.0f} | {max(found):.0f} | {len(logs)} | {budget} |")
+        print(f"| {bench} | {seconds_text(tt)} | {seconds_text(max(found))} | {len(logs)} | {budget} |")
 
 
 def further(run_dir):
@@ -111,5 +145,7 @@ if __name__ == "__main__":
     main(sys.argv[1], sys.argv[2])
     print()
     further(sys.argv[1].rsplit("/", 1)[0])
+    print()
+    targets(sys.argv[1].rsplit("/", 1)[0])
     print()
     cpu(sys.argv[1].rsplit("/", 1)[0])

@@ -3,7 +3,7 @@
 TODRA is a fully differential, fast-settling residue amplifier for the 25 MS/s baseband
 ADC of a direct-conversion receiver, on IHP SG13G2 sg13_lv devices (1.08 to 1.32 V,
 -40 to 85 C). A folded-cascode Miller amplifier with a bandpass feedforward path runs in a
-flip-around gain-of-2 switched-capacitor stage, so that a 0.8 Vppd step settles to 0.1 %
+flip-around gain-of-2 switched-capacitor stage, aimed at 0.1 % settling of a 0.8 Vppd step
 within 15 ns.
 
 This is a first cut: every analog block is transistors, working at typical and run at
@@ -68,6 +68,11 @@ Further figures from the same run:
 
 FURTHER_TABLE
 
+The plan's first-cut targets, from the same run (`dcgain` prints gm3/gm2 of one output side
+and the tail current at zero output):
+
+TARGETS_TABLE
+
 ## Running
 
 On a fresh machine of this project's kind (the kit, ngspice 45 and `signoff` come with it):
@@ -85,11 +90,30 @@ the pending list.
 ## Benches
 
 Each bench is a plain ngspice deck under `benches/` that prints its figures as
-`name = value`. Clock, references, input and bias come through source impedances (50 ohm,
-and 10 Mohm with 1 pF for the bias current), with 100 ps edges, the supply ramps from zero,
-and the outputs carry the next stage's 0.5 pF per side. Held-phase and small-signal benches
-first clock the stage to its steady state. CPU time is one ngspice thread at tt, from the
-run above.
+`name = value`, and prints no figure when a measure finds nothing. Clock, references,
+input and bias come through source impedances (50 ohm, and 10 Mohm with 1 pF for the bias
+current), with 100 ps edges, the supply ramps from zero, and the outputs carry the next
+stage's 0.5 pF per side. Held-phase and small-signal benches first clock the stage to its
+steady state. Every bench runs at the four corners; `settle` also runs 10 fixed-seed
+mismatch samples and `offset` 30, at tt.
+
+| bench | what it runs | figures |
+|---|---|---|
+| `stage` | the clocked stage: +0.2 V held 250 periods (10 us), -0.2 V 250 periods, +0.2 V, then 16 levels over +-0.2 V | `err_pct`, `memory_pct`, `t01_clocked_ns` |
+| `settle` | clocked to steady state, held in p2, a 0.8 Vppd reference step each way with the final value 10 us on; the rising step again with the feedforward pair's tail pulled off | `t01_ns`, `t01_rise_ns`, `t01_fall_ns`, `t01_noff_ns`, `slew_ns` |
+| `ffoffset` | as `settle`, with 8.4 mV forced in series with one feedforward device, each sign | `t01_ns`, `ff_split_mv`, `ff_vsd_min_mv` |
+| `dcgain` | held in p2, the sum nodes servoed through 1e16 H so the amplifier runs open at DC; vod at 0 and +-0.5 V | `a0_db`, `a1v_db` |
+| `loop` | held in p2, Tian's double injection between the network's sum nodes and the input pair's gates | `pm_deg`, `fc_mhz`, `t0_db` |
+| `cmloop` | a +10 mV vocm step while clocked; then held in p2, double injection at the CMFB's mirror node | `pm_deg`, `cm_step_sign`, `cm_gain` |
+| `noise` | .noise held in p2, referred to the input | `vn_nv` (1 MHz), `vn_100k_nv`, `vn_10m_nv` |
+| `power` | the running stage at tt | `p_mw` |
+| `startup` | from the supply ramp to a correct sample with the output CM within 10 mV | `t_ns`, `cm_err_mv` |
+| `offset` | zero input, clocked; vod over the stage gain | `vos_mv` |
+| `switch` | the TGs of `todra_sc` at mid-rail, and Cs | `ron_fb_ohm`, `ron_in_ohm`, `ron_rst_ohm` |
+| `clkgen` | the clock generator alone, its outputs loaded by 0.5 pF of switch gates | `gap12_max_ns`, `gap21_max_ns`, `early_max_ns` |
+
+CPU seconds of one ngspice thread, as each deck prints them (`rusage time`) in the run
+above; the budget is the plan's (2 min for a settling run, 1 min for the others):
 
 BENCH_TABLE
 
