@@ -3,7 +3,10 @@ TODRA gain-of-2 stage, supply power while clocked
 * SEQUENCE
 * Clocked at 25 MHz from the supply ramp; the input alternates between +0.2 and -0.2 V
 * (differential) each period, so the output swings +-0.4 V. Power and current are averaged over
-* the ten periods from 1 us on. Vdd feeds everything on the die, the clock generator included.
+* the ten periods from 10 us on. Vdd feeds everything on the die, the clock generator included.
+* The M3 gates reach their bias vbp3 only through R2 (C2 + Cgs3), about 1.8 us, and start
+* from ground: at 1 us they sit about 0.1 V low and M3 carries 3.5 times its current, so
+* the average waits more than five of those time constants.
 .param tr=100p
 
 * SUPPLY AND REFERENCES
@@ -46,17 +49,24 @@ Clp voutp 0 0.5p
 Cln voutn 0 0.5p
 
 .options method=gear reltol=1e-3
-.save v(vdd) i(Vdd) v(voutp) v(voutn)
+.save v(vdd) i(Vdd) v(voutp) v(voutn) v(xdut.xota.gn) v(xdut.xota.gp) v(xdut.xota.vbp3)
 
 .control
 set num_threads=1
-tran 20p 1.41u 0 2n
+tran 20p 10.41u 0 2n
 let pdd = -v(vdd)*i(Vdd)
 let idd = -i(Vdd)
+let gof = 0.5*(v(xdut.xota.gn) + v(xdut.xota.gp)) - v(xdut.xota.vbp3)
 let pav = -1
 let iav = -1
-meas tran pav avg pdd from=1u to=1.4u
-meas tran iav avg idd from=1u to=1.4u
+let gav = 99
+meas tran pav avg pdd from=10u to=10.4u
+meas tran iav avg idd from=10u to=10.4u
+meas tran gav avg gof from=10u to=10.4u
+if gav < 99
+  let gmv = 1e3*gav
+  echo "power: M3 gates $&gmv mV from vbp3 on average over the window"
+end
 
 * FIGURES
 if (pav > 0) & (iav > 0)

@@ -130,7 +130,9 @@ otherwise. Cases D1 to D3 record where the first-cut circuit departs from the pl
      - Not built yet: the control logic does not exist. Measured here: with the clock
        running from power-up the samples are correct 320 ns after the supply ramp at tt
        and 760 ns at ss_cold (``startup``, whole ``signoff run``, commit 99e3af7), while M3's gates
-       still creep towards vbp3 (R2 (C2 + Cgs3) near 1.5 us); the loop absorbs it.
+       still creep towards vbp3 (R2 (C2 + Cgs3) near 1.8 us; 1 us after the ramp they sit
+       about 0.1 V low and M3 carries 3.5 times its current, scratch probe of ``power``);
+       the loop absorbs it.
        The logic's hold must outlast this, or switch M3's gates to vbp3 (listed).
      - ``startup`` (power-up only); logic case pending
    * - S4

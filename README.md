@@ -29,7 +29,7 @@ One half shown; the circuit is fully differential.
 | cell | contents |
 |---|---|
 | `todra_bias` | 20 uA diode (cascoded), mirrors for the tails, folding sources, cascode biases, vbp3 for M3, vcmref for the CMFB |
-| `todra_fc` | PMOS input pair (200 uA tail), NMOS folded cascode, PMOS cascode loads, Rx as two 300 kohm rppd halves |
+| `todra_fc` | PMOS input pair (tail mirrored 10:1 from the 20 uA bias; measured current in the targets table below), NMOS folded cascode, PMOS cascode loads, Rx as two 300 kohm rppd halves |
 | `todra_out` | M2 (NMOS common source), M3 (PMOS load, gate from the feedforward network), Cc = 0.65 pF, Rz = 1.2 kohm |
 | `todra_ff` | PMOS pair (100 uA tail), NMOS loads with rppd CM sense, R1/C1 low-pass, C2 and R2 high-pass to M3's gate |
 | `todra_cmfb` | switched-capacitor CMFB, cascoded control device, 1:1 PMOS mirror onto the fc loads |
@@ -62,7 +62,8 @@ with estimated wire loads, commit COMMIT. Mismatch rows use fixed seeds at tt.
 RESULTS_TABLE
 
 The settling rows of the specification are for the extracted core; until it is drawn they
-are judged on the schematic.
+are judged on the schematic. The tables below were printed by
+`python3 tools/results_table.py build/signoff/todra/spec/table.md COMMIT` after that run.
 
 Further figures from the same run:
 
@@ -73,13 +74,16 @@ and the tail current at zero output):
 
 TARGETS_TABLE
 
+FF_SENTENCE
+
 ## Running
 
 On a fresh machine of this project's kind (the kit, ngspice 45 and `signoff` come with it):
 
 ```
-make          # the whole stage at tt, clocked, printing its figures
+make          # the whole stage at tt, clocked, printing its figures (about 8 min)
 make test     # what CI runs: signoff run on signoff/todra.toml, then signoff/pending
+              # (about 18 min on 8 cores)
 ```
 
 `make bench-NAME CORNER=ss_hot` runs one bench at one corner. The project needs the
@@ -106,7 +110,7 @@ mismatch samples and `offset` 30, at tt.
 | `loop` | held in p2, Tian's double injection between the network's sum nodes and the input pair's gates | `pm_deg`, `fc_mhz`, `t0_db` |
 | `cmloop` | a +10 mV vocm step while clocked; then held in p2, double injection at the CMFB's mirror node | `pm_deg`, `cm_step_sign`, `cm_gain` |
 | `noise` | .noise held in p2, referred to the input | `vn_nv` (1 MHz), `vn_100k_nv`, `vn_10m_nv` |
-| `power` | the running stage at tt | `p_mw` |
+| `power` | the clocked stage with a +-0.4 V output swing each period, averaged over ten periods from 10 us on | `p_mw` |
 | `startup` | from the supply ramp to a correct sample with the output CM within 10 mV | `t_ns`, `cm_err_mv` |
 | `offset` | zero input, clocked; vod over the stage gain | `vos_mv` |
 | `switch` | the TGs of `todra_sc` at mid-rail, and Cs | `ron_fb_ohm`, `ron_in_ohm`, `ron_rst_ohm` |

@@ -141,3 +141,16 @@ benches), on the schematic, on the working tree before the commit named.
   stiff.
 - Fix: during the transient each feed is 1e15 ohm and 1 pH; `alter` sets 1e-3 ohm and
   1e16 H before .op, .ac and .noise.
+
+## Power read before the output stage had settled
+- Seen: `power` at commit 85d7a89 read 2.55 mW at tt, 4.12 mW at ff_cold and 1.41 mW at
+  ss_cold, a spread much wider than the bias currents'. A scratch copy of that run with
+  the device currents saved (tt) showed M3 at 677 uA against its 190 uA, its gates 108 mV
+  below vbp3, in the window 1 to 1.4 us after the supply ramp.
+- Cause: the M3 gates reach vbp3 only through R2 (C2 + Cgs3), about 1.8 us, starting from
+  ground; the bench averaged too early.
+- Fix: the average is taken from 10 us on, where the gates sit within 2 mV of vbp3:
+  1.49 mW at tt (`signoff sim power --corner tt`, commit 85d7a89 cells). The `offset`
+  bench reads its samples at 1 us as well; it is listed, not fixed (its 30 samples at
+  10 us would take about 2.5 CPU hours).
+
