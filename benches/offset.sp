@@ -1,15 +1,19 @@
 TODRA stage input offset under mismatch
 
 * SEQUENCE
-* Input and references at zero differential; the stage is clocked from the supply ramp
-* for 25 periods and vod is read 0.3 ns before the end of p2 in the last 4.
+* Input and references at zero differential; the supply is up from the start, so the run
+* begins at the operating point and the stage is clocked for 25 periods; vod is read 0.3 ns
+* before the end of p2 in the last 4. Starting at the operating point puts the M3 gates at
+* vbp3 at once: after a supply ramp they creep there through R2 (C2 + Cgs3), about 1.8 us,
+* and are still about 0.1 V low at 1 us. Four tt samples from this start came within
+* 0.07 mV of the same samples clocked for 250 periods (10 us) from a ramp (doc/failures.md).
 * The flip-around stage with bottom-plate sampling does not auto-zero the amplifier, so
 * vod = -(1 + (Cs + Cp)/Cf) Vos_amp plus switch charge mismatch; vos_mv is vod over the
 * stage gain of 2, the offset referred to the stage input.
 .param tr=100p
 
 * SUPPLY AND REFERENCES
-Vdd vdds 0 pwl(0 0 100n {vdd})
+Vdd vdds 0 {vdd}
 Rdd vdds vdd 0.5
 Vocm vocms 0 {vdd/2}
 Rocm vocms vocm 50

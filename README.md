@@ -96,7 +96,8 @@ the pending list.
 Each bench is a plain ngspice deck under `benches/` that prints its figures as
 `name = value`, and prints no figure when a measure finds nothing. Clock, references,
 input and bias come through source impedances (50 ohm, and 10 Mohm with 1 pF for the bias
-current), with 100 ps edges, the supply ramps from zero, and the outputs carry the next
+current), with 100 ps edges, the supply ramps from zero (`offset` alone starts at the operating
+point with the supply up, see its header), and the outputs carry the next
 stage's 0.5 pF per side. Held-phase and small-signal benches first clock the stage to its
 steady state. Every bench runs at the four corners; `settle` also runs 10 fixed-seed
 mismatch samples and `offset` 30, at tt.

@@ -151,6 +151,11 @@ benches), on the schematic, on the working tree before the commit named.
   ground; the bench averaged too early.
 - Fix: the average is taken from 10 us on, where the gates sit within 2 mV of vbp3:
   1.49 mW at tt (`signoff sim power --corner tt`, commit 85d7a89 cells). The `offset`
-  bench reads its samples at 1 us as well; it is listed, not fixed (its 30 samples at
-  10 us would take about 2.5 CPU hours).
+  bench read its samples at 1 us after a ramp as well. It now starts at the operating
+  point with the supply up, which puts the M3 gates at vbp3 at once: four tt samples
+  (`signoff sim offset --corner tt --samples 4`, scratch copies of commit f574471) read
+  -0.617, -3.473, 0.271 and -4.662 mV from that start and -0.624, -3.527, 0.274 and
+  -4.730 mV after 250 periods (10 us) from a ramp, within 0.07 mV, at 40 s against 350 s
+  of CPU a sample. The same start does not serve `power`: at 1 us the M3 gates still sat
+  15 mV below vbp3 and the power read 1.60 mW against 1.49, so that bench keeps its 10 us.
 
