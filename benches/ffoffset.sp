@@ -21,7 +21,7 @@ TODRA stage, 0.1% settling of a 0.8 Vppd step with an offset forced at the feedf
 .csparam ts1={th + 10u}
 .csparam ts2={ts1 + 10.01u}
 .csparam tr=100p
-.csparam tmx=1n
+.csparam tmx=10n
 
 * SUPPLY AND REFERENCES
 Vdd vdds 0 pwl(0 0 100n {vdd})
@@ -62,7 +62,10 @@ Clp voutp 0 0.5p
 Cln voutn 0 0.5p
 
 * TIME STEP
-* as the settle bench: a breakpoint every 50 ps in the 80 ns after each step
+* as the settle bench: steps up to 10 ns in the holds, a breakpoint every 1 ns midway
+* between the clock's edges while clocked, and every 50 ps in the 80 ns after each step
+Vbk0 bk0 0 pulse(0 1 0.5n 1n 1n 0 2n {ceil(th/2n)+1})
+Rbk0 bk0 0 1k
 Vbk1 bk1 0 pulse(0 1 {ts1} 50p 50p 50p 200p 400)
 Rbk1 bk1 0 1k
 Vbk2 bk2 0 pulse(0 1 {ts2} 50p 50p 50p 200p 400)

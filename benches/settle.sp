@@ -16,7 +16,7 @@ TODRA stage, 0.1% settling of a 0.8 Vppd step held in p2
 .csparam ts1={th + 10u}
 .csparam ts2={ts1 + 10.01u}
 .csparam tr=100p
-.csparam tmx=1n
+.csparam tmx=10n
 
 * SUPPLY AND REFERENCES
 Vdd vdds 0 pwl(0 0 100n {vdd})
@@ -62,8 +62,15 @@ Cln voutn 0 0.5p
 Rffoff xdut.xota.xff.ftail 0 1e12
 
 * TIME STEP
-* tmax 1 ns: 5 ns stops with "timestep too small" at a clock edge at ff_cold.
-* These dummy sources put a breakpoint every 50 ps in the 80 ns after each step.
+* The step may grow to 10 ns (tmx) in the holds, where nothing moves faster than the M3
+* gates' microseconds. While clocked, Vbk0 puts a breakpoint every 1 ns, midway between the
+* clock's edges: a 5 ns limit there stopped with "timestep too small" at a clock edge at
+* ff_cold, and so did breakpoints on the edges themselves (ffoffset, tt). Against a 1 ns
+* limit throughout, this cut the CPU time by about a third and left every figure of this
+* bench unchanged at the four corners (doc/failures.md).
+* Vbk1 and Vbk2 put a breakpoint every 50 ps in the 80 ns after each step.
+Vbk0 bk0 0 pulse(0 1 0.5n 1n 1n 0 2n {ceil(th/2n)+1})
+Rbk0 bk0 0 1k
 Vbk1 bk1 0 pulse(0 1 {ts1} 50p 50p 50p 200p 400)
 Rbk1 bk1 0 1k
 Vbk2 bk2 0 pulse(0 1 {ts2} 50p 50p 50p 200p 400)

@@ -71,6 +71,11 @@ benches), on the schematic, on the working tree before the commit named.
 - Fix so far: reltol 1e-3 (moves err_pct by 0.008 % against 1e-4). The holds are the
   plan's 5/wp1 (10 us), since 100-period holds read less than half the memory (0.023
   against 0.055 % at tt). Over budget; listed.
+- Tried again with the 250-period holds (`signoff sim stage --corner tt`, scratch copies
+  of commit 06b0e55): a 1 ns limit saved 35 % of the CPU time but read err_pct 0.133
+  against 0.137 %, memory_pct 0.058 against 0.055 % and t01_clocked_ns 8.96 against 7.68;
+  breakpoints every 0.4 ns in the periods that are read gave the same three figures, so
+  the change comes from the clocked holds, not from reading. Kept at 200 ps.
 
 ## Common-mode loop ringing at 140 MHz
 - Seen: `cmloop` at b999419's parent (phase margin 11 to 26 deg at the four corners), and a
@@ -159,3 +164,22 @@ benches), on the schematic, on the working tree before the commit named.
   of CPU a sample. The same start does not serve `power`: at 1 us the M3 gates still sat
   15 mV below vbp3 and the power read 1.60 mW against 1.49, so that bench keeps its 10 us.
 
+## Whole CI run over its 30 minutes
+- Seen: `.ci/run` on a clean clone at commit 06b0e55 took 30 min 23 s on 8 cores (the spec
+  check 1822 s), against 17 min 51 s at commit 85d7a89. The same decks took about twice the
+  CPU seconds (stage 845 against 422 s at tt): the run shares this machine's cores with its
+  host, and the power bench's 10 us had been added.
+- Cause: `settle` (14 runs) and `ffoffset` (4) held the step limit at 1 ns through their
+  10 us holds, where nothing moves faster than the M3 gates' microseconds: about 50 us of
+  simulated time a run at 1 ns.
+- Fix: steps up to 10 ns in the holds, with a breakpoint every 1 ns while clocked, midway
+  between the clock's edges (on the edges themselves `ffoffset` stopped with "timestep too
+  small" at tt). At the four corners `settle` printed the same figures as before to the
+  last digit, and `ffoffset` the same settling times, with `ff_split_mv` and
+  `ff_vsd_min_mv` within 0.02 mV; CPU time fell by about a third (273 against 426 s for
+  `settle` at tt, 318 against 417 s for `ffoffset`; `signoff sim` of each bench at each
+  corner, eight at once, scratch copies of the working tree after commit 06b0e55, against
+  that commit's CI run).
+- Not taken: the offset bench clocked for 12 periods instead of 25 (half its CPU time)
+  read four tt samples up to 0.016 mV away from the 25-period ones, and further still from
+  the 250-period ones; `stage` at a 1 ns limit (see above).
