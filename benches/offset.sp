@@ -48,7 +48,9 @@ Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk vdd 0 todra_stage
 Clp voutp 0 0.5p
 Cln voutn 0 0.5p
 
-.options method=gear reltol=1e-4
+* reltol 1e-3: four tt samples read within 0.003 mV of reltol 1e-4, with 37 % fewer time
+* points (doc/failures.md)
+.options method=gear reltol=1e-3
 .save v(voutp) v(voutn)
 
 .control

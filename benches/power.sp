@@ -1,16 +1,18 @@
 TODRA gain-of-2 stage, supply power while clocked
 
 * SEQUENCE
-* Clocked at 25 MHz from the supply ramp; the input alternates between +0.2 and -0.2 V
-* (differential) each period, so the output swings +-0.4 V. Power and current are averaged over
-* the ten periods from 10 us on. Vdd feeds everything on the die, the clock generator included.
-* The M3 gates reach their bias vbp3 only through R2 (C2 + Cgs3), about 1.8 us, and start
-* from ground: at 1 us they sit about 0.1 V low and M3 carries 3.5 times its current, so
-* the average waits more than five of those time constants.
+* The supply is up from the start, so the run begins at the operating point, and the stage is
+* clocked at 25 MHz; the input alternates between +0.2 and -0.2 V (differential) each period,
+* so the output swings +-0.4 V. Power and current are averaged over the ten periods from 6 us
+* on. Vdd feeds everything on the die, the clock generator included.
+* The M3 gates follow their bias vbp3 only through R2 (C2 + Cgs3), about 2 us. After a supply
+* ramp they start from ground (at 1 us they sit about 0.1 V low and M3 carries 3.5 times its
+* current); from the operating point the clocking first pulls them 15 mV low, and at 6 us
+* they sit 1.4 mV low and the power reads 0.6 % above its value at 10 us (doc/failures.md).
 .param tr=100p
 
 * SUPPLY AND REFERENCES
-Vdd vdds 0 pwl(0 0 100n {vdd})
+Vdd vdds 0 {vdd}
 Rdd vdds vdd 0.5
 Vocm vocms 0 {vdd/2}
 Rocm vocms vocm 50
@@ -53,16 +55,16 @@ Cln voutn 0 0.5p
 
 .control
 set num_threads=1
-tran 20p 10.41u 0 2n
+tran 20p 6.41u 0 2n
 let pdd = -v(vdd)*i(Vdd)
 let idd = -i(Vdd)
 let gof = 0.5*(v(xdut.xota.gn) + v(xdut.xota.gp)) - v(xdut.xota.vbp3)
 let pav = -1
 let iav = -1
 let gav = 99
-meas tran pav avg pdd from=10u to=10.4u
-meas tran iav avg idd from=10u to=10.4u
-meas tran gav avg gof from=10u to=10.4u
+meas tran pav avg pdd from=6u to=6.4u
+meas tran iav avg idd from=6u to=6.4u
+meas tran gav avg gof from=6u to=6.4u
 if gav < 99
   let gmv = 1e3*gav
   echo "power: M3 gates $&gmv mV from vbp3 on average over the window"

@@ -96,8 +96,8 @@ the pending list.
 Each bench is a plain ngspice deck under `benches/` that prints its figures as
 `name = value`, and prints no figure when a measure finds nothing. Clock, references,
 input and bias come through source impedances (50 ohm, and 10 Mohm with 1 pF for the bias
-current), with 100 ps edges, the supply ramps from zero (`offset` alone starts at the operating
-point with the supply up, see its header), and the outputs carry the next
+current), with 100 ps edges, the supply ramps from zero (`offset` and `power` start at the
+operating point with the supply up, see their headers), and the outputs carry the next
 stage's 0.5 pF per side. Held-phase and small-signal benches first clock the stage to its
 steady state. Every bench runs at the four corners; `settle` also runs 10 fixed-seed
 mismatch samples and `offset` 30, at tt.
@@ -111,7 +111,7 @@ mismatch samples and `offset` 30, at tt.
 | `loop` | held in p2, Tian's double injection between the network's sum nodes and the input pair's gates | `pm_deg`, `fc_mhz`, `t0_db` |
 | `cmloop` | a +10 mV vocm step while clocked; then held in p2, double injection at the CMFB's mirror node | `pm_deg`, `cm_step_sign`, `cm_gain` |
 | `noise` | .noise held in p2, referred to the input | `vn_nv` (1 MHz), `vn_100k_nv`, `vn_10m_nv` |
-| `power` | the clocked stage with a +-0.4 V output swing each period, averaged over ten periods from 10 us on | `p_mw` |
+| `power` | the clocked stage with a +-0.4 V output swing each period, averaged over ten periods from 6 us on | `p_mw` |
 | `startup` | from the supply ramp to a correct sample with the output CM within 10 mV | `t_ns`, `cm_err_mv` |
 | `offset` | zero input, clocked; vod over the stage gain | `vos_mv` |
 | `switch` | the TGs of `todra_sc` at mid-rail, and Cs | `ron_fb_ohm`, `ron_in_ohm`, `ron_rst_ohm` |

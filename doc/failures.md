@@ -161,25 +161,48 @@ benches), on the schematic, on the working tree before the commit named.
   (`signoff sim offset --corner tt --samples 4`, scratch copies of commit f574471) read
   -0.617, -3.473, 0.271 and -4.662 mV from that start and -0.624, -3.527, 0.274 and
   -4.730 mV after 250 periods (10 us) from a ramp, within 0.07 mV, at 40 s against 350 s
-  of CPU a sample. The same start does not serve `power`: at 1 us the M3 gates still sat
-  15 mV below vbp3 and the power read 1.60 mW against 1.49, so that bench keeps its 10 us.
+  of CPU a sample.
+- Since: `power` also starts at the operating point. From there the clocking first pulls
+  the M3 gates 15 mV below vbp3, and they come back with about 2 us: a scratch copy of the
+  bench at tt (commit efa051d) averaged over 0.4 us from 1, 2, 3, 4, 5, 6, 8 and 10 us and
+  read the gates 15.5, 9.5, 5.9, 3.7, 2.3, 1.4, 0.5 and 0.1 mV low, the power 1.596, 1.552,
+  1.526, 1.510, 1.500, 1.494, 1.487 and 1.485 mW. The ramp-started average at 10 us
+  (1.495 mW) was thus 0.7 % high as well. The bench now averages from 6 us on, 0.6 %
+  above the 10 us figure, at 60 % of the simulated time.
 
 ## Whole CI run over its 30 minutes
 - Seen: `.ci/run` on a clean clone at commit 06b0e55 took 30 min 23 s on 8 cores (the spec
   check 1822 s), against 17 min 51 s at commit 85d7a89. The same decks took about twice the
-  CPU seconds (stage 845 against 422 s at tt): the run shares this machine's cores with its
-  host, and the power bench's 10 us had been added.
+  CPU seconds (stage 845 against 422 s at tt), for a reason not traced on this machine; the
+  power bench's 10 us had also been added. The spec check's time is close to the sum of
+  the runs' CPU seconds over 8, so every bench's share counts.
 - Cause: `settle` (14 runs) and `ffoffset` (4) held the step limit at 1 ns through their
   10 us holds, where nothing moves faster than the M3 gates' microseconds: about 50 us of
   simulated time a run at 1 ns.
-- Fix: steps up to 10 ns in the holds, with a breakpoint every 1 ns while clocked, midway
-  between the clock's edges (on the edges themselves `ffoffset` stopped with "timestep too
-  small" at tt). At the four corners `settle` printed the same figures as before to the
-  last digit, and `ffoffset` the same settling times, with `ff_split_mv` and
-  `ff_vsd_min_mv` within 0.02 mV; CPU time fell by about a third (273 against 426 s for
-  `settle` at tt, 318 against 417 s for `ffoffset`; `signoff sim` of each bench at each
-  corner, eight at once, scratch copies of the working tree after commit 06b0e55, against
-  that commit's CI run).
+- First fix (commit efa051d): steps up to 10 ns in the holds, with a breakpoint every 1 ns
+  while clocked, midway between the clock's edges (on the edges themselves `ffoffset`
+  stopped with "timestep too small" at tt). At the four corners `settle` printed the same
+  figures as before to the last digit, and `ffoffset` the same settling times, with
+  `ff_split_mv` and `ff_vsd_min_mv` within 0.02 mV; CPU time fell by about a third (273
+  against 426 s for `settle` at tt, 318 against 417 s for `ffoffset`; `signoff sim` of each
+  bench at each corner, eight at once, scratch copies of the working tree after commit
+  06b0e55, against that commit's CI run). The clean-clone CI run of commit efa051d took
+  28 min 10 s: still too close to 30.
+- Not kept, after "timestep too small" at a clock edge 140 or 460 ns into the run, at tt,
+  each with "trouble with node vdd" (scratch copies, each deck run alone): breakpoints on
+  the clock's edges themselves (`ffoffset`); breakpoints every 0.5 ns off the edges
+  (`ffoffset`, while `settle` ran at all four corners); a variant of `settle` with a bench
+  switch that turns the FF pair off in the hold in place of its second run from the ramp
+  (with the 1 ns breakpoints, and again with rshunt = 1e12 ohm added). Raising itl4 to 40
+  or 100 did not help; rshunt let the 0.5 ns `ffoffset` run through its first 1.6 us but not the
+  switch variant. The committed decks are deterministic and ran at every corner and sample
+  of CI, but this transient sits near a convergence edge that a small change of a deck can
+  cross; the cause is not traced (listed as `transient_convergence`). The switch variant
+  also moved `t01_noff_ns` by up to 0.21 ns (18.21 against 18.42 ns at ss_hot), since it
+  keeps the sum nodes' charge of the pair-on state.
+- Second fix: `offset` at reltol 1e-3 (four tt samples within 0.003 mV of reltol 1e-4, with
+  37 % fewer time points: 7785 against 12304) and `power` from the operating point,
+  averaged from 6 us (see "Power read before the output stage had settled").
 - Not taken: the offset bench clocked for 12 periods instead of 25 (half its CPU time)
   read four tt samples up to 0.016 mV away from the 25-period ones, and further still from
   the 250-period ones; `stage` at a 1 ns limit (see above).
