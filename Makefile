@@ -1,5 +1,4 @@
 CONFIG := signoff/todra.toml
-BENCHES := stage settle dcgain loop cmloop noise power startup offset switch clkgen
 
 .PHONY: all stage test bench-% clean
 

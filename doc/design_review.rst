@@ -134,7 +134,10 @@ otherwise. Cases D1 to D3 record where the first-cut circuit departs from the pl
        about 0.1 V low and M3 carries 3.5 times its current, scratch probe of ``power``);
        the loop absorbs it.
        The logic's hold must outlast this, or switch M3's gates to vbp3 (listed).
-     - ``startup`` (power-up only); logic case pending
+       The same creep had misled two benches: ``power`` averaged at 1 us (2.55 mW at tt,
+       against 1.49) and ``offset`` read at 1 us. Both now start at the operating point
+       with the supply up; ``power`` averages from 6 us on (``doc/failures.md``).
+     - ``startup`` (power-up only); logic case pending; ``power``, ``offset``
    * - S4
      - 16 samples are too short to see the slow state.
      - moderate
