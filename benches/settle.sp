@@ -67,7 +67,9 @@ Rffoff xdut.xota.xff.ftail 0 1e12
 * clock's edges: a 5 ns limit there stopped with "timestep too small" at a clock edge at
 * ff_cold, and so did breakpoints on the edges themselves (ffoffset, tt). Against a 1 ns
 * limit throughout, this cut the CPU time by about a third and left every figure of this
-* bench unchanged at the four corners (doc/failures.md).
+* bench unchanged at the four corners (doc/failures.md). Variants of these breakpoints, and
+* of this deck, stopped at an early clock edge: rerun every corner after a change here
+* (transient_convergence in signoff/pending).
 * Vbk1 and Vbk2 put a breakpoint every 50 ps in the 80 ns after each step.
 Vbk0 bk0 0 pulse(0 1 0.5n 1n 1n 0 2n {ceil(th/2n)+1})
 Rbk0 bk0 0 1k
