@@ -1,28 +1,32 @@
-.subckt todra_bias ibias vbp vbnc vbpc vbp3 vcmref vdd vss
+.subckt todra_bias ibias vbp vbnc vbpc vbp3 vbi vcmref vdd vss
 
 * INPUT DIODE
 * The cascode holds the diode's drain at the fold node's voltage, so the folding sources
 * and the tail mirror keep their ratio over the corners.
-XMB1 d1 ibias vss vss sg13_lv_nmos w=22u l=2u ng=2 as=7.48p ad=4.18p ps=45.36u pd=22.76u ; 20 uA, the folding sources' current density
+XMB1 d1 ibias vss vss sg13_lv_nmos w=8.4u l=2u ng=2 as=2.856p ad=1.596p ps=18.16u pd=9.08u ; 20 uA, the folding sources' current density
 XMB1C ibias vbnc d1 vss sg13_lv_nmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u ; current density of the fc cascodes
 CWB ibias vss 20f ; wire estimate to the pad side
 
 * TAIL BIAS
-XMB2 d2 ibias vss vss sg13_lv_nmos w=22u l=2u ng=2 as=7.48p ad=4.18p ps=45.36u pd=22.76u
+XMB2 d2 ibias vss vss sg13_lv_nmos w=8.4u l=2u ng=2 as=2.856p ad=1.596p ps=18.16u pd=9.08u
 XMB2C vbp vbnc d2 vss sg13_lv_nmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 XMB3 vbp vbp vdd vdd sg13_lv_pmos w=12.8u l=0.5u ng=2 as=4.352p ad=2.432p ps=26.96u pd=13.56u ; 20 uA, 1:10 of the main tail, 1:5 of the FF tail
 
 * OUTPUT STAGE PMOS BIAS
-* Feeds R2, which sets the DC gate voltage of M3.
-XMB4 vbp3 ibias vss vss sg13_lv_nmos w=22u l=2u ng=2 as=7.48p ad=4.18p ps=45.36u pd=22.76u
-XMB5 vbp3 vbp3 vdd vdd sg13_lv_pmos w=12u l=0.45u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; 20 uA, 1:10 of M3
+XMB4 vbp3 ibias vss vss sg13_lv_nmos w=8.4u l=2u ng=2 as=2.856p ad=1.596p ps=18.16u pd=9.08u
+XMB5 vbp3 vbp3 vdd vdd sg13_lv_pmos w=10u l=0.8u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 20 uA, 1:20 of M3
+
+* INJECTION GATE BIAS
+* 20 uA into a poly resistor: vbi near 0.15 V keeps the injection tail in saturation
+XMB12 vbi vbp vdd vdd sg13_lv_pmos w=12.8u l=0.5u ng=2 as=4.352p ad=2.432p ps=26.96u pd=13.56u
+XRB1 vbi vss vss rppd w=1u l=28.6u b=0 ; 7.5 kohm
 
 * NMOS CASCODE BIAS
 XMB6 vbnc vbp vdd vdd sg13_lv_pmos w=12.8u l=0.5u ng=2 as=4.352p ad=2.432p ps=26.96u pd=13.56u
-XMB7 vbnc vbnc vss vss sg13_lv_nmos w=1.4u l=1u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u ; narrow diode, about 0.6 V at 20 uA
+XMB7 vbnc vbnc vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; narrow diode, about 0.6 V at 20 uA
 
 * PMOS CASCODE BIAS
-XMB8 vbpc ibias vss vss sg13_lv_nmos w=22u l=2u ng=2 as=7.48p ad=4.18p ps=45.36u pd=22.76u
+XMB8 vbpc ibias vss vss sg13_lv_nmos w=8.4u l=2u ng=2 as=2.856p ad=1.596p ps=18.16u pd=9.08u
 XMB9 vbpc vbpc vdd vdd sg13_lv_pmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; narrow diode, about vdd - 0.78 V at 20 uA
 
 * CMFB REFERENCE

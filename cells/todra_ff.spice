@@ -1,38 +1,36 @@
-.subckt todra_ff sump sumn gp gn vbp vbp3 vdd vss
+.subckt todra_ff sump sumn fp fn vbp vbi vdd vss
 
-* TAIL
-XM10 ftail vbp vdd vdd sg13_lv_pmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u ; 100 uA, half of the main tail
+* SPLIT TAILS
+XM10A fsa vbp vdd vdd sg13_lv_pmos w=57.6u l=0.5u ng=8 as=12.96p ad=10.37p ps=75.2u pd=60.3u ; 90 uA
+XM10B fsb vbp vdd vdd sg13_lv_pmos w=57.6u l=0.5u ng=8 as=12.96p ad=10.37p ps=75.2u pd=60.3u
 
-* PAIR
-* The sump device drives gn: sump up turns M3 on the outn side on harder, as the main path does.
-XM11A fdn sump ftail ftail sg13_lv_pmos w=36u l=0.3u ng=6 as=8.64p ad=6.84p ps=50.88u pd=38.28u ; 50 uA at gm/Id 15, gm about 0.75 mS for noise
-XM11B fdp sumn ftail ftail sg13_lv_pmos w=36u l=0.3u ng=6 as=8.64p ad=6.84p ps=50.88u pd=38.28u
+* PAIR, DEGENERATED
+* at the main pair's gm/Id, so its tails keep headroom at vicm 0.30 V; Rs widens its range
+XM11A fdn sump fsa fsa sg13_lv_pmos w=86u l=0.5u ng=10 as=18.92p ad=15.48p ps=115.8u pd=89.4u
+XM11B fdp sumn fsb fsb sg13_lv_pmos w=86u l=0.5u ng=10 as=18.92p ad=15.48p ps=115.8u pd=89.4u
+XRS fsa fsb vss rppd w=1u l=4.7u b=0 ; about 1.3 kohm
 
 * NMOS LOADS WITH RESISTIVE CM SENSE
-XM12A fdn fcm vss vss sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; 50 uA, output CM one Vgs above ground
-XM12B fdp fcm vss vss sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XRCA fdn fcm vss rppd w=0.5u l=58u b=0 ; 30 kohm, sets g1 near 11 with the devices' ro
-XRCB fcm fdp vss rppd w=0.5u l=58u b=0
-
-* LOW-PASS R1 C1
-* R1 = Rx/2 and C1 plus C2 in series with Cgs3 near Cc, so the high pole tracks wz = 2/(Rx Cc).
-XR1A fdn fln vss rppd w=0.5u l=588u b=0
-XR1B fdp flp vss rppd w=0.5u l=588u b=0
-XC1A fln vss cap_cmim w=14u l=14u ; 0.3 pF
-XC1B flp vss cap_cmim w=14u l=14u
+XM12A fdn fcm vss vss sg13_lv_nmos w=11u l=1u ng=2 as=2.64p ad=1.65p ps=17.28u pd=8.8u ; 90 uA
+XM12B fdp fcm vss vss sg13_lv_nmos w=11u l=1u ng=2 as=2.64p ad=1.65p ps=17.28u pd=8.8u
+XRCA fdn fcm vss rppd w=1u l=8.2u b=0 ; about 2.2 kohm, g1 near 1.5 with the fd pole near 500 MHz
+XRCB fcm fdp vss rppd w=1u l=8.2u b=0
 
 * HIGH-PASS C2 R2
-* Low pole near 2 wp1, where settling is least sensitive to it.
-XC2A fln gn cap_cmim w=26u l=26u ; 1 pF
-XC2B flp gp cap_cmim w=26u l=26u
-XR2A gn vbp3 vss rppd w=0.5u l=2352u b=0 ; 4 Rx/2, 1.2 Mohm
-XR2B gp vbp3 vss rppd w=0.5u l=2352u b=0
+* fdn falls when sump rises; through C2 it turns the injection device on fp up
+XC2A0 fdn gfp cap_cmim w=28.8u l=28.8u
+XC2A1 fdn gfp cap_cmim w=28.8u l=28.8u
+XC2A2 fdn gfp cap_cmim w=28.8u l=28.8u
+XC2A3 fdn gfp cap_cmim w=28.8u l=28.8u
+XC2B0 fdp gfn cap_cmim w=28.8u l=28.8u
+XC2B1 fdp gfn cap_cmim w=28.8u l=28.8u
+XC2B2 fdp gfn cap_cmim w=28.8u l=28.8u
+XC2B3 fdp gfn cap_cmim w=28.8u l=28.8u
+XR2A gfp vbi vss rppd w=0.5u l=440u b=0 ; about 225 kohm
+XR2B gfn vbi vss rppd w=0.5u l=440u b=0
 
-* WIRE ESTIMATES
-CWFDN fdn vss 10f
-CWFDP fdp vss 10f
-CWFLN fln vss 10f
-CWFLP flp vss 10f
-CWGN gn vss 10f
-CWGP gp vss 10f
+* INJECTION PAIR
+XM13 itail vbp vdd vdd sg13_lv_pmos w=120u l=0.5u ng=16 as=25.2p ad=22.8p ps=150u pd=130u ; 190 uA
+XM14A fp gfp itail itail sg13_lv_pmos w=40u l=0.3u ng=8 as=9.2p ad=7.2p ps=54.6u pd=41.8u ; 95 uA, small gate: its capacitance sets the fd pole
+XM14B fn gfn itail itail sg13_lv_pmos w=40u l=0.3u ng=8 as=9.2p ad=7.2p ps=54.6u pd=41.8u
 .ends todra_ff

@@ -1,20 +1,28 @@
-.subckt todra_out xp xn gp gn outp outn vdd vss
+.subckt todra_out xp xn outp outn vbp3 vdd vss
 
 * COMMON-SOURCE DEVICES
-XM2A outn xn vss vss sg13_lv_nmos w=60u l=1u ng=10 as=13.2p ad=11.4p ps=76.4u pd=63.8u ; 190 uA at gm/Id 12: Vdsat under 0.15 V, gm2 about 2.3 mS for the output pole
-XM2B outp xp vss vss sg13_lv_nmos w=60u l=1u ng=10 as=13.2p ad=11.4p ps=76.4u pd=63.8u
+* short for fT: the output pole stays above 300 MHz at ss_hot
+XM2A outn xn vss vss sg13_lv_nmos w=16u l=0.4u ng=4 as=3.52p ad=2.88p ps=23.04u pd=17.76u ; 400 uA
+XM2B outp xp vss vss sg13_lv_nmos w=16u l=0.4u ng=4 as=3.52p ad=2.88p ps=23.04u pd=17.76u
 
-* PMOS LOADS, GATES FROM THE FEEDFORWARD NETWORK
-XM3A outn gn vdd vdd sg13_lv_pmos w=120u l=0.45u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u ; 190 uA at gm/Id 12, gm3/gm2 near 1
-XM3B outp gp vdd vdd sg13_lv_pmos w=120u l=0.45u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u
+* PMOS LOADS ON VBP3
+* long: the gate is a static bias, so L buys A2
+XM3A outn vbp3 vdd vdd sg13_lv_pmos w=200u l=0.8u ng=20 as=43.0p ad=38.0p ps=242u pd=207.6u ; 400 uA, rising slew into the load and Cc
+XM3B outp vbp3 vdd vdd sg13_lv_pmos w=200u l=0.8u ng=20 as=43.0p ad=38.0p ps=242u pd=207.6u
+XCB vbp3 vdd cap_cmim w=20u l=20u ; holds vbp3 against the CM kick through Cgd3
 
 * MILLER COMPENSATION
-XCCA ccn outn cap_cmim w=20.8u l=20.8u ; 0.65 pF, gm1/Cc near 360 MHz
-XCCB ccp outp cap_cmim w=20.8u l=20.8u
-XRZA xn ccn vss rppd w=1u l=4.6u b=0 ; about 1.2 kohm: the left-half-plane zero near the output pole
-XRZB xp ccp vss rppd w=1u l=4.6u b=0
-
-* WIRE ESTIMATES
-CWOP outp vss 20f
-CWON outn vss 20f
+* five 0.2 pF units a side
+XCCA0 ccn outn cap_cmim w=11.4u l=11.4u
+XCCA1 ccn outn cap_cmim w=11.4u l=11.4u
+XCCA2 ccn outn cap_cmim w=11.4u l=11.4u
+XCCA3 ccn outn cap_cmim w=11.4u l=11.4u
+XCCA4 ccn outn cap_cmim w=11.4u l=11.4u
+XCCB0 ccp outp cap_cmim w=11.4u l=11.4u
+XCCB1 ccp outp cap_cmim w=11.4u l=11.4u
+XCCB2 ccp outp cap_cmim w=11.4u l=11.4u
+XCCB3 ccp outp cap_cmim w=11.4u l=11.4u
+XCCB4 ccp outp cap_cmim w=11.4u l=11.4u
+XRZA xn ccn vss rppd w=1u l=2.2u b=0 ; about 0.65 kohm
+XRZB xp ccp vss rppd w=1u l=2.2u b=0
 .ends todra_out
