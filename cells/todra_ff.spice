@@ -6,9 +6,9 @@ XM10B fsb vbp vdd vdd sg13_lv_pmos w=57.6u l=0.5u ng=8 as=12.96p ad=10.37p ps=75
 
 * PAIR, DEGENERATED
 * at the main pair's gm/Id, so its tails keep headroom at vicm 0.30 V; Rs widens its range
-XM11A fdn sump fsa fsa sg13_lv_pmos w=86u l=0.5u ng=10 as=18.92p ad=15.48p ps=115.8u pd=89.4u
-XM11B fdp sumn fsb fsb sg13_lv_pmos w=86u l=0.5u ng=10 as=18.92p ad=15.48p ps=115.8u pd=89.4u
-XRS fsa fsb vss rppd w=1u l=4.7u b=0 ; about 1.3 kohm
+XM11A fdn sump fsa fsa sg13_lv_pmos w=144u l=0.3u ng=24 as=30.96p ad=27.36p ps=178.3u pd=153.1u
+XM11B fdp sumn fsb fsb sg13_lv_pmos w=144u l=0.3u ng=24 as=30.96p ad=27.36p ps=178.3u pd=153.1u
+XRS fsa fsb vss rppd w=1u l=6u b=0 ; about 1.6 kohm
 
 * NMOS LOADS WITH RESISTIVE CM SENSE
 XM12A fdn fcm vss vss sg13_lv_nmos w=11u l=1u ng=2 as=2.64p ad=1.65p ps=17.28u pd=8.8u ; 90 uA

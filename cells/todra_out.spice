@@ -2,13 +2,13 @@
 
 * COMMON-SOURCE DEVICES
 * short for fT: the output pole stays above 300 MHz at ss_hot
-XM2A outn xn vss vss sg13_lv_nmos w=16u l=0.4u ng=4 as=3.52p ad=2.88p ps=23.04u pd=17.76u ; 400 uA
-XM2B outp xp vss vss sg13_lv_nmos w=16u l=0.4u ng=4 as=3.52p ad=2.88p ps=23.04u pd=17.76u
+XM2A outn xn vss vss sg13_lv_nmos w=40u l=0.5u ng=8 as=8.8p ad=7.2p ps=54.4u pd=41.8u ; 660 uA: gm2 for the output pole
+XM2B outp xp vss vss sg13_lv_nmos w=40u l=0.5u ng=8 as=8.8p ad=7.2p ps=54.4u pd=41.8u
 
 * PMOS LOADS ON VBP3
 * long: the gate is a static bias, so L buys A2
-XM3A outn vbp3 vdd vdd sg13_lv_pmos w=200u l=0.8u ng=20 as=43.0p ad=38.0p ps=242u pd=207.6u ; 400 uA, rising slew into the load and Cc
-XM3B outp vbp3 vdd vdd sg13_lv_pmos w=200u l=0.8u ng=20 as=43.0p ad=38.0p ps=242u pd=207.6u
+XM3A outn vbp3 vdd vdd sg13_lv_pmos w=280u l=1.2u ng=28 as=60.2p ad=53.2p ps=338.8u pd=290.6u ; 660 uA, rising slew into the load and Cc
+XM3B outp vbp3 vdd vdd sg13_lv_pmos w=280u l=1.2u ng=28 as=60.2p ad=53.2p ps=338.8u pd=290.6u
 XCB vbp3 vdd cap_cmim w=20u l=20u ; holds vbp3 against the CM kick through Cgd3
 
 * MILLER COMPENSATION
