@@ -26,8 +26,8 @@ XC2B0 fdp gfn cap_cmim w=28.8u l=28.8u
 XC2B1 fdp gfn cap_cmim w=28.8u l=28.8u
 XC2B2 fdp gfn cap_cmim w=28.8u l=28.8u
 XC2B3 fdp gfn cap_cmim w=28.8u l=28.8u
-XR2A gfp vbi vss rppd w=0.5u l=440u b=0 ; about 225 kohm
-XR2B gfn vbi vss rppd w=0.5u l=440u b=0
+XR2A gfp vbi vss rppd w=0.5u l=375u b=0 ; about 195 kohm: R2 (C2 + Cgi) (1 + G) wp1 = 1 at tt
+XR2B gfn vbi vss rppd w=0.5u l=375u b=0
 
 * INJECTION PAIR
 XM13 itail vbp vdd vdd sg13_lv_pmos w=120u l=0.5u ng=16 as=25.2p ad=22.8p ps=150u pd=130u ; 190 uA
