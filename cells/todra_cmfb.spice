@@ -34,5 +34,5 @@ XN4B rb2 p2 vctl vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XMC ccd vctl vss vss sg13_lv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 60 uA at gm/Id 20: the CM error is the imbalance current over gm of this device
 * The cascode holds the control device near the replica diode\'s Vds at every supply.
 XMCC vpl vbnc ccd vss sg13_lv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-XMPD vpl vpl vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u ; equal to one fc load device, 1:1
+XMPD vpl vpl vdd vdd sg13_lv_pmos w=24u l=1u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u ; 1:3.3 of one fc load device
 .ends todra_cmfb

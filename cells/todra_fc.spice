@@ -21,8 +21,8 @@ XM5B xp vbnc fp vss sg13_lv_nmos w=48u l=0.4u ng=8 as=10.56p ad=8.64p ps=65.28u 
 * 200 uA: X rises on this branch alone once the NMOS cascode cuts off
 XM6A xn vbpc pn vdd sg13_lv_pmos w=128u l=0.5u ng=16 as=28.8p ad=24.32p ps=172.8u pd=135.4u
 XM6B xp vbpc pp vdd sg13_lv_pmos w=128u l=0.5u ng=16 as=28.8p ad=24.32p ps=172.8u pd=135.4u
-XM7A pn vpl vdd vdd sg13_lv_pmos w=80u l=0.5u ng=10 as=17.6p ad=14.4p ps=108.8u pd=82.9u ; 200 uA, set by the CMFB mirror
-XM7B pp vpl vdd vdd sg13_lv_pmos w=80u l=0.5u ng=10 as=17.6p ad=14.4p ps=108.8u pd=82.9u
+XM7A pn vpl vdd vdd sg13_lv_pmos w=80u l=1u ng=10 as=17.6p ad=14.4p ps=108.8u pd=82.9u ; 135 uA, set by the CMFB mirror; L = 1 um for flicker noise
+XM7B pp vpl vdd vdd sg13_lv_pmos w=80u l=1u ng=10 as=17.6p ad=14.4p ps=108.8u pd=82.9u
 
 * RX, TWO HALVES ACROSS X
 XRXA xp xmid vss rppd w=0.5u l=1155u b=0 ; 600 kohm

@@ -11,8 +11,8 @@ XM11B fdp sumn fsb fsb sg13_lv_pmos w=144u l=0.3u ng=24 as=30.96p ad=27.36p ps=1
 XRS fsa fsb vss rppd w=1u l=6u b=0 ; about 1.6 kohm
 
 * NMOS LOADS WITH RESISTIVE CM SENSE
-XM12A fdn fcm vss vss sg13_lv_nmos w=11u l=1u ng=2 as=2.64p ad=1.65p ps=17.28u pd=8.8u ; 90 uA
-XM12B fdp fcm vss vss sg13_lv_nmos w=11u l=1u ng=2 as=2.64p ad=1.65p ps=17.28u pd=8.8u
+XM12A fdn fcm vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 90 uA, long: low gm and flicker against the pair
+XM12B fdp fcm vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XRCA fdn fcm vss rppd w=1u l=8.2u b=0 ; about 2.2 kohm, g1 near 1.5 with the fd pole near 500 MHz
 XRCB fcm fdp vss rppd w=1u l=8.2u b=0
 
@@ -31,6 +31,6 @@ XR2B gfn vbi vss rppd w=0.5u l=375u b=0
 
 * INJECTION PAIR
 XM13 itail vbp vdd vdd sg13_lv_pmos w=120u l=0.5u ng=16 as=25.2p ad=22.8p ps=150u pd=130u ; 190 uA
-XM14A fp gfp itail itail sg13_lv_pmos w=40u l=0.3u ng=8 as=9.2p ad=7.2p ps=54.6u pd=41.8u ; 95 uA, small gate: its capacitance sets the fd pole
-XM14B fn gfn itail itail sg13_lv_pmos w=40u l=0.3u ng=8 as=9.2p ad=7.2p ps=54.6u pd=41.8u
+XM14A fp gfp itail itail sg13_lv_pmos w=60u l=0.4u ng=10 as=13.2p ad=10.8p ps=79.6u pd=60.6u ; 95 uA; its gate capacitance sets the fd pole, its area the flicker noise
+XM14B fn gfn itail itail sg13_lv_pmos w=60u l=0.4u ng=10 as=13.2p ad=10.8p ps=79.6u pd=60.6u
 .ends todra_ff
