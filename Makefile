@@ -1,6 +1,6 @@
 CONFIG := signoff/todra.toml
 
-.PHONY: all stage test bench-% clean
+.PHONY: all stage test bench-% crossings crossing-runs clean
 
 all: stage
 
@@ -14,6 +14,30 @@ test:
 	signoff run $(CONFIG); status=$$?; \
 	echo "== signoff/pending =="; cat signoff/pending; \
 	exit $$status
+
+# CROSSINGS
+# Outside CI. Every run is recorded by its exit status, so a failing bench stays in the table.
+CROSS_CONFIG := crossings/crossings.toml
+CROSS_BENCHES := switch clkgen loop dcgain cmloop
+CROSS_CORNERS := ff_hot_lowv ss_hot_highv tt_wcs tt_bcs ss_bcs ff_wcs
+CROSS_RUNS := $(foreach bench,$(CROSS_BENCHES),$(foreach corner,$(CROSS_CORNERS),build/crossings/$(bench)/$(corner).rc))
+
+crossings:
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	echo "$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo ' + changes')" > build/crossings/commit
+	$(MAKE) --no-print-directory -j3 crossing-runs
+	python3 tools/crossings_table.py build/crossings $(CROSS_CONFIG) \
+	  --benches "$(CROSS_BENCHES)" --corners "$(CROSS_CORNERS)" > build/crossings/crossings.md
+	cp build/crossings/crossings.md doc/crossings.md
+
+crossing-runs: $(CROSS_RUNS)
+
+# One ngspice process a run, three runs at once
+build/crossings/%.rc:
+	mkdir -p $(@D)
+	signoff sim $(CROSS_CONFIG) $(notdir $(@D)) --corner $(notdir $*) -j 1 --out build/crossings/$* \
+	  > build/crossings/$*.log 2>&1; echo $$? > $@
 
 clean:
 	rm -rf build
