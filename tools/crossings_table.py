@@ -43,7 +43,7 @@ def read(path):
 
 
 def run(run_dir, bench, corner):
-    """Exit status, figures in printed order, signoff's row verdicts and the first error of one run."""
+    """Exit status, figures in printed order, signoff's row verdicts and the reason of a failure."""
     base = os.path.join(run_dir, bench, corner)
     status = read(base + ".rc")
     log = read(base + ".log") or []
@@ -58,17 +58,24 @@ def run(run_dir, bench, corner):
         match = VERDICT.match(line)
         if match:
             verdicts[match.group(1)] = match.group(2)
-    error = next((line.strip() for line in deck_log + log if ERROR.search(line)), "")
-    return (int(status[0]) if status else None), figures, verdicts, error
+    prefix = f"{bench} {corner}: "
+    failures = [line.removeprefix(prefix).split("; see ")[0] for line in log
+                if "ngspice:" in line or ", not measured" in line]
+    deck_errors = [line.strip() for line in deck_log if ERROR.search(line)]
+    return (int(status[0]) if status else None), figures, verdicts, failures, deck_errors
 
 
-def result(status, figures, error):
+def result(status, figures, verdicts, failures, deck_errors):
+    missed = any(verdict.startswith("missed") for verdict in verdicts.values())
     if status is None:
         return "FAILED: no record of the run"
-    if status != 0:
-        reason = f": {error[:100]}" if error else ""
-        return f"FAILED (signoff exit {status}){reason}"
-    return "ran" if figures else "FAILED: printed no figure"
+    if failures:
+        return f"FAILED: {failures[0][:160]}"
+    if not figures:
+        return "FAILED: printed no figure"
+    if status != 0 and not missed:
+        return f"FAILED (signoff exit {status})" + (f": {deck_errors[0][:160]}" if deck_errors else "")
+    return "ran, missed a row" if missed else "ran"
 
 
 def main():
@@ -105,7 +112,7 @@ def main():
     for bench in benches:
         runs = {name: run(args.run_dir, bench, name) for name in names}
         order = []
-        for _status, figures, _verdicts, _error in runs.values():
+        for _status, figures, *_rest in runs.values():
             order += [figure for figure in figures if figure not in order]
         judged = {}
         for row in rows:
@@ -119,11 +126,11 @@ def main():
                 print(f"- `{bench}.{figure}`: {limit(row)} (row `{row['name']}`)")
         if judged:
             print()
-        print("| crossing | result | " + " | ".join(order) + " | run |")
+        print("| crossing | result | " + "".join(figure + " | " for figure in order) + "run |")
         print("|---|---|" + "---|" * len(order) + "---|")
         for name in names:
-            status, figures, verdicts, error = runs[name]
-            cells = [result(status, figures, error)]
+            status, figures, verdicts, failures, deck_errors = runs[name]
+            cells = [result(status, figures, verdicts, failures, deck_errors)]
             for figure in order:
                 text = " / ".join(f"{value:.5g}" for value in figures.get(figure, [])) or "none"
                 missed = [limit(row) for row in judged.get(figure, []) if verdicts.get(row["name"], "").startswith("missed")]
