@@ -62,7 +62,8 @@ def run(run_dir, bench, corner):
     failures = [line.removeprefix(prefix).split("; see ")[0] for line in log
                 if "ngspice:" in line or ", not measured" in line]
     deck_errors = [line.strip() for line in deck_log if ERROR.search(line)]
-    return (int(status[0]) if status else None), figures, verdicts, failures, deck_errors
+    netlists = [line.split(". ", 1)[1].split("; runs in")[0] for line in log if line.startswith("Not a sign-off. ")]
+    return (int(status[0]) if status else None), figures, verdicts, failures, deck_errors, netlists
 
 
 def result(status, figures, verdicts, failures, deck_errors):
@@ -96,10 +97,10 @@ def main():
     print("# Crossings")
     print()
     print(f"Each block's shortest bench, run once by `signoff sim {args.config} BENCH --corner NAME`")
-    print(f"on the schematic at commit {commit}, at the crossings below. These corners are not")
-    print("run in CI. A figure that misses a row of the limits is marked **missed** with the row,")
-    print("as signoff judged it at that crossing. Every run that failed or printed no figure is")
-    print("listed as FAILED.")
+    print(f"at commit {commit}, at the crossings below. These corners are not run in CI. A figure")
+    print("that misses a row of the limits is marked **missed** with the row, as signoff judged it")
+    print("at that crossing. Every run that failed or printed no figure is listed as FAILED. The")
+    print("last column names the run and the netlists that it simulated.")
     print()
     print("| crossing | process | vdd, V | temp, C | res | cap | hbt |")
     print("|---|---|---|---|---|---|---|")
@@ -129,7 +130,7 @@ def main():
         print("| crossing | result | " + "".join(figure + " | " for figure in order) + "run |")
         print("|---|---|" + "---|" * len(order) + "---|")
         for name in names:
-            status, figures, verdicts, failures, deck_errors = runs[name]
+            status, figures, verdicts, failures, deck_errors, netlists = runs[name]
             cells = [result(status, figures, verdicts, failures, deck_errors)]
             for figure in order:
                 text = " / ".join(f"{value:.5g}" for value in figures.get(figure, [])) or "none"
@@ -137,7 +138,7 @@ def main():
                 if missed:
                     text = f"**missed** {text} ({'; '.join(missed)})"
                 cells.append(text)
-            cells.append(f"{args.config} {bench} {name} {commit}")
+            cells.append(f"{args.config} {bench} {name} {commit}" + "".join(f", {text[0].lower()}{text[1:]}" for text in netlists))
             print(f"| {name} | " + " | ".join(cell.replace("|", "/") for cell in cells) + " |")
 
 
