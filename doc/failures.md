@@ -206,3 +206,43 @@ benches), on the schematic, on the working tree before the commit named.
 - Not taken: the offset bench clocked for 12 periods instead of 25 (half its CPU time)
   read four tt samples up to 0.016 mV away from the 25-period ones, and further still from
   the 250-period ones; `stage` at a 1 ns limit (see above).
+
+## Revision 3 core: DC gain 63.6 dB at tt (first sizing)
+- Seen: scratch deck of `todra_ota` held in p2 with the gain-of-2 capacitors and a 1 Gohm DC
+  servo on the sum nodes, tt, before 20d9c8e: A0 63.6 dB, A1 37.8 dB, A2 25.8 dB.
+- Cause: the NMOS half of the fold. The folding sources ran at 0.6 uA/um (Vgs 0.25 V, weak
+  inversion), where sg13_lv NMOS at L = 2 um shows an Early voltage near 1.7 V: ro 4.5 kohm
+  at 380 uA. A device sweep showed the Early voltage doubling in moderate inversion at
+  0.3 to 0.4 V of Vds. The fold node sat at 0.2 V under X near 0.5 V.
+- Fix: folding sources at 2 uA/um in 10 um fingers (the bias diode in the same fingers, so
+  the 16:1 ratio holds; narrow diode fingers had given 471 uA against 381 uA), the cascode
+  bias raised so the fold node sits near 0.3 V, main and feedforward pairs at 144/0.3 um
+  (gm/Id near 19), M3 at L = 1.2 um, Rx/2 = 600 kohm. Scratch result: 69.6 dB at tt and
+  66.2 dB at ss_hot (commit bdb698e cells).
+
+## Revision 3 core: feedforward path lost near the crossover
+- Seen: scratch deck, tt, before 20d9c8e: the crossover rose only 1.36 times with the
+  feedforward pair on, against 1 + G = 2.2.
+- Cause: the fd node's pole, 4.3 kohm of load against about 0.4 pF (the injection gates at
+  80/0.5 um and the pair's drains), sat near 100 MHz, at the crossover.
+- Fix: loads of 2.2 kohm with the pair at 90 uA a side and Rs = 1.6 kohm (g1 near 1.4), the
+  injection pair at 60/0.4 um. The crossover ratio is 1.7 to 1.9 over the corners.
+
+## Revision 3 core: phase margin read 72 deg where the step rang
+- Seen: scratch deck, tt: a voltage probe alone read 72 deg, while a 80 mV step overshot by
+  10 % and rang at about 150 MHz. Tian's double injection in the same deck read 51 deg.
+- Cause: the probe's voltage run alone assumes the gates' impedance far above the network's;
+  the two pairs load each sum node with about 0.5 pF against 1 pF of network. The real
+  margin was lost to the output pole: with Cc = 1 pF, C_X near 0.4 pF and C_out near
+  1.2 pF, wp2 = gm2 Cc/(C_X C_out + Cc (C_X + C_out)) is near 270 MHz for gm2 = 3.5 mS.
+- Fix: the scratch deck uses the double injection, as the `loop` bench does. M2 at 40/0.5 um
+  and 660 uA (M3 mirrored 30:1 from vbp3): 75 deg at tt, 0.1 % settling in 6.4 ns. The
+  pairs went back to L = 0.3 um: at L = 0.5 um their gates took the feedback factor to 0.28.
+
+## Revision 3 core: feedforward loads pushed the pair into triode at ss_hot
+- Seen: scratch deck at ss_hot with 6/3 um NMOS loads (tried for noise): fd at 0.80 V, the
+  pair's source at 0.835 V, g1 0.28, noise 25.8 nV/rtHz.
+- Cause: the long loads' Vgs at 85 C and slow process.
+- Fix: 8/2 um loads, fd at 0.63 V at ss_hot. Split tails at L = 2 um were tried in the same
+  round and carried 14 uA instead of 90 uA, since vbp comes from an L = 0.5 um diode;
+  reverted.
