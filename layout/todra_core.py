@@ -1,0 +1,503 @@
+# todra_core layout: the kit's PCells in rows, routed on Metal2 channel tracks and Metal3 taps.
+# Run from the project's root:
+#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/todra_core.py [-rd png=doc/todra_core_layout.png]
+# Devices, sizes and nets come from cells/todra_{fc,out,ff}.spice through cells/todra_core.spice.
+# Every terminal drops on Metal3 to a Metal2 track in the channel below its row; nets that
+# reach more than one channel meet on a Metal3 spine at the left edge.
+import math
+import os
+import re
+
+import pya
+
+ROOT = os.getcwd()
+GDS = os.path.join(ROOT, "build/layout/todra_core.gds")
+PNG = globals().get("png")
+
+# GRID AND ROUTING PITCHES (um)
+GRID = 0.005
+TAP = 0.8    # Metal3 tap pitch inside a unit
+TW = 0.3     # Metal2 track and Metal3 tap width
+TP = 0.6     # Metal2 track pitch
+CHM = 1.0    # channel margin to the rows
+SEG = 60.0   # longest rppd segment; longer resistors are split in series
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
+    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "Metal2.text": (10, 25),
+}
+
+
+# NETLISTS
+def read_spice(path):
+    lines = []
+    for raw in open(path):
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    subs, cur = {}, None
+    for line in lines:
+        tok = line.split()
+        key = tok[0].lower()
+        if key == ".subckt":
+            cur = subs[tok[1]] = {"ports": tok[2:], "elems": []}
+        elif key == ".ends":
+            cur = None
+        elif cur is not None and key[0] == "x":
+            nodes = [t for t in tok[1:] if "=" not in t]
+            params = dict(t.lower().split("=", 1) for t in tok[1:] if "=" in t)
+            cur["elems"].append((tok[0], nodes[:-1], nodes[-1], params))
+    return subs
+
+
+def um(text):
+    m = re.fullmatch(r"([0-9.eE+-]+)([a-zA-Z]*)", text)
+    scale = {"": 1e6, "u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}[m.group(2)[:1].lower()]
+    return float(m.group(1)) * scale
+
+
+core = read_spice(os.path.join(ROOT, "cells/todra_core.spice"))["todra_core"]
+PORTS = core["ports"]
+DEV = {}
+for inst, nodes, model, _ in core["elems"]:
+    leaf = read_spice(os.path.join(ROOT, f"cells/{model}.spice"))[model]
+    outer = dict(zip(leaf["ports"], nodes))
+    for name, enodes, emodel, p in leaf["elems"]:
+        nets = [outer.get(n, f"{inst}.{n}") for n in enodes]
+        d = {"name": name, "model": emodel, "nets": nets}
+        if emodel.startswith("sg13_lv_"):
+            d.update(w=um(p["w"]), l=um(p["l"]), ng=int(p.get("ng", "1")))
+        elif emodel == "rppd":
+            d.update(w=um(p["w"]), l=um(p["l"]))
+        elif emodel == "cap_cmim":
+            d.update(w=um(p["w"]), l=um(p["l"]))
+        DEV[name] = d
+
+
+def snap(v):
+    return round(v / GRID) * GRID
+
+
+# LAYOUT
+ly = pya.Layout()
+ly.technology_name = "sg13g2"
+ly.dbu = 0.001
+top = ly.create_cell("todra_core")
+LI = {k: ly.layer(*v) for k, v in LAYERS.items()}
+
+
+def box(layer, x1, y1, x2, y2):
+    top.shapes(LI[layer]).insert(pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
+
+
+def square(layer, x, y, s):
+    box(layer, x - s / 2, y - s / 2, x + s / 2, y + s / 2)
+
+
+def pad(layer, x, y, wx=0.36, wy=0.42):
+    box(layer, x - wx / 2, y - wy / 2, x + wx / 2, y + wy / 2)
+
+
+def pcell(name, params, x, y, rot=0):
+    cell = ly.create_cell(name, "SG13_dev", params)
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1.0, rot, False, snap(x), snap(y))))
+    return cell
+
+
+def stack12(x, y):
+    """Metal1 to Metal3 at (x, y): Via1, a Metal2 pad, Via2."""
+    pad("Metal1", x, y, 0.29, 0.29)
+    square("Via1", x, y, 0.19)
+    pad("Metal2", x, y)
+    square("Via2", x, y, 0.19)
+
+
+def stack53(x, y):
+    """Metal5 to Metal3 at (x, y): Via4, a Metal4 pad, Via3."""
+    square("Via4", x, y, 0.19)
+    pad("Metal4", x, y)
+    square("Via3", x, y, 0.19)
+
+
+def um_s(v):
+    return f"{snap(v):.3f}u".replace(".000u", "u")
+
+
+class Unit:
+    """A placed piece: width, local y extent, taps [(net, x, y)] and a drawing function."""
+
+    def __init__(self, width, ymin, ymax, taps, draw):
+        self.width, self.ymin, self.ymax, self.taps, self.draw = width, ymin, ymax, taps, draw
+
+
+# MOS UNIT
+# Active from y=0 to wf; gates joined by a poly bar below; sources (even columns) strapped on
+# Metal2 near the bottom, drains (odd columns) near the top. A dummy has every column on its gate bar.
+def mos_unit(model, wf, l, ng, d=None, g=None, s=None, rail=None, tie=None):
+    pitch = l + 0.38
+    wact = ng * pitch + 0.3
+    roles = ["g"] if rail else ["g", "s", "d"]
+    if tie:
+        roles.append("b")
+    width = snap(max(wact, len(roles) * TAP + 0.2))
+    ax = snap((width - wact) / 2)
+    x0 = (width - (len(roles) - 1) * TAP) / 2
+    tx = {r: snap(x0 + i * TAP) for i, r in enumerate(roles)}
+    ty = {"g": -0.42, "s": 0.43, "d": snap(wf - 0.43), "b": -1.4}
+    nets = {"g": rail or g, "s": s, "d": d, "b": tie}
+    pmos = model.endswith("pmos")
+
+    def draw(X, Y):
+        pcell("pmos" if pmos else "nmos", {"model": model, "w": um_s(wf * ng), "l": um_s(l), "ng": str(ng)}, X + ax, Y)
+        gates = [X + ax + i * pitch + 0.34 for i in range(ng)]
+        box("GatPoly", gates[0], Y - 0.60, gates[-1] + l, Y - 0.18)
+        for gx in gates:
+            square("Cont", gx + l / 2, Y - 0.42, 0.16)
+        cols = [X + ax + i * pitch + 0.15 for i in range(ng + 1)]
+        ends = [gates[0] + l / 2, gates[-1] + l / 2, X + tx["g"]] + (cols if rail else [])
+        box("Metal1", min(ends) - 0.2, Y - 0.57, max(ends) + 0.2, Y - 0.27)
+        stack12(X + tx["g"], Y + ty["g"])
+        if rail:
+            for cx in cols:
+                box("Metal1", cx - 0.08, Y - 0.3, cx + 0.08, Y + 0.1)
+        else:
+            for role, first in (("s", 0), ("d", 1)):
+                yv = Y + ty[role]
+                xs = cols[first::2] + [X + tx[role]]
+                for cx in cols[first::2]:
+                    pad("Metal1", cx, yv, 0.29, 0.29)
+                    square("Via1", cx, yv, 0.19)
+                box("Metal2", min(xs) - 0.2, yv - 0.18, max(xs) + 0.2, yv + 0.18)
+                square("Via2", X + tx[role], yv, 0.19)
+        if tie:
+            tie_strip(pmos, X, X + width, Y)
+            stack12(X + tx["b"], Y + ty["b"])
+            if pmos:
+                box("NWell", X - 0.4, Y - 2.2, X + width + 0.4, Y + wf + 0.4)
+
+    taps = [(nets[r], tx[r], ty[r]) for r in roles]
+    return Unit(width, -2.3, wf + 0.45, taps, draw)
+
+
+def tie_strip(nwell, x1, x2, Y):
+    """A 1 um tie from y-1.9 to y-0.9: ntap1 in the n-well, ptap1 on the substrate."""
+    length = snap(x2 - x1)
+    pcell("ntap1" if nwell else "ptap1", {"w": "1u", "l": um_s(length)}, x2, Y - 1.9, 90)
+
+
+# RESISTOR UNIT (rppd, b=0, body from y=0 to l)
+def res_unit(w, l, bot, top_net):
+    cell = ly.create_cell("rppd", "SG13_dev", {"w": um_s(w), "l": um_s(l), "b": "0"})
+    pins = sorted((s.dbbox() for s in cell.shapes(ly.layer(8, 0)).each()), key=lambda b: b.center().y)
+    yb, yt = pins[0].center().y, pins[-1].center().y
+    width = snap(w + 1.4)
+    xc = snap(0.7 + w / 2)
+
+    def draw(X, Y):
+        pcell("rppd", {"w": um_s(w), "l": um_s(l), "b": "0"}, X + 0.7, Y)
+        for yv, dx in ((yb, -0.45), (yt, 0.45)):
+            square("Via1", X + xc, Y + yv, 0.19)
+            box("Metal2", X + xc - 0.18 + min(dx, 0), Y + yv - 0.21, X + xc + 0.18 + max(dx, 0), Y + yv + 0.21)
+            square("Via2", X + xc + dx, Y + yv, 0.19)
+
+    return Unit(width, -0.8, l + 0.8, [(bot, snap(xc - 0.45), yb), (top_net, snap(xc + 0.45), yt)], draw)
+
+
+# MIM UNIT (cmim, unrotated; MIM from (0.6, 0); top plate on TopMetal1, bottom plate on Metal5)
+def cap_unit(w, l, top_net, bot):
+    width = snap(w + 1.2)
+    xb, yb = 1.1, -1.9
+    xt, yt = snap(0.6 + w - 1.2), -3.0
+
+    def draw(X, Y):
+        pcell("cmim", {"w": um_s(w), "l": um_s(l)}, X + 0.6, Y)
+        box("Metal5", X + 0.6, Y - 2.3, X + 1.6, Y - 0.5)
+        stack53(X + xb, Y + yb)
+        box("TopMetal1", X + xt - 1.0, Y - 3.7, X + xt + 1.0, Y + 2.0)
+        box("Metal5", X + xt - 0.4, Y + yt - 0.4, X + xt + 0.4, Y + yt + 0.4)
+        square("TopVia1", X + xt, Y + yt, 0.42)
+        stack53(X + xt, Y + yt)
+
+    return Unit(width, -3.9, l + 0.7, [(bot, xb, yb), (top_net, xt, yt)], draw)
+
+
+# GROUPS: one or two interleaved devices with a dummy at each end
+def split(ng, want):
+    return max(k for k in range(1, want + 1) if ng % k == 0)
+
+
+def mos_group(order, rail, tie=None, dummy_tie=None, rows=1):
+    """order: device names, one per unit (e.g. ABBA); a device's fingers are shared by its units in all rows."""
+    counts = {n: order.count(n) * rows for n in order}
+    units = []
+    first = DEV[order[0]]
+    wf, l = first["w"] / first["ng"], first["l"]
+    units.append(mos_unit(first["model"], wf, l, 1, rail=rail, tie=dummy_tie))
+    for n in order:
+        d = DEV[n]
+        dn, gn, sn, bn = d["nets"]
+        units.append(mos_unit(d["model"], d["w"] / d["ng"], d["l"], d["ng"] // counts[n], d=dn, g=gn, s=sn,
+                              tie=bn if tie else None))
+    units.append(mos_unit(first["model"], wf, l, 1, rail=rail, tie=dummy_tie))
+    return units
+
+
+def pattern(a, b, k, flip=False):
+    """k units a side, ABBA... (or BAAB... when flipped)."""
+    out = []
+    for i in range(k):
+        out += [a, b] if (i % 2 == 0) != flip else [b, a]
+    return out
+
+
+def pair_order(a, b, want, flip=False, rows=1):
+    """want units a side in each of rows rows; fewer where the fingers do not divide."""
+    k = split(DEV[a]["ng"], want * rows)
+    if k % rows:
+        raise SystemExit(f"{a}: {DEV[a]['ng']} fingers do not split over {rows} rows")
+    return pattern(a, b, k // rows, flip)
+
+
+def pair_2d(a, b, rail, tie=False, dummy_tie=None):
+    """A pair as a 2-D common centroid: ABBA over BAAB (or AB over BA), a dummy at each row end."""
+    well = DEV[a]["nets"][3]
+    kind = "pu" if tie else "p"
+    return [Row(kind, [mos_group(pair_order(a, b, 2, flip, 2), rail or well, tie, dummy_tie, rows=2)],
+                well, gap=2.8 if tie else 1.0) for flip in (False, True)]
+
+
+def res_group(names, rail="vss"):
+    """Interdigitated series segments of one or two resistors, a dummy segment at each end."""
+    chains = []
+    for n in names:
+        d = DEV[n]
+        nseg = max(1, math.ceil(d["l"] / SEG - 1e-9))
+        lseg = snap(d["l"] / nseg)
+        a, b = d["nets"][0], d["nets"][1]
+        nodes = [a] + [f"{n}.{i}" for i in range(1, nseg)] + [b]
+        segs = []
+        for i in range(nseg):
+            lo, hi = (nodes[i], nodes[i + 1]) if i % 2 == 0 else (nodes[i + 1], nodes[i])
+            segs.append((d["w"], lseg, lo, hi))
+        chains.append(segs)
+    w, lseg = chains[0][0][0], chains[0][0][1]
+    units = [res_unit(w, lseg, rail, rail)]
+    for i in range(max(len(c) for c in chains)):
+        for c in chains:
+            if i < len(c):
+                units.append(res_unit(*c[i]))
+    units.append(res_unit(w, lseg, rail, rail))
+    return units
+
+
+def cap_group(order, rail="vss"):
+    d0 = DEV[order[0]]
+    units = [cap_unit(d0["w"], d0["l"], rail, rail)]
+    for n in order:
+        d = DEV[n]
+        units.append(cap_unit(d["w"], d["l"], d["nets"][0], d["nets"][1]))
+    units.append(cap_unit(d0["w"], d0["l"], rail, rail))
+    return units
+
+
+def caps_of(prefix):
+    return sorted(n for n in DEV if n.startswith(prefix) and DEV[n]["model"] == "cap_cmim")
+
+
+def cap_rows(prefix_a, prefix_b):
+    """Units of two cap banks in two rows, ABAB over BABA (common centroid for even counts)."""
+    a, b = caps_of(prefix_a), caps_of(prefix_b)
+    rows = [[], []]
+    for i, (x, y) in enumerate(zip(a, b)):
+        r = i % 2
+        rows[r] += [x, y] if (i // 2) % 2 == 0 else [y, x]
+    return rows
+
+
+class Row:
+    def __init__(self, kind, groups, well=None, gap=1.0):
+        """kind: 'n' (ptap strip), 'p' (n-well and ntap strip on the net well), 'pu' (a well per unit), 'r', 'c'."""
+        self.kind, self.well = kind, well
+        self.units, x = [], 1.6
+        self.xs = []
+        for grp in groups:
+            for u in grp:
+                self.units.append(u)
+                self.xs.append(snap(x))
+                x += u.width + gap
+            x += 1.0
+        self.width = snap(x)
+        self.ymin = min(u.ymin for u in self.units)
+        self.ymax = max(u.ymax for u in self.units)
+        self.taps = [(n, snap(x0 + tx), ty) for u, x0 in zip(self.units, self.xs) for n, tx, ty in u.taps]
+        if kind in ("n", "p"):
+            self.taps.append((well if kind == "p" else "vss", 0.6, -1.4))
+
+    def draw(self, X, Y):
+        for u, x0 in zip(self.units, self.xs):
+            u.draw(X + x0, Y)
+        if self.kind in ("n", "p"):
+            tie_strip(self.kind == "p", X + 0.2, X + self.width - 0.2, Y)
+            stack12(X + 0.6, Y - 1.4)
+            if self.kind == "p":
+                wtop = max(u.ymax for u in self.units) - 0.05
+                box("NWell", X - 0.2, Y - 2.2, X + self.width + 0.2, Y + wtop)
+
+
+# PLACEMENT (bottom to top)
+R2 = lambda a, b, want=2: pair_order(a, b, want)
+ROWS = [
+    Row("n", [mos_group(R2("XM4A", "XM4B"), "vss")], "vss"),
+    Row("n", [mos_group(R2("XM5A", "XM5B"), "vss"), mos_group(R2("XM2A", "XM2B"), "vss"),
+              mos_group(R2("XM12A", "XM12B"), "vss")], "vss"),
+    Row("p", [mos_group(R2("XM7A", "XM7B"), "vdd"), mos_group(R2("XM6A", "XM6B"), "vdd")], "vdd"),
+    Row("p", [mos_group(R2("XM3A", "XM3B"), "vdd")], "vdd"),
+    Row("p", [mos_group(["XM0"] * split(DEV["XM0"]["ng"], 2), "vdd"), mos_group(R2("XM10A", "XM10B"), "vdd"),
+              mos_group(["XM13"] * split(DEV["XM13"]["ng"], 2), "vdd")], "vdd"),
+    *pair_2d("XM1A", "XM1B", None),
+    *pair_2d("XM14A", "XM14B", None),
+    *pair_2d("XM11A", "XM11B", "vdd", tie=True, dummy_tie="vdd"),
+    Row("r", [res_group(["XRXA", "XRXB"]), res_group(["XR2A", "XR2B"]), res_group(["XRZA", "XRZB"]),
+              res_group(["XRS"]), res_group(["XRCA", "XRCB"])]),
+]
+_cc = cap_rows("XCCA", "XCCB")
+_c2 = cap_rows("XC2A", "XC2B")
+ROWS += [
+    Row("c", [cap_group(_cc[0]), cap_group(["XCB"])], gap=2.0),
+    Row("c", [cap_group(_cc[1])], gap=2.0),
+    Row("c", [cap_group(_c2[0])], gap=2.0),
+    Row("c", [cap_group(_c2[1])], gap=2.0),
+]
+
+# CHANNELS: channel k lies below row k
+chan_nets = [{} for _ in ROWS]
+for k, row in enumerate(ROWS):
+    for n, x, _ in row.taps:
+        chan_nets[k].setdefault(n, []).append(x)
+spined = sorted({n for ch in chan_nets for n in ch if sum(n in c for c in chan_nets) > 1},
+                key=lambda n: (n not in PORTS, n))
+SPINE = {n: snap(0.6 + i * TAP) for i, n in enumerate(spined)}
+X0 = snap(0.6 + len(spined) * TAP + 1.4)
+
+tracks = []
+for k, ch in enumerate(chan_nets):
+    spans = []
+    for n, xs in ch.items():
+        xs = [X0 + x for x in xs] + ([SPINE[n]] if n in SPINE else [])
+        spans.append((min(xs) - 0.25, max(xs) + 0.25, n))
+    ends, where = [], {}
+    for lo, hi, n in sorted(spans):
+        for t, end in enumerate(ends):
+            if end + 0.6 <= lo:
+                ends[t] = hi
+                break
+        else:
+            t = len(ends)
+            ends.append(hi)
+        where[n] = (t, lo, hi)
+    tracks.append((len(ends), where))
+
+# Y PLACEMENT
+y = 0.0
+ty0, row_y = [], []
+for k, row in enumerate(ROWS):
+    ty0.append(snap(y + CHM + TP / 2))
+    y += 2 * CHM + tracks[k][0] * TP
+    row_y.append(snap(y - row.ymin))
+    y = row_y[-1] + row.ymax
+
+# DRAW
+for k, row in enumerate(ROWS):
+    row.draw(X0, row_y[k])
+track_y = {}
+for k, (count, where) in enumerate(tracks):
+    for n, (t, lo, hi) in where.items():
+        yt = snap(ty0[k] + t * TP)
+        track_y.setdefault(n, []).append(yt)
+        box("Metal2", lo, yt - TW / 2, hi, yt + TW / 2)
+        if n in SPINE:
+            square("Via2", SPINE[n], yt, 0.19)
+for k, row in enumerate(ROWS):
+    where = tracks[k][1]
+    for n, x, yl in row.taps:
+        yt = snap(ty0[k] + where[n][0] * TP)
+        xa, yp = X0 + x, row_y[k] + yl
+        box("Metal3", xa - TW / 2, yt - 0.2, xa + TW / 2, yp + 0.2)
+        square("Via2", xa, yt, 0.19)
+for n, x in SPINE.items():
+    ys = track_y[n]
+    box("Metal3", x - TW / 2, min(ys) - 0.2, x + TW / 2, max(ys) + 0.2)
+
+# PORT LABELS on each port's lowest Metal2 track
+for n in PORTS:
+    k = min(k for k in range(len(ROWS)) if n in tracks[k][1])
+    t, lo, hi = tracks[k][1][n]
+    top.shapes(LI["Metal2.text"]).insert(pya.DText(n, pya.DTrans(snap(lo + 0.15), snap(ty0[k] + t * TP))))
+
+os.makedirs(os.path.dirname(GDS), exist_ok=True)
+ly.write(GDS)
+
+
+# FIGURES, from the drawn geometry
+def region(layer):
+    r = pya.Region(top.begin_shapes_rec(ly.layer(*layer)))
+    r.merged_semantics = True
+    return r.merged()
+
+
+def ntie_max():
+    nwell, activ, psd = region((31, 0)), region((1, 0)), region((14, 0))
+    nplus = activ - psd - nwell
+    ties = (activ & psd) - nwell
+    if nplus.is_empty():
+        return 0.0
+    lo, hi = 0, 200000
+    while hi - lo > 5:
+        mid = (lo + hi) // 2
+        if (nplus - ties.sized(mid)).is_empty():
+            hi = mid
+        else:
+            lo = mid
+    return hi * ly.dbu
+
+
+def wide_space_min():
+    """Least space (projection, run over 1 um) from an edge of a wide part to another shape."""
+    best = None
+    for layer, wide_w in (((8, 0), 0.3), ((10, 0), 0.39), ((30, 0), 0.39), ((50, 0), 0.39), ((67, 0), 0.39)):
+        metal = region(layer)
+        half = int(round(wide_w / 2 / ly.dbu)) + 1
+        wide = metal.sized(-half).sized(half) & metal
+        if wide.is_empty():
+            continue
+        pairs = metal.isolated_check(int(3.0 / ly.dbu), False, pya.Region.Projection, None, int(1.0 / ly.dbu) + 1)
+        for ep in pairs.each():
+            dist = ep.distance() * ly.dbu
+            if best is not None and dist >= best:
+                continue
+            for e in (ep.first, ep.second):
+                m = e.bbox().center()
+                if not pya.Region(pya.Box(m.x - 1, m.y - 1, m.x + 1, m.y + 1)).interacting(wide).is_empty():
+                    best = dist
+                    break
+    return best if best is not None else float("nan")
+
+
+print(f"ntie_max_um = {ntie_max():.3f}")
+print(f"wide_space_min_um = {wide_space_min():.3f}")
+box_ = top.dbbox()
+print(f"# todra_core: {len(DEV)} schematic devices, {len(ROWS)} rows, {box_.width():.1f} x {box_.height():.1f} um, written to {GDS}")
+
+if PNG:
+    view = pya.LayoutView()
+    view.load_layout(GDS, False)
+    view.load_layer_props(os.path.join(os.environ.get("KLAYOUT_PATH", ""), "tech/sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(os.path.join(ROOT, PNG), 900, 900)
