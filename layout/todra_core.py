@@ -4,6 +4,7 @@
 # Devices, sizes and nets come from cells/todra_{fc,out,ff}.spice through cells/todra_core.spice.
 # Every terminal drops on Metal3 to a Metal2 track in the channel below its row; nets that
 # reach more than one channel meet on a Metal3 spine at the left edge.
+import itertools
 import math
 import os
 import re
@@ -297,12 +298,15 @@ def res_group(names, rail="vss"):
 
 
 def cap_group(order, rail="vss"):
-    d0 = DEV[order[0]]
+    """Cap units in a row, None for a dummy; a dummy at each end."""
+    d0 = DEV[next(n for n in order if n)]
     units = [cap_unit(d0["w"], d0["l"], rail, rail)]
-    for n in order:
-        d = DEV[n]
-        units.append(cap_unit(d["w"], d["l"], d["nets"][0], d["nets"][1]))
-    units.append(cap_unit(d0["w"], d0["l"], rail, rail))
+    for n in order + [None]:
+        if n is None:
+            units.append(cap_unit(d0["w"], d0["l"], rail, rail))
+        else:
+            d = DEV[n]
+            units.append(cap_unit(d["w"], d["l"], d["nets"][0], d["nets"][1]))
     return units
 
 
@@ -310,14 +314,46 @@ def caps_of(prefix):
     return sorted(n for n in DEV if n.startswith(prefix) and DEV[n]["model"] == "cap_cmim")
 
 
+def centroid_grid(na, nb):
+    """Rows of 'a', 'b' and None (dummy) whose a and b units share their centroid in x and y.
+    The fewest rows that allow it; among those, the fewest like neighbours."""
+    for rows in (2, 3, 4):
+        cols = math.ceil((na + nb) / rows)
+        while True:
+            best = None
+            cells = [(r, c) for r in range(rows) for c in range(cols)]
+            for a in itertools.combinations(range(len(cells)), na):
+                sa = (sum(cells[i][0] for i in a) * nb, sum(cells[i][1] for i in a) * nb)
+                rest = [i for i in range(len(cells)) if i not in a]
+                for b in itertools.combinations(rest, nb):
+                    if sa != (sum(cells[i][0] for i in b) * na, sum(cells[i][1] for i in b) * na):
+                        continue
+                    kind = [None] * len(cells)
+                    for i in a:
+                        kind[i] = "a"
+                    for i in b:
+                        kind[i] = "b"
+                    same = sum(kind[i] is not None and kind[i] == kind[i + 1] for i in range(len(cells) - 1)
+                               if cells[i][0] == cells[i + 1][0])
+                    inner = sum(kind[i] is None for i in range(len(cells)) if 0 < cells[i][1] < cols - 1)
+                    score = (same, inner)
+                    if best is None or score < best[0]:
+                        best = (score, kind)
+            if best or cols * rows > na + nb + 2 * rows:
+                break
+            cols += 1
+        if best:
+            kind = best[1]
+            return [kind[r * cols:(r + 1) * cols] for r in range(rows)]
+    raise SystemExit(f"no common-centroid grid for {na} + {nb} units")
+
+
 def cap_rows(prefix_a, prefix_b):
-    """Units of two cap banks in two rows, ABAB over BABA (common centroid for even counts)."""
+    """The units of two cap banks as a common-centroid grid, one list of names (None: dummy) a row."""
     a, b = caps_of(prefix_a), caps_of(prefix_b)
-    rows = [[], []]
-    for i, (x, y) in enumerate(zip(a, b)):
-        r = i % 2
-        rows[r] += [x, y] if (i // 2) % 2 == 0 else [y, x]
-    return rows
+    grid = centroid_grid(len(a), len(b))
+    ia, ib = iter(a), iter(b)
+    return [[next(ia) if k == "a" else next(ib) if k == "b" else None for k in row] for row in grid]
 
 
 class Row:
@@ -368,12 +404,10 @@ ROWS = [
 ]
 _cc = cap_rows("XCCA", "XCCB")
 _c2 = cap_rows("XC2A", "XC2B")
-ROWS += [
-    Row("c", [cap_group(_cc[0]), cap_group(["XCB"])], gap=2.0),
-    Row("c", [cap_group(_cc[1])], gap=2.0),
-    Row("c", [cap_group(_c2[0])], gap=2.0),
-    Row("c", [cap_group(_c2[1])], gap=2.0),
-]
+ROWS += [Row("c", [cap_group(r)] + ([cap_group(["XCB"])] if i == 0 else []), gap=2.0) for i, r in enumerate(_cc)]
+ROWS += [Row("c", [cap_group(r)], gap=2.0) for r in _c2]
+print("# Cc grid:", [["-" if n is None else n for n in r] for r in _cc])
+print("# C2 grid:", [["-" if n is None else n for n in r] for r in _c2])
 
 # CHANNELS: channel k lies below row k
 chan_nets = [{} for _ in ROWS]
