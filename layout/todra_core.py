@@ -19,9 +19,10 @@ PNG = globals().get("png")
 GRID = 0.005
 TAP = 0.8    # Metal3 tap pitch inside a unit
 TW = 0.3     # Metal2 track and Metal3 tap width
-TP = 0.6     # Metal2 track pitch
+TP = 1.2     # Metal2 track pitch; at 0.6 um the long pairs of tracks coupled 60 to 120 fF
 CHM = 1.0    # channel margin to the rows
 SEG = 60.0   # longest rppd segment; longer resistors are split in series
+SPITCH = 1.2  # Metal3 spine pitch
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
@@ -416,8 +417,8 @@ for k, row in enumerate(ROWS):
         chan_nets[k].setdefault(n, []).append(x)
 spined = sorted({n for ch in chan_nets for n in ch if sum(n in c for c in chan_nets) > 1},
                 key=lambda n: (n not in PORTS, n))
-SPINE = {n: snap(0.6 + i * TAP) for i, n in enumerate(spined)}
-X0 = snap(0.6 + len(spined) * TAP + 1.4)
+SPINE = {n: snap(0.6 + i * SPITCH) for i, n in enumerate(spined)}
+X0 = snap(0.6 + len(spined) * SPITCH + 1.4)
 
 tracks = []
 for k, ch in enumerate(chan_nets):
