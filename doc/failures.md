@@ -206,3 +206,36 @@ benches), on the schematic, on the working tree before the commit named.
 - Not taken: the offset bench clocked for 12 periods instead of 25 (half its CPU time)
   read four tt samples up to 0.016 mV away from the 25-period ones, and further still from
   the 250-period ones; `stage` at a 1 ns limit (see above).
+
+## Core layout: resistor segments open at their lower ends (LVS)
+- Seen: `signoff extract signoff/core.toml todra_core` on the first GDS of
+  `layout/todra_core.py` (before 2aa5641): 181 nets in the layout against 30, every rppd
+  segment with a lower end of its own.
+- Cause: the script found each rppd pin from the PCell's Metal1 shapes through
+  `pya.DBox(shape.dbbox())`, which does not copy the box; the lower pin read as y = 0, so
+  its Via1 and Metal2 pad sat 0.28 um above the Metal1 pin.
+- Fix: `shape.dbbox()` as it is. The top pins had been right by chance of the sort.
+
+## Core layout: single-finger dummies not shorted (LVS)
+- Seen: the same run: dummy PMOS at the row ends extracted with gate on the rail and
+  source and drain on nets of their own.
+- Cause: the Metal1 gate bar ran between the gate contacts only; the Metal1 stubs from the
+  source and drain columns of a one-finger dummy ended outside it.
+- Fix: on a dummy the gate bar spans every column.
+
+## Core layout: C2 and CB top plates open (LVS)
+- Seen: the run after those fixes: "port vbp3 lacks 1 cap_cmim top plate", the C2 units'
+  top plates on nets of their own, 6 cap bottom plates too many on vss.
+- Cause: the kit's cmim PCell draws its TopMetal1 flush with the MIM at 11.4 um but 0.54 um
+  inside it at 20 and 28.8 um; the TopMetal1 tab that carries the top plate to its
+  TopVia1 stopped 0.2 um inside the MIM, short of the plate.
+- Fix: the tab runs 2 um into the MIM. DRC and LVS then passed (2aa5641).
+
+## Core layout: 60 to 120 fF between the differential nets
+- Seen: `build/extracted/todra_core.spice` after ae42961: fdn to fdp 119 fF, gfn to gfp
+  75 fF, outn to outp 70 fF, xn to xp 58 fF.
+- Cause: the two nets of each pair get neighbouring Metal2 tracks, 0.3 um apart, for the
+  whole length of each channel they share. Wider spine pitch (3 um) and cap gap (6 um)
+  moved nothing.
+- Fix: track and spine pitch 1.2 um: 64, 42, 43 and 30 fF. A 2 um pitch took only 7 fF more
+  off fdn to fdp. Part that is left: the interleaved resistor and pair arrays.
