@@ -388,18 +388,33 @@ class Row:
 
 
 # PLACEMENT (bottom to top)
-R2 = lambda a, b, want=2: pair_order(a, b, want)
+def abba(a, b):
+    return pair_order(a, b, 2)
+
+
+def bulk(n):
+    return DEV[n]["nets"][3]
+
+
+def row(kind, *groups):
+    """A row of MOS groups; its well (or the substrate) is the first device's bulk."""
+    first = groups[0][0]
+    return Row(kind, [mos_group(order, bulk(first)) for order in groups], bulk(first))
+
+
+def single(n):
+    return [n] * split(DEV[n]["ng"], 2)
+
+
 ROWS = [
-    Row("n", [mos_group(R2("XM4A", "XM4B"), "vss")], "vss"),
-    Row("n", [mos_group(R2("XM5A", "XM5B"), "vss"), mos_group(R2("XM2A", "XM2B"), "vss"),
-              mos_group(R2("XM12A", "XM12B"), "vss")], "vss"),
-    Row("p", [mos_group(R2("XM7A", "XM7B"), "vdd"), mos_group(R2("XM6A", "XM6B"), "vdd")], "vdd"),
-    Row("p", [mos_group(R2("XM3A", "XM3B"), "vdd")], "vdd"),
-    Row("p", [mos_group(["XM0"] * split(DEV["XM0"]["ng"], 2), "vdd"), mos_group(R2("XM10A", "XM10B"), "vdd"),
-              mos_group(["XM13"] * split(DEV["XM13"]["ng"], 2), "vdd")], "vdd"),
+    row("n", abba("XM4A", "XM4B")),
+    row("n", abba("XM5A", "XM5B"), abba("XM2A", "XM2B"), abba("XM12A", "XM12B")),
+    row("p", abba("XM7A", "XM7B"), abba("XM6A", "XM6B")),
+    row("p", abba("XM3A", "XM3B")),
+    row("p", single("XM0"), abba("XM10A", "XM10B"), single("XM13")),
     *pair_2d("XM1A", "XM1B", None),
     *pair_2d("XM14A", "XM14B", None),
-    *pair_2d("XM11A", "XM11B", "vdd", tie=True, dummy_tie="vdd"),
+    *pair_2d("XM11A", "XM11B", bulk("XM10A"), tie=True, dummy_tie=bulk("XM10A")),
     Row("r", [res_group(["XRXA", "XRXB"]), res_group(["XR2A", "XR2B"]), res_group(["XRZA", "XRZB"]),
               res_group(["XRS"]), res_group(["XRCA", "XRCB"])]),
 ]
