@@ -2,7 +2,7 @@ CONFIG := signoff/todra.toml
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all stage test bench-% layout layout-png core-check crossings crossing-runs clean
+.PHONY: all stage test bench-% layout layout-png core-check extract crossings crossing-runs clean
 
 all: stage
 
@@ -22,8 +22,15 @@ layout-png:
 core-check: layout
 	signoff run signoff/core.toml --only drc,lvs
 
-test:
-	signoff run $(CONFIG); status=$$?; \
+# The core's extracted netlist with its fingers merged, which signoff/todra.toml simulates
+extract: layout
+	signoff extract signoff/core.toml todra_core
+	python3 tools/merge_fingers.py build/extracted/todra_core.spice build/extracted/todra_core.merged.spice
+
+test: extract
+	status=0; \
+	signoff run signoff/core.toml || status=1; \
+	signoff run $(CONFIG) || status=1; \
 	echo "== signoff/pending =="; cat signoff/pending; \
 	exit $$status
 

@@ -29,11 +29,13 @@ XC2B3 fdp gfn cap_cmim w=28.8u l=28.8u
 XR2A gfp vbi vss rppd w=0.5u l=375u b=0 ; about 195 kohm: R2 (C2 + Cgi) (1 + G) wp1 = 1 at tt
 XR2B gfn vbi vss rppd w=0.5u l=375u b=0
 
-* P1 RESET OF THE INJECTION GATES
+* P1 RESET OF C2
 * The sum-node kick of each p2 leaves a signal-dependent average on fd, which the high-pass
 * passes at every change of level and R2 (C2 + Cgi) lets decay over about 25 periods. Shorting
-* the gates in p1 clears it within a period and stores the pair's offset on C2.
+* both plates' pairs in p1 clears C2's difference within a few ns; the gates alone, through
+* the fd loads, left a fifth of it each period.
 XM15 gfp p1 gfn vss sg13_lv_nmos w=8u l=0.3u ng=2 as=1.52p ad=0.88p ps=12.76u pd=4.44u
+XM16 fdn p1 fdp vss sg13_lv_nmos w=8u l=0.3u ng=2 as=1.52p ad=0.88p ps=12.76u pd=4.44u
 
 * INJECTION PAIR
 XM13 itail vbp vdd vdd sg13_lv_pmos w=120u l=0.5u ng=16 as=25.2p ad=22.8p ps=150u pd=130u ; 190 uA

@@ -408,7 +408,7 @@ def single(n):
 
 ROWS = [
     row("n", abba("XM4A", "XM4B")),
-    row("n", abba("XM5A", "XM5B"), abba("XM2A", "XM2B"), abba("XM12A", "XM12B"), single("XM15")),
+    row("n", abba("XM5A", "XM5B"), abba("XM2A", "XM2B"), abba("XM12A", "XM12B"), single("XM15"), single("XM16")),
     row("p", abba("XM7A", "XM7B"), abba("XM6A", "XM6B")),
     row("p", abba("XM3A", "XM3B")),
     row("p", single("XM0"), abba("XM10A", "XM10B"), single("XM13")),
