@@ -22,6 +22,8 @@ TW = 0.3     # Metal2 track and Metal3 tap width
 TP = 1.2     # Metal2 track pitch; at 0.6 um the long pairs of tracks coupled 60 to 120 fF
 CHM = 1.0    # channel margin to the rows
 SEG = 60.0   # longest rppd segment; longer resistors are split in series
+RXSEG = 30.0  # Rx too: a lower row inside the span of xp and xn
+R2SEG = 20.0  # R2 in short segments: a low row between the injection pair and C2
 SPITCH = 1.2  # Metal3 spine pitch
 
 LAYERS = {
@@ -274,14 +276,17 @@ def pair_2d(a, b, rail, tie=False, dummy_tie=None):
                 well, gap=2.8 if tie else 1.0) for flip in (False, True)]
 
 
-def res_group(names, rail="vss"):
+def res_group(names, rail="vss", seg=SEG):
     """Interdigitated series segments of one or two resistors, a dummy segment at each end."""
     chains = []
+    shared = set.intersection(*(set(DEV[n]["nets"][:2]) for n in names)) if len(names) > 1 else set()
     for n in names:
         d = DEV[n]
-        nseg = max(1, math.ceil(d["l"] / SEG - 1e-9))
+        nseg = max(1, math.ceil(d["l"] / seg - 1e-9))
         lseg = snap(d["l"] / nseg)
         a, b = d["nets"][0], d["nets"][1]
+        if a in shared:
+            a, b = b, a  # the middle node of two halves (xmid, fcm) at the far end
         nodes = [a] + [f"{n}.{i}" for i in range(1, nseg)] + [b]
         segs = []
         for i in range(nseg):
@@ -406,22 +411,31 @@ def single(n):
     return [n] * split(DEV[n]["ng"], 2)
 
 
-ROWS = [
-    row("n", abba("XM4A", "XM4B")),
-    row("n", abba("XM5A", "XM5B"), abba("XM2A", "XM2B"), abba("XM12A", "XM12B"), single("XM15")),
-    row("p", abba("XM7A", "XM7B"), abba("XM6A", "XM6B")),
-    row("p", abba("XM3A", "XM3B")),
-    row("p", single("XM0"), abba("XM10A", "XM10B"), single("XM13")),
-    *pair_2d("XM1A", "XM1B", None),
-    *pair_2d("XM14A", "XM14B", None),
-    *pair_2d("XM11A", "XM11B", bulk("XM10A"), tie=True, dummy_tie=bulk("XM10A")),
-    Row("r", [res_group(["XRXA", "XRXB"]), res_group(["XR2A", "XR2B"]), res_group(["XRZA", "XRZB"]),
-              res_group(["XRS"]), res_group(["XRCA", "XRCB"])]),
-]
+# The feedforward path sits in one stack around C2: the injection pair, its reset switch and R2
+# below it (gfp, gfn), the CM-sense resistors, loads and pair above it (fdn, fdp), so those nets
+# reach only the channels next to C2.
 _cc = cap_rows("XCCA", "XCCB")
 _c2 = cap_rows("XC2A", "XC2B")
-ROWS += [Row("c", [cap_group(r)] + ([cap_group(["XCB"])] if i == 0 else []), gap=2.0) for i, r in enumerate(_cc)]
-ROWS += [Row("c", [cap_group(r)], gap=2.0) for r in _c2]
+ROWS = [
+    *[Row("c", [cap_group(r)] + ([cap_group(["XCB"])] if i == 0 else []), gap=2.0) for i, r in enumerate(_cc)],
+    row("p", abba("XM3A", "XM3B")),
+    row("n", abba("XM2A", "XM2B")),
+    Row("r", [res_group(["XRZA", "XRZB"]), res_group(["XRXA", "XRXB"], seg=RXSEG)]),
+    row("p", abba("XM7A", "XM7B"), abba("XM6A", "XM6B")),
+    row("n", abba("XM5A", "XM5B")),
+    row("n", abba("XM4A", "XM4B")),
+    *pair_2d("XM1A", "XM1B", None),
+    row("p", single("XM0"), single("XM13")),
+    *pair_2d("XM14A", "XM14B", None),
+    row("n", single("XM15")),
+    Row("r", [res_group(["XR2A", "XR2B"], seg=R2SEG)]),
+    *[Row("c", [cap_group(r)], gap=2.0) for r in _c2],
+    Row("r", [res_group(["XRCA", "XRCB"])]),
+    row("n", abba("XM12A", "XM12B")),
+    *pair_2d("XM11A", "XM11B", bulk("XM10A"), tie=True, dummy_tie=bulk("XM10A")),
+    Row("r", [res_group(["XRS"])]),
+    row("p", abba("XM10A", "XM10B")),
+]
 print("# Cc grid:", [["-" if n is None else n for n in r] for r in _cc])
 print("# C2 grid:", [["-" if n is None else n for n in r] for r in _c2])
 
@@ -430,8 +444,35 @@ chan_nets = [{} for _ in ROWS]
 for k, row in enumerate(ROWS):
     for n, x, _ in row.taps:
         chan_nets[k].setdefault(n, []).append(x)
-spined = sorted({n for ch in chan_nets for n in ch if sum(n in c for c in chan_nets) > 1},
-                key=lambda n: (n not in PORTS, n))
+
+# OPPOSITE NETS: the two halves of a differential pair, from the A and B devices of each pair
+# (XM1A and XM1B, XC2A0 and XC2B0, ...). A net of the A device and a net of the B device that
+# differ are opposite; they never get neighbouring tracks or spines.
+OPP = set()
+for a in DEV:
+    b = re.sub(r"A(\d*)$", r"B\1", a)
+    if b == a or b not in DEV or DEV[a]["model"] == "rppd":
+        continue
+    na, nb = DEV[a]["nets"], DEV[b]["nets"]
+    sa = {x for x, y in zip(na, nb) if x != y}
+    sb = {y for x, y in zip(na, nb) if x != y}
+    OPP |= {frozenset((x, y)) for x in sa for y in sb if x != y}
+
+
+def opposite(m, n):
+    return frozenset((m, n)) in OPP
+
+
+spined = []
+for n in sorted({n for ch in chan_nets for n in ch if sum(n in c for c in chan_nets) > 1},
+                key=lambda n: (n not in PORTS, n)):
+    spined.append(n)
+# reorder: each spine is the first one left that is not opposite to the spine before it
+left, spined = spined, []
+while left:
+    n = next((m for m in left if not spined or not opposite(m, spined[-1])), left[0])
+    spined.append(n)
+    left.remove(n)
 SPINE = {n: snap(0.6 + i * SPITCH) for i, n in enumerate(spined)}
 X0 = snap(0.6 + len(spined) * SPITCH + 1.4)
 
@@ -441,17 +482,22 @@ for k, ch in enumerate(chan_nets):
     for n, xs in ch.items():
         xs = [X0 + x for x in xs] + ([SPINE[n]] if n in SPINE else [])
         spans.append((min(xs) - 0.25, max(xs) + 0.25, n))
-    ends, where = [], {}
+    # first fit, but never beside an opposite net's track where the two overlap
+    used, where = [], {}
+
+    def fits(t, lo, hi, n):
+        if t < len(used) and any(lo < h + 0.6 and l0 < hi + 0.6 for l0, h, _ in used[t]):
+            return False
+        return not any(lo < h and l0 < hi and opposite(n, m)
+                       for u in (t - 1, t + 1) if 0 <= u < len(used) for l0, h, m in used[u])
+
     for lo, hi, n in sorted(spans):
-        for t, end in enumerate(ends):
-            if end + 0.6 <= lo:
-                ends[t] = hi
-                break
-        else:
-            t = len(ends)
-            ends.append(hi)
+        t = next(t for t in itertools.count() if fits(t, lo, hi, n))
+        while len(used) <= t:
+            used.append([])
+        used[t].append((lo, hi, n))
         where[n] = (t, lo, hi)
-    tracks.append((len(ends), where))
+    tracks.append((len(used), where))
 
 # Y PLACEMENT
 y = 0.0

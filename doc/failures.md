@@ -278,3 +278,25 @@ benches), on the schematic, on the working tree before the commit named.
   moved nothing.
 - Fix: track and spine pitch 1.2 um: 64, 42, 43 and 30 fF. A 2 um pitch took only 7 fF more
   off fdn to fdp. Part that is left: the interleaved resistor and pair arrays.
+
+## Core layout: 150 to 170 fF of wiring on the feedforward nodes
+- Seen: a scratch transient of the amplifier in its gain-of-2 network read 0.1 % settling
+  in 10.7 ns extracted against 6.5 ns on the schematic at tt. `signoff extract
+  signoff/core.toml todra_core` at fd0cdf5, summed per net with `tools/net_caps.py`:
+  fdn 168 fF, fdp 163 fF (52 fF fdn to fdp), gfp 147 fF, gfn 155 fF (44 fF gfp to gfn),
+  outp/outn 123/121 fF, xp/xn 92/97 fF, fp/fn 90/96 fF.
+- Cause: the feedforward devices were spread over the whole height: the loads and the reset
+  switch in the second NMOS row, the pair and the injection pair in the middle, R2 and the
+  CM-sense resistors in the resistor row, C2 at the top. Each fd and gf net ran on a Metal3
+  spine of about 400 um, beside its partner (the spines were in name order), and on
+  neighbouring Metal2 tracks in each channel. C2 is about 5 pF, so the fd node sees the gf
+  node's wiring nearly in full, beside its own.
+- Fix: the rows in chains of the nets they share: Cc, M3, M2, Rz and Rx, M7 and M6, M5, M4,
+  M1, M0 and M13, M14, M15, R2, C2, the CM-sense resistors, M12, M11, Rs, M10. R2 and Rx in
+  20 and 30 um segments (lower rows), the middle node of two resistor halves at the far
+  end of their chain. Opposite nets (the differing nets of the A and B devices of a pair,
+  fdn with gfn among them) never get neighbouring tracks or spines. Extracted: fdn 107,
+  fdp 99, gfp 93, gfn 103, outp/outn 94/97, xp/xn 50/59, fp/fn 74/86 fF; fdn to fdp 9 fF,
+  gfp to gfn 9 fF. The bounding box grew from 238 x 433 to 276 x 528 um. Part that is
+  left: 52 to 61 fF of each to vss, mostly the C2 bottom plates and the two 190 um C2
+  channels. The settling has not been rerun on this layout.
