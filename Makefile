@@ -22,10 +22,10 @@ layout-png:
 core-check: layout
 	signoff run signoff/core.toml --only drc,lvs
 
-# The core's extracted netlist with its fingers merged, which signoff/todra.toml simulates
+# The core's extracted netlist, fingers merged and floating conductors eliminated, which signoff/todra.toml simulates
 extract: layout
 	signoff extract signoff/core.toml todra_core
-	python3 tools/merge_fingers.py build/extracted/todra_core.spice build/extracted/todra_core.merged.spice
+	python3 tools/reduce_extracted.py build/extracted/todra_core.spice build/extracted/todra_core.reduced.spice
 
 test: extract
 	status=0; \

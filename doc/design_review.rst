@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan of record was reviewed before design work (cases R1 to R13) and read a second
-time against the specification (cases S1 to S4). The table keeps each failing case, its
+time against the specification (cases S1 to S4). The first circuit and revision 2 of the
+plan were reviewed in turn (cases R14 to R25), which led to revision 3 and the circuit now
+in ``cells/``. The table keeps each failing case, its
 severity, what was done about it, and the bench or run that covers it. Figures are from the
 schematic at the commit named in the README's table of results, unless a row says
 otherwise. Cases D1 to D3 record where the first-cut circuit departs from the plan, and why.
@@ -177,3 +179,93 @@ otherwise. Cases D1 to D3 record where the first-cut circuit departs from the pl
        at crossover; a held-p2 transient kick of the output CM (scratch) settled within
        about 5 ns with one undershoot.
      - ``cmloop``, ``startup``
+   * - R14
+     - The feedforward path summed at M3's gate slowed settling instead of speeding it
+       (14.65 against 13.95 ns with the pair off, tt) and its pair clipped.
+     - serious
+     - Revision 3: the FF current is injected at the fold nodes by a tailed PMOS pair (XM14)
+       whose gates sit on C2 and R2, so the bandpass shares wp1; M3 sits on vbp3. Own row
+       ``ff_speedup`` (t01 with the pair off over t01 with it on, at least 1.5) and own row
+       ``ff_crossover`` (loop crossover with the pair on over off, at least 1.5).
+     - ``settle`` (``ff_speedup``), ``loop`` (``fc_ratio``)
+   * - R15
+     - X rose on the PMOS load branch alone at 92 V/us, so slewing took 4 to 5.7 ns.
+     - serious
+     - Load branch 135 uA against Cc = 1 pF. The rising-X slew stays near 135 V/us, below the
+       plan's 200 V/us, because every microamp of the load branch also flows in the folding
+       sources and costs DC gain (R23). The single-ended slew time is printed by ``settle``.
+     - ``settle`` (``slew_ns``, ``slew_se_ns``)
+   * - R16
+     - Noise missed at every corner, flicker-dominated at 1 MHz.
+     - serious
+     - Pairs at 144/0.3 um (gm/Id near 19), long FF loads (8/2 um) and fc loads (L = 1 um),
+       injection pair at 60/0.4 um. Still missed; three attempts recorded in
+       ``doc/failures.md`` and the row is listed in ``signoff/pending``.
+     - ``noise`` (contributors printed)
+   * - R17
+     - beta was 0.31, not 0.42, so the crossover was low.
+     - serious
+     - beta is printed by ``loop``. Pair gates at L = 0.3 um: at L = 0.5 um the scratch deck
+       read beta 0.28.
+     - ``loop`` (``beta``, ``t0_db``, ``fc_mhz``)
+   * - R18
+     - Margins on met rows too thin for extraction and mismatch.
+     - serious
+     - Schematic targets checked against the extracted core at every corner (README, side by
+       side).
+     - every row, both netlists
+   * - R19
+     - CPU per bench far above budget.
+     - moderate
+     - One bench harness; ``settle`` and ``ffoffset`` start from the held DC state. The
+       extracted core's fingers are merged back into multi-finger devices
+       (``tools/merge_fingers.py``): one finger a device ran 17 times slower in a scratch
+       transient, merged about twice. CPU per bench is in the README.
+     - README bench table, CI log
+   * - R20
+     - Clocked settling 16.24 ns at ss_cold, cause not traced.
+     - moderate
+     - Own row ``clocked_settling`` (15 ns at every corner).
+     - ``stage`` (``t01_clocked_ns``)
+   * - R21
+     - The output pole, bounded by M2's fT, capped the crossover; M3 alone fed the rising slew.
+     - serious
+     - M2 at 40/0.5 um and 660 uA (M3 at 280/1.2 um, 30:1 from vbp3). A scratch deck showed
+       the output pole near 270 MHz with M2 at 24/0.8 um and 455 uA (phase margin 51 deg);
+       at 660 uA it read 75 deg.
+     - ``loop`` (``pm_deg``, ``fc_mhz``, ``fc_noff_mhz``)
+   * - R22
+     - The kick drove an untailed injection device out of saturation; fd clipped.
+     - serious
+     - Tailed PMOS injection pair (XM14, own tail XM13), g1 near 1.4, C2 = 5 pF a side
+       (four 1.25 pF units). ``settle`` prints fd's largest excursion and the output CM
+       excursion.
+     - ``settle`` (``fd_exc_mv``, ``cm_exc_mv``), ``noise``
+   * - R23
+     - A larger load branch and the injection current cut A0 below 66 dB at ss_hot.
+     - serious
+     - Folding sources at 2 uA/um in 10 um fingers (Early voltage doubles against weak
+       inversion), wide pairs for gm1, M3 at L = 1.2 um, Rx/2 = 600 kohm. ``dcgain``
+       prints a1_db and a2_db.
+     - ``dcgain`` at every corner
+   * - R24
+     - The FF pair's tail lost headroom at ss_cold.
+     - serious
+     - FF pair at the main pair's size and current, split tails with Rs = 1.6 kohm between
+       them. ``dcgain`` prints the tails' source-drain voltages.
+     - ``dcgain`` (``vsd_fftail_mv``), crossings
+   * - R25
+     - The held final value read 1.67/wp1 after the step hid 19 % of the slow residue.
+     - serious
+     - ``settle`` reads the final value 10 us after each step; at ss_hot the 5, 10 and 20 us
+       readings were compared once (``doc/failures.md``).
+     - ``settle``
+   * - D4
+     - Departure: C2 is reset in p1 (XM15 across the injection gates, XM16 across fd).
+     - moderate
+     - Without it the sum-node kick of each p2 left a signal-dependent average on fd that the
+       high-pass passed at every change of level: ``stage`` read memory_pct 1.81 % at tt;
+       with the gates alone reset, 0.127 %; with both plates, 0.004 % (``signoff sim``
+       stage, tt, schematic, commits before 99e4943). The held-step benches, where p1 is
+       low, see the full doublet.
+     - ``stage`` (``memory_pct``)

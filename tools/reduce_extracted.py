@@ -1,0 +1,153 @@
+"""Reduce the core's flat extracted netlist to what a transient needs, keeping its circuit.
+
+Two reductions, both exact for the netlist as extracted:
+- Fingers: Magic extracts every finger of a drawn device as a device of its own. Fingers that
+  share gate, bulk, length and the same pair of source and drain nets are one schematic
+  device, so they are written back as one instance with ng fingers and the summed w, as, ad,
+  ps and pd. Dummies, whose every terminal sits on one net, become one device a rail.
+- Floating conductors: pieces of metal or poly that reach no device terminal come out as
+  nets of capacitors alone, each held by a 1e15 ohm resistor to ground. Each such net is
+  eliminated by the star-mesh transform (capacitors C_i from the net to nodes i become
+  C_i C_j / sum C between every pair i, j), which leaves the charge seen at every other net
+  unchanged. The 1e15 ohm holders go with them: with them a clocked transient of the stage
+  ran ten times slower.
+"""
+import collections
+import itertools
+import re
+import sys
+
+NUM = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+SUMMED = ("w", "as", "ad", "ps", "pd")
+
+
+def value(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
+    if not match:
+        raise ValueError(f"unparsed number {text!r}")
+    return float(match.group(1)) * NUM[match.group(2)]
+
+
+def is_mos(words):
+    return len(words) > 5 and words[0][0] in "Xx" and words[5].startswith("sg13_")
+
+
+def merge_fingers(lines):
+    out, groups = [], {}
+    for line in lines:
+        words = line.split()
+        if not is_mos(words):
+            out.append(line)
+            continue
+        name, drain, gate, source, bulk, model = words[:6]
+        params = dict(word.split("=", 1) for word in words[6:])
+        if params.get("ng", "1") not in ("1", "1.0"):
+            raise ValueError(f"{name}: already has ng={params['ng']}")
+        key = (model, gate, bulk, params["l"], frozenset((drain, source)))
+        if key not in groups:
+            groups[key] = {"name": name, "d": drain, "s": source, "params": params, "sums": dict.fromkeys(SUMMED, 0.0), "ng": 0}
+            out.append(key)
+        group = groups[key]
+        for p in SUMMED:
+            group["sums"][p] += value(params[p])
+        group["ng"] += 1
+    text = []
+    for item in out:
+        if not isinstance(item, tuple):
+            text.append(item)
+            continue
+        group = groups[item]
+        model, gate, bulk, length, _ = item
+        sums = group["sums"]
+        extra = "".join(f" {k}={v}" for k, v in group["params"].items() if k not in SUMMED + ("l", "ng"))
+        text.append(
+            f"{group['name']} {group['d']} {gate} {group['s']} {bulk} {model} w={sums['w']:.6g} l={length}"
+            f" ng={group['ng']} as={sums['as']:.6g} ad={sums['ad']:.6g} ps={sums['ps']:.6g} pd={sums['pd']:.6g}{extra}\n"
+        )
+    return text, len(groups)
+
+
+def element_nodes(words):
+    if words[0][0] in "CcRr":
+        return words[1:3]
+    nodes = [word for word in words[1:] if "=" not in word]
+    return nodes[:-1]
+
+
+def drop_floating(lines, ports):
+    """Eliminate nets that reach only capacitors and 1e15 ohm holders."""
+    reach = collections.defaultdict(set)
+    for line in lines:
+        words = line.split()
+        if not words or words[0][0] in "*.+":
+            continue
+        if words[0].startswith("Rfloat"):
+            kind = "hold"
+        elif words[0][0] in "Cc":
+            kind = "cap"
+        else:
+            kind = "device"
+        for node in element_nodes(words):
+            reach[node].add(kind)
+    floating = {n for n, kinds in reach.items() if kinds <= {"cap", "hold"} and n not in ports and n != "0"}
+
+    caps = collections.defaultdict(float)
+    kept = []
+    for line in lines:
+        words = line.split()
+        if words and words[0].startswith("Rfloat"):
+            if words[1] not in floating:
+                raise ValueError(f"{words[0]} holds {words[1]}, which reaches a device")
+            continue
+        if words and words[0][0] in "Cc" and (words[1] in floating or words[2] in floating):
+            a, b = sorted(words[1:3])
+            caps[(a, b)] += value(words[3])
+            continue
+        kept.append(line)
+
+    before = sum(caps.values())
+    for net in sorted(floating):
+        touching = {pair: c for pair, c in caps.items() if net in pair}
+        for pair in touching:
+            del caps[pair]
+        others = {(a if b == net else b): c for (a, b), c in touching.items() if a != b}
+        total = sum(others.values())
+        for (n1, c1), (n2, c2) in itertools.combinations(sorted(others.items()), 2):
+            caps[tuple(sorted((n1, n2)))] += c1 * c2 / total
+    leftover = [pair for pair in caps if pair[0] in floating or pair[1] in floating]
+    if leftover:
+        raise ValueError(f"floating nets left after elimination: {leftover[:3]}")
+
+    end = next(k for k in range(len(kept) - 1, -1, -1) if kept[k].lower().startswith(".ends"))
+    # the transform fills in a mesh of attofarads between the pieces' neighbours; below 1 aF
+    # a capacitor moves nothing, so those are left out and their sum reported
+    added, small = [], 0.0
+    for (a, b), c in sorted(caps.items()):
+        if a == b or c <= 0:
+            continue
+        if c < 1e-18:
+            small += c
+            continue
+        added.append(f"Cfl{len(added)} {a} {b} {c:.6g}\n")
+    return kept[:end] + added + kept[end:], len(floating), before, sum(caps.values()) - small, small
+
+
+def main(source, target):
+    lines = open(source).read().splitlines(keepends=True)
+    header = next(line for line in lines if line.lower().startswith(".subckt"))
+    ports = set(header.split()[2:])
+    fingers = sum(1 for line in lines if is_mos(line.split()))
+    lines, floating, c_before, c_after, c_small = drop_floating(lines, ports)
+    text, devices = merge_fingers(lines)
+    with open(target, "w") as handle:
+        handle.write(f"* Generated by tools/reduce_extracted.py from {source}\n")
+        handle.writelines(text)
+    print(f"{target}: {fingers} MOS fingers in {devices} devices; {floating} floating nets "
+          f"eliminated ({c_before * 1e15:.1f} fF on them, {c_after * 1e15:.1f} fF left between other nets, "
+          f"{c_small * 1e15:.3f} fF in capacitors under 1 aF left out)")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: reduce_extracted.py EXTRACTED.spice REDUCED.spice")
+    main(sys.argv[1], sys.argv[2])
