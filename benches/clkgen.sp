@@ -10,6 +10,7 @@ Vss vss 0 0
 Vclk clks 0 pulse(0 {vdd} 20n 100p 100p 19.9n 40n)
 Rclk clks clk 50
 
+.include cells/todra_clkgen.spice
 XDUT clk p1 p1b p1e p1eb p2 p2b vdd vss todra_clkgen
 
 * SWITCH GATE LOADS

@@ -8,63 +8,35 @@ TODRA common-mode loop, loop gain in the amplification phase and the sign of its
 * nodes, vctl and the outputs are read 150 ns into the hold. The .ac runs that follow hold p2
 * through the DC values of Vdd and Vhold (vdd), with the capacitor-only nodes fed through 1e16 H
 * as below.
-.param nh=42
-.param tr=100p
-.param th={20n + nh*40n}
-.csparam th={20n + nh*40n}
-.param ts={(nh-12)*40n + 5n}
-.csparam ts={(nh-12)*40n + 5n}
+.param tramp=100n nh=42 th={20n + nh*40n}
+.param vrd0=0 vrd1=0 ts1=1 ts2=2
+.param dvcm=0.01 tcm={(nh-12)*40n + 5n}
+.include benches/harness.inc
+.csparam th={th}
+.csparam ts={tcm}
 
-* SUPPLY AND REFERENCES
-Vdd vdds 0 dc {vdd} pwl(0 0 100n {vdd})
-Rdd vdds vdd 0.5
-Vocm vocms 0 dc {vdd/2+0.01} pwl(0 {vdd/2} {ts} {vdd/2} {ts+tr} {vdd/2+0.01})
-Rocm vocms vocm 50
-Vicm vicms 0 0.3
-Ricm vicms vicm 50
-Vrefp vrefps 0 {vdd/2}
-Rrefp vrefps vrefp 50
-Vrefn vrefns 0 {vdd/2}
-Rrefn vrefns vrefn 50
-
-* BIAS CURRENT
-* 20 uA with 10 Mohm and 1 pF of source
-Ib vdd ibias 20u
-Rib vdd ibias 10meg
-Cib ibias 0 1p
-
-* CLOCK
-* the running clock, held high from the rising edge at th on (and in the .ac runs)
-Vck ck 0 dc 0 pulse(0 {vdd} 20n {tr} {tr} 19.9n 40n)
-Vhold hold 0 dc {vdd} pwl(0 0 {th} 0 {th+tr} {vdd})
-Bclk clks 0 v = max(v(ck), v(hold))
-Rclk clks clk 50
+.include cells/todra_bias.spice
+.include cells/todra_core.spice
+.include cells/todra_cmfb.spice
+.include cells/todra_sc.spice
+.include cells/todra_clkgen.spice
+.include cells/todra_ota.spice
+.include cells/todra_stage.spice
 
 * INPUT
-* differential zero at vdd/2
-Vin vins 0 {vdd/2}
-Rinp vins vinp 50
-Rinn vins vinn 50
+* differential zero
+Vid vid 0 0
 
 * STAGE
 * todra_stage's and todra_ota's instances written out, vpl split between the CMFB's mirror
 * (vplc) and the gates of the fc loads (vplf) for the loop probe. vctl, the node the loop is
 * closed on, lies inside todra_cmfb and has no series point; vpl is the CMFB's only output, and
 * the double injection gives the same loop gain at any point of a single loop.
-.include cells/todra_ota.spice
-.include cells/todra_stage.spice
 Xclk clk p1 p1b p1e p1eb p2 p2b vdd 0 todra_clkgen
 Xsc vinp vinn vrefp vrefn voutp voutn sump sumn xp xn vicm p1 p1b p1e p1eb p2 p2b vdd 0 todra_sc
-Xbias ibias vbp vbnc vbpc vbp3 vcmref vdd 0 todra_bias
-Xfc sump sumn xp xn vbp ibias vbnc vbpc vplf vdd 0 todra_fc
-Xout xp xn gp gn voutp voutn vdd 0 todra_out
-Xff sump sumn gp gn vbp vbp3 vdd 0 todra_ff
+Xbias ibias vbp vbnc vbpc vbp3 vbi vcmref vdd 0 todra_bias
+Xcore sump sumn xp xn voutp voutn vbp ibias vbnc vbpc vplf vbp3 vbi vdd 0 todra_core
 Xcmfb voutp voutn vocm vcmref vbnc vplc p1 p1b p2 p2b vdd 0 todra_cmfb
-
-* NEXT STAGE
-* its sampling capacitance, 0.5 pF per side
-Clp voutp 0 0.5p
-Cln voutn 0 0.5p
 
 * LOOP PROBE
 * Tian's double injection: Vpc in series from the mirror to the gates (voltage run), Ipc into

@@ -5,49 +5,25 @@ TODRA amplifier, open-loop DC gain in the amplification phase
 * at th on; the sum nodes, vctl and the outputs are read 150 ns into the hold. The DC runs that
 * follow hold p2 through the DC values of Vdd and Vhold (vdd), with the capacitor-only nodes fed
 * through 1e16 H as below.
-.param nh=30
-.param tr=100p
-.param th={20n + nh*40n}
-.csparam th={20n + nh*40n}
+.param tramp=100n nh=30 th={20n + nh*40n}
+.param vrd0=0 vrd1=0 ts1=1 ts2=2
+.param dvcm=0 tcm=1
+.include benches/harness.inc
+.csparam th={th}
 
-* SUPPLY AND REFERENCES
-Vdd vdds 0 dc {vdd} pwl(0 0 100n {vdd})
-Rdd vdds vdd 0.5
-Vocm vocms 0 {vdd/2}
-Rocm vocms vocm 50
-Vicm vicms 0 0.3
-Ricm vicms vicm 50
-Vrefp vrefps 0 {vdd/2}
-Rrefp vrefps vrefp 50
-Vrefn vrefns 0 {vdd/2}
-Rrefn vrefns vrefn 50
-
-* BIAS CURRENT
-* 20 uA with 10 Mohm and 1 pF of source
-Ib vdd ibias 20u
-Rib vdd ibias 10meg
-Cib ibias 0 1p
-
-* CLOCK
-* the running clock, held high from the rising edge at th on (and in the DC runs)
-Vck ck 0 dc 0 pulse(0 {vdd} 20n {tr} {tr} 19.9n 40n)
-Vhold hold 0 dc {vdd} pwl(0 0 {th} 0 {th+tr} {vdd})
-Bclk clks 0 v = max(v(ck), v(hold))
-Rclk clks clk 50
-
-* INPUT
-* differential zero at vocm
-Rinp vocms vinp 50
-Rinn vocms vinn 50
-
+.include cells/todra_bias.spice
+.include cells/todra_core.spice
+.include cells/todra_cmfb.spice
+.include cells/todra_sc.spice
+.include cells/todra_clkgen.spice
 .include cells/todra_ota.spice
 .include cells/todra_stage.spice
-Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk vdd 0 todra_stage
 
-* NEXT STAGE
-* its sampling capacitance, 0.5 pF per side
-Clp voutp 0 0.5p
-Cln voutn 0 0.5p
+* INPUT
+* differential zero
+Vid vid 0 0
+
+Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk vdd 0 todra_stage
 
 * SUM NODE SERVO
 * In p2 the amplifier's DC loop is open (its network is capacitors), so each sum node is fed:
@@ -84,6 +60,12 @@ let gr = 0
 let itail = 0
 let g1 = 0
 let g2 = 0
+let g3 = 0
+let a1 = 0
+let a2 = 0
+let vst = 0
+let vsf = 0
+let vsi = 0
 let tstop = th + 160e-9
 tran 20p $&tstop 0 2n
 
@@ -121,7 +103,8 @@ else
 end
 
 * INCREMENTAL GAIN
-* d(vod)/d(vtgt) over d(vid)/d(vtgt), vid = v(sump) - v(sumn), at each target vod
+* d(vod)/d(vtgt) over d(vid)/d(vtgt), vid = v(sump) - v(sumn), at each target vod; at zero
+* output also vx = v(xp) - v(xn): a1 = vx/vid, a2 = vod/vx
 option reltol=1e-4
 save all
 foreach tv 0 0.5 -0.5
@@ -129,18 +112,33 @@ foreach tv 0 0.5 -0.5
     alter Vtgt dc = $tv
     let const.g1 = 0
     let const.g2 = 0
+    let const.g3 = 0
     tf v(voutp,voutn) Vtgt
     let const.g1 = transfer_function
     tf v(xdut.sump,xdut.sumn) Vtgt
     let const.g2 = transfer_function
+    if $tv = 0
+      tf v(xdut.xp,xdut.xn) Vtgt
+      let const.g3 = transfer_function
+    end
     op
     let vod = v(voutp) - v(voutn)
     let vcm = 0.5*(v(voutp) + v(voutn))
     echo "target $tv V: vod $&vod V, vout_cm $&vcm V"
-    * plan targets at zero output: gm3/gm2 of one output side and the input pair's tail
+    * at zero output: the gain split, the three tails' voltages, and the plan targets gm3/gm2
+    * of one output side and the input pair's tail current
     if $tv = 0
-      let const.gr = @n.xdut.xota.xout.xm3a.nsg13_lv_pmos[gm]/@n.xdut.xota.xout.xm2a.nsg13_lv_nmos[gm]
-      let const.itail = 1e6*abs(@n.xdut.xota.xfc.xm0.nsg13_lv_pmos[ids])
+      let const.vst = 1e3*(v(vdd) - v(xdut.xota.xcore.xfc.tail))
+      let const.vsf = 1e3*(v(vdd) - max(v(xdut.xota.xcore.xff.fsa), v(xdut.xota.xcore.xff.fsb)))
+      let const.vsi = 1e3*(v(vdd) - v(xdut.xota.xcore.xff.itail))
+      let const.gr = @n.xdut.xota.xcore.xout.xm3a.nsg13_lv_pmos[gm]/@n.xdut.xota.xcore.xout.xm2a.nsg13_lv_nmos[gm]
+      let const.itail = 1e6*abs(@n.xdut.xota.xcore.xfc.xm0.nsg13_lv_pmos[ids])
+      if (g2 = 0) | (g3 = 0)
+        let const.nbad = 1
+      else
+        let const.a1 = abs(g3/g2)
+        let const.a2 = abs(g1/g3)
+      end
     end
     if (abs(vod - $tv) > 0.01) | (g2 = 0)
       let const.nbad = 1
@@ -166,13 +164,20 @@ end
 * FIGURES
 if nbad = 0
   let a0 = adb[0]
-  let a1 = min(adb[1], adb[2])
+  let a1v = min(adb[1], adb[2])
   let a0p = adb[1]
   let a0n = adb[2]
+  let a1db = 20*log10(a1)
+  let a2db = 20*log10(a2)
   echo "a0_db = $&a0"
-  echo "a1v_db = $&a1"
+  echo "a1v_db = $&a1v"
   echo "a0p_db = $&a0p"
   echo "a0n_db = $&a0n"
+  echo "a1_db = $&a1db"
+  echo "a2_db = $&a2db"
+  echo "vsd_tail_mv = $&vst"
+  echo "vsd_fftail_mv = $&vsf"
+  echo "vsd_itail_mv = $&vsi"
   echo "gm3_gm2 = $&gr"
   echo "tail_ua = $&itail"
 else

@@ -1,85 +1,71 @@
 TODRA stage, 0.1% settling of a 0.8 Vppd step with an offset forced at the feedforward pair
 
 * SEQUENCE
-* As the settle bench: clocked from the supply ramp for nh periods, then held in p2; the
-* reference steps from +0.4 to -0.4 V differential at ts1 and back at ts2, each final value
-* read 10 us after its step. Two runs, each from the supply ramp, with the threshold of one
-* feedforward device moved by +dv and by -dv.
+* As the settle bench: from the held DC state in p2 the reference steps from +0.4 to -0.4 V
+* differential at ts1 and back at ts2, each final value read tfin after its step. Two runs,
+* each from the held DC state, with the threshold of one feedforward device moved by +dv and
+* by -dv.
 * FORCED OFFSET
 * In amplification the summing nodes sit at the main pair's offset, so the open-loop FF pair
 * sees the difference of two offsets. dv = 8.4 mV is three sigma of that difference at 2 mV
 * sigma a pair (the specification's offset stretch), 2.8 mV for the two: above the 1.5 mV sigma of
 * the whole stage that the offset bench finds. A threshold shift on XM11A is a source in
-* series with its gate. The FF pair's g1 near 11 turns 8.4 mV into about 90 mV at its
-* drains, which its loads carry in saturation; C2 blocks the shift from M3.
-.param nh=37
-.param tr=100p
-.param th={20n + nh*40n}
-.param ts1={th + 10u}
-.param ts2={ts1 + 10.01u}
-.csparam th={20n + nh*40n}
-.csparam ts1={th + 10u}
-.csparam ts2={ts1 + 10.01u}
-.csparam tr=100p
+* series with its gate. The degenerated FF pair's g1 near 1.5 turns 8.4 mV into about 12 mV
+* at its drains (tt); C2 blocks the shift from the injection pair.
+.param tfin=10u
+.param tramp=0 nh=0 th=0
+.param vrd0=0.4 vrd1=-0.4 ts1=50n ts2={ts1 + tfin + 10n}
+.param dvcm=0 tcm=1
+.include benches/harness.inc
+.csparam ts1={ts1}
+.csparam ts2={ts2}
+.csparam tfin={tfin}
+.csparam tr={tr}
 .csparam tmx=10n
 
-* SUPPLY AND REFERENCES
-Vdd vdds 0 pwl(0 0 100n {vdd})
-Rdd vdds vdd 0.5
-Vocm vocms 0 {vdd/2}
-Rocm vocms vocm 50
-Vicm vicms 0 0.3
-Ricm vicms vicm 50
-Vrefp vrefps 0 pwl(0 {vdd/2+0.2} {ts1} {vdd/2+0.2} {ts1+tr} {vdd/2-0.2} {ts2} {vdd/2-0.2} {ts2+tr} {vdd/2+0.2})
-Rrefp vrefps vrefp 50
-Vrefn vrefns 0 pwl(0 {vdd/2-0.2} {ts1} {vdd/2-0.2} {ts1+tr} {vdd/2+0.2} {ts2} {vdd/2+0.2} {ts2+tr} {vdd/2-0.2})
-Rrefn vrefns vrefn 50
-
-* BIAS CURRENT
-* 20 uA with 10 Mohm and 1 pF of source
-Ib vdd ibias 20u
-Rib vdd ibias 10meg
-Cib ibias 0 1p
-
-* CLOCK
-* nh periods of the running clock, then a step in series holds it high from th on
-Vck ck 0 pulse(0 {vdd} 20n {tr} {tr} 19.9n 40n {nh})
-Vhold clks ck pwl(0 0 {th} 0 {th+tr} {vdd})
-Rclk clks clk 50
-
-* INPUT
-* differential zero at vocm
-Rinp vocms vinp 50
-Rinn vocms vinn 50
-
+.include cells/todra_bias.spice
+.include cells/todra_core.spice
+.include cells/todra_cmfb.spice
+.include cells/todra_sc.spice
+.include cells/todra_clkgen.spice
 .include cells/todra_ota.spice
 .include cells/todra_stage.spice
+
+* INPUT
+* differential zero
+Vid vid 0 0
+
 Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk vdd 0 todra_stage
 
-* NEXT STAGE
-* its sampling capacitance, 0.5 pF per side
-Clp voutp 0 0.5p
-Cln voutn 0 0.5p
+* HELD DC STATE
+* as the settle bench: for the operating point the sum nodes and vctl are fed from their DC
+* laws through 1e-3 ohm, and Vfeed takes the feeds off 10 ps into the transient
+Vfeed feed 0 dc 1 pwl(0 1 10p 0)
+Bsp 0 xdut.sump i = 1e3*v(feed)*(0.285 + 0.15*(v(voutp) - v(voutn) + {vrd0}) - v(xdut.sump))
+Bsn 0 xdut.sumn i = 1e3*v(feed)*(0.285 - 0.15*(v(voutp) - v(voutn) + {vrd0}) - v(xdut.sumn))
+Bct 0 xdut.xota.xcmfb.vctl i = 1e3*v(feed)*(v(xdut.xota.vcmref) + 0.5*(v(voutp) + v(voutn))
++ - v(vocm) - v(xdut.xota.xcmfb.vctl))
 
 * TIME STEP
-* as the settle bench: steps up to 10 ns in the holds, a breakpoint every 1 ns midway
-* between the clock's edges while clocked, and every 50 ps in the 80 ns after each step
-Vbk0 bk0 0 pulse(0 1 0.5n 1n 1n 0 2n {ceil(th/2n)+1})
-Rbk0 bk0 0 1k
+* as the settle bench: up to 10 ns away from the steps, a breakpoint every 50 ps in the 80 ns
+* after each step
 Vbk1 bk1 0 pulse(0 1 {ts1} 50p 50p 50p 200p 400)
 Rbk1 bk1 0 1k
 Vbk2 bk2 0 pulse(0 1 {ts2} 50p 50p 50p 200p 400)
 Rbk2 bk2 0 1k
 
 .options method=gear reltol=1e-4
-.save v(voutp) v(voutn) v(xdut.xota.xff.fdn) v(xdut.xota.xff.fdp) v(xdut.xota.xff.ftail)
+.save v(voutp) v(voutn) v(xdut.xota.xcore.xff.fdn) v(xdut.xota.xcore.xff.fdp) v(xdut.xota.xcore.xff.fsa)
++ v(xdut.xota.xcore.xff.fsb)
 
 .control
 set num_threads=1
+* results kept across the two runs live in the const plot
+setplot const
 let tsm1 = ts1 + tr/2
 let tsm2 = ts2 + tr/2
-let tf1 = tsm1 + 10e-6
-let tf2 = tsm2 + 10e-6
+let tf1 = tsm1 + tfin
+let tf2 = tsm2 + tfin
 let tstop = tf2 + 1e-9
 let tpre = ts1 - 0.1e-9
 let nbad = 0
@@ -89,27 +75,27 @@ let fdmax = 0
 let vsdmin = 9999
 
 foreach dv 0.0084 -0.0084
-  alter @n.xdut.xota.xff.xm11a.nsg13_lv_pmos[delvto] = $dv
+  alter @n.xdut.xota.xcore.xff.xm11a.nsg13_lv_pmos[delvto] = $dv
   tran 20p $&tstop 0 $&tmx
   let nrun = nrun + 1
   let vod = v(voutp) - v(voutn)
-  let fdd = v(xdut.xota.xff.fdn) - v(xdut.xota.xff.fdp)
-  let fdhigh = max(v(xdut.xota.xff.fdn), v(xdut.xota.xff.fdp))
+  let fdd = v(xdut.xota.xcore.xff.fdn) - v(xdut.xota.xcore.xff.fdp)
 
   * FF PAIR BEFORE THE STEP
-  * drain split, and the source-drain voltage of the device with the higher drain, the one
-  * nearer the triode edge
+  * drain split, and the smaller source-drain voltage of the two devices
+  let vsda = v(xdut.xota.xcore.xff.fsa) - v(xdut.xota.xcore.xff.fdn)
+  let vsdb = v(xdut.xota.xcore.xff.fsb) - v(xdut.xota.xcore.xff.fdp)
   let d0 = 99
-  let fs = 99
-  let fh = 99
+  let sa = 99
+  let sb = 99
   meas tran d0 find fdd at=tpre
-  meas tran fs find v(xdut.xota.xff.ftail) at=tpre
-  meas tran fh find fdhigh at=tpre
-  if (d0 = 99) | (fs = 99) | (fh = 99)
+  meas tran sa find vsda at=tpre
+  meas tran sb find vsdb at=tpre
+  if (d0 = 99) | (sa = 99) | (sb = 99)
     let nbad = nbad + 1
   else
     let dmv = 1e3*d0
-    let vsd = 1e3*(fs - fh)
+    let vsd = 1e3*min(sa, sb)
     let fdmax = max(fdmax, abs(dmv))
     let vsdmin = min(vsdmin, vsd)
     echo "ffoffset: dv $dv V: FF drains $&dmv mV apart before the step; smaller source-drain voltage $&vsd mV"

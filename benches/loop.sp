@@ -4,55 +4,37 @@ TODRA gain-of-2 loop, differential loop gain in the amplification phase
 * Clocked at 25 MHz from the supply ramp for nh periods, then held in p2 from the rising edge
 * at th on; the sum nodes, vctl and the outputs are read 150 ns into the hold. The .ac runs that
 * follow hold p2 through the DC values of Vdd and Vhold (vdd), with the capacitor-only nodes fed
-* through 1e16 H as below.
-.param nh=30
-.param tr=100p
-.param th={20n + nh*40n}
-.csparam th={20n + nh*40n}
+* through 1e16 H as below: a pair with the FF pair working, a pair with it off.
+.param tramp=100n nh=30 th={20n + nh*40n}
+.param vrd0=0 vrd1=0 ts1=1 ts2=2
+.param dvcm=0 tcm=1
+.include benches/harness.inc
+.csparam th={th}
 
-* SUPPLY AND REFERENCES
-Vdd vdds 0 dc {vdd} pwl(0 0 100n {vdd})
-Rdd vdds vdd 0.5
-Vocm vocms 0 {vdd/2}
-Rocm vocms vocm 50
-Vicm vicms 0 0.3
-Ricm vicms vicm 50
-Vrefp vrefps 0 {vdd/2}
-Rrefp vrefps vrefp 50
-Vrefn vrefns 0 {vdd/2}
-Rrefn vrefns vrefn 50
-
-* BIAS CURRENT
-* 20 uA with 10 Mohm and 1 pF of source
-Ib vdd ibias 20u
-Rib vdd ibias 10meg
-Cib ibias 0 1p
-
-* CLOCK
-* the running clock, held high from the rising edge at th on (and in the .ac runs)
-Vck ck 0 dc 0 pulse(0 {vdd} 20n {tr} {tr} 19.9n 40n)
-Vhold hold 0 dc {vdd} pwl(0 0 {th} 0 {th+tr} {vdd})
-Bclk clks 0 v = max(v(ck), v(hold))
-Rclk clks clk 50
+.include cells/todra_bias.spice
+.include cells/todra_core.spice
+.include cells/todra_cmfb.spice
+.include cells/todra_sc.spice
+.include cells/todra_clkgen.spice
+.include cells/todra_ota.spice
+.include cells/todra_stage.spice
 
 * INPUT
-* differential zero at vocm
-Rinp vocms vinp 50
-Rinn vocms vinn 50
+* differential zero
+Vid vid 0 0
 
 * STAGE
 * todra_stage's three instances written out, the sum nodes split between the network (sump,
 * sumn) and the amplifier's gates (gap, gan) for the loop probe
-.include cells/todra_ota.spice
-.include cells/todra_stage.spice
 Xclk clk p1 p1b p1e p1eb p2 p2b vdd 0 todra_clkgen
 Xsc vinp vinn vrefp vrefn voutp voutn sump sumn xp xn vicm p1 p1b p1e p1eb p2 p2b vdd 0 todra_sc
 Xota gap gan voutp voutn xp xn vocm ibias p1 p1b p2 p2b vdd 0 todra_ota
 
-* NEXT STAGE
-* its sampling capacitance, 0.5 pF per side
-Clp voutp 0 0.5p
-Cln voutn 0 0.5p
+* FEEDFORWARD OFF
+* open here; .control sets 1 ohm for the second pair of .ac runs: both sources of the FF pair
+* go to ground, so the pair carries nothing (its tail devices then sink into ground).
+Rffa xota.xcore.xff.fsa 0 1e12
+Rffb xota.xcore.xff.fsb 0 1e12
 
 * LOOP PROBE
 * Tian's double injection, differential: Vpp/Vpn in series from the network's sum nodes to the
@@ -92,6 +74,12 @@ set num_threads=1
 * results kept across analyses live in the const plot
 setplot const
 let nbad = 0
+let beta = 0
+let fcn = -1
+let fp1 = -1
+let pmv = 0
+let t0v = 0
+let fcm = 0
 let tstop = th + 160e-9
 tran 20p $&tstop 0 2n
 
@@ -130,43 +118,105 @@ end
 
 * LOOP GAIN
 * T = (Tv Ti - 1)/(Tv + Ti + 2), Tv = -v(network)/v(gates) in the voltage run and
-* Ti = i(into the network)/i(into the gates) in the current run, all differential
+* Ti = i(into the network)/i(into the gates) in the current run, all differential; once with
+* the FF pair working, once with it off
+* FEEDBACK FACTOR
+* In both runs the network's sum node is vs = bn vout - zn id, with id the current from the
+* network into the gates, and the gates take id = yg vg (voltage run). Two runs give bn and
+* zn; with the probe shorted the gates see beta = bn/(1 + zn yg) of vout. Read at 1 MHz,
+* where the capacitors set it.
 option reltol=1e-4
-save v(sump) v(sumn) v(gap) v(gan) i(Vpp) i(Vpn)
-if nbad = 0
-  alter @Vpp[acmag] = 0.5
-  alter @Vpn[acmag] = 0.5
-  ac dec 20 100 10g
-  let tv = -(v(sump) - v(sumn))/(v(gap) - v(gan))
-  set pv = $curplot
-  alter @Vpp[acmag] = 0
-  alter @Vpn[acmag] = 0
-  alter @Ipp[acmag] = 0.5
-  alter @Ipn[acmag] = 0.5
-  ac dec 20 100 10g
-  let ia = i(Vpp) - i(Vpn)
-  let ti = ia/(1 - ia)
-  let tv = {$pv}.tv
-  let t = (tv*ti - 1)/(tv + ti + 2)
-  let tdb = db(t)
-  let tph = 180/pi*cph(t)
-  let t0 = -1
-  let fc = -1
-  let phc = 999
-  meas ac t0 find tdb at=1e3
-  meas ac fc when tdb=0 fall=1
-  meas ac phc find tph when tdb=0 fall=1
-  if (fc < 0) | (phc > 900)
-    let const.nbad = 1
-  else
-    let pm = 180 + phc
-    let fcm = fc/1e6
-    echo "t0_db = $&t0"
-    echo "pm_deg = $&pm"
-    echo "fc_mhz = $&fcm"
+save v(sump) v(sumn) v(gap) v(gan) v(voutp) v(voutn) i(Vpp) i(Vpn)
+foreach run 1 2
+  if nbad = 0
+    if $run = 2
+      alter Rffa = 1
+      alter Rffb = 1
+    end
+    alter @Ipp[acmag] = 0
+    alter @Ipn[acmag] = 0
+    alter @Vpp[acmag] = 0.5
+    alter @Vpn[acmag] = 0.5
+    ac dec 20 100 10g
+    let tv = -(v(sump) - v(sumn))/(v(gap) - v(gan))
+    let vsv = v(sump) - v(sumn)
+    let vov = v(voutp) - v(voutn)
+    let idv = i(Vpn) - i(Vpp)
+    let ygv = idv/(v(gap) - v(gan))
+    set pv = $curplot
+    alter @Vpp[acmag] = 0
+    alter @Vpn[acmag] = 0
+    alter @Ipp[acmag] = 0.5
+    alter @Ipn[acmag] = 0.5
+    ac dec 20 100 10g
+    let ia = i(Vpp) - i(Vpn)
+    let ti = ia/(1 - ia)
+    let tv = {$pv}.tv
+    let t = (tv*ti - 1)/(tv + ti + 2)
+    let tdb = db(t)
+    let tph = 180/pi*cph(t)
+    let t0 = -1
+    let fc = -1
+    let phc = 999
+    meas ac t0 find tdb at=1e3
+    meas ac fc when tdb=0 fall=1
+    meas ac phc find tph when tdb=0 fall=1
+    if (fc < 0) | (phc > 900) | (t0 < 0)
+      let const.nbad = 1
+    else
+      if $run = 1
+        let vsc = v(sump) - v(sumn)
+        let voc = v(voutp) - v(voutn)
+        let idc = i(Vpn) - i(Vpp)
+        let idv = {$pv}.idv
+        let vsv = {$pv}.vsv
+        let vov = {$pv}.vov
+        let ygv = {$pv}.ygv
+        let det = idv*voc - vov*idc
+        let bn = (idv*vsc - vsv*idc)/det
+        let zn = (vov*vsc - voc*vsv)/det
+        let bt = mag(bn/(1 + zn*ygv))
+        let bnm = mag(bn)
+        let b1 = -1
+        let b0 = -1
+        meas ac b1 find bt at=1e6
+        meas ac b0 find bnm at=1e6
+        if b1 < 0
+          let const.nbad = 1
+        else
+          let const.beta = b1
+          echo "loop: network alone $&b0 of vout at the sum node, $&b1 with the gates"
+        end
+        let const.pmv = 180 + phc
+        let const.fcm = fc/1e6
+        let const.t0v = t0
+      else
+        let const.fcn = fc/1e6
+        * the main path's dominant pole: T 3 dB below its value at 100 Hz
+        let tl = tdb[0] - 3
+        let fp = -1
+        meas ac fp when tdb=tl fall=1
+        if fp > 0
+          let const.fp1 = fp/1e3
+        end
+        let pmn = 180 + phc
+        echo "loop: FF pair off: phase margin $&pmn deg, T at 1 kHz $&t0 dB"
+      end
+    end
   end
 end
-if nbad > 0
+
+* FIGURES
+if nbad = 0
+  echo "t0_db = $&t0v"
+  echo "pm_deg = $&pmv"
+  echo "fc_mhz = $&fcm"
+  echo "beta = $&beta"
+  echo "fc_noff_mhz = $&fcn"
+  if fp1 > 0
+    echo "fp1_noff_khz = $&fp1"
+  end
+else
   echo "loop: a step found nothing"
 end
 rusage time

@@ -5,54 +5,30 @@ TODRA amplifier, input-referred noise in the amplification phase
 * th on; the sum nodes, vctl and the outputs are read 150 ns into the hold. The .noise run that
 * follows holds p2 through the DC values of Vdd and Vhold (vdd), with the capacitor-only nodes
 * fed through 1e16 H as below.
-.param nh=30
-.param tr=100p
-.param th={20n + nh*40n}
-.csparam th={20n + nh*40n}
+.param tramp=100n nh=30 th={20n + nh*40n}
+.param vrd0=0 vrd1=0 ts1=1 ts2=2
+.param dvcm=0 tcm=1
+.include benches/harness.inc
+.csparam th={th}
 
-* SUPPLY AND REFERENCES
-Vdd vdds 0 dc {vdd} pwl(0 0 100n {vdd})
-Rdd vdds vdd 0.5
-Vocm vocms 0 {vdd/2}
-Rocm vocms vocm 50
-Vicm vicms 0 0.3
-Ricm vicms vicm 50
-Vrefp vrefps 0 {vdd/2}
-Rrefp vrefps vrefp 50
-Vrefn vrefns 0 {vdd/2}
-Rrefn vrefns vrefn 50
-
-* BIAS CURRENT
-* 20 uA with 10 Mohm and 1 pF of source
-Ib vdd ibias 20u
-Rib vdd ibias 10meg
-Cib ibias 0 1p
-
-* CLOCK
-* the running clock, held high from the rising edge at th on (and in the .noise run)
-Vck ck 0 dc 0 pulse(0 {vdd} 20n {tr} {tr} 19.9n 40n)
-Vhold hold 0 dc {vdd} pwl(0 0 {th} 0 {th+tr} {vdd})
-Bclk clks 0 v = max(v(ck), v(hold))
-Rclk clks clk 50
+.include cells/todra_bias.spice
+.include cells/todra_core.spice
+.include cells/todra_cmfb.spice
+.include cells/todra_sc.spice
+.include cells/todra_clkgen.spice
+.include cells/todra_ota.spice
+.include cells/todra_stage.spice
 
 * INPUT
-* differential zero at vocm
-Rinp vocms vinp 50
-Rinn vocms vinn 50
+* differential zero
+Vid vid 0 0
 
 * STAGE
 * todra_stage's three instances written out, the sum nodes split between the network (sump,
 * sumn) and the amplifier's gates (gap, gan) for the noise input source
-.include cells/todra_ota.spice
-.include cells/todra_stage.spice
 Xclk clk p1 p1b p1e p1eb p2 p2b vdd 0 todra_clkgen
 Xsc vinp vinn vrefp vrefn voutp voutn sump sumn xp xn vicm p1 p1b p1e p1eb p2 p2b vdd 0 todra_sc
 Xota gap gan voutp voutn xp xn vocm ibias p1 p1b p2 p2b vdd 0 todra_ota
-
-* NEXT STAGE
-* its sampling capacitance, 0.5 pF per side
-Clp voutp 0 0.5p
-Cln voutn 0 0.5p
 
 * NOISE INPUT
 * Vpp in series from the network's sum node to the gate is the amplifier's differential input
@@ -129,10 +105,15 @@ end
 * NOISE
 * at 100 kHz, 1 MHz and 10 MHz; .noise is the small-signal estimate in p2 (ngspice has no
 * periodic noise analysis)
+* CONTRIBUTORS
+* With a summary at every point, ngspice keeps each device's output noise density at 1 MHz;
+* over the gain (onoise/inoise) it is referred to the input, and each group adds in power:
+* main pair, feedforward path (pair, Rs, loads, CM sense, R2, injection pair, tails) and R2 in
+* it, folding sources, PMOS cascode loads (cascodes and current sources), and the rest.
 option reltol=1e-4
 save all
 if nbad = 0
-  noise v(voutp,voutn) Vpp dec 1 100k 10meg
+  noise v(voutp,voutn) Vpp dec 1 100k 10meg 1
   setplot noise1
   let f1 = frequency[1]
   let vn = inoise_spectrum[1]
@@ -142,10 +123,35 @@ if nbad = 0
     let vonn = vno*1e9
     let vn100k = inoise_spectrum[0]*1e9
     let vn10m = inoise_spectrum[2]*1e9
+    let g2 = (vno/vn)^2
+    let pmain = onoise_n.xota.xcore.xfc.xm1a.nsg13_lv_pmos[1]^2 + onoise_n.xota.xcore.xfc.xm1b.nsg13_lv_pmos[1]^2
+    let pr2 = onoise_n.xota.xcore.xff.xr2a.nr1[1]^2 + onoise_n.xota.xcore.xff.xr2b.nr1[1]^2
+    let pff = pr2 + onoise_n.xota.xcore.xff.xm11a.nsg13_lv_pmos[1]^2 + onoise_n.xota.xcore.xff.xm11b.nsg13_lv_pmos[1]^2
+    let pff = pff + onoise_n.xota.xcore.xff.xm10a.nsg13_lv_pmos[1]^2 + onoise_n.xota.xcore.xff.xm10b.nsg13_lv_pmos[1]^2
+    let pff = pff + onoise_n.xota.xcore.xff.xm12a.nsg13_lv_nmos[1]^2 + onoise_n.xota.xcore.xff.xm12b.nsg13_lv_nmos[1]^2
+    let pff = pff + onoise_n.xota.xcore.xff.xrca.nr1[1]^2 + onoise_n.xota.xcore.xff.xrcb.nr1[1]^2
+    let pff = pff + onoise_n.xota.xcore.xff.xrs.nr1[1]^2 + onoise_n.xota.xcore.xff.xm13.nsg13_lv_pmos[1]^2
+    let pff = pff + onoise_n.xota.xcore.xff.xm14a.nsg13_lv_pmos[1]^2 + onoise_n.xota.xcore.xff.xm14b.nsg13_lv_pmos[1]^2
+    let pfold = onoise_n.xota.xcore.xfc.xm4a.nsg13_lv_nmos[1]^2 + onoise_n.xota.xcore.xfc.xm4b.nsg13_lv_nmos[1]^2
+    let pload = onoise_n.xota.xcore.xfc.xm6a.nsg13_lv_pmos[1]^2 + onoise_n.xota.xcore.xfc.xm6b.nsg13_lv_pmos[1]^2
+    let pload = pload + onoise_n.xota.xcore.xfc.xm7a.nsg13_lv_pmos[1]^2 + onoise_n.xota.xcore.xfc.xm7b.nsg13_lv_pmos[1]^2
+    let prest = vno^2 - pmain - pff - pfold - pload
+    let vmain = 1e9*sqrt(pmain/g2)
+    let vff = 1e9*sqrt(pff/g2)
+    let vr2 = 1e9*sqrt(pr2/g2)
+    let vfold = 1e9*sqrt(pfold/g2)
+    let vload = 1e9*sqrt(pload/g2)
+    let vrest = 1e9*sqrt(abs(prest)/g2)
     echo "vn_nv = $&vnn"
     echo "vout_nv = $&vonn"
     echo "vn_100k_nv = $&vn100k"
     echo "vn_10m_nv = $&vn10m"
+    echo "vn_main_nv = $&vmain"
+    echo "vn_ff_nv = $&vff"
+    echo "vn_r2_nv = $&vr2"
+    echo "vn_fold_nv = $&vfold"
+    echo "vn_load_nv = $&vload"
+    echo "vn_rest_nv = $&vrest"
   else
     let const.nbad = 1
   end

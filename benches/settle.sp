@@ -1,240 +1,242 @@
 TODRA stage, 0.1% settling of a 0.8 Vppd step held in p2
 
 * SEQUENCE
-* Clocked at 25 MHz from the supply ramp for nh periods; from the rising edge at th the clock
-* stays high (held in p2). The reference steps from +0.4 to -0.4 V differential at ts1 (vod
-* -0.4 to +0.4 V) and back at ts2; each final value is read 10 us after its step.
-* The step comes 10 us into the hold, not a few ns: the M3 gates are AC coupled (R2 C2, about
-* 1.8 us in the clocked loop) and are still 0.1 V off their steady state after 1.5 us of clock;
-* their steady state is vbp3 both clocked and held, which the hold reaches.
-.param nh=37
-.param tr=100p
-.param th={20n + nh*40n}
-.param ts1={th + 10u}
-.param ts2={ts1 + 10.01u}
-.csparam th={20n + nh*40n}
-.csparam ts1={th + 10u}
-.csparam ts2={ts1 + 10.01u}
-.csparam tr=100p
+* The run starts at the held DC state: supply up, clock high (p2), the references at +0.4 V
+* differential (vod -0.4 V), the sum nodes and vctl on their feeds below, the injection gates
+* at vbi (C2 blocks DC, R2 ties them there). The references step to -0.4 V differential at
+* ts1 (vod to +0.4 V) and back at ts2; each final value is read tfin after its step. The
+* rising step runs again with the feedforward pair off.
+* FINAL VALUE
+* read tfin = 10 us after each step. 5/wp1 of the main path (FF pair off, from the loop
+* bench: 1/wp1 is 0.9 us at tt, 0.8 us at ss_hot) would allow 4 us, but with the pair on a
+* slower mode remains (about 3 us at ss_hot): the values read 5 and 10 us after the step at
+* ss_hot lie 0.24 and 0.048 mV from the one read at 20 us (doc/failures.md).
+.param tfin=10u
+.param tramp=0 nh=0 th=0
+.param vrd0=0.4 vrd1=-0.4 ts1=50n ts2={ts1 + tfin + 10n}
+.param dvcm=0 tcm=1
+.include benches/harness.inc
+.csparam ts1={ts1}
+.csparam ts2={ts2}
+.csparam tfin={tfin}
+.csparam tr={tr}
 .csparam tmx=10n
 
-* SUPPLY AND REFERENCES
-Vdd vdds 0 pwl(0 0 100n {vdd})
-Rdd vdds vdd 0.5
-Vocm vocms 0 {vdd/2}
-Rocm vocms vocm 50
-Vicm vicms 0 0.3
-Ricm vicms vicm 50
-Vrefp vrefps 0 pwl(0 {vdd/2+0.2} {ts1} {vdd/2+0.2} {ts1+tr} {vdd/2-0.2} {ts2} {vdd/2-0.2} {ts2+tr} {vdd/2+0.2})
-Rrefp vrefps vrefp 50
-Vrefn vrefns 0 pwl(0 {vdd/2-0.2} {ts1} {vdd/2-0.2} {ts1+tr} {vdd/2+0.2} {ts2} {vdd/2+0.2} {ts2+tr} {vdd/2-0.2})
-Rrefn vrefns vrefn 50
-
-* BIAS CURRENT
-* 20 uA with 10 Mohm and 1 pF of source
-Ib vdd ibias 20u
-Rib vdd ibias 10meg
-Cib ibias 0 1p
-
-* CLOCK
-* nh periods of the running clock, then a step in series holds it high from th on
-Vck ck 0 pulse(0 {vdd} 20n {tr} {tr} 19.9n 40n {nh})
-Vhold clks ck pwl(0 0 {th} 0 {th+tr} {vdd})
-Rclk clks clk 50
-
-* INPUT
-* differential zero at vocm
-Rinp vocms vinp 50
-Rinn vocms vinn 50
-
+.include cells/todra_bias.spice
+.include cells/todra_core.spice
+.include cells/todra_cmfb.spice
+.include cells/todra_sc.spice
+.include cells/todra_clkgen.spice
 .include cells/todra_ota.spice
 .include cells/todra_stage.spice
+
+* INPUT
+* differential zero
+Vid vid 0 0
+
 Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk vdd 0 todra_stage
 
-* NEXT STAGE
-* its sampling capacitance, 0.5 pF per side
-Clp voutp 0 0.5p
-Cln voutn 0 0.5p
+* HELD DC STATE
+* In p2 the sum nodes and vctl hang on capacitors alone. For the operating point each is fed
+* from its DC law through 1e-3 ohm: the sum nodes 15 mV below vicm, where the p1e switch's
+* charge leaves them (held state of the loop bench: 14 to 16 mV), and 0.3 (vod + vrd0) apart,
+* the charge that p1 leaves with beta near 0.3 (loop bench); vctl at vcmref + vout_cm - vocm.
+* Vfeed takes the feeds off 10 ps into the transient, so the nodes keep that charge, as
+* behind the sub-0.01 Hz feed (1e16 H) of the small-signal benches, which stops a transient
+* at its first point (doc/failures.md).
+Vfeed feed 0 dc 1 pwl(0 1 10p 0)
+Bsp 0 xdut.sump i = 1e3*v(feed)*(0.285 + 0.15*(v(voutp) - v(voutn) + {vrd0}) - v(xdut.sump))
+Bsn 0 xdut.sumn i = 1e3*v(feed)*(0.285 - 0.15*(v(voutp) - v(voutn) + {vrd0}) - v(xdut.sumn))
+Bct 0 xdut.xota.xcmfb.vctl i = 1e3*v(feed)*(v(xdut.xota.vcmref) + 0.5*(v(voutp) + v(voutn))
++ - v(vocm) - v(xdut.xota.xcmfb.vctl))
 
 * FEEDFORWARD OFF
-* open here; .control sets 1 ohm for the FF-off run, which pulls the FF pair's common source
-* to ground so the pair is off (its tail device then sinks into ground).
-Rffoff xdut.xota.xff.ftail 0 1e12
+* open here; .control sets 1 ohm for the FF-off run: both sources of the FF pair go to
+* ground, so the pair carries nothing (its tail devices then sink into ground).
+Rffa xdut.xota.xcore.xff.fsa 0 1e12
+Rffb xdut.xota.xcore.xff.fsb 0 1e12
 
 * TIME STEP
-* The step may grow to 10 ns (tmx) in the holds, where nothing moves faster than the M3
-* gates' microseconds. While clocked, Vbk0 puts a breakpoint every 1 ns, midway between the
-* clock's edges: a 5 ns limit there stopped with "timestep too small" at a clock edge at
-* ff_cold, and so did breakpoints on the edges themselves (ffoffset, tt). Against a 1 ns
-* limit throughout, this cut the CPU time by about a third and left every figure of this
-* bench unchanged at the four corners (doc/failures.md). Variants of these breakpoints, and
-* of this deck, stopped at an early clock edge: rerun every corner after a change here
-* (transient_convergence in signoff/pending).
-* Vbk1 and Vbk2 put a breakpoint every 50 ps in the 80 ns after each step.
-Vbk0 bk0 0 pulse(0 1 0.5n 1n 1n 0 2n {ceil(th/2n)+1})
-Rbk0 bk0 0 1k
+* up to 10 ns (tmx) away from the steps, where nothing moves faster than the slow mode's
+* microseconds; Vbk1 and Vbk2 put a breakpoint every 50 ps in the 80 ns after each step
 Vbk1 bk1 0 pulse(0 1 {ts1} 50p 50p 50p 200p 400)
 Rbk1 bk1 0 1k
 Vbk2 bk2 0 pulse(0 1 {ts2} 50p 50p 50p 200p 400)
 Rbk2 bk2 0 1k
 
 .options method=gear reltol=1e-4
-.save v(voutp) v(voutn) v(vocm) v(xdut.xota.xff.fdn) v(xdut.xota.xff.fdp) v(xdut.xota.gn) v(xdut.xota.gp)
-+ v(xdut.xota.xff.ftail) v(xdut.sump) v(xdut.sumn)
+.save v(voutp) v(voutn) v(xdut.xota.xcore.xff.fdn) v(xdut.xota.xcore.xff.fdp)
 
 .control
 set num_threads=1
+* results kept across the two runs live in the const plot
+setplot const
 let tsm1 = ts1 + tr/2
 let tsm2 = ts2 + tr/2
-let tf1 = tsm1 + 10e-6
-let tf2 = tsm2 + 10e-6
+let tf1 = tsm1 + tfin
+let tf2 = tsm2 + tfin
 let tstop = tf2 + 1e-9
 let tstop3 = tf1 + 1e-9
-let tcm1 = th - 20.3e-9
-let tcm0 = tcm1 - 400e-9
-let tpre = ts1 - 0.1e-9
-let tpre0 = ts1 - 1e-6
-let tgo = tsm1 + 50e-9
-let vsl = 0.8*0.9 - 0.4
+let vsl = 0.9*0.4
 let nbad = 0
+let fdx = 0
+let cmx = 0
+let t01r = 0
+let t01f = 0
+let t01n = 0
+let slew = 0
+let slewp = 0
+let slewn = 0
 
 tran 20p $&tstop 0 $&tmx
 let vod = v(voutp) - v(voutn)
 let vcm = 0.5*(v(voutp) + v(voutn))
+let fdn = v(xdut.xota.xcore.xff.fdn)
+let fdp = v(xdut.xota.xcore.xff.fdp)
 
-* CLOCKED STEADY STATE
-* output CM and vod at the end of p2, ten periods apart; vod and the M3 gate CM over the
-* last 1 us before the step
-let gcm = 0.5*(v(xdut.xota.gn) + v(xdut.xota.gp))
-let g0 = 99
-let g1 = 99
-meas tran g0 find gcm at=tpre0
-meas tran g1 find gcm at=tpre
-let c0 = 99
-let c1 = 99
-let v1 = 99
-let p0 = 99
-let p1 = 99
-let vo = 99
-meas tran c0 find vcm at=tcm0
-meas tran c1 find vcm at=tcm1
-meas tran v1 find vod at=tcm1
-meas tran p0 find vod at=tpre0
-meas tran p1 find vod at=tpre
-meas tran vo find v(vocm) at=tcm1
-if (c0 = 99) | (c1 = 99) | (v1 = 99) | (p0 = 99) | (p1 = 99) | (vo = 99) | (g0 = 99) | (g1 = 99)
-  let nbad = nbad + 1
-else
-  let cmerr = 1e3*(c1 - vo)
-  let cmdrift = 1e3*(c1 - c0)
-  let predrift = 1e3*(p1 - p0)
-  let gdrift = 1e3*(g1 - g0)
-  echo "settle: end of p2 before hold: vod $&v1 V, cm - vocm $&cmerr mV, cm drift over 10 periods $&cmdrift mV"
-  echo "settle: before the step: vod $&p1 V, drift $&predrift mV; M3 gate CM $&g1 V, drift $&gdrift mV over 1 us"
+* BOTH STEPS
+* last exit from +-0.8 mV of the final value; fd and the output CM over the first 50 ns,
+* each from its value just before the step
+let k = 1
+while k < 3
+  if k = 1
+    let ta = tsm1
+    let tb = tf1
+  else
+    let ta = tsm2
+    let tb = tf2
+  end
+  let tp = ta - tr/2 - 0.1e-9
+  let tg = ta + 50e-9
+  let f = 99
+  let c0 = 99
+  let n0 = 99
+  let p0 = 99
+  let cmax = 99
+  let cmin = 99
+  let nmax = 99
+  let nmin = 99
+  let pmax = 99
+  let pmin = 99
+  meas tran f find vod at=tb
+  meas tran c0 find vcm at=tp
+  meas tran n0 find fdn at=tp
+  meas tran p0 find fdp at=tp
+  meas tran cmax max vcm from=ta to=tg
+  meas tran cmin min vcm from=ta to=tg
+  meas tran nmax max fdn from=ta to=tg
+  meas tran nmin min fdn from=ta to=tg
+  meas tran pmax max fdp from=ta to=tg
+  meas tran pmin min fdp from=ta to=tg
+  if (f = 99) | (c0 = 99) | (n0 = 99) | (p0 = 99) | (cmax = 99) | (cmin = 99) | (nmax = 99) | (nmin = 99) | (pmax = 99) | (pmin = 99)
+    let const.nbad = nbad + 1
+  else
+    let exn = 1e3*max(nmax - n0, n0 - nmin)
+    let exq = 1e3*max(pmax - p0, p0 - pmin)
+    let exc = 1e3*max(cmax - c0, c0 - cmin)
+    let const.fdx = max(fdx, max(exn, exq))
+    let const.cmx = max(cmx, exc)
+    echo "settle: step $&k: final vod $&f V; fdn moves $&exn mV, fdp $&exq mV, output CM $&exc mV in 50 ns"
+    let yh = f + 0.8e-3
+    let yl = f - 0.8e-3
+    if k = 1
+      let t1hi = -1
+      let t1lo = -1
+      meas tran t1hi when vod=yh cross=last from=ta to=tb
+      meas tran t1lo when vod=yl cross=last from=ta to=tb
+      let thl = max(t1hi, t1lo)
+    else
+      let t2hi = -1
+      let t2lo = -1
+      meas tran t2hi when vod=yh cross=last from=ta to=tb
+      meas tran t2lo when vod=yl cross=last from=ta to=tb
+      let thl = max(t2hi, t2lo)
+    end
+    if thl < 0
+      let const.nbad = nbad + 1
+    else
+      if k = 1
+        let const.t01r = 1e9*(thl - ta)
+      else
+        let const.t01f = 1e9*(thl - ta)
+      end
+    end
+  end
+  let k = k + 1
 end
 
-* RISING STEP
-let fa = 99
-let t1hi = -1
-let t1lo = -1
+* SLEWING
+* rising step: vod to 90 % of its 0.8 V, and each output to 90 % of its 0.4 V (voutp rising
+* on M3, voutn falling on M2)
 let tsl = -1
-let ga = 99
-let gb = 99
-let fdd = v(xdut.xota.xff.fdn) - v(xdut.xota.xff.fdp)
-meas tran fa find vod at=tf1
-meas tran tsl when vod=vsl rise=1 from=tsm1 to=tf1
-meas tran ga max fdd from=tsm1 to=tgo
-meas tran gb min fdd from=tsm1 to=tgo
-if fa = 99
-  let nbad = nbad + 1
+let tsp = -1
+let tsn = -1
+let op0 = 99
+let on0 = 99
+let tp = ts1 - 0.1e-9
+meas tran op0 find v(voutp) at=tp
+meas tran on0 find v(voutn) at=tp
+if (op0 = 99) | (on0 = 99)
+  let const.nbad = nbad + 1
 else
-  let yh = fa + 0.8e-3
-  let yl = fa - 0.8e-3
-  meas tran t1hi when vod=yh cross=last from=tsm1 to=tf1
-  meas tran t1lo when vod=yl cross=last from=tsm1 to=tf1
-  if (t1hi < 0) & (t1lo < 0)
-    let nbad = nbad + 1
+  let vsp = op0 + vsl
+  let vsn = on0 - vsl
+  let vsd = -0.4 + 0.9*0.8
+  meas tran tsl when vod=vsd rise=1 from=tsm1 to=tf1
+  meas tran tsp when v(voutp)=vsp rise=1 from=tsm1 to=tf1
+  meas tran tsn when v(voutn)=vsn fall=1 from=tsm1 to=tf1
+  if (tsl < 0) | (tsp < 0) | (tsn < 0)
+    let const.nbad = nbad + 1
   else
-    let t01r = 1e9*(max(t1hi, t1lo) - tsm1)
+    let const.slew = 1e9*(tsl - tsm1)
+    let const.slewp = 1e9*(tsp - tsm1)
+    let const.slewn = 1e9*(tsn - tsm1)
   end
-end
-if tsl < 0
-  let nbad = nbad + 1
-else
-  let slew = 1e9*(tsl - tsm1)
-end
-
-* FALLING STEP
-let fb = 99
-let t2hi = -1
-let t2lo = -1
-meas tran fb find vod at=tf2
-if fb = 99
-  let nbad = nbad + 1
-else
-  let yh = fb + 0.8e-3
-  let yl = fb - 0.8e-3
-  meas tran t2hi when vod=yh cross=last from=tsm2 to=tf2
-  meas tran t2lo when vod=yl cross=last from=tsm2 to=tf2
-  if (t2hi < 0) & (t2lo < 0)
-    let nbad = nbad + 1
-  else
-    let t01f = 1e9*(max(t2hi, t2lo) - tsm2)
-  end
-end
-
-* FIGURES
-if nbad = 0
-  let t01 = max(t01r, t01f)
-  let tfin = 1e6*(tf1 - tsm1)
-  let gsw = 1e3*(ga - gb)
-  echo "settle: final values $&fa V and $&fb V; FF pair drains move $&gsw mV differential in the first 50 ns"
-  echo "t01_rise_ns = $&t01r"
-  echo "t01_fall_ns = $&t01f"
-  echo "t01_ns = $&t01"
-  echo "slew_ns = $&slew"
-  echo "tfinal_us = $&tfin"
-else
-  echo "settle: $&nbad measures found nothing"
 end
 
 * RISING STEP WITH THE FF PAIR OFF
-* rerun from the supply ramp, so the clocked steady state is reached with the pair off
-alter Rffoff 1
+* from the held DC state with the pair off
+alter Rffa 1
+alter Rffb 1
 tran 20p $&tstop3 0 $&tmx
 let vod = v(voutp) - v(voutn)
 let fc = 99
 let t3hi = -1
 let t3lo = -1
-let ga = 99
-let gb = 99
-let fdd = v(xdut.xota.xff.fdn) - v(xdut.xota.xff.fdp)
 meas tran fc find vod at=tf1
-meas tran ga max fdd from=tsm1 to=tgo
-meas tran gb min fdd from=tsm1 to=tgo
-let ft = 99
-let sm = 99
-let sn = 99
-meas tran ft max v(xdut.xota.xff.ftail) from=tsm1 to=tf1
-meas tran sm min v(xdut.sump) from=tsm1 to=tf1
-meas tran sn min v(xdut.sumn) from=tsm1 to=tf1
-if (fc = 99) | (ga = 99) | (gb = 99) | (ft = 99) | (sm = 99) | (sn = 99)
-  echo "settle: FF-off run, final value not found"
+if fc = 99
+  let const.nbad = nbad + 1
 else
   let yh = fc + 0.8e-3
   let yl = fc - 0.8e-3
   meas tran t3hi when vod=yh cross=last from=tsm1 to=tf1
   meas tran t3lo when vod=yl cross=last from=tsm1 to=tf1
   if (t3hi < 0) & (t3lo < 0)
-    echo "settle: FF-off run, no crossing found"
+    let const.nbad = nbad + 1
   else
-    let t01n = 1e9*(max(t3hi, t3lo) - tsm1)
-    let gsw = 1e3*(ga - gb)
-    let vsg = 1e3*(ft - min(sm, sn))
-    echo "settle: FF off: final $&fc V, FF pair drains move $&gsw mV differential in the first 50 ns"
-    echo "settle: FF off: pair source-gate voltage at most $&vsg mV after the step"
-    echo "t01_noff_ns = $&t01n"
+    let const.t01n = 1e9*(max(t3hi, t3lo) - tsm1)
+    echo "settle: FF off: final vod $&fc V"
   end
+end
+
+* FIGURES
+if nbad = 0
+  let t01 = max(t01r, t01f)
+  let spd = t01n/t01r
+  let tfu = 1e6*tfin
+  echo "t01_rise_ns = $&t01r"
+  echo "t01_fall_ns = $&t01f"
+  echo "t01_ns = $&t01"
+  echo "t01_noff_ns = $&t01n"
+  echo "ff_speedup = $&spd"
+  echo "slew_ns = $&slew"
+  echo "slew_p_ns = $&slewp"
+  echo "slew_n_ns = $&slewn"
+  echo "fd_exc_mv = $&fdx"
+  echo "cm_exc_mv = $&cmx"
+  echo "tfinal_us = $&tfu"
+else
+  echo "settle: $&nbad measures found nothing"
 end
 
 * CPU

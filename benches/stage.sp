@@ -7,38 +7,29 @@ TODRA gain-of-2 stage, clocked at 25 MHz
 * (steps of 7/15 of the range). The input of period k changes at 40k-10 ns, mid p2 of the
 * previous period; each output is read 0.3 ns before the end of its p2.
 * HOLD LENGTH
-* 250 periods (10 us) a polarity: the plan's 5/wp1, and more than six time constants of the
-* feedforward high-pass R2 (C2 + Cgs3), about 1.5 us, which the p1 reset does not clear. The
-* first sample after each change of polarity then carries the whole memory of the slow state.
+* 250 periods (10 us) a polarity: the plan's 5/wp1, and about nine time constants of the
+* feedforward high-pass R2 (C2 + Cgi), about 1.1 us at tt, which the p1 reset does not clear.
+* The first sample after each change of polarity then carries the whole memory of the slow
+* state.
 .param na=250 nb=250
 .csparam t1={na*40n} t2={(na+nb)*40n} t3={(na+nb+1)*40n}
 .param t1={na*40n} t2={(na+nb)*40n} t3={(na+nb+1)*40n}
-.param tr=100p
 
-* SUPPLY AND REFERENCES
-Vdd vdds 0 pwl(0 0 100n {vdd})
-Rdd vdds vdd 0.5
-Vocm vocms 0 {vdd/2}
-Rocm vocms vocm 50
-Vicm vicms 0 0.3
-Ricm vicms vicm 50
-Vrefp vrefps 0 {vdd/2}
-Rrefp vrefps vrefp 50
-Vrefn vrefns 0 {vdd/2}
-Rrefn vrefns vrefn 50
+.param tramp=100n nh=0 th=1
+.param vrd0=0 vrd1=0 ts1=1 ts2=2
+.param dvcm=0 tcm=1
+.include benches/harness.inc
 
-* BIAS CURRENT
-* 20 uA with 10 Mohm and 1 pF of source
-Ib vdd ibias 20u
-Rib vdd ibias 10meg
-Cib ibias 0 1p
-
-* CLOCK
-Vclk clks 0 pulse(0 {vdd} 20n {tr} {tr} 19.9n 40n)
-Rclk clks clk 50
+.include cells/todra_bias.spice
+.include cells/todra_core.spice
+.include cells/todra_cmfb.spice
+.include cells/todra_sc.spice
+.include cells/todra_clkgen.spice
+.include cells/todra_ota.spice
+.include cells/todra_stage.spice
 
 * INPUT
-* vid(k) as listed above, through 50 ohm per side
+* vid(k) as listed above
 .param v0=-0.2 v1=-0.01333 v2=0.17333 v3=-0.06667 v4=0.12 v5=-0.12 v6=0.06667 v7=-0.17333
 .param v8=0.01333 v9=0.2 v10=-0.04 v11=0.14667 v12=-0.09333 v13=0.09333 v14=-0.14667 v15=0.04
 Vid vid 0 pwl(0 0.2 {t1-10n} 0.2 {t1-10n+tr} -0.2 {t2-10n} -0.2 {t2-10n+tr} 0.2
@@ -48,19 +39,7 @@ Vid vid 0 pwl(0 0.2 {t1-10n} 0.2 {t1-10n+tr} -0.2 {t2-10n} -0.2 {t2-10n+tr} 0.2
 + {t3+350n} {v8} {t3+350n+tr} {v9} {t3+390n} {v9} {t3+390n+tr} {v10} {t3+430n} {v10} {t3+430n+tr} {v11}
 + {t3+470n} {v11} {t3+470n+tr} {v12} {t3+510n} {v12} {t3+510n+tr} {v13} {t3+550n} {v13} {t3+550n+tr} {v14}
 + {t3+590n} {v14} {t3+590n+tr} {v15})
-Einp vinps vocms vid 0 0.5
-Einn vinns vocms vid 0 -0.5
-Rinp vinps vinp 50
-Rinn vinns vinn 50
-
-.include cells/todra_ota.spice
-.include cells/todra_stage.spice
 Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk vdd 0 todra_stage
-
-* NEXT STAGE
-* its sampling capacitance, 0.5 pF per side
-Clp voutp 0 0.5p
-Cln voutn 0 0.5p
 
 * reltol 1e-3 moved err_pct by 0.008 % against 1e-4 at tt and halves the CPU time
 .options method=gear reltol=1e-3

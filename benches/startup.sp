@@ -6,44 +6,25 @@ TODRA stage start-up from the supply ramp
 * 2 us run is read 0.3 ns before the end of its p2.
 .param vid=0.1
 .csparam vid=0.1
-.param tr=100p
 
-* SUPPLY AND REFERENCES
-Vdd vdds 0 pwl(0 0 100n {vdd})
-Rdd vdds vdd 0.5
-Vocm vocms 0 {vdd/2}
-Rocm vocms vocm 50
-Vicm vicms 0 0.3
-Ricm vicms vicm 50
-Vrefp vrefps 0 {vdd/2}
-Rrefp vrefps vrefp 50
-Vrefn vrefns 0 {vdd/2}
-Rrefn vrefns vrefn 50
+.param tramp=100n nh=0 th=1
+.param vrd0=0 vrd1=0 ts1=1 ts2=2
+.param dvcm=0 tcm=1
+.include benches/harness.inc
 
-* BIAS CURRENT
-* 20 uA with 10 Mohm and 1 pF of source
-Ib vdd ibias 20u
-Rib vdd ibias 10meg
-Cib ibias 0 1p
-
-* CLOCK
-Vclk clks 0 pulse(0 {vdd} 20n {tr} {tr} 19.9n 40n)
-Rclk clks clk 50
-
-* INPUT
-Vinp vinps vocms {vid/2}
-Vinn vinns vocms {-vid/2}
-Rinp vinps vinp 50
-Rinn vinns vinn 50
-
+.include cells/todra_bias.spice
+.include cells/todra_core.spice
+.include cells/todra_cmfb.spice
+.include cells/todra_sc.spice
+.include cells/todra_clkgen.spice
 .include cells/todra_ota.spice
 .include cells/todra_stage.spice
-Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk vdd 0 todra_stage
 
-* NEXT STAGE
-* its sampling capacitance, 0.5 pF per side
-Clp voutp 0 0.5p
-Cln voutn 0 0.5p
+* INPUT
+* vid held from the start
+Vid vid 0 {vid}
+
+Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk vdd 0 todra_stage
 
 .options method=gear reltol=1e-4
 .save v(voutp) v(voutn) v(vocm)

@@ -25,6 +25,7 @@ Vxp xp 0 0.4
 Vxn xn 0 0.4
 Vicm vicm 0 0.3
 
+.include cells/todra_sc.spice
 XDUT vinp vinn vrefp vrefn voutp voutn sump sumn xp xn vicm p1 p1b p1e p1eb p2 p2b vdd vss todra_sc
 
 .save v(vdd) v(vinp) v(voutp) v(voutn) v(xdut.cf_p) v(xdut.cs_p) i(Voutp) i(Vicm)

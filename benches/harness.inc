@@ -1,0 +1,57 @@
+* TODRA BENCH HARNESS
+* Sources, source impedances and load shared by the benches of the stage. A deck sets these
+* parameters before it includes this file:
+*   tramp          supply ramp from zero to vdd; 0: the supply is up from the start
+*   nh             clock periods before the hold; 0: the clock runs on
+*   th             time from which the clock is held high (p2); 0: held from the start
+*   vrd0 vrd1      reference differential: vrd0, then vrd1 from ts1, then vrd0 again from ts2
+*   ts1 ts2
+*   dvcm tcm       vocm steps by dvcm at tcm
+* and places a source from node vid to ground: the input's differential voltage.
+* Beside the transient, the DC values hold the supply up, the clock high (p2), the references
+* at vrd0 and vocm at vdd/2 + dvcm.
+.param tr=100p
+
+* SUPPLY
+Vdd vdds 0 dc {vdd} pwl(0 {tramp > 0 ? 0 : vdd} {max(tramp, 1n)} {vdd})
+Rdd vdds vdd 0.5
+
+* REFERENCES
+Vrefp vrefps 0 dc {vdd/2 + vrd0/2} pwl(0 {vdd/2 + vrd0/2} {ts1} {vdd/2 + vrd0/2}
++ {ts1 + tr} {vdd/2 + vrd1/2} {ts2} {vdd/2 + vrd1/2} {ts2 + tr} {vdd/2 + vrd0/2})
+Rrefp vrefps vrefp 50
+Vrefn vrefns 0 dc {vdd/2 - vrd0/2} pwl(0 {vdd/2 - vrd0/2} {ts1} {vdd/2 - vrd0/2}
++ {ts1 + tr} {vdd/2 - vrd1/2} {ts2} {vdd/2 - vrd1/2} {ts2 + tr} {vdd/2 - vrd0/2})
+Rrefn vrefns vrefn 50
+
+* COMMON MODES
+Vocm vocms 0 dc {vdd/2 + dvcm} pwl(0 {vdd/2} {tcm} {vdd/2} {tcm + tr} {vdd/2 + dvcm})
+Rocm vocms vocm 50
+Vicm vicms 0 0.3
+Ricm vicms vicm 50
+
+* BIAS CURRENT
+* 20 uA with 10 Mohm and 1 pF of source
+Ib vdd ibias 20u
+Rib vdd ibias 10meg
+Cib ibias 0 1p
+
+* CLOCK
+* 25 MHz, 100 ps edges, 50 ohm; nh periods (or for ever), then a step in series holds it high
+Vck ck 0 dc 0 pulse(0 {vdd} {th > 0 ? 20n : 1} {tr} {tr} 19.9n 40n {nh})
+Vhold clks ck dc {vdd} pwl(0 {th > 0 ? 0 : vdd} {max(th, 1n)} {th > 0 ? 0 : vdd}
++ {max(th, 1n) + tr} {vdd})
+Rclk clks clk 50
+
+* INPUT
+* vid split about mid-rail, 50 ohm a side
+Vinc vinc 0 {vdd/2}
+Einp vinps vinc vid 0 0.5
+Einn vinns vinc vid 0 -0.5
+Rinp vinps vinp 50
+Rinn vinns vinn 50
+
+* NEXT STAGE
+* its sampling capacitance, 0.5 pF per side
+Clp voutp 0 0.5p
+Cln voutn 0 0.5p

@@ -206,3 +206,85 @@ benches), on the schematic, on the working tree before the commit named.
 - Not taken: the offset bench clocked for 12 periods instead of 25 (half its CPU time)
   read four tt samples up to 0.016 mV away from the 25-period ones, and further still from
   the 250-period ones; `stage` at a 1 ns limit (see above).
+
+## Held transient stopped at its first point with the 1e16 H feeds
+- Seen: `settle` rewritten to start at the held DC state, with the sum nodes and vctl on
+  their 1e-3 ohm and 1e16 H feeds through the transient (`signoff sim settle --corner tt`):
+  "Timestep too small; initial timepoint: trouble with node vdd", as in "Held benches
+  stopped at the first time point". With a switch (S element, 1e-3 ohm on, opening at
+  10 ps) in place of the feeds, the operating point failed instead (gmin and source
+  stepping failed).
+- Cause: the inductor's branch equation carries L/dt, some 1e27, in the transient matrix;
+  the switch's state logic does not settle in the operating point's iterations.
+- Fix: each feed is a B-source conductance, 1e-3 ohm to its DC law scaled by a PWL that falls
+  to zero 10 ps into the transient. The operating point is the held DC state and the nodes
+  then float on their charge, as behind the 1e16 H.
+
+## Settle bench from the held DC state
+- Seen: the settle bench clocked 37 periods from a supply ramp and held 10 us before its
+  step, 149 s at tt; at this sizing its vod still drifted by 0.11 mV (tt) and 0.25 mV
+  (ss_hot) in the last microsecond before the step.
+- Change: the run starts at the held DC state (supply up, clock high, sum nodes and vctl
+  fed for the operating point only, injection gates at vbi) with the step 50 ns in, and the
+  FF-off run starts there too. No clock edge is simulated, so the early-edge convergence
+  hazard of "Whole CI run over its 30 minutes" no longer applies to this bench. The sum
+  nodes' feed first held vod at -0.4 V and their CM at vicm; the held state of the clocked
+  decks has them 14 to 16 mV below vicm (the p1e switch's charge) and carries the charge
+  that p1 leaves, vsum = beta (vod + vref), so the feed now sets those (0.285 V, beta 0.3).
+- Check (`signoff sim`, schematic, working tree after commit 8ed43f8; old deck with its hold
+  made 30 us so that its start is settled, against the new deck):
+  tt: t01 rise 23.32 against 23.32 ns, fall 23.31 against 23.31, FF off 13.68 against 13.68,
+  slew 3.33 against 3.33; ss_hot: FF off 16.19 against 16.19 ns, slew 4.03 against 4.03,
+  rise 1213 against 1190 ns and fall 1102 against 1081 ns. At ss_hot, at this sizing, the
+  pair-on step ends in a slow tail that crosses the 0.8 mV band about 1.2 us after the step,
+  nearly tangent to it, so tens of microvolts move the crossing by tens of ns (the CM at
+  vicm instead of 15 mV below it read 1177 ns). CPU 39 s (tt) and 38 s (ss_hot) against
+  149 and 141 s for the old deck with its 10 us hold, which read 23.77 ns rising at tt
+  from its drifting start.
+- Final value: 5/wp1 of the main path (FF pair off, loop bench) is 4.6 us at tt and 3.9 us at
+  ss_hot, but with the pair on a slower mode remains (about 3 us at ss_hot, this sizing). Read
+  5, 10 and 20 us after the step at ss_hot (scratch copy of the deck run to 20 us) the final
+  vod was 398.353, 398.157 and 398.110 mV (rising) and -398.390, -398.194 and -398.146 mV
+  (falling): 10 us agrees with 20 us within 0.048 mV, 5 us does not (0.24 mV), so the bench
+  reads at 10 us. Read at 20 us, the pair-on t01 at ss_hot is 1367 ns instead of 1190 ns,
+  the same slow tail.
+
+## Figures printed empty after a second analysis
+- Seen: the reworked `settle`, `dcgain` and `loop` printed `t01_ns = ` with "no such
+  variable" after their second analysis.
+- Cause: ngspice creates a vector in the plot that is current when `let` first names it, and
+  `let const.X = ...` does not create X in the const plot; a vector first set after the first
+  analysis is gone once the next analysis makes its own plot.
+- Fix: every result kept across analyses is first set with a plain `let` while the const
+  plot is current (before the first analysis), then updated.
+
+## Power averaged later than it needs
+- Seen: `power` averaged from 6 us (103 s at tt) for the revision 2 circuit's M3 gates, which
+  revision 3 puts on vbp3.
+- Check: one run to 6.4 us averaged over 0.4 us from 0.6, 1, 1.5, 2, 3, 4, 5 and 6 us read
+  2.75121, 2.75119, 2.75111, 2.7511, 2.7511, 2.75109, 2.7511 and 2.7511 mW at tt, and
+  2.38522, 2.3852, 2.38513, 2.38505, 2.38505, 2.38504, 2.38504 and 2.38504 mW at ss_hot
+  (`signoff sim`, scratch copy of the deck), the injection gates 1.1 and 1.6 mV from vbi at
+  0.6 us. The bench now averages from 1 us, within 0.01 % of the 6 us figure.
+
+## Stage bench still over its CPU budget (revision 3)
+- Seen: `stage` (250-period holds, 200 ps step limit, reltol 1e-3) took 454 s at tt and
+  422 s at ss_hot (`signoff sim`, schematic, working tree after commit 8ed43f8), against
+  300 s; 162299 time points at tt.
+- Tried (scratch copies, tt and ss_hot): a 400 ps limit, 365 s at tt, read err_pct 1.3474
+  against 1.3428 %, memory_pct 2.4697 against 2.4656 % and t01_clocked_ns 11.79 against
+  9.44; a 1 ns limit with a breakpoint every 200 ps in the periods that are read (the last
+  two of each hold, the first after it, and the 16 samples), 317 s at tt and 302 s at
+  ss_hot, read t01_clocked_ns 13.9 against 9.44 (tt) and 16.65 against 12.69 (ss_hot).
+  At this sizing the clocked step ends in a slow approach to its read value, so the last
+  exit from the 0.8 mV band moves by nanoseconds with the time steps of the holds. Neither
+  was kept; the bench is unchanged but for the harness.
+
+## Start-up bench over its CPU budget
+- Seen: `startup` (reltol 1e-4) took 71 s at tt and 57 s at ss_hot, against 60 s.
+- Tried: reltol 3e-4 (scratch copies, each sample printed): 41 s at tt and ss_hot; the last
+  sample's CM error moved by 0.06 mV (tt) and 0.01 mV (ss_hot), but samples in the start-up
+  transient moved by up to 1.3 mV (ss_hot, CM then 170 mV off) and by 0.1 mV where the CM
+  error passes 34 to 17 mV, and at tt, where the CM error sits at the 10 mV bound, the first
+  good sample (`first_ok_ns`) disappeared. Not kept: at this sizing the bench's figures sit
+  on the bound, and a change of tolerance moves them.
