@@ -35,7 +35,7 @@ Vid vid 0 0
 Xclk clk p1 p1b p1e p1eb p2 p2b vdd 0 todra_clkgen
 Xsc vinp vinn vrefp vrefn voutp voutn sump sumn xp xn vicm p1 p1b p1e p1eb p2 p2b vdd 0 todra_sc
 Xbias ibias vbp vbnc vbpc vbp3 vbi vcmref vdd 0 todra_bias
-Xcore sump sumn xp xn voutp voutn vbp ibias vbnc vbpc vplf vbp3 vbi vdd 0 todra_core
+Xcore sump sumn xp xn voutp voutn vbp ibias vbnc vbpc vplf vbp3 vbi p1 vdd 0 todra_core
 Xcmfb voutp voutn vocm vcmref vbnc vplc p1 p1b p2 p2b vdd 0 todra_cmfb
 
 * LOOP PROBE

@@ -207,6 +207,100 @@ benches), on the schematic, on the working tree before the commit named.
   read four tt samples up to 0.016 mV away from the 25-period ones, and further still from
   the 250-period ones; `stage` at a 1 ns limit (see above).
 
+## Revision 3 core: DC gain 63.6 dB at tt (first sizing)
+- Seen: scratch deck of `todra_ota` held in p2 with the gain-of-2 capacitors and a 1 Gohm DC
+  servo on the sum nodes, tt, before 20d9c8e: A0 63.6 dB, A1 37.8 dB, A2 25.8 dB.
+- Cause: the NMOS half of the fold. The folding sources ran at 0.6 uA/um (Vgs 0.25 V, weak
+  inversion), where sg13_lv NMOS at L = 2 um shows an Early voltage near 1.7 V: ro 4.5 kohm
+  at 380 uA. A device sweep showed the Early voltage doubling in moderate inversion at
+  0.3 to 0.4 V of Vds. The fold node sat at 0.2 V under X near 0.5 V.
+- Fix: folding sources at 2 uA/um in 10 um fingers (the bias diode in the same fingers, so
+  the 16:1 ratio holds; narrow diode fingers had given 471 uA against 381 uA), the cascode
+  bias raised so the fold node sits near 0.3 V, main and feedforward pairs at 144/0.3 um
+  (gm/Id near 19), M3 at L = 1.2 um, Rx/2 = 600 kohm. Scratch result: 69.6 dB at tt and
+  66.2 dB at ss_hot (commit bdb698e cells).
+
+## Revision 3 core: feedforward path lost near the crossover
+- Seen: scratch deck, tt, before 20d9c8e: the crossover rose only 1.36 times with the
+  feedforward pair on, against 1 + G = 2.2.
+- Cause: the fd node's pole, 4.3 kohm of load against about 0.4 pF (the injection gates at
+  80/0.5 um and the pair's drains), sat near 100 MHz, at the crossover.
+- Fix: loads of 2.2 kohm with the pair at 90 uA a side and Rs = 1.6 kohm (g1 near 1.4), the
+  injection pair at 60/0.4 um. The crossover ratio is 1.7 to 1.9 over the corners.
+
+## Revision 3 core: phase margin read 72 deg where the step rang
+- Seen: scratch deck, tt: a voltage probe alone read 72 deg, while a 80 mV step overshot by
+  10 % and rang at about 150 MHz. Tian's double injection in the same deck read 51 deg.
+- Cause: the probe's voltage run alone assumes the gates' impedance far above the network's;
+  the two pairs load each sum node with about 0.5 pF against 1 pF of network. The real
+  margin was lost to the output pole: with Cc = 1 pF, C_X near 0.4 pF and C_out near
+  1.2 pF, wp2 = gm2 Cc/(C_X C_out + Cc (C_X + C_out)) is near 270 MHz for gm2 = 3.5 mS.
+- Fix: the scratch deck uses the double injection, as the `loop` bench does. M2 at 40/0.5 um
+  and 660 uA (M3 mirrored 30:1 from vbp3): 75 deg at tt, 0.1 % settling in 6.4 ns. The
+  pairs went back to L = 0.3 um: at L = 0.5 um their gates took the feedback factor to 0.28.
+
+## Revision 3 core: feedforward loads pushed the pair into triode at ss_hot
+- Seen: scratch deck at ss_hot with 6/3 um NMOS loads (tried for noise): fd at 0.80 V, the
+  pair's source at 0.835 V, g1 0.28, noise 25.8 nV/rtHz.
+- Cause: the long loads' Vgs at 85 C and slow process.
+- Fix: 8/2 um loads, fd at 0.63 V at ss_hot. Split tails at L = 2 um were tried in the same
+  round and carried 14 uA instead of 90 uA, since vbp comes from an L = 0.5 um diode;
+  reverted.
+## Core layout: resistor segments open at their lower ends (LVS)
+- Seen: `signoff extract signoff/core.toml todra_core` on the first GDS of
+  `layout/todra_core.py` (before 2aa5641): 181 nets in the layout against 30, every rppd
+  segment with a lower end of its own.
+- Cause: the script found each rppd pin from the PCell's Metal1 shapes through
+  `pya.DBox(shape.dbbox())`, which does not copy the box; the lower pin read as y = 0, so
+  its Via1 and Metal2 pad sat 0.28 um above the Metal1 pin.
+- Fix: `shape.dbbox()` as it is. The top pins had been right by chance of the sort.
+
+## Core layout: single-finger dummies not shorted (LVS)
+- Seen: the same run: dummy PMOS at the row ends extracted with gate on the rail and
+  source and drain on nets of their own.
+- Cause: the Metal1 gate bar ran between the gate contacts only; the Metal1 stubs from the
+  source and drain columns of a one-finger dummy ended outside it.
+- Fix: on a dummy the gate bar spans every column.
+
+## Core layout: C2 and CB top plates open (LVS)
+- Seen: the run after those fixes: "port vbp3 lacks 1 cap_cmim top plate", the C2 units'
+  top plates on nets of their own, 6 cap bottom plates too many on vss.
+- Cause: the kit's cmim PCell draws its TopMetal1 flush with the MIM at 11.4 um but 0.54 um
+  inside it at 20 and 28.8 um; the TopMetal1 tab that carries the top plate to its
+  TopVia1 stopped 0.2 um inside the MIM, short of the plate.
+- Fix: the tab runs 2 um into the MIM. DRC and LVS then passed (2aa5641).
+
+## Core layout: 60 to 120 fF between the differential nets
+- Seen: `build/extracted/todra_core.spice` after ae42961: fdn to fdp 119 fF, gfn to gfp
+  75 fF, outn to outp 70 fF, xn to xp 58 fF.
+- Cause: the two nets of each pair get neighbouring Metal2 tracks, 0.3 um apart, for the
+  whole length of each channel they share. Wider spine pitch (3 um) and cap gap (6 um)
+  moved nothing.
+- Fix: track and spine pitch 1.2 um: 64, 42, 43 and 30 fF. A 2 um pitch took only 7 fF more
+  off fdn to fdp. Part that is left: the interleaved resistor and pair arrays.
+
+## Core layout: 150 to 170 fF of wiring on the feedforward nodes
+- Seen: a scratch transient of the amplifier in its gain-of-2 network read 0.1 % settling
+  in 10.7 ns extracted against 6.5 ns on the schematic at tt. `signoff extract
+  signoff/core.toml todra_core` at fd0cdf5, summed per net with `tools/net_caps.py`:
+  fdn 168 fF, fdp 163 fF (52 fF fdn to fdp), gfp 147 fF, gfn 155 fF (44 fF gfp to gfn),
+  outp/outn 123/121 fF, xp/xn 92/97 fF, fp/fn 90/96 fF.
+- Cause: the feedforward devices were spread over the whole height: the loads and the reset
+  switch in the second NMOS row, the pair and the injection pair in the middle, R2 and the
+  CM-sense resistors in the resistor row, C2 at the top. Each fd and gf net ran on a Metal3
+  spine of about 400 um, beside its partner (the spines were in name order), and on
+  neighbouring Metal2 tracks in each channel. C2 is about 5 pF, so the fd node sees the gf
+  node's wiring nearly in full, beside its own.
+- Fix: the rows in chains of the nets they share: Cc, M3, M2, Rz and Rx, M7 and M6, M5, M4,
+  M1, M0 and M13, M14, M15, R2, C2, the CM-sense resistors, M12, M11, Rs, M10. R2 and Rx in
+  20 and 30 um segments (lower rows), the middle node of two resistor halves at the far
+  end of their chain. Opposite nets (the differing nets of the A and B devices of a pair,
+  fdn with gfn among them) never get neighbouring tracks or spines. Extracted: fdn 107,
+  fdp 99, gfp 93, gfn 103, outp/outn 94/97, xp/xn 50/59, fp/fn 74/86 fF; fdn to fdp 9 fF,
+  gfp to gfn 9 fF. The bounding box grew from 238 x 433 to 276 x 528 um. Part that is
+  left: 52 to 61 fF of each to vss, mostly the C2 bottom plates and the two 190 um C2
+  channels. The settling has not been rerun on this layout.
+
 ## Held transient stopped at its first point with the 1e16 H feeds
 - Seen: `settle` rewritten to start at the held DC state, with the sum nodes and vctl on
   their 1e-3 ohm and 1e16 H feeds through the transient (`signoff sim settle --corner tt`):
