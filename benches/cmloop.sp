@@ -169,7 +169,8 @@ if nbad = 0
   if (fc < 0) | (phc > 900) | (ph0 > 900)
     let const.nbad = 1
   else
-    let pm = 180 + phc
+    * cph unwraps from the first point; the crossover phase is taken in (-360, 0]
+    let pm = 180 + phc - 360*(phc gt 0) + 360*(phc lt -360)
     let fcm = fc/1e6
     echo "t0_db = $&t0"
     echo "t0_deg = $&ph0"

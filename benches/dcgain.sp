@@ -25,6 +25,19 @@ Vid vid 0 0
 
 Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk vdd 0 todra_stage
 
+* INNER NETS
+* The core's inner nets are named xcore.xfc.tail in its schematic and xcore.xfc_tail in its
+* extracted netlist. Each name is tied to ground through 1e12 ohm (the absent one is then a
+* node of its own at 0 V), and a reading adds the two.
+Rt1 xdut.xota.xcore.xfc.tail 0 1e12
+Rt2 xdut.xota.xcore.xfc_tail 0 1e12
+Rt3 xdut.xota.xcore.xff.fsa 0 1e12
+Rt4 xdut.xota.xcore.xff_fsa 0 1e12
+Rt5 xdut.xota.xcore.xff.fsb 0 1e12
+Rt6 xdut.xota.xcore.xff_fsb 0 1e12
+Rt7 xdut.xota.xcore.xff.itail 0 1e12
+Rt8 xdut.xota.xcore.xff_itail 0 1e12
+
 * SUM NODE SERVO
 * In p2 the amplifier's DC loop is open (its network is capacitors), so each sum node is fed:
 * the common mode read in the hold (Vscm) and a difference that keeps vod at the target (Vtgt).
@@ -66,6 +79,9 @@ let a2 = 0
 let vst = 0
 let vsf = 0
 let vsi = 0
+let ndev = 0
+let k = 0
+let okop = 0
 let tstop = th + 160e-9
 tran 20p $&tstop 0 2n
 
@@ -113,26 +129,68 @@ foreach tv 0 0.5 -0.5
     let const.g1 = 0
     let const.g2 = 0
     let const.g3 = 0
-    tf v(voutp,voutn) Vtgt
-    let const.g1 = transfer_function
-    tf v(xdut.sump,xdut.sumn) Vtgt
-    let const.g2 = transfer_function
-    if $tv = 0
-      tf v(xdut.xp,xdut.xn) Vtgt
-      let const.g3 = transfer_function
+    * An operating point that fails in a tf leaves a transfer function of nothing: each is
+    * kept only within its plausible range (vod follows the target, vid and vx are far
+    * smaller) and otherwise run again, three times at most.
+    let k = 0
+    while (k < 3) & ((abs(g1) < 0.5) | (abs(g1) > 2))
+      tf v(voutp,voutn) Vtgt
+      let const.g1 = transfer_function
+      let k = k + 1
     end
-    op
-    let vod = v(voutp) - v(voutn)
-    let vcm = 0.5*(v(voutp) + v(voutn))
+    let k = 0
+    while (k < 3) & ((abs(g2) < 1e-7) | (abs(g2) > 0.1))
+      tf v(xdut.sump,xdut.sumn) Vtgt
+      let const.g2 = transfer_function
+      let k = k + 1
+    end
+    if $tv = 0
+      let k = 0
+      while (k < 3) & ((abs(g3) < 1e-4) | (abs(g3) > 0.5))
+        tf v(xdut.xp,xdut.xn) Vtgt
+        let const.g3 = transfer_function
+        let k = k + 1
+      end
+    end
+    if (abs(g1) < 0.5) | (abs(g1) > 2) | (abs(g2) < 1e-7) | (abs(g2) > 0.1)
+      let const.nbad = 1
+    end
+    if ($tv = 0) & ((abs(g3) < 1e-4) | (abs(g3) > 0.5))
+      let const.nbad = 1
+    end
+    * the operating point likewise: vod at the target, the output CM near vocm and the main
+    * tail conducting, or run again
+    let k = 0
+    let const.okop = 0
+    while (k < 3) & (okop = 0)
+      op
+      let vod = v(voutp) - v(voutn)
+      let vcm = 0.5*(v(voutp) + v(voutn))
+      let vt = v(xdut.xota.xcore.xfc.tail) + v(xdut.xota.xcore.xfc_tail)
+      if (abs(vod - $tv) < 0.01) & (abs(vcm - v(vocm)) < 0.1) & (v(vdd) - vt > 0.05)
+        let const.okop = 1
+      end
+      let k = k + 1
+    end
+    if okop = 0
+      let const.nbad = 1
+    end
     echo "target $tv V: vod $&vod V, vout_cm $&vcm V"
     * at zero output: the gain split, the three tails' voltages, and the plan targets gm3/gm2
-    * of one output side and the input pair's tail current
+    * of one output side and the input pair's tail current; these two read devices by their
+    * schematic names, which the extracted core does not keep
     if $tv = 0
-      let const.vst = 1e3*(v(vdd) - v(xdut.xota.xcore.xfc.tail))
-      let const.vsf = 1e3*(v(vdd) - max(v(xdut.xota.xcore.xff.fsa), v(xdut.xota.xcore.xff.fsb)))
-      let const.vsi = 1e3*(v(vdd) - v(xdut.xota.xcore.xff.itail))
-      let const.gr = @n.xdut.xota.xcore.xout.xm3a.nsg13_lv_pmos[gm]/@n.xdut.xota.xcore.xout.xm2a.nsg13_lv_nmos[gm]
-      let const.itail = 1e6*abs(@n.xdut.xota.xcore.xfc.xm0.nsg13_lv_pmos[ids])
+      let vfa = v(xdut.xota.xcore.xff.fsa) + v(xdut.xota.xcore.xff_fsa)
+      let vfb = v(xdut.xota.xcore.xff.fsb) + v(xdut.xota.xcore.xff_fsb)
+      let vit = v(xdut.xota.xcore.xff.itail) + v(xdut.xota.xcore.xff_itail)
+      let const.vst = 1e3*(v(vdd) - vt)
+      let const.vsf = 1e3*(v(vdd) - max(vfa, vfb))
+      let const.vsi = 1e3*(v(vdd) - vit)
+      if v(xdut.xota.xcore.xff_fsa) < 0.1
+        let const.ndev = 1
+        let const.gr = @n.xdut.xota.xcore.xout.xm3a.nsg13_lv_pmos[gm]/@n.xdut.xota.xcore.xout.xm2a.nsg13_lv_nmos[gm]
+        let const.itail = 1e6*abs(@n.xdut.xota.xcore.xfc.xm0.nsg13_lv_pmos[ids])
+      end
       if (g2 = 0) | (g3 = 0)
         let const.nbad = 1
       else
@@ -178,8 +236,10 @@ if nbad = 0
   echo "vsd_tail_mv = $&vst"
   echo "vsd_fftail_mv = $&vsf"
   echo "vsd_itail_mv = $&vsi"
-  echo "gm3_gm2 = $&gr"
-  echo "tail_ua = $&itail"
+  if ndev = 1
+    echo "gm3_gm2 = $&gr"
+    echo "tail_ua = $&itail"
+  end
 else
   echo "dcgain: a step found nothing"
 end

@@ -46,6 +46,24 @@ Bsn 0 xdut.sumn i = 1e3*v(feed)*(0.285 - 0.15*(v(voutp) - v(voutn) + {vrd0}) - v
 Bct 0 xdut.xota.xcmfb.vctl i = 1e3*v(feed)*(v(xdut.xota.vcmref) + 0.5*(v(voutp) + v(voutn))
 + - v(vocm) - v(xdut.xota.xcmfb.vctl))
 
+* INNER NETS
+* The core's inner nets are named xcore.xff.fdn in its schematic and xcore.xff_fdn in its
+* extracted netlist. Each name is tied to ground through 1e12 ohm (the absent one is then a
+* node of its own at 0 V), and a probe adds the two. The extracted core also renumbers its
+* devices, so the forced offset, set on XM11A by name, runs on the schematic alone.
+Rt1 xdut.xota.xcore.xff.fdn 0 1e12
+Rt2 xdut.xota.xcore.xff_fdn 0 1e12
+Rt3 xdut.xota.xcore.xff.fdp 0 1e12
+Rt4 xdut.xota.xcore.xff_fdp 0 1e12
+Rt5 xdut.xota.xcore.xff.fsa 0 1e12
+Rt6 xdut.xota.xcore.xff_fsa 0 1e12
+Rt7 xdut.xota.xcore.xff.fsb 0 1e12
+Rt8 xdut.xota.xcore.xff_fsb 0 1e12
+Bfdn fdn 0 v = v(xdut.xota.xcore.xff.fdn) + v(xdut.xota.xcore.xff_fdn)
+Bfdp fdp 0 v = v(xdut.xota.xcore.xff.fdp) + v(xdut.xota.xcore.xff_fdp)
+Bfsa fsa 0 v = v(xdut.xota.xcore.xff.fsa) + v(xdut.xota.xcore.xff_fsa)
+Bfsb fsb 0 v = v(xdut.xota.xcore.xff.fsb) + v(xdut.xota.xcore.xff_fsb)
+
 * TIME STEP
 * as the settle bench: up to 10 ns away from the steps, a breakpoint every 50 ps in the 80 ns
 * after each step
@@ -55,8 +73,7 @@ Vbk2 bk2 0 pulse(0 1 {ts2} 50p 50p 50p 200p 400)
 Rbk2 bk2 0 1k
 
 .options method=gear reltol=1e-4
-.save v(voutp) v(voutn) v(xdut.xota.xcore.xff.fdn) v(xdut.xota.xcore.xff.fdp) v(xdut.xota.xcore.xff.fsa)
-+ v(xdut.xota.xcore.xff.fsb)
+.save v(voutp) v(voutn) v(fdn) v(fdp) v(fsa) v(fsb) v(xdut.xota.xcore.xff_fsa)
 
 .control
 set num_threads=1
@@ -74,17 +91,25 @@ let t01 = 0
 let fdmax = 0
 let vsdmin = 9999
 
+* xff_fsa exists only in the extracted core; on the schematic it is a tied node at 0 V
+let nsch = 1
+op
+let const.nsch = v(xdut.xota.xcore.xff_fsa) lt 0.1
 foreach dv 0.0084 -0.0084
+  if nsch = 0
+    echo "ffoffset: extracted core, XM11A has no name to force"
+    break
+  end
   alter @n.xdut.xota.xcore.xff.xm11a.nsg13_lv_pmos[delvto] = $dv
   tran 20p $&tstop 0 $&tmx
   let nrun = nrun + 1
   let vod = v(voutp) - v(voutn)
-  let fdd = v(xdut.xota.xcore.xff.fdn) - v(xdut.xota.xcore.xff.fdp)
+  let fdd = v(fdn) - v(fdp)
 
   * FF PAIR BEFORE THE STEP
   * drain split, and the smaller source-drain voltage of the two devices
-  let vsda = v(xdut.xota.xcore.xff.fsa) - v(xdut.xota.xcore.xff.fdn)
-  let vsdb = v(xdut.xota.xcore.xff.fsb) - v(xdut.xota.xcore.xff.fdp)
+  let vsda = v(fsa) - v(fdn)
+  let vsdb = v(fsb) - v(fdp)
   let d0 = 99
   let sa = 99
   let sb = 99

@@ -32,9 +32,13 @@ Xota gap gan voutp voutn xp xn vocm ibias p1 p1b p2 p2b vdd 0 todra_ota
 
 * FEEDFORWARD OFF
 * open here; .control sets 1 ohm for the second pair of .ac runs: both sources of the FF pair
-* go to ground, so the pair carries nothing (its tail devices then sink into ground).
+* go to ground, so the pair carries nothing (its tail devices then sink into ground). The
+* core's inner nets are named xcore.xff.fsa in its schematic and xcore.xff_fsa in its extracted
+* netlist: each name has its element (the absent one ties a node of its own to ground).
 Rffa xota.xcore.xff.fsa 0 1e12
 Rffb xota.xcore.xff.fsb 0 1e12
+Rffc xota.xcore.xff_fsa 0 1e12
+Rffd xota.xcore.xff_fsb 0 1e12
 
 * LOOP PROBE
 * Tian's double injection, differential: Vpp/Vpn in series from the network's sum nodes to the
@@ -132,6 +136,8 @@ foreach run 1 2
     if $run = 2
       alter Rffa = 1
       alter Rffb = 1
+      alter Rffc = 1
+      alter Rffd = 1
     end
     alter @Ipp[acmag] = 0
     alter @Ipn[acmag] = 0
@@ -161,6 +167,8 @@ foreach run 1 2
     meas ac t0 find tdb at=1e3
     meas ac fc when tdb=0 fall=1
     meas ac phc find tph when tdb=0 fall=1
+    * cph unwraps from the first point; the crossover phase is taken in (-360, 0]
+    let phc = phc - 360*((phc gt 0) and (phc lt 900)) + 360*(phc lt -360)
     if (fc < 0) | (phc > 900) | (t0 < 0)
       let const.nbad = 1
     else

@@ -36,6 +36,11 @@ Xota gap gan voutp voutn xp xn vocm ibias p1 p1b p2 p2b vdd 0 todra_ota
 Vpp gap sump dc 0 ac 1
 Vpn gan sumn dc 0
 
+* CORE NETLIST
+* xcore.xff_fsa exists only in the core's extracted netlist; tied to ground through 1e12 ohm,
+* it reads 0 V on the schematic, where the devices keep the names that the contributors use.
+Rt1 xota.xcore.xff_fsa 0 1e12
+
 * SUM NODE SERVO
 * In p2 the amplifier's DC loop is open (its network is capacitors), so each sum node is fed:
 * the common mode read in the hold (Vscm) and a difference that holds vod at zero. During the
@@ -59,13 +64,14 @@ Rct fct lct 1e15
 Lct lct xota.xcmfb.vctl 1p
 
 .options method=gear reltol=1e-3
-.save v(voutp) v(voutn) v(vocm) v(sump) v(sumn) v(xota.xcmfb.vctl) v(xota.vcmref)
+.save v(voutp) v(voutn) v(vocm) v(sump) v(sumn) v(xota.xcmfb.vctl) v(xota.vcmref) v(xota.xcore.xff_fsa)
 
 .control
 set num_threads=1
 * results kept across analyses live in the const plot
 setplot const
 let nbad = 0
+let vxf = -1
 let tstop = th + 160e-9
 tran 20p $&tstop 0 2n
 
@@ -85,7 +91,9 @@ meas tran vcr find v(xota.vcmref) at=ta
 meas tran vop find v(voutp) at=ta
 meas tran von find v(voutn) at=ta
 meas tran vcm0 find v(vocm) at=ta
-if (vsp < 0) | (vsn < 0) | (vct < 0) | (vcr < 0) | (vop < 0) | (von < 0) | (vcm0 < 0)
+meas tran vxf find v(xota.xcore.xff_fsa) at=ta
+let const.vxf = vxf
+if (vsp < 0) | (vsn < 0) | (vct < 0) | (vcr < 0) | (vop < 0) | (von < 0) | (vcm0 < 0) | (vxf < -0.5)
   let const.nbad = 1
 else
   let scmv = 0.5*(vsp + vsn)
@@ -109,7 +117,8 @@ end
 * With a summary at every point, ngspice keeps each device's output noise density at 1 MHz;
 * over the gain (onoise/inoise) it is referred to the input, and each group adds in power:
 * main pair, feedforward path (pair, Rs, loads, CM sense, R2, injection pair, tails) and R2 in
-* it, folding sources, PMOS cascode loads (cascodes and current sources), and the rest.
+* it, folding sources, PMOS cascode loads (cascodes and current sources), and the rest. The
+* extracted core renumbers its devices, so there the groups are not read.
 option reltol=1e-4
 save all
 if nbad = 0
@@ -123,35 +132,39 @@ if nbad = 0
     let vonn = vno*1e9
     let vn100k = inoise_spectrum[0]*1e9
     let vn10m = inoise_spectrum[2]*1e9
-    let g2 = (vno/vn)^2
-    let pmain = onoise_n.xota.xcore.xfc.xm1a.nsg13_lv_pmos[1]^2 + onoise_n.xota.xcore.xfc.xm1b.nsg13_lv_pmos[1]^2
-    let pr2 = onoise_n.xota.xcore.xff.xr2a.nr1[1]^2 + onoise_n.xota.xcore.xff.xr2b.nr1[1]^2
-    let pff = pr2 + onoise_n.xota.xcore.xff.xm11a.nsg13_lv_pmos[1]^2 + onoise_n.xota.xcore.xff.xm11b.nsg13_lv_pmos[1]^2
-    let pff = pff + onoise_n.xota.xcore.xff.xm10a.nsg13_lv_pmos[1]^2 + onoise_n.xota.xcore.xff.xm10b.nsg13_lv_pmos[1]^2
-    let pff = pff + onoise_n.xota.xcore.xff.xm12a.nsg13_lv_nmos[1]^2 + onoise_n.xota.xcore.xff.xm12b.nsg13_lv_nmos[1]^2
-    let pff = pff + onoise_n.xota.xcore.xff.xrca.nr1[1]^2 + onoise_n.xota.xcore.xff.xrcb.nr1[1]^2
-    let pff = pff + onoise_n.xota.xcore.xff.xrs.nr1[1]^2 + onoise_n.xota.xcore.xff.xm13.nsg13_lv_pmos[1]^2
-    let pff = pff + onoise_n.xota.xcore.xff.xm14a.nsg13_lv_pmos[1]^2 + onoise_n.xota.xcore.xff.xm14b.nsg13_lv_pmos[1]^2
-    let pfold = onoise_n.xota.xcore.xfc.xm4a.nsg13_lv_nmos[1]^2 + onoise_n.xota.xcore.xfc.xm4b.nsg13_lv_nmos[1]^2
-    let pload = onoise_n.xota.xcore.xfc.xm6a.nsg13_lv_pmos[1]^2 + onoise_n.xota.xcore.xfc.xm6b.nsg13_lv_pmos[1]^2
-    let pload = pload + onoise_n.xota.xcore.xfc.xm7a.nsg13_lv_pmos[1]^2 + onoise_n.xota.xcore.xfc.xm7b.nsg13_lv_pmos[1]^2
-    let prest = vno^2 - pmain - pff - pfold - pload
-    let vmain = 1e9*sqrt(pmain/g2)
-    let vff = 1e9*sqrt(pff/g2)
-    let vr2 = 1e9*sqrt(pr2/g2)
-    let vfold = 1e9*sqrt(pfold/g2)
-    let vload = 1e9*sqrt(pload/g2)
-    let vrest = 1e9*sqrt(abs(prest)/g2)
     echo "vn_nv = $&vnn"
     echo "vout_nv = $&vonn"
     echo "vn_100k_nv = $&vn100k"
     echo "vn_10m_nv = $&vn10m"
-    echo "vn_main_nv = $&vmain"
-    echo "vn_ff_nv = $&vff"
-    echo "vn_r2_nv = $&vr2"
-    echo "vn_fold_nv = $&vfold"
-    echo "vn_load_nv = $&vload"
-    echo "vn_rest_nv = $&vrest"
+    if vxf < 0.1
+      let g2 = (vno/vn)^2
+      let pmain = onoise_n.xota.xcore.xfc.xm1a.nsg13_lv_pmos[1]^2 + onoise_n.xota.xcore.xfc.xm1b.nsg13_lv_pmos[1]^2
+      let pr2 = onoise_n.xota.xcore.xff.xr2a.nr1[1]^2 + onoise_n.xota.xcore.xff.xr2b.nr1[1]^2
+      let pff = pr2 + onoise_n.xota.xcore.xff.xm11a.nsg13_lv_pmos[1]^2 + onoise_n.xota.xcore.xff.xm11b.nsg13_lv_pmos[1]^2
+      let pff = pff + onoise_n.xota.xcore.xff.xm10a.nsg13_lv_pmos[1]^2 + onoise_n.xota.xcore.xff.xm10b.nsg13_lv_pmos[1]^2
+      let pff = pff + onoise_n.xota.xcore.xff.xm12a.nsg13_lv_nmos[1]^2 + onoise_n.xota.xcore.xff.xm12b.nsg13_lv_nmos[1]^2
+      let pff = pff + onoise_n.xota.xcore.xff.xrca.nr1[1]^2 + onoise_n.xota.xcore.xff.xrcb.nr1[1]^2
+      let pff = pff + onoise_n.xota.xcore.xff.xrs.nr1[1]^2 + onoise_n.xota.xcore.xff.xm13.nsg13_lv_pmos[1]^2
+      let pff = pff + onoise_n.xota.xcore.xff.xm14a.nsg13_lv_pmos[1]^2 + onoise_n.xota.xcore.xff.xm14b.nsg13_lv_pmos[1]^2
+      let pfold = onoise_n.xota.xcore.xfc.xm4a.nsg13_lv_nmos[1]^2 + onoise_n.xota.xcore.xfc.xm4b.nsg13_lv_nmos[1]^2
+      let pload = onoise_n.xota.xcore.xfc.xm6a.nsg13_lv_pmos[1]^2 + onoise_n.xota.xcore.xfc.xm6b.nsg13_lv_pmos[1]^2
+      let pload = pload + onoise_n.xota.xcore.xfc.xm7a.nsg13_lv_pmos[1]^2 + onoise_n.xota.xcore.xfc.xm7b.nsg13_lv_pmos[1]^2
+      let prest = vno^2 - pmain - pff - pfold - pload
+      let vmain = 1e9*sqrt(pmain/g2)
+      let vff = 1e9*sqrt(pff/g2)
+      let vr2 = 1e9*sqrt(pr2/g2)
+      let vfold = 1e9*sqrt(pfold/g2)
+      let vload = 1e9*sqrt(pload/g2)
+      let vrest = 1e9*sqrt(abs(prest)/g2)
+      echo "vn_main_nv = $&vmain"
+      echo "vn_ff_nv = $&vff"
+      echo "vn_r2_nv = $&vr2"
+      echo "vn_fold_nv = $&vfold"
+      echo "vn_load_nv = $&vload"
+      echo "vn_rest_nv = $&vrest"
+    else
+      echo "noise: extracted core, contributors not read"
+    end
   else
     let const.nbad = 1
   end

@@ -29,8 +29,19 @@ Vid vid 0 pulse(0.2 -0.2 30n {tr} {tr} 39.9n 80n)
 
 Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk vdd 0 todra_stage
 
+* INNER NETS
+* The injection gates are xcore.xff.gfp in the core's schematic and xcore.xff_gfp in its
+* extracted netlist; each name is tied to ground through 1e12 ohm (the absent one is then a
+* node of its own at 0 V), and the probe adds the two.
+Rt1 xdut.xota.xcore.xff.gfp 0 1e12
+Rt2 xdut.xota.xcore.xff_gfp 0 1e12
+Rt3 xdut.xota.xcore.xff.gfn 0 1e12
+Rt4 xdut.xota.xcore.xff_gfn 0 1e12
+Bgi gi 0 v = 0.5*(v(xdut.xota.xcore.xff.gfp) + v(xdut.xota.xcore.xff_gfp) + v(xdut.xota.xcore.xff.gfn)
++ + v(xdut.xota.xcore.xff_gfn))
+
 .options method=gear reltol=1e-3
-.save v(vdd) i(Vdd) v(xdut.xota.vbi) v(xdut.xota.xcore.xff.gfp) v(xdut.xota.xcore.xff.gfn)
+.save v(vdd) i(Vdd) v(xdut.xota.vbi) v(gi)
 
 .control
 set num_threads=1
@@ -39,7 +50,7 @@ let tstop = tend + 10e-9
 tran 20p $&tstop 0 2n
 let pdd = -v(vdd)*i(Vdd)
 let idd = -i(Vdd)
-let gof = 0.5*(v(xdut.xota.xcore.xff.gfp) + v(xdut.xota.xcore.xff.gfn)) - v(xdut.xota.vbi)
+let gof = v(gi) - v(xdut.xota.vbi)
 let pav = -1
 let iav = -1
 let gav = 99

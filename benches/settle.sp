@@ -50,11 +50,25 @@ Bsn 0 xdut.sumn i = 1e3*v(feed)*(0.285 - 0.15*(v(voutp) - v(voutn) + {vrd0}) - v
 Bct 0 xdut.xota.xcmfb.vctl i = 1e3*v(feed)*(v(xdut.xota.vcmref) + 0.5*(v(voutp) + v(voutn))
 + - v(vocm) - v(xdut.xota.xcmfb.vctl))
 
+* INNER NETS
+* The core's inner nets are named xcore.xff.fdn in its schematic and xcore.xff_fdn in its
+* extracted netlist. Each name is tied to ground through 1e12 ohm (the absent one is then a
+* node of its own at 0 V), and a probe adds the two.
+Rt1 xdut.xota.xcore.xff.fdn 0 1e12
+Rt2 xdut.xota.xcore.xff_fdn 0 1e12
+Rt3 xdut.xota.xcore.xff.fdp 0 1e12
+Rt4 xdut.xota.xcore.xff_fdp 0 1e12
+Bfdn fdn 0 v = v(xdut.xota.xcore.xff.fdn) + v(xdut.xota.xcore.xff_fdn)
+Bfdp fdp 0 v = v(xdut.xota.xcore.xff.fdp) + v(xdut.xota.xcore.xff_fdp)
+
 * FEEDFORWARD OFF
 * open here; .control sets 1 ohm for the FF-off run: both sources of the FF pair go to
-* ground, so the pair carries nothing (its tail devices then sink into ground).
+* ground, so the pair carries nothing (its tail devices then sink into ground). Both names of
+* each net, as above.
 Rffa xdut.xota.xcore.xff.fsa 0 1e12
 Rffb xdut.xota.xcore.xff.fsb 0 1e12
+Rffc xdut.xota.xcore.xff_fsa 0 1e12
+Rffd xdut.xota.xcore.xff_fsb 0 1e12
 
 * TIME STEP
 * up to 10 ns (tmx) away from the steps, where nothing moves faster than the slow mode's
@@ -65,7 +79,7 @@ Vbk2 bk2 0 pulse(0 1 {ts2} 50p 50p 50p 200p 400)
 Rbk2 bk2 0 1k
 
 .options method=gear reltol=1e-4
-.save v(voutp) v(voutn) v(xdut.xota.xcore.xff.fdn) v(xdut.xota.xcore.xff.fdp)
+.save v(voutp) v(voutn) v(fdn) v(fdp)
 
 .control
 set num_threads=1
@@ -91,8 +105,6 @@ let slewn = 0
 tran 20p $&tstop 0 $&tmx
 let vod = v(voutp) - v(voutn)
 let vcm = 0.5*(v(voutp) + v(voutn))
-let fdn = v(xdut.xota.xcore.xff.fdn)
-let fdp = v(xdut.xota.xcore.xff.fdp)
 
 * BOTH STEPS
 * last exit from +-0.8 mV of the final value; fd and the output CM over the first 50 ns,
@@ -198,6 +210,8 @@ end
 * from the held DC state with the pair off
 alter Rffa 1
 alter Rffb 1
+alter Rffc 1
+alter Rffd 1
 tran 20p $&tstop3 0 $&tmx
 let vod = v(voutp) - v(voutn)
 let fc = 99

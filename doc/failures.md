@@ -335,6 +335,9 @@ benches), on the schematic, on the working tree before the commit named.
   vicm instead of 15 mV below it read 1177 ns). CPU 39 s (tt) and 38 s (ss_hot) against
   149 and 141 s for the old deck with its 10 us hold, which read 23.77 ns rising at tt
   from its drifting start.
+- `ffoffset` moved the same way: the old deck with a 30 us hold read t01 23.40 ns, drains
+  12.09 mV apart and 282.42 mV least source-drain voltage at tt (137 s); the new deck 23.40 ns,
+  12.09 mV and 281.75 mV (55 s).
 - Final value: 5/wp1 of the main path (FF pair off, loop bench) is 4.6 us at tt and 3.9 us at
   ss_hot, but with the pair on a slower mode remains (about 3 us at ss_hot, this sizing). Read
   5, 10 and 20 us after the step at ss_hot (scratch copy of the deck run to 20 us) the final
@@ -373,6 +376,8 @@ benches), on the schematic, on the working tree before the commit named.
   At this sizing the clocked step ends in a slow approach to its read value, so the last
   exit from the 0.8 mV band moves by nanoseconds with the time steps of the holds. Neither
   was kept; the bench is unchanged but for the harness.
+- After the merge of the p1 reset of C2 (schematic, 200 ps): 385 s (tt), 394 s (ss_cold),
+  414 s (ss_hot) and 459 s (ff_cold). Still over; a shorter hold moves `memory_pct`.
 
 ## Start-up bench over its CPU budget
 - Seen: `startup` (reltol 1e-4) took 71 s at tt and 57 s at ss_hot, against 60 s.
@@ -382,3 +387,19 @@ benches), on the schematic, on the working tree before the commit named.
   error passes 34 to 17 mV, and at tt, where the CM error sits at the 10 mV bound, the first
   good sample (`first_ok_ns`) disappeared. Not kept: at this sizing the bench's figures sit
   on the bound, and a change of tolerance moves them.
+
+## Benches on the extracted core: inner nets renamed, devices renumbered, CPU up tenfold
+- Seen: after the merge that lists the extracted `todra_core` in `signoff/todra.toml`,
+  `settle` and `dcgain` at tt probed `xdut.xota.xcore.xff.fdn` and set the FF-off resistors on
+  `...xff.fsa`, which the flat extracted netlist names `xcore.xff_fdn` and `xcore.xff_fsa`
+  (x1/n becomes x1_n); the resistors would have hung on nodes of their own and left the pair
+  on. Its devices are X0, X1, ..., so `@n...xm11a...` (ffoffset's forced offset), dcgain's
+  gm and current reads and noise's device groups find nothing there.
+- Fix: each inner net is named both ways, each name tied to ground through 1e12 ohm (the
+  absent one is a node of its own at 0 V), and a B-source probe adds the two; the FF-off
+  resistors come in both names. The device reads run only where `xcore.xff_fsa` reads 0 V
+  (the schematic): dcgain then leaves out `gm3_gm2` and `tail_ua`, noise its groups, and
+  ffoffset cannot force its offset and prints nothing (open).
+- CPU: `loop` at tt took 230 s on the extracted core against 20 s on the schematic, with the
+  same 4686 time points: the netlist has 131 rppd segments (each an r3_cmc device) and 1290
+  capacitors. Every bench over a whole run is about ten times slower there; not solved here.
