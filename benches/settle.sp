@@ -7,10 +7,10 @@ TODRA stage, 0.1% settling of a 0.8 Vppd step held in p2
 * ts1 (vod to +0.4 V) and back at ts2; each final value is read tfin after its step. The
 * rising step runs again with the feedforward pair off.
 * FINAL VALUE
-* read tfin = 10 us after each step. 5/wp1 of the main path (FF pair off, from the loop
-* bench: 1/wp1 is 0.9 us at tt, 0.8 us at ss_hot) would allow 4 us, but with the pair on a
-* slower mode remains (about 3 us at ss_hot): the values read 5 and 10 us after the step at
-* ss_hot lie 0.24 and 0.048 mV from the one read at 20 us (doc/failures.md).
+* read tfin = 10 us after each step: at least 5/wp1 at every corner, wp1 being the main
+* path's dominant pole with the FF pair off (loop bench, fp1_noff_khz: 5/wp1 is 9.1 us at
+* ss_cold, 6.4 us at ss_hot, 5.4 us at tt). Read 5, 10 and 20 us after the step, the final
+* values agree within 0.003 mV at ss_hot and 0.024 mV at ss_cold (doc/failures.md).
 .param tfin=10u
 .param tramp=0 nh=0 th=0
 .param vrd0=0.4 vrd1=-0.4 ts1=50n ts2={ts1 + tfin + 10n}
@@ -39,8 +39,9 @@ Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk vdd 0 todra_stage
 * HELD DC STATE
 * In p2 the sum nodes and vctl hang on capacitors alone. For the operating point each is fed
 * from its DC law through 1e-3 ohm: the sum nodes 15 mV below vicm, where the p1e switch's
-* charge leaves them (held state of the loop bench: 14 to 16 mV), and 0.3 (vod + vrd0) apart,
-* the charge that p1 leaves with beta near 0.3 (loop bench); vctl at vcmref + vout_cm - vocm.
+* charge leaves them (held state of the loop bench: 13 to 22 mV), and 0.3 (vod + vrd0) apart,
+* the charge that p1 leaves with beta 0.28 to 0.31 (loop bench); vctl at
+* vcmref + vout_cm - vocm.
 * Vfeed takes the feeds off 10 ps into the transient, so the nodes keep that charge, as
 * behind the sub-0.01 Hz feed (1e16 H) of the small-signal benches, which stops a transient
 * at its first point (doc/failures.md).

@@ -345,6 +345,12 @@ benches), on the schematic, on the working tree before the commit named.
   (falling): 10 us agrees with 20 us within 0.048 mV, 5 us does not (0.24 mV), so the bench
   reads at 10 us. Read at 20 us, the pair-on t01 at ss_hot is 1367 ns instead of 1190 ns,
   the same slow tail.
+- After the merge of the p1 reset of C2 and the new R2 (schematic): 5/wp1 from the loop bench
+  is 5.4 us (tt), 9.1 us (ss_cold), 6.4 us (ss_hot) and 2.8 us (ff_cold), and the final vod
+  read 5, 10 and 20 us after the step was 399.036, 399.035 and 399.033 mV rising and
+  -399.301, -399.300 and -399.298 mV falling at ss_hot, 399.495, 399.516 and 399.519 mV and
+  -399.607, -399.628 and -399.630 mV at ss_cold: the slow mode is gone, and 10 us stays as
+  the largest 5/wp1 (ss_cold).
 
 ## Figures printed empty after a second analysis
 - Seen: the reworked `settle`, `dcgain` and `loop` printed `t01_ns = ` with "no such
@@ -403,3 +409,29 @@ benches), on the schematic, on the working tree before the commit named.
 - CPU: `loop` at tt took 230 s on the extracted core against 20 s on the schematic, with the
   same 4686 time points: the netlist has 131 rppd segments (each an r3_cmc device) and 1290
   capacitors. Every bench over a whole run is about ten times slower there; not solved here.
+
+## DC gain printed from failed operating points
+- Seen: `dcgain` at tt after the merge (`signoff sim --schematic`): a0_db -275.7 and a1_db
+  -278.4 while a0p_db read 67.9; after a rerun of the tf alone, vsd_tail_mv -29 mV and
+  tail_ua 0.0007. The log shows every second operating point at zero target failing gmin
+  and source stepping; ngspice then goes on from a state that is no solution.
+- Fix: each tf result is kept only in its plausible range (vod/vtgt between 0.5 and 2,
+  vid/vtgt below 0.1, vx/vtgt below 0.5) and each operating point only with vod at the
+  target, the output CM within 0.1 V of vocm and the main tail conducting; otherwise the
+  analysis runs again, three times at most, and the bench prints nothing if it never holds.
+  tt then read a0 69.42 dB and 505 mV across the main tail.
+
+## Comparisons in `let` taken as redirections
+- Seen: the reworked `loop` left a file named `0)` in its run folder, and `cmloop` stopped
+  with 'RHS "180 + phc - 360*(phc + ..." invalid'.
+- Cause: in ngspice's control language `>` and `<` in a `let` line redirect output and
+  input, as in a shell; only `if` and `while` read them as comparisons.
+- Fix: `gt` and `lt` in `let` lines.
+
+## CM loop phase margin printed as 374 deg
+- Seen: `cmloop` at ss_hot: pm_deg 373.9, t0_deg +179.6.
+- Cause: the CM loop gain's phase is near -180 deg already at 1 kHz, and cph unwraps from
+  there, so at ss_hot the crossover phase came out as +194 instead of -166 deg.
+- Fix: `loop` and `cmloop` take the crossover phase in (-360, 0]: 13.9 deg at ss_hot. That
+  margin (9 to 14 deg at the four corners on the schematic) is the circuit's, not the
+  bench's.
