@@ -408,7 +408,8 @@ benches), on the schematic, on the working tree before the commit named.
   ffoffset cannot force its offset and prints nothing (open).
 - CPU: `loop` at tt took 230 s on the extracted core against 20 s on the schematic, with the
   same 4686 time points: the netlist has 131 rppd segments (each an r3_cmc device) and 1290
-  capacitors. Every bench over a whole run is about ten times slower there; not solved here.
+  capacitors. `settle` at tt took 821 s there against 35 s (every figure printed, t01 10.52
+  against 9.98 ns, FF off 14.64 against 14.93 ns). Not solved here.
 
 ## DC gain printed from failed operating points
 - Seen: `dcgain` at tt after the merge (`signoff sim --schematic`): a0_db -275.7 and a1_db
