@@ -300,3 +300,139 @@ benches), on the schematic, on the working tree before the commit named.
   gfp to gfn 9 fF. The bounding box grew from 238 x 433 to 276 x 528 um. Part that is
   left: 52 to 61 fF of each to vss, mostly the C2 bottom plates and the two 190 um C2
   channels. The settling has not been rerun on this layout.
+
+## Held transient stopped at its first point with the 1e16 H feeds
+- Seen: `settle` rewritten to start at the held DC state, with the sum nodes and vctl on
+  their 1e-3 ohm and 1e16 H feeds through the transient (`signoff sim settle --corner tt`):
+  "Timestep too small; initial timepoint: trouble with node vdd", as in "Held benches
+  stopped at the first time point". With a switch (S element, 1e-3 ohm on, opening at
+  10 ps) in place of the feeds, the operating point failed instead (gmin and source
+  stepping failed).
+- Cause: the inductor's branch equation carries L/dt, some 1e27, in the transient matrix;
+  the switch's state logic does not settle in the operating point's iterations.
+- Fix: each feed is a B-source conductance, 1e-3 ohm to its DC law scaled by a PWL that falls
+  to zero 10 ps into the transient. The operating point is the held DC state and the nodes
+  then float on their charge, as behind the 1e16 H.
+
+## Settle bench from the held DC state
+- Seen: the settle bench clocked 37 periods from a supply ramp and held 10 us before its
+  step, 149 s at tt; at this sizing its vod still drifted by 0.11 mV (tt) and 0.25 mV
+  (ss_hot) in the last microsecond before the step.
+- Change: the run starts at the held DC state (supply up, clock high, sum nodes and vctl
+  fed for the operating point only, injection gates at vbi) with the step 50 ns in, and the
+  FF-off run starts there too. No clock edge is simulated, so the early-edge convergence
+  hazard of "Whole CI run over its 30 minutes" no longer applies to this bench. The sum
+  nodes' feed first held vod at -0.4 V and their CM at vicm; the held state of the clocked
+  decks has them 14 to 16 mV below vicm (the p1e switch's charge) and carries the charge
+  that p1 leaves, vsum = beta (vod + vref), so the feed now sets those (0.285 V, beta 0.3).
+- Check (`signoff sim`, schematic, working tree after commit 8ed43f8; old deck with its hold
+  made 30 us so that its start is settled, against the new deck):
+  tt: t01 rise 23.32 against 23.32 ns, fall 23.31 against 23.31, FF off 13.68 against 13.68,
+  slew 3.33 against 3.33; ss_hot: FF off 16.19 against 16.19 ns, slew 4.03 against 4.03,
+  rise 1213 against 1190 ns and fall 1102 against 1081 ns. At ss_hot, at this sizing, the
+  pair-on step ends in a slow tail that crosses the 0.8 mV band about 1.2 us after the step,
+  nearly tangent to it, so tens of microvolts move the crossing by tens of ns (the CM at
+  vicm instead of 15 mV below it read 1177 ns). CPU 39 s (tt) and 38 s (ss_hot) against
+  149 and 141 s for the old deck with its 10 us hold, which read 23.77 ns rising at tt
+  from its drifting start.
+- `ffoffset` moved the same way: the old deck with a 30 us hold read t01 23.40 ns, drains
+  12.09 mV apart and 282.42 mV least source-drain voltage at tt (137 s); the new deck 23.40 ns,
+  12.09 mV and 281.75 mV (55 s).
+- Final value: 5/wp1 of the main path (FF pair off, loop bench) is 4.6 us at tt and 3.9 us at
+  ss_hot, but with the pair on a slower mode remains (about 3 us at ss_hot, this sizing). Read
+  5, 10 and 20 us after the step at ss_hot (scratch copy of the deck run to 20 us) the final
+  vod was 398.353, 398.157 and 398.110 mV (rising) and -398.390, -398.194 and -398.146 mV
+  (falling): 10 us agrees with 20 us within 0.048 mV, 5 us does not (0.24 mV), so the bench
+  reads at 10 us. Read at 20 us, the pair-on t01 at ss_hot is 1367 ns instead of 1190 ns,
+  the same slow tail.
+- After the merge of the p1 reset of C2 and the new R2 (schematic): 5/wp1 from the loop bench
+  is 5.4 us (tt), 9.1 us (ss_cold), 6.4 us (ss_hot) and 2.8 us (ff_cold), and the final vod
+  read 5, 10 and 20 us after the step was 399.036, 399.035 and 399.033 mV rising and
+  -399.301, -399.300 and -399.298 mV falling at ss_hot, 399.495, 399.516 and 399.519 mV and
+  -399.607, -399.628 and -399.630 mV at ss_cold: the slow mode is gone, and 10 us stays as
+  the largest 5/wp1 (ss_cold).
+
+## Figures printed empty after a second analysis
+- Seen: the reworked `settle`, `dcgain` and `loop` printed `t01_ns = ` with "no such
+  variable" after their second analysis.
+- Cause: ngspice creates a vector in the plot that is current when `let` first names it, and
+  `let const.X = ...` does not create X in the const plot; a vector first set after the first
+  analysis is gone once the next analysis makes its own plot.
+- Fix: every result kept across analyses is first set with a plain `let` while the const
+  plot is current (before the first analysis), then updated.
+
+## Power averaged later than it needs
+- Seen: `power` averaged from 6 us (103 s at tt) for the revision 2 circuit's M3 gates, which
+  revision 3 puts on vbp3.
+- Check: one run to 6.4 us averaged over 0.4 us from 0.6, 1, 1.5, 2, 3, 4, 5 and 6 us read
+  2.75121, 2.75119, 2.75111, 2.7511, 2.7511, 2.75109, 2.7511 and 2.7511 mW at tt, and
+  2.38522, 2.3852, 2.38513, 2.38505, 2.38505, 2.38504, 2.38504 and 2.38504 mW at ss_hot
+  (`signoff sim`, scratch copy of the deck), the injection gates 1.1 and 1.6 mV from vbi at
+  0.6 us. The bench now averages from 1 us, within 0.01 % of the 6 us figure.
+
+## Stage bench still over its CPU budget (revision 3)
+- Seen: `stage` (250-period holds, 200 ps step limit, reltol 1e-3) took 454 s at tt and
+  422 s at ss_hot (`signoff sim`, schematic, working tree after commit 8ed43f8), against
+  300 s; 162299 time points at tt.
+- Tried (scratch copies, tt and ss_hot): a 400 ps limit, 365 s at tt, read err_pct 1.3474
+  against 1.3428 %, memory_pct 2.4697 against 2.4656 % and t01_clocked_ns 11.79 against
+  9.44; a 1 ns limit with a breakpoint every 200 ps in the periods that are read (the last
+  two of each hold, the first after it, and the 16 samples), 317 s at tt and 302 s at
+  ss_hot, read t01_clocked_ns 13.9 against 9.44 (tt) and 16.65 against 12.69 (ss_hot).
+  At this sizing the clocked step ends in a slow approach to its read value, so the last
+  exit from the 0.8 mV band moves by nanoseconds with the time steps of the holds. Neither
+  was kept; the bench is unchanged but for the harness.
+- After the merge of the p1 reset of C2 (schematic, 200 ps): 385 s (tt), 394 s (ss_cold),
+  414 s (ss_hot) and 459 s (ff_cold). Still over; a shorter hold moves `memory_pct`.
+
+## Start-up bench over its CPU budget
+- Seen: `startup` (reltol 1e-4) took 71 s at tt and 57 s at ss_hot, against 60 s.
+- Tried: reltol 3e-4 (scratch copies, each sample printed): 41 s at tt and ss_hot; the last
+  sample's CM error moved by 0.06 mV (tt) and 0.01 mV (ss_hot), but samples in the start-up
+  transient moved by up to 1.3 mV (ss_hot, CM then 170 mV off) and by 0.1 mV where the CM
+  error passes 34 to 17 mV, and at tt, where the CM error sits at the 10 mV bound, the first
+  good sample (`first_ok_ns`) disappeared. Not kept: at this sizing the bench's figures sit
+  on the bound, and a change of tolerance moves them.
+
+## Benches on the extracted core: inner nets renamed, devices renumbered, CPU up tenfold
+- Seen: after the merge that lists the extracted `todra_core` in `signoff/todra.toml`,
+  `settle` and `dcgain` at tt probed `xdut.xota.xcore.xff.fdn` and set the FF-off resistors on
+  `...xff.fsa`, which the flat extracted netlist names `xcore.xff_fdn` and `xcore.xff_fsa`
+  (x1/n becomes x1_n); the resistors would have hung on nodes of their own and left the pair
+  on. Its devices are X0, X1, ..., so `@n...xm11a...` (ffoffset's forced offset), dcgain's
+  gm and current reads and noise's device groups find nothing there.
+- Fix: each inner net is named both ways, each name tied to ground through 1e12 ohm (the
+  absent one is a node of its own at 0 V), and a B-source probe adds the two; the FF-off
+  resistors come in both names. The device reads run only where `xcore.xff_fsa` reads 0 V
+  (the schematic): dcgain then leaves out `gm3_gm2` and `tail_ua`, noise its groups, and
+  ffoffset cannot force its offset and prints nothing (open).
+- CPU: `loop` at tt took 230 s on the extracted core against 20 s on the schematic, with the
+  same 4686 time points: the netlist has 131 rppd segments (each an r3_cmc device) and 1290
+  capacitors. `settle` at tt took 821 s there against 35 s (every figure printed, t01 10.52
+  against 9.98 ns, FF off 14.64 against 14.93 ns). Not solved here.
+
+## DC gain printed from failed operating points
+- Seen: `dcgain` at tt after the merge (`signoff sim --schematic`): a0_db -275.7 and a1_db
+  -278.4 while a0p_db read 67.9; after a rerun of the tf alone, vsd_tail_mv -29 mV and
+  tail_ua 0.0007. The log shows every second operating point at zero target failing gmin
+  and source stepping; ngspice then goes on from a state that is no solution.
+- Fix: each tf result is kept only in its plausible range (vod/vtgt between 0.5 and 2,
+  vid/vtgt below 0.1, vx/vtgt below 0.5) and each operating point only with vod at the
+  target, the output CM within 0.1 V of vocm and the main tail conducting; otherwise the
+  analysis runs again, three times at most, and the bench prints nothing if it never holds.
+  tt then read a0 69.42 dB and 505 mV across the main tail.
+
+## Comparisons in `let` taken as redirections
+- Seen: the reworked `loop` left a file named `0)` in its run folder, and `cmloop` stopped
+  with 'RHS "180 + phc - 360*(phc + ..." invalid'.
+- Cause: in ngspice's control language `>` and `<` in a `let` line redirect output and
+  input, as in a shell; only `if` and `while` read them as comparisons.
+- Fix: `gt` and `lt` in `let` lines.
+
+## CM loop phase margin printed as 374 deg
+- Seen: `cmloop` at ss_hot: pm_deg 373.9, t0_deg +179.6.
+- Cause: the CM loop gain's phase is near -180 deg already at 1 kHz, and cph unwraps from
+  there, so at ss_hot the crossover phase came out as +194 instead of -166 deg.
+- Fix: `loop` and `cmloop` take the crossover phase in (-360, 0]: 13.9 deg at ss_hot. That
+  margin (9 to 14 deg at the four corners on the schematic) is the circuit's, not the
+  bench's.
