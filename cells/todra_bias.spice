@@ -3,17 +3,17 @@
 * INPUT DIODE
 * The cascode holds the diode's drain at the fold node's voltage, so the folding sources
 * and the tail mirror keep their ratio over the corners.
-XMB1 d1 ibias vss vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 20 uA, the folding sources' current density
+XMB1 d1 ibias vss vss sg13_lv_nmos w=15u l=3u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u ; 20 uA, the folding sources' current density
 XMB1C ibias vbnc d1 vss sg13_lv_nmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u ; current density of the fc cascodes
 CWB ibias vss 20f ; wire estimate to the pad side
 
 * TAIL BIAS
-XMB2 d2 ibias vss vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMB2 d2 ibias vss vss sg13_lv_nmos w=15u l=3u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
 XMB2C vbp vbnc d2 vss sg13_lv_nmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 XMB3 vbp vbp vdd vdd sg13_lv_pmos w=12.8u l=0.5u ng=2 as=4.352p ad=2.432p ps=26.96u pd=13.56u ; 20 uA, 1:10 of the main tail, 1:5 of the FF tail
 
 * OUTPUT STAGE PMOS BIAS
-XMB4 vbp3 ibias vss vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMB4 vbp3 ibias vss vss sg13_lv_nmos w=15u l=3u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
 XMB5 vbp3 vbp3 vdd vdd sg13_lv_pmos w=9.33u l=1.2u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u ; 20 uA, 1:30 of M3
 
 * INJECTION GATE BIAS
@@ -23,13 +23,13 @@ XRB1 vbi vss vss rppd w=1u l=28.6u b=0 ; 7.5 kohm
 
 * NMOS CASCODE BIAS
 XMB6 vbnc vbp vdd vdd sg13_lv_pmos w=12.8u l=0.5u ng=2 as=4.352p ad=2.432p ps=26.96u pd=13.56u
-XMB7 vbnc vbnc vss vss sg13_lv_nmos w=1u l=1.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; narrow diode, about 0.6 V at 20 uA
+XMB7 vbnc vbnc vss vss sg13_lv_nmos w=1u l=1.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; narrow diode, about 0.6 V at 20 uA
 
 * PMOS CASCODE BIAS
-XMB8 vbpc ibias vss vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMB8 vbpc ibias vss vss sg13_lv_nmos w=15u l=3u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
 XMB9 vbpc vbpc vdd vdd sg13_lv_pmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; narrow diode, about vdd - 0.78 V at 20 uA
 
 * CMFB REFERENCE
 XMB10 vcmref vbp vdd vdd sg13_lv_pmos w=6.4u l=0.5u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u ; 10 uA
-XMB11 vcmref vcmref vss vss sg13_lv_nmos w=9.8u l=0.5u ng=2 as=2.352p ad=1.47p ps=15.68u pd=7.84u ; replica of the CMFB control device at its current density
+XMB11 vcmref vcmref vss vss sg13_lv_nmos w=7.1u l=0.5u ng=1 as=2.414p ad=2.414p ps=15.88u pd=15.88u ; replica of the CMFB control device at its current density
 .ends todra_bias

@@ -31,8 +31,8 @@ XN4B rb2 p2 vctl vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 
 * CONTROL MIRROR
 * vout CM up: vctl up, more current in the fc PMOS loads, X up, vout CM down.
-XMC ccd vctl vss vss sg13_lv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 60 uA at gm/Id 20: the CM error is the imbalance current over gm of this device
+XMC ccd vctl vss vss sg13_lv_nmos w=88u l=0.5u ng=8 as=20.9p ad=17.6p ps=118.8u pd=96.0u ; 135 uA at gm/Id 20: the CM error is the imbalance current over gm of this device
 * The cascode holds the control device near the replica diode\'s Vds at every supply.
-XMCC vpl vbnc ccd vss sg13_lv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-XMPD vpl vpl vdd vdd sg13_lv_pmos w=24u l=1u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u ; 1:3.3 of one fc load device
+XMCC vpl vbnc ccd vss sg13_lv_nmos w=88u l=0.5u ng=8 as=20.9p ad=17.6p ps=118.8u pd=96.0u
+XMPD vpl vpl vdd vdd sg13_lv_pmos w=40u l=0.5u ng=5 as=8.8p ad=7.2p ps=54.4u pd=41.8u ; equal to one fc load device, 1:1
 .ends todra_cmfb

@@ -10,8 +10,8 @@ XM1B fp sumn tail tail sg13_lv_pmos w=144u l=0.3u ng=24 as=30.96p ad=27.36p ps=1
 
 * FOLDING SOURCES
 * carry the main pair, the injection pair and the load branch
-XM4A fn vbn vss vss sg13_lv_nmos w=160u l=2u ng=16 as=28.9p ad=27.2p ps=167.1u pd=165.4u ; 395 uA, 19:1 of the bias diode at its current density
-XM4B fp vbn vss vss sg13_lv_nmos w=160u l=2u ng=16 as=28.9p ad=27.2p ps=167.1u pd=165.4u
+XM4A fn vbn vss vss sg13_lv_nmos w=240u l=3u ng=16 as=43.4p ad=40.8p ps=247.1u pd=245.4u ; 320 uA, 16:1 of the bias diode in the same 15 um fingers; L = 3 um for its output resistance at 0.3 V
+XM4B fp vbn vss vss sg13_lv_nmos w=240u l=3u ng=16 as=43.4p ad=40.8p ps=247.1u pd=245.4u
 
 * NMOS CASCODES
 XM5A xn vbnc fn vss sg13_lv_nmos w=48u l=0.4u ng=8 as=10.56p ad=8.64p ps=65.28u pd=50.16u ; 140 uA, short: its gate capacitance sets the fold-node pole
@@ -21,10 +21,10 @@ XM5B xp vbnc fp vss sg13_lv_nmos w=48u l=0.4u ng=8 as=10.56p ad=8.64p ps=65.28u 
 * 200 uA: X rises on this branch alone once the NMOS cascode cuts off
 XM6A xn vbpc pn vdd sg13_lv_pmos w=128u l=0.5u ng=16 as=28.8p ad=24.32p ps=172.8u pd=135.4u
 XM6B xp vbpc pp vdd sg13_lv_pmos w=128u l=0.5u ng=16 as=28.8p ad=24.32p ps=172.8u pd=135.4u
-XM7A pn vpl vdd vdd sg13_lv_pmos w=80u l=1u ng=10 as=17.6p ad=14.4p ps=108.8u pd=82.9u ; 135 uA, set by the CMFB mirror; L = 1 um for flicker noise
-XM7B pp vpl vdd vdd sg13_lv_pmos w=80u l=1u ng=10 as=17.6p ad=14.4p ps=108.8u pd=82.9u
+XM7A pn vpl vdd vdd sg13_lv_pmos w=40u l=0.5u ng=5 as=8.8p ad=7.2p ps=54.4u pd=41.8u ; 170 uA, set by the CMFB mirror; short, so the mirror pole at vpl stays above the CM crossover
+XM7B pp vpl vdd vdd sg13_lv_pmos w=40u l=0.5u ng=5 as=8.8p ad=7.2p ps=54.4u pd=41.8u
 
 * RX, TWO HALVES ACROSS X
-XRXA xp xmid vss rppd w=0.5u l=1155u b=0 ; 600 kohm
-XRXB xmid xn vss rppd w=0.5u l=1155u b=0
+XRXA xp xmid vss rppd w=0.5u l=2310u b=0 ; 1.2 Mohm: Rx/2 sets A1 with the fold node's own resistance
+XRXB xmid xn vss rppd w=0.5u l=2310u b=0
 .ends todra_fc

@@ -26,8 +26,8 @@ XC2B0 fdp gfn cap_cmim w=28.8u l=28.8u
 XC2B1 fdp gfn cap_cmim w=28.8u l=28.8u
 XC2B2 fdp gfn cap_cmim w=28.8u l=28.8u
 XC2B3 fdp gfn cap_cmim w=28.8u l=28.8u
-XR2A gfp vbi vss rppd w=0.5u l=375u b=0 ; about 195 kohm: R2 (C2 + Cgi) (1 + G) wp1 = 1 at tt
-XR2B gfn vbi vss rppd w=0.5u l=375u b=0
+XR2A gfp vbi vss rppd w=0.5u l=437u b=0 ; about 227 kohm: R2 (C2 + Cgi) (1 + G) wp1 = 1 at tt
+XR2B gfn vbi vss rppd w=0.5u l=437u b=0
 
 * P1 RESET OF C2
 * The sum-node kick of each p2 leaves a signal-dependent average on fd, which the high-pass
@@ -38,7 +38,7 @@ XM15 gfp p1 gfn vss sg13_lv_nmos w=8u l=0.3u ng=2 as=1.52p ad=0.88p ps=12.76u pd
 XM16 fdn p1 fdp vss sg13_lv_nmos w=8u l=0.3u ng=2 as=1.52p ad=0.88p ps=12.76u pd=4.44u
 
 * INJECTION PAIR
-XM13 itail vbp vdd vdd sg13_lv_pmos w=120u l=0.5u ng=16 as=25.2p ad=22.8p ps=150u pd=130u ; 190 uA
-XM14A fp gfp itail itail sg13_lv_pmos w=60u l=0.4u ng=10 as=13.2p ad=10.8p ps=79.6u pd=60.6u ; 95 uA; its gate capacitance sets the fd pole, its area the flicker noise
-XM14B fn gfn itail itail sg13_lv_pmos w=60u l=0.4u ng=10 as=13.2p ad=10.8p ps=79.6u pd=60.6u
+XM13 itail vbp vdd vdd sg13_lv_pmos w=76.8u l=0.5u ng=8 as=17.28p ad=14.59p ps=99.8u pd=80.6u ; 120 uA: with the main tail, under twice the load branch, so no cascode cuts off in the kick
+XM14A fp gfp itail itail sg13_lv_pmos w=96u l=0.3u ng=16 as=20.64p ad=18.24p ps=118.9u pd=102.1u ; 60 uA at gm/Id near 19; its gate capacitance sets the fd pole, its area the flicker noise
+XM14B fn gfn itail itail sg13_lv_pmos w=96u l=0.3u ng=16 as=20.64p ad=18.24p ps=118.9u pd=102.1u
 .ends todra_ff

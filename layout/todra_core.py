@@ -264,7 +264,7 @@ def pair_order(a, b, want, flip=False, rows=1):
     """want units a side in each of rows rows; fewer where the fingers do not divide."""
     k = split(DEV[a]["ng"], want * rows)
     if k % rows:
-        raise SystemExit(f"{a}: {DEV[a]['ng']} fingers do not split over {rows} rows")
+        raise ValueError(f"{a}: {DEV[a]['ng']} fingers do not split over {rows} rows")
     return pattern(a, b, k // rows, flip)
 
 
@@ -351,7 +351,7 @@ def centroid_grid(na, nb):
         if best:
             kind = best[1]
             return [kind[r * cols:(r + 1) * cols] for r in range(rows)]
-    raise SystemExit(f"no common-centroid grid for {na} + {nb} units")
+    raise ValueError(f"no common-centroid grid for {na} + {nb} units")
 
 
 def cap_rows(prefix_a, prefix_b):
