@@ -436,3 +436,57 @@ benches), on the schematic, on the working tree before the commit named.
 - Fix: `loop` and `cmloop` take the crossover phase in (-360, 0]: 13.9 deg at ss_hot. That
   margin (9 to 14 deg at the four corners on the schematic) is the circuit's, not the
   bench's.
+
+## CM loop phase margin 9 to 14 deg after the revision 3 resizing
+- Seen: `cmloop` on the schematic at the four corners (bench rework, commit 2436f06 cells):
+  9.4 to 13.9 deg, crossover 63 MHz at tt.
+- Cause: the fc loads had grown to 80/1 um for flicker noise, and the CMFB diode carried a
+  third of their current (24/1 um), so vpl held about 1.8 pF against the diode's 0.5 mS: a
+  mirror pole near 44 MHz, under the CM crossover.
+- Fix: fc loads 40/0.5 um and a 1:1 diode of the same size, the control device at 135 uA
+  then 170 uA (88/0.5 um, gm/Id near 20): 63.5 deg at tt, 61.9 to 64.2 deg at the other
+  corners (`signoff sim cmloop --schematic`, each corner). The fc loads' noise rose, see the
+  noise attempts.
+
+## Settling at ss_cold: the feedforward path overshot after slewing
+- Seen: `settle` at ss_cold on the schematic: 8.9 ns with the pair on against 8.0 ns off
+  (ff_speedup 0.91); a probe of the same deck read the error 61 mV over 4 ns after the
+  step, while an 80 mV step overshot by 2 %.
+- Cause: the main tail (180 uA) and the injection tail (190 uA) together could pull 185 uA
+  from one fold node against a 135 uA load branch, so the cascode on that side cut off in
+  every kick and the fold node had to recover.
+- Fix: the injection pair at 60 uA a side (96/0.3 um, gm/Id near 19, about the same gm), so
+  the two tails' halves (150 uA) stay under the load branch (now 170 uA): overshoot 13 mV,
+  8.96 ns on, 10.84 ns off at ss_cold.
+
+## Stage memory 1.8 % with the C2 network open in p1
+- Seen: `stage` at tt, schematic, after the revision 3 resizing: memory_pct 1.81 % against
+  the own row's 0.1 %, err_pct 0.996 %.
+- Cause: each p2 starts with a kick at the sum nodes, so fd carries an average over a period
+  that follows the input. The C2 R2 high-pass passes every change of that average and lets
+  it decay over R2 (C2 + Cgi), about 25 periods: the first sample after a change of level
+  sees an input offset of several mV.
+- Fix: XM15 shorts the injection gates in p1: 0.127 % (the gates alone reset through the
+  2.2 kohm fd loads with about 12 ns, a fifth of the state stayed each period). XM16 also
+  shorts fd in p1: 0.004 % at tt, 0.017 % at ss_cold.
+
+## Extracted core ten to twenty times slower than its schematic
+- Seen: `loop` at tt on the extracted core took 230 to 377 s against 18 s on the schematic
+  (see also the note on inner nets above); a scratch held transient took 17 times as long.
+- Cause: Magic writes every finger as a device (374 MOS against 27), and 131 pieces of
+  metal and poly that reach no device (resistor and dummy ends) come out as nets of
+  capacitors alone, each held to ground by 1e15 ohm, which the clocked transient resolves
+  with tiny steps.
+- Fix: `tools/reduce_extracted.py` merges the fingers of each device back into one
+  multi-finger device and eliminates each floating net by the star-mesh transform, which is
+  exact for a net of capacitors alone. `loop` at tt then took 23 to 26 s and printed the
+  same figures as the full extracted netlist (pm_deg 67.315 against 67.315, fc_mhz 128.79
+  against 128.79).
+
+## Layout script stopped without a word
+- Seen: after the injection pair went to 15 fingers, `make layout` returned 0, printed
+  nothing and left the old GDS, so LVS compared the new cells against the old layout.
+- Cause: the script stopped with `raise SystemExit(...)`, which KLayout's `-zz` takes as a
+  clean exit.
+- Fix: it raises ValueError, which KLayout reports and `make` fails on; the pair went to 16
+  fingers.
