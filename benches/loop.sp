@@ -221,6 +221,8 @@ if nbad = 0
   echo "fc_mhz = $&fcm"
   echo "beta = $&beta"
   echo "fc_noff_mhz = $&fcn"
+  let fcr = fcm/fcn
+  echo "fc_ratio = $&fcr"
   if fp1 > 0
     echo "fp1_noff_khz = $&fp1"
   end

@@ -73,7 +73,7 @@ setplot const
 let nbad = 0
 let vxf = -1
 let tstop = th + 160e-9
-tran 20p $&tstop 0 2n
+tran 20p $&tstop 0 1n
 
 * HELD STATE
 let ta = th + 150e-9

@@ -31,5 +31,5 @@ XMB9 vbpc vbpc vdd vdd sg13_lv_pmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd
 
 * CMFB REFERENCE
 XMB10 vcmref vbp vdd vdd sg13_lv_pmos w=6.4u l=0.5u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u ; 10 uA
-XMB11 vcmref vcmref vss vss sg13_lv_nmos w=7.1u l=0.5u ng=1 as=2.414p ad=2.414p ps=15.88u pd=15.88u ; replica of the CMFB control device at its current density
+XMB11 vcmref vcmref vss vss sg13_lv_nmos w=6.3u l=0.5u ng=1 as=2.142p ad=2.142p ps=13.28u pd=13.28u ; replica of the CMFB control device at its current density
 .ends todra_bias

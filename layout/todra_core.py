@@ -459,6 +459,15 @@ for a in DEV:
     OPP |= {frozenset((x, y)) for x in sa for y in sb if x != y}
 
 
+# The p1 clock swings rail to rail: no signal net gets a track or spine beside it, or its edges
+# land on one side of the sum nodes and the FF network (2.8 fF p1 to sumn against 0.1 fF to sump
+# read as a 0.9 % sample error in the stage).
+QUIET_RAILS = {"vdd", "vss"}
+CLOCKS = {"p1"}
+ALL_NETS = {n for d in DEV.values() for n in d["nets"]}
+OPP |= {frozenset((c, n)) for c in CLOCKS for n in ALL_NETS - QUIET_RAILS - CLOCKS}
+
+
 def opposite(m, n):
     return frozenset((m, n)) in OPP
 
