@@ -25,7 +25,7 @@ core-check: layout
 # The core's extracted netlist, fingers merged and floating conductors eliminated, which signoff/todra.toml simulates
 extract: layout
 	signoff extract signoff/core.toml todra_core
-	python3 tools/reduce_extracted.py build/extracted/todra_core.spice build/extracted/todra_core.reduced.spice
+	python3 tools/reduce_extracted.py build/extracted/todra_core.spice build/extracted/todra_core.reduced.spice cells/todra_core.spice
 
 test: extract
 	status=0; \

@@ -49,8 +49,8 @@ Bct 0 xdut.xota.xcmfb.vctl i = 1e3*v(feed)*(v(xdut.xota.vcmref) + 0.5*(v(voutp) 
 * INNER NETS
 * The core's inner nets are named xcore.xff.fdn in its schematic and xcore.xff_fdn in its
 * extracted netlist. Each name is tied to ground through 1e12 ohm (the absent one is then a
-* node of its own at 0 V), and a probe adds the two. The extracted core also renumbers its
-* devices, so the forced offset, set on XM11A by name, runs on the schematic alone.
+* node of its own at 0 V), and a probe adds the two. The forced offset is set on XM11A, which
+* the reduced extracted netlist names xxff_xm11a (tools/reduce_extracted.py).
 Rt1 xdut.xota.xcore.xff.fdn 0 1e12
 Rt2 xdut.xota.xcore.xff_fdn 0 1e12
 Rt3 xdut.xota.xcore.xff.fdp 0 1e12
@@ -96,11 +96,11 @@ let nsch = 1
 op
 let const.nsch = v(xdut.xota.xcore.xff_fsa) lt 0.1
 foreach dv 0.0084 -0.0084
-  if nsch = 0
-    echo "ffoffset: extracted core, XM11A has no name to force"
-    break
+  if nsch = 1
+    alter @n.xdut.xota.xcore.xff.xm11a.nsg13_lv_pmos[delvto] = $dv
+  else
+    alter @n.xdut.xota.xcore.xxff_xm11a.nsg13_lv_pmos[delvto] = $dv
   end
-  alter @n.xdut.xota.xcore.xff.xm11a.nsg13_lv_pmos[delvto] = $dv
   tran 20p $&tstop 0 $&tmx
   let nrun = nrun + 1
   let vod = v(voutp) - v(voutn)

@@ -8,13 +8,13 @@ XM10B fsb vbp vdd vdd sg13_lv_pmos w=57.6u l=0.5u ng=8 as=12.96p ad=10.37p ps=75
 * at the main pair's gm/Id, so its tails keep headroom at vicm 0.30 V; Rs widens its range
 XM11A fdn sump fsa fsa sg13_lv_pmos w=144u l=0.3u ng=24 as=30.96p ad=27.36p ps=178.3u pd=153.1u
 XM11B fdp sumn fsb fsb sg13_lv_pmos w=144u l=0.3u ng=24 as=30.96p ad=27.36p ps=178.3u pd=153.1u
-XRS fsa fsb vss rppd w=1u l=6u b=0 ; about 1.6 kohm
+XRS fsa fsb vss rppd w=1u l=3.7u b=0 ; about 1.0 kohm
 
 * NMOS LOADS WITH RESISTIVE CM SENSE
 XM12A fdn fcm vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 90 uA, long: low gm and flicker against the pair
 XM12B fdp fcm vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XRCA fdn fcm vss rppd w=1u l=8.2u b=0 ; about 2.2 kohm, g1 near 1.5 with the fd pole near 500 MHz
-XRCB fcm fdp vss rppd w=1u l=8.2u b=0
+XRCA fdn fcm vss rppd w=1u l=5.5u b=0 ; about 1.5 kohm: g1 near 1.25, and the fd pole near 200 MHz against about 0.5 pF of injection gates, drains and wiring
+XRCB fcm fdp vss rppd w=1u l=5.5u b=0
 
 * HIGH-PASS C2 R2
 * fdn falls when sump rises; through C2 it turns the injection device on fp up
