@@ -2,7 +2,7 @@ CONFIG := signoff/todra.toml
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all stage test bench-% layout layout-png core-check extract crossings crossing-runs clean
+.PHONY: all stage test bench-% layout layout-png core-check extract schematic crossings crossing-runs clean
 
 all: stage
 
@@ -24,8 +24,13 @@ core-check: layout
 
 # The core's extracted netlist, fingers merged and floating conductors eliminated, which signoff/todra.toml simulates
 extract: layout
-	signoff extract signoff/core.toml todra_core
+	signoff extract layout/extract.toml todra_core
 	python3 tools/reduce_extracted.py build/extracted/todra_core.spice build/extracted/todra_core.reduced.spice cells/todra_core.spice
+
+# Every bench of signoff/todra.toml on the core's schematic, for the README's side-by-side table
+BENCHES := stage settle ffoffset dcgain loop cmloop noise power startup offset switch clkgen
+schematic:
+	signoff sim $(CONFIG) $(BENCHES) --schematic --out build/signoff/todra.schematic
 
 test: extract
 	status=0; \

@@ -1,4 +1,4 @@
-"""Print the README's table of results from a signoff run's spec/table.md and the pending list."""
+"""Print the README's tables of results from two signoff runs' spec/table.md (extracted core and schematic) and the pending list."""
 import glob
 import sys
 
@@ -20,23 +20,43 @@ def pending_keys(path):
     return {line.split()[0] for line in open(path) if line.strip()}
 
 
-def main(table_path, commit):
+def rows(table_path, configs):
     lines = [line for line in open(table_path) if line.startswith("|")][2:]
-    names = [name for path in CONFIGS for name in row_names(path)]
+    names = [name for path in configs for name in row_names(path)]
     if len(lines) != len(names):
-        sys.exit(f"{table_path}: {len(lines)} rows against {len(names)} in {CONFIGS}")
-    pending = pending_keys("signoff/pending")
-    print("| row | limit | worst | unit | corner | status | run |")
-    print("|---|---|---|---|---|---|---|")
+        sys.exit(f"{table_path}: {len(lines)} rows against {len(names)} in {configs}")
+    out = {}
     for name, line in zip(names, lines):
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
         _about, limit, worst, unit, where, _least, _greatest, status = cells
-        if status.startswith("missed") and "todra:spec:" + name in pending:
-            status += ", pending"
-        if status == "not measured" and "todra:spec:" + name in pending:
-            status = "pending (not built)"
-        run = f"signoff run, schematic, {commit}" if worst else "none"
-        print(f"| {name} | {limit} | {worst} | {unit} | {where} | {status} | {run} |")
+        out[name] = (limit, worst, unit, where, status)
+    return names, out
+
+
+def main(extracted_table, schematic_table, core_table, commit):
+    """Extracted and schematic figures side by side, row by row."""
+    names, extracted = rows(extracted_table, CONFIGS)
+    _, schematic = rows(schematic_table, CONFIGS)
+    core_names, core = rows(core_table, ["signoff/core.limits.toml"])
+    pending = pending_keys("signoff/pending")
+    print("| row | limit | extracted core: worst (corner) | schematic: worst (corner) | unit | status |")
+    print("|---|---|---|---|---|---|")
+    for config, table, order, other in (("core", core, core_names, {}), ("todra", extracted, names, schematic)):
+        for name in order:
+            limit, worst, unit, where, status = table[name]
+            status = status.replace(" on the schematic", "")
+            if status.startswith("missed") and f"{config}:spec:{name}" in pending:
+                status += ", pending"
+            if status == "not measured" and f"{config}:spec:{name}" in pending:
+                status = "pending (not built)"
+            ext = f"{worst} ({where})" if worst else "none"
+            sch = "loop bench of the core configuration" if config == "core" else "none"
+            if name in other and other[name][1]:
+                sch = f"{other[name][1]} ({other[name][3]})"
+            print(f"| {name} | {limit} | {ext} | {sch} | {unit} | {status} |")
+    print()
+    print(f"Runs: extracted, `signoff run` of signoff/core.toml and signoff/todra.toml; schematic, "
+          f"`make schematic`; both at commit {commit}.")
 
 
 FURTHER = [
@@ -48,6 +68,20 @@ FURTHER = [
     ("ffoffset", "ff_split_mv", "feedforward pair's drains apart under that offset, mV"),
     ("ffoffset", "ff_vsd_min_mv", "smallest source-drain voltage of the feedforward pair under that offset, mV"),
     ("settle", "slew_ns", "step to 90 % of its size, ns"),
+    ("settle", "ff_speedup", "0.1 % settling with the feedforward pair off over on"),
+    ("settle", "fd_exc_mv", "largest fd excursion in the first 50 ns, mV"),
+    ("settle", "cm_exc_mv", "largest output CM excursion in the first 50 ns, mV"),
+    ("loop", "pm_deg", "phase margin, deg"),
+    ("loop", "fc_noff_mhz", "crossover with the feedforward pair off, MHz"),
+    ("loop", "beta", "feedback factor in p2, measured"),
+    ("dcgain", "a1_db", "first-stage gain, dB"),
+    ("dcgain", "a2_db", "output-stage gain, dB"),
+    ("dcgain", "vsd_fftail_mv", "least source-drain voltage of the feedforward tails, mV"),
+    ("noise", "vn_main_nv", "noise of the main pair at 1 MHz, nV/rtHz (schematic only)"),
+    ("noise", "vn_ff_nv", "noise of the feedforward path at 1 MHz, nV/rtHz (schematic only)"),
+    ("noise", "vn_r2_nv", "of which R2, nV/rtHz (schematic only)"),
+    ("noise", "vn_fold_nv", "noise of the folding sources at 1 MHz, nV/rtHz (schematic only)"),
+    ("noise", "vn_load_nv", "noise of the PMOS loads at 1 MHz, nV/rtHz (schematic only)"),
     ("loop", "fc_mhz", "crossover of the gain-of-2 loop, MHz"),
     ("cmloop", "cm_step_sign", "sign of the output CM response to a vocm step (+1 correct)"),
     ("startup", "cm_err_mv", "output CM minus vocm after start-up, mV"),
@@ -142,10 +176,15 @@ def further(run_dir):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) != 5:
+        sys.exit("usage: results_table.py EXTRACTED_TABLE SCHEMATIC_TABLE CORE_TABLE COMMIT")
+    main(*sys.argv[1:5])
+    for label, table in (("extracted core", sys.argv[1]), ("schematic", sys.argv[2])):
+        print()
+        print(f"Further figures, {label}:")
+        print()
+        further(table.rsplit("/", 1)[0])
     print()
-    further(sys.argv[1].rsplit("/", 1)[0])
-    print()
-    targets(sys.argv[1].rsplit("/", 1)[0])
+    targets(sys.argv[2].rsplit("/", 1)[0])
     print()
     cpu(sys.argv[1].rsplit("/", 1)[0])
