@@ -60,7 +60,9 @@ Bct fct 0 v = v(xdut.xota.vcmref) + 0.5*(v(voutp) + v(voutn)) - v(vocm) + v(dq)
 Rct fct lct 1e15
 Lct lct xdut.xota.xcmfb.vctl 1p
 
-.options method=gear reltol=1e-3
+* rshunt: 1e12 ohm from every node to ground, so the operating points with the 1e16 H feeds
+* converge on the extracted core (dcgain at ss_cold stopped in its operating point without it)
+.options method=gear reltol=1e-3 rshunt=1e12
 .save v(voutp) v(voutn) v(vocm) v(xdut.sump) v(xdut.sumn) v(xdut.xota.xcmfb.vctl) v(xdut.xota.vcmref)
 
 .control

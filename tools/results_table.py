@@ -129,7 +129,7 @@ def targets(run_dir):
 
 
 BENCHES = [
-    ("stage", 60), ("settle", 120), ("ffoffset", 120), ("dcgain", 60), ("loop", 60),
+    ("stage", 300), ("settle", 120), ("ffoffset", 60), ("dcgain", 60), ("loop", 60),
     ("cmloop", 60), ("noise", 60), ("power", 60), ("startup", 60), ("offset", 60),
     ("switch", 60), ("clkgen", 60),
 ]

@@ -490,3 +490,49 @@ benches), on the schematic, on the working tree before the commit named.
   clean exit.
 - Fix: it raises ValueError, which KLayout reports and `make` fails on; the pair went to 16
   fingers.
+
+## Noise over 15 nV/rtHz: three attempts
+The row is the held-phase `.noise` at 1 MHz. Its largest contributors are printed by the
+`noise` bench on the schematic.
+- Attempt 1 (first circuit): input pair at 120/0.5 um instead of 72/0.3 um, 18.6 against
+  17.6 nV/rtHz at tt (see "Input-referred noise 16 to 19 nV/rtHz" above).
+- Attempt 2 (revision 3, first sizing, before 20d9c8e): the feedforward path's current
+  joins the main pair's at the fold nodes, so the fold-node noise is referred to
+  gm1 (1 + G). Scratch .noise of the held amplifier: 17.2 (tt) and 19.2 nV/rtHz (ss_hot).
+  Split at tt, each side: R2 4.9, injection pair 4.6, FF loads 4.4, fc loads 4.4, FF pair
+  4.0, main pair 3.9, folding sources 3.5, FF tails 3.2 nV/rtHz; flicker was about 12.5 of
+  the 17.2.
+- Attempt 3 (bdb698e): long FF loads (8/2 um), injection pair at 60/0.4 um, fc loads at
+  L = 1 um: scratch 15.9 (tt) and 18.1 (ss_hot); `noise` on the schematic after the bench
+  rework, 16.34 (tt), 13.51 (ss_cold), 19.35 (ss_hot), 14.69 nV/rtHz (ff_cold). The CM loop
+  then needed the fc loads short again (see "CM loop phase margin 9 to 14 deg"), which gave
+  the loads' share back: 16.06 (tt) and 18.92 nV/rtHz (ss_hot) on the schematic.
+- Still missed at ss_hot and tt; figures of the last run are in the README and the row stays
+  in `signoff/pending`. What is left is spread over the main pair, the whole feedforward
+  path (its pair, tails, loads, R2 and injection pair) and the fc loads, none above a
+  fifth of the total, so a further cut needs gate area on several devices at once, which
+  costs the feedback factor and the fd pole.
+
+## Feedforward speed-up under 1.5 at ss_cold: three attempts
+The own row `ff_speedup` wants the pair-off settling time 1.5 times the pair-on one at every
+corner. At ss_cold the main path alone is already fast (crossover 88 MHz, phase margin near
+90 deg, 8 to 11 ns), and the pair-on step slews for 3.2 ns and then overshoots.
+- Attempt 1: injection tail 190 uA: 8.96 against 8.05 ns, 0.91 (`settle`, schematic).
+- Attempt 2: injection tail 120 uA (no cascode cut-off in the kick): 8.96 against
+  10.84 ns, 1.21 (schematic); extracted 10.45 against 9.73 ns, 0.93.
+- Attempt 3: fd loads 1.5 kohm and Rs 1 kohm, the fd pole up by half: 7.13 against 8.89 ns,
+  1.25 (schematic). Loads of 1.8 kohm gave 1.07; an injection pair at 70 uA a side gave
+  1.17; neither was kept.
+- A 0.4 Vppd step at ss_cold overshot by 16 mV with the pair off as well, for about 10 ns:
+  the overshoot after slewing is the main path's (its class-A output and the fold node
+  recovering), not the feedforward path's. Listed in `signoff/pending` with its figure.
+
+## Crossover ratio under the plan's 1 + G
+- Seen: `loop` with the pair on and off, schematic: 1.60 (tt), 1.73 (ss_cold), 1.44 (ss_hot),
+  1.63 (ff_cold) with 1.5 kohm fd loads; 1.50 at ss_hot with 1.8 kohm loads or with the
+  injection pair at 70 uA a side.
+- Cause: G = g1 k gm_i/gm1 is about 0.75 at tt (g1 near 1.25, gm_i near 1.1 mS against
+  gm1 near 1.75 mS), below the plan's 1 to 2: the larger g1 and gm_i that would raise it
+  lower the fd pole, which at ss_cold already sits near the crossover.
+- Now: the own row `ff_crossover` holds the sign of the path (ratio above 1); the wrong-sign
+  fault reads 0.03 to 0.38 at the four corners. Recorded as departure D5.
