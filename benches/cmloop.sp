@@ -8,7 +8,9 @@ TODRA common-mode loop, loop gain in the amplification phase and the sign of its
 * nodes, vctl and the outputs are read 150 ns into the hold. The .ac runs that follow hold p2
 * through the DC values of Vdd and Vhold (vdd), with the capacitor-only nodes fed through 1e16 H
 * as below.
-.param tramp=100n nh=42 th={20n + nh*40n}
+* 60 periods: at ss_hot the output CM still drifted 30 mV over the twelve periods before a step
+* at period 30, which turned the step's sign (start-up there takes about 840 ns)
+.param tramp=100n nh=60 th={20n + nh*40n}
 .param vrd0=0 vrd1=0 ts1=1 ts2=2
 .param dvcm=0.01 tcm={(nh-12)*40n + 5n}
 .include benches/harness.inc

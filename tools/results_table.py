@@ -6,14 +6,17 @@ CONFIGS = ["signoff/todra.limits.toml", "signoff/todra.toml"]
 
 
 def row_names(path):
-    names, in_spec = [], False
+    """(name, about) of each [[spec]] row of a configuration or limits file, in order."""
+    rows_, in_spec, name = [], False, None
     for line in open(path):
         line = line.strip()
         if line.startswith("[["):
             in_spec = line == "[[spec]]"
         elif in_spec and line.startswith("name ="):
-            names.append(line.split("=", 1)[1].strip().strip('"'))
-    return names
+            name = line.split("=", 1)[1].strip().strip('"')
+        elif in_spec and line.startswith("about ="):
+            rows_.append((name, line.split("=", 1)[1].strip().strip('"')))
+    return rows_
 
 
 def pending_keys(path):
@@ -21,16 +24,17 @@ def pending_keys(path):
 
 
 def rows(table_path, configs):
-    lines = [line for line in open(table_path) if line.startswith("|")][2:]
-    names = [name for path in configs for name in row_names(path)]
-    if len(lines) != len(names):
-        sys.exit(f"{table_path}: {len(lines)} rows against {len(names)} in {configs}")
+    """The rows of a spec/table.md by name; a run of some benches only lists their rows."""
+    named = [row for path in configs for row in row_names(path)]
+    by_about = {about: name for name, about in named}
     out = {}
-    for name, line in zip(names, lines):
+    for line in [line for line in open(table_path) if line.startswith("|")][2:]:
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        _about, limit, worst, unit, where, _least, _greatest, status = cells
-        out[name] = (limit, worst, unit, where, status)
-    return names, out
+        about, limit, worst, unit, where, _least, _greatest, status = cells
+        if about not in by_about:
+            sys.exit(f"{table_path}: row {about!r} is in none of {configs}")
+        out[by_about[about]] = (limit, worst, unit, where, status)
+    return [name for name, _ in named], out
 
 
 def main(extracted_table, schematic_table, core_table, commit):

@@ -2,41 +2,50 @@
 
 TODRA is a fully differential, fast-settling residue amplifier for the 25 MS/s baseband
 ADC of a direct-conversion receiver, on IHP SG13G2 sg13_lv devices (1.08 to 1.32 V,
--40 to 85 C). A folded-cascode Miller amplifier with a bandpass feedforward path runs in a
-flip-around gain-of-2 switched-capacitor stage, aimed at 0.1 % settling of a 0.8 Vppd step
-within 15 ns.
+-40 to 85 C). A folded-cascode Miller amplifier carries the DC gain, and a bandpass
+feedforward path (a degenerated pair, a C2-R2 high-pass and a tailed injection pair) adds
+its current at the fold nodes, so its bandpass shares the main path's dominant pole. The
+amplifier runs in a flip-around gain-of-2 switched-capacitor stage, aimed at 0.1 % settling
+of a 0.8 Vppd step within 15 ns with the core extracted.
 
-This is a first cut: every analog block is transistors, working at typical and run at
-every corner. The core is not drawn yet, and the model and the control logic are not
-built; every such part, and every row not yet met, is listed in `signoff/pending`.
+The core (`todra_core`) is drawn by a script and passes DRC and LVS; every row of the
+stage is judged with that core extracted. The behavioural model, the control logic and
+the datasheet are not built yet. Every such part, and every row not yet met, is listed in
+`signoff/pending`.
 
 ## Block diagram
 
 One half shown; the circuit is fully differential.
 
 ```
- vin  -TG(p1)-+- Cs -+                    +----- Cc + Rz (Miller) -----+
- vref -TG(p2)-+      |                    |                            |
- vin  -TG(p1)-+- Cf -+- sum -+- fc -- X --+- out: M2 (NMOS CS) --------+- vout -- 0.5 pF
- vout -TG(p2)-+      |       |   Rx/2 - mid - Rx/2 (X+ to X-)  M3 (PMOS load)
- vicm -NMOS(p1e)-----+       |                                  ^ gate
-                             +- ff: PMOS pair - R1/C1 - C2 - R2 to vbp3
- vout+/- -- cmfb: SC sense, p1 refresh -- vctl -- NMOS (cascoded) -- PMOS diode -- fc loads
- ibias 20 uA -- bias -- tails, folding sources, cascode biases, vbp3, vcmref
- clk -- clkgen -- p1 p1e p2 and inverses;  p1 also shorts vout+/- and X+/-
+ vin  -TG(p1)-+- Cs -+
+ vref -TG(p2)-+      |
+ vin  -TG(p1)-+- Cf -+- sum -+-[main PMOS pair]- fold -+- NMOS cascode - X -[M2]-+- vout -- 0.5 pF
+ vout -TG(p2)-+      |       |                  ^      |  Rx/2 - mid - Rx/2      |  M3 on vbp3
+ vicm -NMOS(p1e)-----+       |                  |      +-- Cc + Rz (Miller) -----+
+                             +-[FF pair, Rs]- fd - C2 - gi -[injection pair, own tail]
+                                           (p1: fd+ to fd-)  (p1: gi+ to gi-; R2 to vbi)
+ vout+/- -[cmfb: SC sense, p1 refresh]- vctl - NMOS (cascoded) - PMOS diode 1:1 - fc loads
+ ibias 20 uA -[bias]- tails, folding sources, cascode biases, vbp3, vbi, vcmref
+ clk -[clkgen]- p1 p1e p2 and inverses;  p1 also shorts vout+/- and X+/-
 ```
 
 | cell | contents |
 |---|---|
-| `todra_bias` | 20 uA diode (cascoded), mirrors for the tails, folding sources, cascode biases, vbp3 for M3, vcmref for the CMFB |
-| `todra_fc` | PMOS input pair (tail mirrored 10:1 from the 20 uA bias; measured current in the targets table below), NMOS folded cascode, PMOS cascode loads, Rx as two 300 kohm rppd halves |
-| `todra_out` | M2 (NMOS common source), M3 (PMOS load, gate from the feedforward network), Cc = 0.65 pF, Rz = 1.2 kohm |
-| `todra_ff` | PMOS pair (100 uA tail), NMOS loads with rppd CM sense, R1/C1 low-pass, C2 and R2 high-pass to M3's gate |
-| `todra_cmfb` | switched-capacitor CMFB, cascoded control device, 1:1 PMOS mirror onto the fc loads |
+| `todra_bias` | 20 uA into a cascoded NMOS diode; mirrors for the three tails, the folding sources, cascode biases, vbp3 for M3, vbi (about 0.16 V) for the injection gates, vcmref for the CMFB |
+| `todra_fc` | main PMOS pair (144/0.3 um, 90 uA a side), NMOS folding sources (240/3 um, 320 uA), NMOS cascodes, PMOS cascode loads (170 uA, set by the CMFB), Rx as two 1.2 Mohm rppd halves across X |
+| `todra_out` | M2 (40/0.5 um, 660 uA), M3 on vbp3 (280/1.2 um), Cc = 1 pF (five cmim units a side), Rz about 0.65 kohm |
+| `todra_ff` | feedforward PMOS pair on split tails with Rs = 1 kohm between its sources, NMOS loads with a 1.5 kohm CM sense (node fd), C2 = 5 pF a side (four cmim units), R2 = 227 kohm to vbi, injection PMOS pair (60 uA a side) on its own tail with its drains on the fold nodes, and the p1 switches across fd and across the injection gates |
+| `todra_core` | fc, out, ff (instances only): the drawn cell |
+| `todra_cmfb` | switched-capacitor CMFB, cascoded control device, 1:1 PMOS diode onto the fc loads |
 | `todra_sc` | Cs = Cf = 0.5 pF (cmim), sampling, reference and feedback TGs, p1e NMOS to vicm, reset TGs across vout and X |
 | `todra_clkgen` | non-overlapping clock generator from the kit's standard cells, with rppd-cmim gap delays |
-| `todra_ota` | bias, fc, out, ff, cmfb (instances only) |
+| `todra_ota` | bias, core, cmfb (instances only) |
 | `todra_stage` | clkgen, sc, ota (instances only) |
+
+The p1 switches across fd and across the injection gates are a departure from the plan: the
+kick at the sum nodes at each p2 start leaves an average on fd that follows the input, and
+the C2-R2 high-pass would carry it into the following samples (`doc/design_review.rst`, D4).
 
 ## Ports of `todra_stage`
 
@@ -53,140 +62,220 @@ One half shown; the circuit is fully differential.
 
 The enable and reset ports of the plan come with the control logic.
 
+## Layout
+
+`layout/todra_core.py` draws `todra_core` from the kit's PCells, reading every device and
+size from the three cell files: the main, feedforward and injection pairs as 2-D common
+centroids with dummies, the resistors as interdigitated segments with dummies, Cc and C2 as
+common-centroid cmim arrays with dummies, substrate and well ties in every row, and every
+port labelled on Metal2. The feedforward path sits in one stack around C2 to keep fd and
+the injection gates short, differential halves never take neighbouring tracks, and the p1
+clock takes no track beside a signal net.
+
+![todra_core layout](doc/todra_core_layout.png)
+
+*`doc/todra_core_layout.png`, written by `make layout-png` (the same script).*
+
+The core is simulated from Magic's C-only extraction, reduced by
+`tools/reduce_extracted.py`: the fingers of each device are merged back into one
+multi-finger device named after its schematic instance, and pieces of metal and poly that
+reach no device are eliminated by the star-mesh transform. On the `loop` bench at tt the
+reduced netlist gave the same phase margin and crossover as the netlist as extracted
+(67.315 deg and 128.79 MHz in both) at a tenth of the CPU time (`doc/failures.md`).
+
+The layout script prints `ntie_max_um = 15.901` (largest distance from an N+ area outside
+the n-wells to a substrate tie, against 20 um) and `wide_space_min_um = 0.410` (least space
+beside a wide metal line); the core is 497.8 x 533.1 um (clean-clone run of commit 5c9123c).
+
 ## Results
 
-Worst figure over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V,
-85 C) and ff_cold (1.32 V, -40 C), from `signoff run signoff/todra.toml` on the schematic
-with estimated wire loads, commit c2d1899. Mismatch rows use fixed seeds at tt.
+The table gives the worst figure over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C),
+ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C), with the core extracted and on its
+schematic, from the runs named below the table. Mismatch rows use fixed seeds at tt. Every
+row of `signoff/todra.toml` simulates the extracted core; the schematic column comes from
+the same benches with `--schematic`. The tables were printed by `tools/results_table.py`.
 
-| row | limit | worst | unit | corner | status | run |
-|---|---|---|---|---|---|---|
-| function_tt | at most 1 | 0.13683 | % | tt | met on the schematic | signoff run, schematic, c2d1899 |
-| function | at most 1 | 0.19664 | % | ss_cold | met on the schematic | signoff run, schematic, c2d1899 |
-| settling | at most 15 | 19.52 | ns | ss_hot | missed on the schematic, pending | signoff run, schematic, c2d1899 |
-| settling_mismatch | at most 15 | 14.89 | ns | tt sample 7 | met on the schematic | signoff run, schematic, c2d1899 |
-| settling_10ns | at most 10 | 19.52 | ns | ss_hot | missed on the schematic (stretch) | signoff run, schematic, c2d1899 |
-| dc_gain | at least 66 | 66.334 | dB | ss_hot | met on the schematic | signoff run, schematic, c2d1899 |
-| dc_gain_swing | at least 60 | 64.577 | dB | ss_hot | met on the schematic | signoff run, schematic, c2d1899 |
-| phase_margin | at least 55 | 67.7 | deg | ss_hot | met on the schematic | signoff run, schematic, c2d1899 |
-| cm_phase_margin | at least 50 | 50.388 | deg | ff_cold | met on the schematic | signoff run, schematic, c2d1899 |
-| noise | at most 15 | 19.683 | nV/rtHz | ss_hot | missed on the schematic, pending | signoff run, schematic, c2d1899 |
-| power | at most 10 | 1.4936 | mW | tt | met on the schematic | signoff run, schematic, c2d1899 |
-| offset_sigma | at most 2 | 1.5087 | mV | tt, sigma of 30 samples | met on the schematic (stretch) | signoff run, schematic, c2d1899 |
-| startup | at most 1000 | 759.7 | ns | ss_cold | met on the schematic | signoff run, schematic, c2d1899 |
-| model_robustness | at most 20 |  | ns |  | pending (not built) | none |
-| model_agreement | at most 15 |  | % |  | pending (not built) | none |
-| logic_bench | at most 0 |  | count |  | pending (not built) | none |
-| logic_reset | at most 0 |  | count |  | pending (not built) | none |
-| flow_violations | at most 0 |  | count |  | pending (not built) | none |
-| flow_setup_slack | at least 0 |  | ns |  | pending (not built) | none |
-| flow_hold_slack | at least 0 |  | ns |  | pending (not built) | none |
-| stage_memory | at most 0.1 | 0.05455 | % | tt | met on the schematic | signoff run, schematic, c2d1899 |
-| ff_offset_settling | at most 15 | 19.55 | ns | ss_hot | missed on the schematic, pending | signoff run, schematic, c2d1899 |
-| power_corners | at most 10 | 1.739 | mW | ff_cold | met on the schematic | signoff run, schematic, c2d1899 |
-| feedback_switch | at most 900 | 539.52 | ohm | ss_cold | met on the schematic (stretch) | signoff run, schematic, c2d1899 |
-| clock_gap | at most 0.8 | 0.87653 | ns | ss_cold | missed on the schematic (stretch) | signoff run, schematic, c2d1899 |
+| row | limit | extracted core: worst (corner) | schematic: worst (corner) | unit | status |
+|---|---|---|---|---|---|
+| core_phase_margin | at least 55 | 65.632 (ss_cold) | loop bench of the core configuration | deg | met |
+| function_tt | at most 1 | 0.090963 (tt) | 0.094588 (tt) | % | met |
+| function | at most 1 | 0.15116 (ss_cold) | 0.1518 (ss_cold) | % | met |
+| settling | at most 15 | 7.9 (ss_hot) | 9.6711 (ss_hot) | ns | met |
+| settling_mismatch | at most 15 | 7.7192 (tt sample 7) | 7.31 (tt sample 2) | ns | met |
+| settling_10ns | at most 10 | 7.9 (ss_hot) | 9.6711 (ss_hot) | ns | met (stretch) |
+| dc_gain | at least 66 | 67.342 (ss_hot) | 67.338 (ss_hot) | dB | met |
+| dc_gain_swing | at least 60 | 63.004 (ss_hot) | 62.999 (ss_hot) | dB | met |
+| phase_margin | at least 55 | 65.708 (ss_cold) | 65.125 (ss_cold) | deg | met |
+| cm_phase_margin | at least 50 | 62.786 (ff_cold) | 60.794 (ff_cold) | deg | met |
+| noise | at most 15 | 18.471 (ss_hot) | 18.92 (ss_hot) | nV/rtHz | missed, pending |
+| power | at most 10 | 3.0206 (tt) | 3.0199 (tt) | mW | met |
+| offset_sigma | at most 2 | 1.2564 (tt, sigma of 30 samples) | 0.91451 (tt, sigma of 30 samples) | mV | met (stretch) |
+| startup | at most 1000 | 839.7 (ss_hot) | 839.7 (ss_hot) | ns | met |
+| model_robustness | at most 20 | none | none | ns | pending (not built) |
+| model_agreement | at most 15 | none | none | % | pending (not built) |
+| logic_bench | at most 0 | none | none | count | pending (not built) |
+| logic_reset | at most 0 | none | none | count | pending (not built) |
+| flow_violations | at most 0 | none | none | count | pending (not built) |
+| flow_setup_slack | at least 0 | none | none | ns | pending (not built) |
+| flow_hold_slack | at least 0 | none | none | ns | pending (not built) |
+| stage_memory | at most 0.1 | 0.0322 (ss_cold) | 0.031675 (ss_hot) | % | met |
+| ff_offset_settling | at most 15 | 8.43 (ss_hot) | 10.18 (ss_hot) | ns | met |
+| power_corners | at most 10 | 3.4791 (ff_cold) | 3.478 (ff_cold) | mW | met |
+| feedback_switch | at most 900 | 539.52 (ss_cold) | 539.52 (ss_cold) | ohm | met (stretch) |
+| clock_gap | at most 0.8 | 0.87653 (ss_cold) | 0.87653 (ss_cold) | ns | missed (stretch) |
+| ff_speedup | at least 1.5 | 1.1061 (ss_cold) | 1.2478 (ss_cold) | ratio | missed, pending |
+| ff_crossover | at least 1 | 1.4283 (ss_hot) | 1.437 (ss_hot) | ratio | met |
+| clocked_settling | at most 15 | 14.35 (ss_cold) | 14.54 (ss_cold) | ns | met |
 
-The settling rows of the specification are for the extracted core; until it is drawn they
-are judged on the schematic. The tables below were printed by
-`python3 tools/results_table.py build/signoff/todra/spec/table.md c2d1899` after that run.
+Runs: extracted, `signoff run` of signoff/core.toml and signoff/todra.toml; schematic, `make schematic`; both at commit 5c9123c.
 
-Further figures from the same run:
+Further figures, extracted core:
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| 0.1 % settling in the clocked stage from the p2 edge, ns (`stage.t01_clocked_ns`) | 7.68 | 16.24 | 10.59 | 7.2 |
-| sample-to-sample memory after 250-period holds, % of 0.8 V (`stage.memory_pct`) | 0.05455 | 0.022775 | 0.0455375 | 0.033975 |
-| 0.1 % settling of the held step, both polarities, ns (`settle.t01_ns`) | 14.65 | 13.81 | 19.52 | 11.3 |
-| 0.1 % settling of the rising step with the feedforward pair off, ns (`settle.t01_noff_ns`) | 13.95 | 13.53 | 18.42 | 10.92 |
-| 0.1 % settling with 8.4 mV forced at the feedforward pair, ns (`ffoffset.t01_ns`) | 14.68 | 13.83 | 19.55 | 11.39 |
-| feedforward pair's drains apart under that offset, mV (`ffoffset.ff_split_mv`) | 91.8655 | 104.954 | 88.9505 | 94.1573 |
-| smallest source-drain voltage of the feedforward pair under that offset, mV (`ffoffset.ff_vsd_min_mv`) | 247.157 | 275.982 | 228.991 | 257.929 |
-| step to 90 % of its size, ns (`settle.slew_ns`) | 4.85 | 4.58 | 5.7 | 4.02 |
-| crossover of the gain-of-2 loop, MHz (`loop.fc_mhz`) | 91.6626 | 100.96 | 73.7198 | 118.018 |
-| sign of the output CM response to a vocm step (+1 correct) (`cmloop.cm_step_sign`) | 1 | 1 | 1 | 1 |
-| output CM minus vocm after start-up, mV (`startup.cm_err_mv`) | -1.7196 | 8.5111 | -0.118 | -0.5168 |
-| input-referred noise at 10 MHz, nV/rtHz (`noise.vn_10m_nv`) | 13.1566 | 11.4226 | 14.8145 | 11.2423 |
+| 0.1 % settling in the clocked stage from the p2 edge, ns (`stage.t01_clocked_ns`) | 6.39 | 14.35 | 7.37 | 5.25 |
+| sample-to-sample memory after 250-period holds, % of 0.8 V (`stage.memory_pct`) | 0.0093625 | 0.0322 | 0.01755 | 0.003975 |
+| 0.1 % settling of the held step, both polarities, ns (`settle.t01_ns`) | 7.5215 | 7.50614 | 7.9 | 6.21991 |
+| 0.1 % settling of the rising step with the feedforward pair off, ns (`settle.t01_noff_ns`) | 14.2017 | 8.30253 | 16.8946 | 11.4437 |
+| 0.1 % settling with 8.4 mV forced at the feedforward pair, ns (`ffoffset.t01_ns`) | 7.59058 | 7.51748 | 8.43 | 6.2655 |
+| feedforward pair's drains apart under that offset, mV (`ffoffset.ff_split_mv`) | 10.2012 | 11.939 | 7.59612 | 11.0265 |
+| smallest source-drain voltage of the feedforward pair under that offset, mV (`ffoffset.ff_vsd_min_mv`) | 125.865 | 192.157 | 79.4327 | 173.686 |
+| step to 90 % of its size, ns (`settle.slew_ns`) | 3.463 | 3.16173 | 4.43751 | 2.77602 |
+| 0.1 % settling with the feedforward pair off over on (`settle.ff_speedup`) | 1.88815 | 1.1061 | 2.16794 | 1.83985 |
+| largest fd excursion in the first 50 ns, mV (`settle.fd_exc_mv`) | 91.3966 | 114.487 | 85.4154 | 93.541 |
+| largest output CM excursion in the first 50 ns, mV (`settle.cm_exc_mv`) | 19.148 | 26.2793 | 17.5234 | 20.3741 |
+| phase margin, deg (`loop.pm_deg`) | 70.3774 | 65.7082 | 73.2477 | 69.2605 |
+| crossover with the feedforward pair off, MHz (`loop.fc_noff_mhz`) | 81.8015 | 90.8937 | 65.8537 | 105.805 |
+| feedback factor in p2, measured (`loop.beta`) | 0.309468 | 0.323299 | 0.318188 | 0.292891 |
+| first-stage gain, dB (`dcgain.a1_db`) | 43.9892 | 44.776 | 42.0093 | 45.5868 |
+| output-stage gain, dB (`dcgain.a2_db`) | 26.7681 | 26.7763 | 25.333 | 28.1274 |
+| least source-drain voltage of the feedforward tails, mV (`dcgain.vsd_fftail_mv`) | 489.469 | 287.358 | 351.744 | 626.576 |
+| noise of the main pair at 1 MHz, nV/rtHz (schematic only) (`noise.vn_main_nv`) | none | none | none | none |
+| noise of the feedforward path at 1 MHz, nV/rtHz (schematic only) (`noise.vn_ff_nv`) | none | none | none | none |
+| of which R2, nV/rtHz (schematic only) (`noise.vn_r2_nv`) | none | none | none | none |
+| noise of the folding sources at 1 MHz, nV/rtHz (schematic only) (`noise.vn_fold_nv`) | none | none | none | none |
+| noise of the PMOS loads at 1 MHz, nV/rtHz (schematic only) (`noise.vn_load_nv`) | none | none | none | none |
+| crossover of the gain-of-2 loop, MHz (`loop.fc_mhz`) | 128.21 | 152.358 | 94.0611 | 167.721 |
+| sign of the output CM response to a vocm step (+1 correct) (`cmloop.cm_step_sign`) | 1 | 1 | -1 | 1 |
+| output CM minus vocm after start-up, mV (`startup.cm_err_mv`) | 0.2996 | 7.6202 | 1.8054 | 1.2629 |
+| input-referred noise at 10 MHz, nV/rtHz (`noise.vn_10m_nv`) | 10.8962 | 9.1667 | 13.3481 | 9.05249 |
 
-The plan's first-cut targets, from the same run (`dcgain` prints gm3/gm2 of one output side
-and the tail current at zero output):
+Further figures, schematic:
+
+| figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| 0.1 % settling in the clocked stage from the p2 edge, ns (`stage.t01_clocked_ns`) | 4.5 | 14.54 | 7.25 | 3.13 |
+| sample-to-sample memory after 250-period holds, % of 0.8 V (`stage.memory_pct`) | 0.0054125 | 0.0315625 | 0.031675 | 0.0042 |
+| 0.1 % settling of the held step, both polarities, ns (`settle.t01_ns`) | 6.29371 | 7.12525 | 9.67111 | 4.29005 |
+| 0.1 % settling of the rising step with the feedforward pair off, ns (`settle.t01_noff_ns`) | 14.0531 | 8.89109 | 16.6126 | 11.379 |
+| 0.1 % settling with 8.4 mV forced at the feedforward pair, ns (`ffoffset.t01_ns`) | 6.72 | 7.145 | 10.18 | 4.33239 |
+| feedforward pair's drains apart under that offset, mV (`ffoffset.ff_split_mv`) | 10.2013 | 11.9391 | 7.59623 | 11.0266 |
+| smallest source-drain voltage of the feedforward pair under that offset, mV (`ffoffset.ff_vsd_min_mv`) | 125.866 | 192.157 | 79.4332 | 173.689 |
+| step to 90 % of its size, ns (`settle.slew_ns`) | 3.52606 | 3.20687 | 4.51799 | 2.83404 |
+| 0.1 % settling with the feedforward pair off over on (`settle.ff_speedup`) | 2.23288 | 1.24783 | 1.71775 | 2.65242 |
+| largest fd excursion in the first 50 ns, mV (`settle.fd_exc_mv`) | 104.832 | 120.183 | 96.9774 | 106.265 |
+| largest output CM excursion in the first 50 ns, mV (`settle.cm_exc_mv`) | 18.529 | 25.0815 | 17.6872 | 19.3682 |
+| phase margin, deg (`loop.pm_deg`) | 70.4213 | 65.1248 | 73.2142 | 68.9045 |
+| crossover with the feedforward pair off, MHz (`loop.fc_noff_mhz`) | 79.7404 | 88.4639 | 64.5772 | 102.391 |
+| feedback factor in p2, measured (`loop.beta`) | 0.296557 | 0.310818 | 0.306678 | 0.278519 |
+| first-stage gain, dB (`dcgain.a1_db`) | 43.9829 | 44.7706 | 42.0049 | 45.5784 |
+| output-stage gain, dB (`dcgain.a2_db`) | 26.7686 | 26.7764 | 25.3329 | 28.1276 |
+| least source-drain voltage of the feedforward tails, mV (`dcgain.vsd_fftail_mv`) | 489.348 | 287.339 | 351.694 | 626.412 |
+| noise of the main pair at 1 MHz, nV/rtHz (schematic only) (`noise.vn_main_nv`) | 6.24818 | 4.63028 | 7.85434 | 5.33191 |
+| noise of the feedforward path at 1 MHz, nV/rtHz (schematic only) (`noise.vn_ff_nv`) | 11.5277 | 9.46002 | 12.408 | 10.9563 |
+| of which R2, nV/rtHz (schematic only) (`noise.vn_r2_nv`) | 6.97695 | 4.83287 | 7.18964 | 7.32021 |
+| noise of the folding sources at 1 MHz, nV/rtHz (schematic only) (`noise.vn_fold_nv`) | 5.1915 | 3.87142 | 6.51127 | 4.32372 |
+| noise of the PMOS loads at 1 MHz, nV/rtHz (schematic only) (`noise.vn_load_nv`) | 7.50247 | 5.55876 | 9.67847 | 6.04453 |
+| crossover of the gain-of-2 loop, MHz (`loop.fc_mhz`) | 127.675 | 153.342 | 92.8007 | 166.918 |
+| sign of the output CM response to a vocm step (+1 correct) (`cmloop.cm_step_sign`) | 1 | 1 | -1 | 1 |
+| output CM minus vocm after start-up, mV (`startup.cm_err_mv`) | 0.3236 | 7.6404 | 1.8103 | 1.3216 |
+| input-referred noise at 10 MHz, nV/rtHz (`noise.vn_10m_nv`) | 11.1192 | 9.29514 | 13.5924 | 9.27769 |
 
 | first-cut target | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| A0 >= 2400 at tt (V/V) | 3183 | 3517 | 2073 | 4379 |
-| GBW near 200 MHz, estimated as fc A0 / T0 (MHz) | 298.6 | 315.2 | 228.5 | 412.3 |
-| input pair's tail >= 150 uA (uA) | 182.5 | 169.5 | 177.9 | 187.7 |
-| gm3/gm2 <= 1.3 | 1.022 | 0.9636 | 1.091 | 0.9482 |
-| power <= 5 mW (mW) | 1.494 | 1.317 | 1.289 | 1.739 |
+| A0 >= 2400 at tt (V/V) | 3448 | 3779 | 2328 | 4845 |
+| GBW near 200 MHz, estimated as fc A0 / T0 (MHz) | 539.2 | 587.4 | 365.2 | 775.9 |
+| input pair's tail >= 150 uA (uA) | 183.2 | 171.1 | 179.3 | 187.9 |
+| gm3/gm2 <= 1.3 | 0.8772 | 0.8565 | 0.9298 | 0.8276 |
+| power <= 5 mW (mW) | 3.02 | 2.65 | 2.624 | 3.478 |
 
-The feedforward path's effect, from the same run: the rising step settles to 0.1 % in
-14.56 ns at tt with the feedforward pair working and in 13.95 ns with its tail pulled off
-(`settle.t01_rise_ns` against `settle.t01_noff_ns`; 13.79 against 13.53 ns at ss_cold,
-19.40 against 18.42 at ss_hot, 11.26 against 10.92 at ff_cold). In this first cut the
-feedforward path, cut to about 6 % of the step for the second review's S1 and S2, slows
-settling by 0.3 to 1 ns instead of speeding it; the network is to be refitted with the
-model (`doc/design_review.rst`, D2).
+| bench | CPU at tt, s | largest over its runs, s | runs | budget, s |
+|---|---|---|---|---|
+| stage | 747 | 755 | 4 | 300 |
+| settle | 84 | 90 | 14 | 120 |
+| ffoffset | 98 | 104 | 4 | 60 |
+| dcgain | 49 | 56 | 4 | 60 |
+| loop | 40 | 40 | 4 | 60 |
+| cmloop | 46 | 48 | 4 | 60 |
+| noise | 34 | 36 | 4 | 60 |
+| power | 35 | 36 | 4 | 60 |
+| startup | 96 | 104 | 4 | 60 |
+| offset | 37 | 42 | 30 | 60 |
+| switch | 0.0027 | 0.0032 | 4 | 60 |
+| clkgen | 14 | 15 | 4 | 60 |
+
+Since that run, `cmloop` holds 60 periods before its vocm step instead of 42: at ss_hot the
+output CM was still settling at the step and the sign figure read -1 (`cm_step_sign` and
+`cm_gain` above; `doc/failures.md`). Its margin moved by less than 0.2 deg.
+
+The rows still missed are listed in `signoff/pending` with their reasons and attempts:
+noise (18.5 nV/rtHz at ss_hot against 15) and the own row `ff_speedup` at ss_cold (1.11
+against 1.5). The crossings run (`doc/crossings.md`) misses the DC gain at ff, 1.08 V,
+85 C (63.5 dB). The clock generator's gaps (stretch row `clock_gap`) are as in the first
+circuit.
+
+How the design departs from the plan: the p1 switches across fd and the injection gates
+(D4), and a feedforward gain G near 0.75 instead of 1 to 2 (D5), both in
+`doc/design_review.rst`.
 
 ## Running
 
 On a fresh machine of this project's kind (the kit, ngspice 45 and `signoff` come with it):
 
 ```
-make          # the whole stage at tt, clocked, printing its figures (about 13 min)
-make test     # what CI runs: signoff run on signoff/todra.toml, then signoff/pending
-              # (24 min on 8 cores for the run above, from a clean clone)
-make crossings # each block's shortest bench at six crossings beyond the locked corners,
-              # three at a time, outside CI; writes doc/crossings.md
+make test       # what CI runs: layout, extraction, signoff run on signoff/core.toml and
+                # signoff/todra.toml, then signoff/pending
+make layout     # build/layout/todra_core.gds; the script prints ntie_max_um and wide_space_min_um
+make extract    # layout, Magic's extraction (layout/extract.toml) and its reduction
+make core-check # DRC and LVS of the core alone
+make schematic  # every bench on the core's schematic, for the side-by-side table
+make crossings  # each block's shortest bench at six crossings beyond the locked corners,
+                # three at a time, outside CI; writes doc/crossings.md
+make bench-NAME CORNER=ss_hot   # one bench at one corner, extracted core (after make extract)
 ```
 
-`make bench-NAME CORNER=ss_hot` runs one bench at one corner. The project needs the
-sign-off command `signoff`, which is part of the machine and not of this repository. Only
-its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that every failure is on
-the pending list.
+The project needs the sign-off command `signoff`, which is part of the machine and not of
+this repository. Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means
+that every failure is on the pending list.
 
 ## Benches
 
 Each bench is a plain ngspice deck under `benches/` that prints its figures as
-`name = value`, and prints no figure when a measure finds nothing. Clock, references,
-input and bias come through source impedances (50 ohm, and 10 Mohm with 1 pF for the bias
-current), with 100 ps edges, the supply ramps from zero (`offset` and `power` start at the
-operating point with the supply up, see their headers), and the outputs carry the next
-stage's 0.5 pF per side. Held-phase and small-signal benches first clock the stage to its
-steady state. Every bench runs at the four corners; `settle` also runs 10 fixed-seed
+`name = value`, and prints no figure when a measure finds nothing. The stage's harness
+(`benches/harness.inc`: supply, references, vocm, vicm, the 20 uA bias current through
+10 Mohm and 1 pF, the 50 ohm clock source with 100 ps edges, the inputs' 50 ohm and the next
+stage's 0.5 pF per side) is included by every deck that needs it. The core's inner nets are
+probed under both of their names (`xcore.xff.fdn` in the schematic, `xcore.xff_fdn` in the
+extracted netlist). Every bench runs at the four corners; `settle` also runs 10 fixed-seed
 mismatch samples and `offset` 30, at tt.
 
 | bench | what it runs | figures |
 |---|---|---|
 | `stage` | the clocked stage: +0.2 V held 250 periods (10 us), -0.2 V 250 periods, +0.2 V, then 16 levels over +-0.2 V | `err_pct`, `memory_pct`, `t01_clocked_ns` |
-| `settle` | clocked to steady state, held in p2, a 0.8 Vppd reference step each way with the final value 10 us on; the rising step again with the feedforward pair's tail pulled off | `t01_ns`, `t01_rise_ns`, `t01_fall_ns`, `t01_noff_ns`, `slew_ns` |
-| `ffoffset` | as `settle`, with 8.4 mV forced in series with one feedforward device, each sign | `t01_ns`, `ff_split_mv`, `ff_vsd_min_mv` |
-| `dcgain` | held in p2, the sum nodes servoed through 1e16 H so the amplifier runs open at DC; vod at 0 and +-0.5 V | `a0_db`, `a1v_db` |
-| `loop` | held in p2, Tian's double injection between the network's sum nodes and the input pair's gates | `pm_deg`, `fc_mhz`, `t0_db` |
+| `settle` | held in p2 from the held DC state, a 0.8 Vppd reference step each way with the final value 10 us on (at least 5/wp1 at every corner); the rising step again with the feedforward pair off | `t01_ns`, `t01_noff_ns`, `ff_speedup`, `slew_ns`, `slew_p_ns`, `slew_n_ns`, `fd_exc_mv`, `cm_exc_mv` |
+| `ffoffset` | as `settle`, with 8.4 mV forced at one feedforward device (its threshold), each sign | `t01_ns`, `ff_split_mv`, `ff_vsd_min_mv` |
+| `dcgain` | held in p2, the sum nodes servoed through 1e16 H so the amplifier runs open at DC; vod at 0 and +-0.5 V | `a0_db`, `a1v_db`, `a1_db`, `a2_db`, `vsd_tail_mv`, `vsd_fftail_mv`, `vsd_itail_mv` |
+| `loop` | held in p2, Tian's double injection between the network's sum nodes and the pairs' gates, with the feedforward pair on and off | `pm_deg`, `fc_mhz`, `t0_db`, `beta`, `fc_noff_mhz`, `fc_ratio` |
 | `cmloop` | a +10 mV vocm step while clocked; then held in p2, double injection at the CMFB's mirror node | `pm_deg`, `cm_step_sign`, `cm_gain` |
-| `noise` | .noise held in p2, referred to the input | `vn_nv` (1 MHz), `vn_100k_nv`, `vn_10m_nv` |
-| `power` | the clocked stage with a +-0.4 V output swing each period, averaged over ten periods from 6 us on | `p_mw` |
+| `noise` | .noise held in p2, referred to the input; the groups of contributors on the schematic | `vn_nv` (1 MHz), `vn_100k_nv`, `vn_10m_nv`, `vn_main_nv`, `vn_ff_nv`, `vn_r2_nv`, `vn_fold_nv`, `vn_load_nv` |
+| `power` | the clocked stage with a +-0.4 V output swing each period, from the operating point | `p_mw` |
 | `startup` | from the supply ramp to a correct sample with the output CM within 10 mV | `t_ns`, `cm_err_mv` |
 | `offset` | zero input, clocked; vod over the stage gain | `vos_mv` |
 | `switch` | the TGs of `todra_sc` at mid-rail, and Cs | `ron_fb_ohm`, `ron_in_ohm`, `ron_rst_ohm` |
 | `clkgen` | the clock generator alone, its outputs loaded by 0.5 pF of switch gates | `gap12_max_ns`, `gap21_max_ns`, `early_max_ns` |
 
-CPU seconds of one ngspice thread, as each deck prints them (`rusage time`) in the run
-above; the budget is the plan's (2 min for a settling run, 1 min for the others):
-
-| bench | CPU at tt, s | largest over its runs, s | runs | budget, s |
-|---|---|---|---|---|
-| stage | 794 | 824 | 4 | 60 |
-| settle | 247 | 313 | 14 | 120 |
-| ffoffset | 297 | 297 | 4 | 120 |
-| dcgain | 31 | 52 | 4 | 60 |
-| loop | 41 | 44 | 4 | 60 |
-| cmloop | 40 | 59 | 4 | 60 |
-| noise | 36 | 40 | 4 | 60 |
-| power | 178 | 193 | 4 | 60 |
-| startup | 146 | 146 | 4 | 60 |
-| offset | 50 | 50 | 30 | 60 |
-| switch | 0.0063 | 0.0071 | 4 | 60 |
-| clkgen | 21 | 33 | 4 | 60 |
+ngspice has no periodic noise analysis and its devices are silent in transient, so the
+noise row is the held-phase `.noise` estimate; the stage's kT/C noise is left to the model.
 
 ## Documents
 

@@ -536,3 +536,13 @@ corner. At ss_cold the main path alone is already fast (crossover 88 MHz, phase 
   lower the fd pole, which at ss_cold already sits near the crossover.
 - Now: the own row `ff_crossover` holds the sign of the path (ratio above 1); the wrong-sign
   fault reads 0.03 to 0.38 at the four corners. Recorded as departure D5.
+
+## CM step sign read -1 at ss_hot
+- Seen: `cmloop` at ss_hot in the clean-clone run of commit 5c9123c: cm_step_sign -1,
+  cm_gain -2.0, with the output CM drifting 30 mV over the twelve periods before the vocm
+  step; the start-up at ss_hot takes about 840 ns (`startup`).
+- Cause: the step came at period 30, before the output CM had settled, and the bench's
+  straight-line drift correction does not hold on a settling curve.
+- Fix: 60 periods before the hold (step at period 48): drift under 0.2 mV at every corner,
+  cm_gain 1.00 to 1.02, cm_step_sign 1, pm_deg 62.8 to 63.8 (`signoff sim cmloop`, four
+  corners, extracted core). CPU 62 to 70 s a run.
