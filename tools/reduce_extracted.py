@@ -1,6 +1,6 @@
 """Reduce the core's flat extracted netlist to what a transient needs, keeping its circuit.
 
-Two reductions, both exact for the netlist as extracted:
+Two reductions that keep the circuit as extracted:
 - Fingers: Magic extracts every finger of a drawn device as a device of its own. Fingers that
   share gate, bulk, length and the same pair of source and drain nets are one schematic
   device, so they are written back as one instance with ng fingers and the summed w, as, ad,
@@ -8,8 +8,7 @@ Two reductions, both exact for the netlist as extracted:
 - Floating conductors: pieces of metal or poly that reach no device terminal come out as
   nets of capacitors alone, each held by a 1e15 ohm resistor to ground. Each such net is
   eliminated by the star-mesh transform (capacitors C_i from the net to nodes i become
-  C_i C_j / sum C between every pair i, j), which leaves the charge seen at every other net
-  unchanged. The 1e15 ohm holders go with them: with them a clocked transient of the stage
+  C_i C_j / sum C between every pair i, j), exact for a net of capacitors alone. The 1e15 ohm holders go with them: with them a clocked transient of the stage
   ran ten times slower.
 Each merged device takes the name of the schematic device with the same nets (XM11A in xff
 becomes Xxff_XM11A), so a bench can address it on either netlist.
@@ -39,7 +38,6 @@ def schematic_devices(core):
     """Flat names of the schematic's MOS devices, keyed as merge_fingers keys its groups."""
     folder = os.path.dirname(core)
     text = open(core).read()
-    header = next(line for line in text.splitlines() if line.lower().startswith(".subckt"))
     leaves = {}
     for match in re.finditer(r"^\.include\s+(\S+)", text, re.M):
         body = open(os.path.join(folder, match.group(1))).read()

@@ -60,7 +60,7 @@ def main(extracted_table, schematic_table, core_table, commit):
             print(f"| {name} | {limit} | {ext} | {sch} | {unit} | {status} |")
     print()
     print(f"Runs: extracted, `signoff run` of signoff/core.toml and signoff/todra.toml; schematic, "
-          f"`make schematic`; both at commit {commit}.")
+          f"`make schematic`; {commit}.")
 
 
 FURTHER = [

@@ -127,7 +127,7 @@ the same benches with `--schematic`. The tables were printed by `tools/results_t
 | ff_crossover | at least 1 | 1.4283 (ss_hot) | 1.437 (ss_hot) | ratio | met |
 | clocked_settling | at most 15 | 14.35 (ss_cold) | 14.54 (ss_cold) | ns | met |
 
-Runs: extracted, `signoff run` of signoff/core.toml and signoff/todra.toml; schematic, `make schematic`; both at commit 5c9123c.
+Runs: extracted, `signoff run` of signoff/core.toml and signoff/todra.toml; schematic, `make schematic`; extracted at commit 29acf54 (clean-clone CI, 18 min 51 s on 8 cores), schematic at commit 5c9123c, whose cells and benches differ from 29acf54 only in cmloop's 42 periods before its vocm step.
 
 Further figures, extracted core:
 
@@ -156,7 +156,7 @@ Further figures, extracted core:
 | noise of the folding sources at 1 MHz, nV/rtHz (schematic only) (`noise.vn_fold_nv`) | none | none | none | none |
 | noise of the PMOS loads at 1 MHz, nV/rtHz (schematic only) (`noise.vn_load_nv`) | none | none | none | none |
 | crossover of the gain-of-2 loop, MHz (`loop.fc_mhz`) | 128.21 | 152.358 | 94.0611 | 167.721 |
-| sign of the output CM response to a vocm step (+1 correct) (`cmloop.cm_step_sign`) | 1 | 1 | -1 | 1 |
+| sign of the output CM response to a vocm step (+1 correct) (`cmloop.cm_step_sign`) | 1 | 1 | 1 | 1 |
 | output CM minus vocm after start-up, mV (`startup.cm_err_mv`) | 0.2996 | 7.6202 | 1.8054 | 1.2629 |
 | input-referred noise at 10 MHz, nV/rtHz (`noise.vn_10m_nv`) | 10.8962 | 9.1667 | 13.3481 | 9.05249 |
 
@@ -201,22 +201,22 @@ Further figures, schematic:
 
 | bench | CPU at tt, s | largest over its runs, s | runs | budget, s |
 |---|---|---|---|---|
-| stage | 747 | 755 | 4 | 300 |
-| settle | 84 | 90 | 14 | 120 |
-| ffoffset | 98 | 104 | 4 | 60 |
-| dcgain | 49 | 56 | 4 | 60 |
-| loop | 40 | 40 | 4 | 60 |
-| cmloop | 46 | 48 | 4 | 60 |
-| noise | 34 | 36 | 4 | 60 |
-| power | 35 | 36 | 4 | 60 |
-| startup | 96 | 104 | 4 | 60 |
-| offset | 37 | 42 | 30 | 60 |
-| switch | 0.0027 | 0.0032 | 4 | 60 |
-| clkgen | 14 | 15 | 4 | 60 |
+| stage | 755 | 785 | 4 | 300 |
+| settle | 85 | 89 | 14 | 120 |
+| ffoffset | 112 | 112 | 4 | 60 |
+| dcgain | 42 | 53 | 4 | 60 |
+| loop | 35 | 39 | 4 | 60 |
+| cmloop | 70 | 71 | 4 | 60 |
+| noise | 35 | 40 | 4 | 60 |
+| power | 40 | 41 | 4 | 60 |
+| startup | 117 | 123 | 4 | 60 |
+| offset | 41 | 45 | 30 | 60 |
+| switch | 0.0028 | 0.0044 | 4 | 60 |
+| clkgen | 15 | 16 | 4 | 60 |
 
-Since that run, `cmloop` holds 60 periods before its vocm step instead of 42: at ss_hot the
-output CM was still settling at the step and the sign figure read -1 (`cm_step_sign` and
-`cm_gain` above; `doc/failures.md`). Its margin moved by less than 0.2 deg.
+The schematic run's `cmloop` held 42 periods before its vocm step; at ss_hot the output CM
+was still settling at the step and its sign figure read -1 (`doc/failures.md`). The
+extracted run holds 60 periods and reads +1 at every corner.
 
 The rows still missed are listed in `signoff/pending` with their reasons and attempts:
 noise (18.5 nV/rtHz at ss_hot against 15) and the own row `ff_speedup` at ss_cold (1.11
