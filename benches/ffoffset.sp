@@ -10,7 +10,7 @@ TODRA stage, 0.1% settling of a 0.8 Vppd step with an offset forced at the feedf
 * sees the difference of two offsets. dv = 8.4 mV is three sigma of that difference at 2 mV
 * sigma a pair (the specification's offset stretch), 2.8 mV for the two: above the 1.5 mV sigma of
 * the whole stage that the offset bench finds. A threshold shift on XM11A is a source in
-* series with its gate. The degenerated FF pair's g1 near 1.5 turns 8.4 mV into about 12 mV
+* series with its gate. The degenerated FF pair's g1 near 1.25 turns 8.4 mV into about 10 mV
 * at its drains (tt); C2 blocks the shift from the injection pair.
 .param tfin=10u
 .param tramp=0 nh=0 th=0
