@@ -11,7 +11,11 @@ Vclk clks 0 pulse(0 {vdd} 20n 100p 100p 19.9n 40n)
 Rclk clks clk 50
 
 .include cells/todra_clkgen.spice
-XDUT clk p1 p1b p1e p1eb p2 p2b vdd vss todra_clkgen
+* HOLD
+* low: the logic runs the stage
+Vhold hold 0 0
+
+XDUT clk hold p1 p1b p1e p1eb p2 p2b p1c p1cb p2c p2cb ck1 vdd vss todra_clkgen
 
 * SWITCH GATE LOADS
 * top of the 0.3 to 0.5 pF range
@@ -21,6 +25,12 @@ Cp2 p2 0 0.5p
 Cp2b p2b 0 0.5p
 Cp1e p1e 0 0.1p
 Cp1eb p1eb 0 0.1p
+* the CMFB's switches and the logic's clock
+Cp1c p1c 0 20f
+Cp1cb p1cb 0 20f
+Cp2c p2c 0 20f
+Cp2cb p2cb 0 20f
+Cck1 ck1 0 30f
 
 .save v(vdd) v(p1) v(p1b) v(p2) v(p2b) v(p1e) v(p1eb) i(Vdd)
 

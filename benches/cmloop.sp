@@ -13,6 +13,7 @@ TODRA common-mode loop, loop gain in the amplification phase and the sign of its
 .param tramp=100n nh=60 th={20n + nh*40n}
 .param vrd0=0 vrd1=0 ts1=1 ts2=2
 .param dvcm=0.01 tcm={(nh-12)*40n + 5n}
+.param ten0=1 ten1=2
 .include benches/harness.inc
 .csparam th={th}
 .csparam ts={tcm}
@@ -22,6 +23,7 @@ TODRA common-mode loop, loop gain in the amplification phase and the sign of its
 .include cells/todra_cmfb.spice
 .include cells/todra_sc.spice
 .include cells/todra_clkgen.spice
+.include build/ctrl/todra_ctrl.spice
 .include cells/todra_ota.spice
 .include cells/todra_stage.spice
 
@@ -34,11 +36,12 @@ Vid vid 0 0
 * (vplc) and the gates of the fc loads (vplf) for the loop probe. vctl, the node the loop is
 * closed on, lies inside todra_cmfb and has no series point; vpl is the CMFB's only output, and
 * the double injection gives the same loop gain at any point of a single loop.
-Xclk clk p1 p1b p1e p1eb p2 p2b vdd 0 todra_clkgen
+Xctrl ck1 en rst_n pd hold ready vdd 0 todra_ctrl
+Xclk clk hold p1 p1b p1e p1eb p2 p2b p1c p1cb p2c p2cb ck1 vdd 0 todra_clkgen
 Xsc vinp vinn vrefp vrefn voutp voutn sump sumn xp xn vicm p1 p1b p1e p1eb p2 p2b vdd 0 todra_sc
-Xbias ibias vbp vbnc vbpc vbp3 vbi vcmref vdd 0 todra_bias
-Xcore sump sumn xp xn voutp voutn vbp ibias vbnc vbpc vplf vbp3 vbi p1 vdd 0 todra_core
-Xcmfb voutp voutn vocm vcmref vbnc vplc p1 p1b p2 p2b vdd 0 todra_cmfb
+Xbias ibias vbp vbnc vbpc vbp3 vbi vcmref pd vdd 0 todra_bias
+Xcore sump sumn xp xn voutp voutn vbp ibias vbnc vbpc vplf vbp3 vbi p1 hold vdd 0 todra_core
+Xcmfb voutp voutn vocm vcmref vbnc vplc p1c p1cb p2c p2cb vdd 0 todra_cmfb
 
 * LOOP PROBE
 * Tian's double injection: Vpc in series from the mirror to the gates (voltage run), Ipc into

@@ -8,6 +8,7 @@ TODRA amplifier, open-loop DC gain in the amplification phase
 .param tramp=100n nh=30 th={20n + nh*40n}
 .param vrd0=0 vrd1=0 ts1=1 ts2=2
 .param dvcm=0 tcm=1
+.param ten0=1 ten1=2
 .include benches/harness.inc
 .csparam th={th}
 
@@ -16,6 +17,7 @@ TODRA amplifier, open-loop DC gain in the amplification phase
 .include cells/todra_cmfb.spice
 .include cells/todra_sc.spice
 .include cells/todra_clkgen.spice
+.include build/ctrl/todra_ctrl.spice
 .include cells/todra_ota.spice
 .include cells/todra_stage.spice
 
@@ -23,7 +25,7 @@ TODRA amplifier, open-loop DC gain in the amplification phase
 * differential zero
 Vid vid 0 0
 
-Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk vdd 0 todra_stage
+Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk en rst_n ready vdd 0 todra_stage
 
 * INNER NETS
 * The core's inner nets are named xcore.xfc.tail in its schematic and xcore.xfc_tail in its

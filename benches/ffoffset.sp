@@ -16,6 +16,7 @@ TODRA stage, 0.1% settling of a 0.8 Vppd step with an offset forced at the feedf
 .param tramp=0 nh=0 th=0
 .param vrd0=0.4 vrd1=-0.4 ts1=50n ts2={ts1 + tfin + 10n}
 .param dvcm=0 tcm=1
+.param ten0=1 ten1=2
 .include benches/harness.inc
 .csparam ts1={ts1}
 .csparam ts2={ts2}
@@ -28,6 +29,7 @@ TODRA stage, 0.1% settling of a 0.8 Vppd step with an offset forced at the feedf
 .include cells/todra_cmfb.spice
 .include cells/todra_sc.spice
 .include cells/todra_clkgen.spice
+.include build/ctrl/todra_ctrl.spice
 .include cells/todra_ota.spice
 .include cells/todra_stage.spice
 
@@ -35,7 +37,7 @@ TODRA stage, 0.1% settling of a 0.8 Vppd step with an offset forced at the feedf
 * differential zero
 Vid vid 0 0
 
-Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk vdd 0 todra_stage
+Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk en rst_n ready vdd 0 todra_stage
 
 * HELD DC STATE
 * as the settle bench: for the operating point the sum nodes and vctl are fed from their DC

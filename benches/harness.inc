@@ -7,6 +7,7 @@
 *   vrd0 vrd1      reference differential: vrd0, then vrd1 from ts1, then vrd0 again from ts2
 *   ts1 ts2
 *   dvcm tcm       vocm steps by dvcm at tcm
+*   ten0 ten1      en low from ten0 to ten1 (beyond the run: en stays high)
 * and places a source from node vid to ground: the input's differential voltage.
 * Beside the transient, the DC values hold the supply up, the clock high (p2), the references
 * at vrd0 and vocm at vdd/2 + dvcm.
@@ -42,6 +43,16 @@ Vck ck 0 dc 0 pulse(0 {vdd} {th > 0 ? 20n : 1} {tr} {tr} 19.9n 40n {nh})
 Vhold clks ck dc {vdd} pwl(0 {th > 0 ? 0 : vdd} {max(th, 1n)} {th > 0 ? 0 : vdd}
 + {max(th, 1n) + tr} {vdd})
 Rclk clks clk 50
+
+* LOGIC INPUTS
+* rst_n held low through the supply ramp and released 20 ns after it (high from the start when
+* the supply is up from the start); en follows the supply, and is low from ten0 to ten1
+Vrst rsts 0 dc {vdd} pwl(0 {tramp > 0 ? 0 : vdd} {tramp + 20n} {tramp > 0 ? 0 : vdd}
++ {tramp + 20n + tr} {vdd})
+Rrst rsts rst_n 50
+Ven ens 0 dc {vdd} pwl(0 {tramp > 0 ? 0 : vdd} {max(tramp, 1n)} {vdd} {ten0} {vdd}
++ {ten0 + tr} 0 {ten1} 0 {ten1 + tr} {vdd})
+Ren ens en 50
 
 * INPUT
 * vid split about mid-rail, 50 ohm a side

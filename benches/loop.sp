@@ -8,6 +8,7 @@ TODRA gain-of-2 loop, differential loop gain in the amplification phase
 .param tramp=100n nh=30 th={20n + nh*40n}
 .param vrd0=0 vrd1=0 ts1=1 ts2=2
 .param dvcm=0 tcm=1
+.param ten0=1 ten1=2
 .include benches/harness.inc
 .csparam th={th}
 
@@ -16,6 +17,7 @@ TODRA gain-of-2 loop, differential loop gain in the amplification phase
 .include cells/todra_cmfb.spice
 .include cells/todra_sc.spice
 .include cells/todra_clkgen.spice
+.include build/ctrl/todra_ctrl.spice
 .include cells/todra_ota.spice
 .include cells/todra_stage.spice
 
@@ -24,11 +26,12 @@ TODRA gain-of-2 loop, differential loop gain in the amplification phase
 Vid vid 0 0
 
 * STAGE
-* todra_stage's three instances written out, the sum nodes split between the network (sump,
+* todra_stage's four instances written out, the sum nodes split between the network (sump,
 * sumn) and the amplifier's gates (gap, gan) for the loop probe
-Xclk clk p1 p1b p1e p1eb p2 p2b vdd 0 todra_clkgen
+Xctrl ck1 en rst_n pd hold ready vdd 0 todra_ctrl
+Xclk clk hold p1 p1b p1e p1eb p2 p2b p1c p1cb p2c p2cb ck1 vdd 0 todra_clkgen
 Xsc vinp vinn vrefp vrefn voutp voutn sump sumn xp xn vicm p1 p1b p1e p1eb p2 p2b vdd 0 todra_sc
-Xota gap gan voutp voutn xp xn vocm ibias p1 p1b p2 p2b vdd 0 todra_ota
+Xota gap gan voutp voutn xp xn vocm ibias p1 p1c p1cb p2c p2cb hold pd vdd 0 todra_ota
 
 * FEEDFORWARD OFF
 * open here; .control sets 1 ohm for the second pair of .ac runs: both sources of the FF pair
@@ -163,6 +166,12 @@ foreach run 1 2
     let t = (tv*ti - 1)/(tv + ti + 2)
     let tdb = db(t)
     let tph = 180/pi*cph(t)
+    * the datasheet's plot reads loop_on.txt and loop_off.txt
+    if $run = 1
+      wrdata loop_on.txt tdb tph
+    else
+      wrdata loop_off.txt tdb tph
+    end
     let t0 = -1
     let fc = -1
     let phc = 999

@@ -8,6 +8,7 @@ TODRA amplifier, input-referred noise in the amplification phase
 .param tramp=100n nh=30 th={20n + nh*40n}
 .param vrd0=0 vrd1=0 ts1=1 ts2=2
 .param dvcm=0 tcm=1
+.param ten0=1 ten1=2
 .include benches/harness.inc
 .csparam th={th}
 
@@ -16,6 +17,7 @@ TODRA amplifier, input-referred noise in the amplification phase
 .include cells/todra_cmfb.spice
 .include cells/todra_sc.spice
 .include cells/todra_clkgen.spice
+.include build/ctrl/todra_ctrl.spice
 .include cells/todra_ota.spice
 .include cells/todra_stage.spice
 
@@ -24,11 +26,12 @@ TODRA amplifier, input-referred noise in the amplification phase
 Vid vid 0 0
 
 * STAGE
-* todra_stage's three instances written out, the sum nodes split between the network (sump,
+* todra_stage's four instances written out, the sum nodes split between the network (sump,
 * sumn) and the amplifier's gates (gap, gan) for the noise input source
-Xclk clk p1 p1b p1e p1eb p2 p2b vdd 0 todra_clkgen
+Xctrl ck1 en rst_n pd hold ready vdd 0 todra_ctrl
+Xclk clk hold p1 p1b p1e p1eb p2 p2b p1c p1cb p2c p2cb ck1 vdd 0 todra_clkgen
 Xsc vinp vinn vrefp vrefn voutp voutn sump sumn xp xn vicm p1 p1b p1e p1eb p2 p2b vdd 0 todra_sc
-Xota gap gan voutp voutn xp xn vocm ibias p1 p1b p2 p2b vdd 0 todra_ota
+Xota gap gan voutp voutn xp xn vocm ibias p1 p1c p1cb p2c p2cb hold pd vdd 0 todra_ota
 
 * NOISE INPUT
 * Vpp in series from the network's sum node to the gate is the amplifier's differential input
@@ -170,6 +173,15 @@ if nbad = 0
   else
     let const.nbad = 1
   end
+end
+
+* DENSITY CURVE
+* 10 points a decade for the datasheet's plot (noise_density.txt), no contributors
+if nbad = 0
+  noise v(voutp,voutn) Vpp dec 10 10k 100meg
+  * noise1 and noise2 are the first run's spectrum and totals
+  setplot noise3
+  wrdata noise_density.txt inoise_spectrum
 end
 if nbad > 0
   echo "noise: a step found nothing"

@@ -15,6 +15,7 @@ TODRA stage input offset under mismatch
 .param tramp=0 nh=0 th=1
 .param vrd0=0 vrd1=0 ts1=1 ts2=2
 .param dvcm=0 tcm=1
+.param ten0=1 ten1=2
 .include benches/harness.inc
 
 .include cells/todra_bias.spice
@@ -22,6 +23,7 @@ TODRA stage input offset under mismatch
 .include cells/todra_cmfb.spice
 .include cells/todra_sc.spice
 .include cells/todra_clkgen.spice
+.include build/ctrl/todra_ctrl.spice
 .include cells/todra_ota.spice
 .include cells/todra_stage.spice
 
@@ -29,7 +31,7 @@ TODRA stage input offset under mismatch
 * differential zero
 Vid vid 0 0
 
-Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk vdd 0 todra_stage
+Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk en rst_n ready vdd 0 todra_stage
 
 * reltol 1e-3: four tt samples read within 0.003 mV of reltol 1e-4, with 37 % fewer time
 * points (doc/failures.md)

@@ -12,6 +12,7 @@ TODRA gain-of-2 stage, supply power while clocked
 .param tramp=0 nh=0 th=1
 .param vrd0=0 vrd1=0 ts1=1 ts2=2
 .param dvcm=0 tcm=1
+.param ten0=1 ten1=2
 .include benches/harness.inc
 .csparam tav=1u
 
@@ -20,6 +21,7 @@ TODRA gain-of-2 stage, supply power while clocked
 .include cells/todra_cmfb.spice
 .include cells/todra_sc.spice
 .include cells/todra_clkgen.spice
+.include build/ctrl/todra_ctrl.spice
 .include cells/todra_ota.spice
 .include cells/todra_stage.spice
 
@@ -27,7 +29,7 @@ TODRA gain-of-2 stage, supply power while clocked
 * +-0.2 V, changing mid p2 of the period before
 Vid vid 0 pulse(0.2 -0.2 30n {tr} {tr} 39.9n 80n)
 
-Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk vdd 0 todra_stage
+Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk en rst_n ready vdd 0 todra_stage
 
 * INNER NETS
 * The injection gates are xcore.xff.gfp in the core's schematic and xcore.xff_gfp in its

@@ -15,6 +15,7 @@ TODRA stage, 0.1% settling of a 0.8 Vppd step held in p2
 .param tramp=0 nh=0 th=0
 .param vrd0=0.4 vrd1=-0.4 ts1=50n ts2={ts1 + tfin + 10n}
 .param dvcm=0 tcm=1
+.param ten0=1 ten1=2
 .include benches/harness.inc
 .csparam ts1={ts1}
 .csparam ts2={ts2}
@@ -27,6 +28,7 @@ TODRA stage, 0.1% settling of a 0.8 Vppd step held in p2
 .include cells/todra_cmfb.spice
 .include cells/todra_sc.spice
 .include cells/todra_clkgen.spice
+.include build/ctrl/todra_ctrl.spice
 .include cells/todra_ota.spice
 .include cells/todra_stage.spice
 
@@ -34,7 +36,7 @@ TODRA stage, 0.1% settling of a 0.8 Vppd step held in p2
 * differential zero
 Vid vid 0 0
 
-Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk vdd 0 todra_stage
+Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk en rst_n ready vdd 0 todra_stage
 
 * HELD DC STATE
 * In p2 the sum nodes and vctl hang on capacitors alone. For the operating point each is fed
@@ -106,6 +108,8 @@ let slewn = 0
 tran 20p $&tstop 0 $&tmx
 let vod = v(voutp) - v(voutn)
 let vcm = 0.5*(v(voutp) + v(voutn))
+* the datasheet's plot reads settle_on.txt and settle_off.txt
+wrdata settle_on.txt vod
 
 * BOTH STEPS
 * last exit from +-0.8 mV of the final value; fd and the output CM over the first 50 ns,
@@ -215,6 +219,7 @@ alter Rffc 1
 alter Rffd 1
 tran 20p $&tstop3 0 $&tmx
 let vod = v(voutp) - v(voutn)
+wrdata settle_off.txt vod
 let fc = 99
 let t3hi = -1
 let t3lo = -1

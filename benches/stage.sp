@@ -18,6 +18,7 @@ TODRA gain-of-2 stage, clocked at 25 MHz
 .param tramp=100n nh=0 th=1
 .param vrd0=0 vrd1=0 ts1=1 ts2=2
 .param dvcm=0 tcm=1
+.param ten0=1 ten1=2
 .include benches/harness.inc
 
 .include cells/todra_bias.spice
@@ -25,6 +26,7 @@ TODRA gain-of-2 stage, clocked at 25 MHz
 .include cells/todra_cmfb.spice
 .include cells/todra_sc.spice
 .include cells/todra_clkgen.spice
+.include build/ctrl/todra_ctrl.spice
 .include cells/todra_ota.spice
 .include cells/todra_stage.spice
 
@@ -39,7 +41,7 @@ Vid vid 0 pwl(0 0.2 {t1-10n} 0.2 {t1-10n+tr} -0.2 {t2-10n} -0.2 {t2-10n+tr} 0.2
 + {t3+350n} {v8} {t3+350n+tr} {v9} {t3+390n} {v9} {t3+390n+tr} {v10} {t3+430n} {v10} {t3+430n+tr} {v11}
 + {t3+470n} {v11} {t3+470n+tr} {v12} {t3+510n} {v12} {t3+510n+tr} {v13} {t3+550n} {v13} {t3+550n+tr} {v14}
 + {t3+590n} {v14} {t3+590n+tr} {v15})
-Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk vdd 0 todra_stage
+Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk en rst_n ready vdd 0 todra_stage
 
 * reltol 1e-3 moved err_pct by 0.008 % against 1e-4 at tt and halves the CPU time
 .options method=gear reltol=1e-3

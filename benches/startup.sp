@@ -1,15 +1,19 @@
-TODRA stage start-up from the supply ramp
+TODRA stage start-up from the supply ramp, then from a long power-down
 
 * SEQUENCE
-* Supply ramps 0 to vdd in 100 ns from t = 0, clock and bias present from t = 0, input held
-* at +0.1 V differential, references at zero differential. Each of the 50 samples of the
-* 2 us run is read 0.3 ns before the end of its p2.
+* Supply ramps 0 to vdd in 100 ns from t = 0, clock and bias present from t = 0, rst_n released
+* 20 ns after the ramp, en high, input held at +0.1 V differential, references at zero
+* differential. en falls at ten0 and rises again at ten1, 2 us later. Each sample is read
+* 0.3 ns before the end of its p2: 30 after the ramp, 30 after en rises.
 .param vid=0.1
 .csparam vid=0.1
 
 .param tramp=100n nh=0 th=1
 .param vrd0=0 vrd1=0 ts1=1 ts2=2
 .param dvcm=0 tcm=1
+.param ten0=1.2102u ten1=3.2102u
+.csparam ten0={ten0}
+.csparam ten1={ten1}
 .include benches/harness.inc
 
 .include cells/todra_bias.spice
@@ -17,6 +21,7 @@ TODRA stage start-up from the supply ramp
 .include cells/todra_cmfb.spice
 .include cells/todra_sc.spice
 .include cells/todra_clkgen.spice
+.include build/ctrl/todra_ctrl.spice
 .include cells/todra_ota.spice
 .include cells/todra_stage.spice
 
@@ -24,64 +29,107 @@ TODRA stage start-up from the supply ramp
 * vid held from the start
 Vid vid 0 {vid}
 
-Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk vdd 0 todra_stage
+Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk en rst_n ready vdd 0 todra_stage
 
 .options method=gear reltol=1e-4
-.save v(voutp) v(voutn) v(vocm)
+.save v(voutp) v(voutn) v(vocm) v(ready) i(Vdd)
 
 .control
 set num_threads=1
-let nk = 50
+let nk = 110
+let na = 30
+let nb0 = 80
 let tstop = nk*40e-9 + 1e-9
 tran 20p $&tstop 0 1n
 let vod = v(voutp) - v(voutn)
 let vcm = 0.5*(v(voutp) + v(voutn))
+let vh = vecmax(v(vocm))
 
 * SAMPLES
-* a sample is good when the output CM is within 10 mV of vocm and vod within 8 mV of 2 vid
+* a sample is good when the output CM is within 10 mV of vocm and vod within 8 mV of 2 vid;
+* in each run of samples (after the ramp, after en) the last bad one is kept
 let nbad = 0
-let klast = -1
-let kfirst = -1
+let klasta = -1
+let klastb = nb0 - 1
 let k = 0
 while k < nk
-  let ta = (k + 1)*40e-9 - 0.3e-9
-  let y = 99
-  let c = 99
-  let o = 99
-  meas tran y find vod at=ta
-  meas tran c find vcm at=ta
-  meas tran o find v(vocm) at=ta
-  if (y = 99) | (c = 99) | (o = 99)
-    let nbad = nbad + 1
-  else
-    let cme = c - o
-    let e = y - 2*vid
-    if (abs(cme) < 10e-3) & (abs(e) < 8e-3)
-      if kfirst < 0
-        let kfirst = k
-      end
+  if (k < na) | (k >= nb0)
+    let ta = (k + 1)*40e-9 - 0.3e-9
+    let y = 99
+    let c = 99
+    let o = 99
+    meas tran y find vod at=ta
+    meas tran c find vcm at=ta
+    meas tran o find v(vocm) at=ta
+    if (y = 99) | (c = 99) | (o = 99)
+      let nbad = nbad + 1
     else
-      let klast = k
+      let cme = c - o
+      let e = y - 2*vid
+      if (abs(cme) >= 10e-3) | (abs(e) >= 8e-3)
+        if k < na
+          let klasta = k
+        else
+          let klastb = k
+        end
+      end
     end
   end
   let k = k + 1
+end
+
+* READY
+* its first rise after the ramp and after en, and its level 1 us into the power-down
+let vr = 99
+let tra = -1
+let trb = -1
+let tpd = ten0 + 1e-6
+meas tran vr find v(ready) at=tpd
+meas tran tra when v(ready)=vh rise=1
+meas tran trb when v(ready)=vh rise=1 td=ten1
+if vr = 99
+  let nbad = nbad + 1
+end
+
+* POWER-DOWN CURRENT
+* averaged over the second microsecond of the power-down; the clock generator still runs
+let ipd = 99
+let tp0 = ten0 + 1e-6
+let tp1 = ten0 + 2e-6
+meas tran ipd avg i(Vdd) from=tp0 to=tp1
+if ipd = 99
+  let nbad = nbad + 1
 end
 
 * FIGURES
 if nbad = 0
   let cmmv = 1e3*cme
   let emv = 1e3*e
-  echo "startup: last sample CM error $&cmmv mV, vod error $&emv mV"
+  let idpd = -1e6*ipd
+  let vrpd = vr
+  echo "startup: last sample CM error $&cmmv mV, vod error $&emv mV; ready $&vrpd V in power-down"
   echo "cm_err_mv = $&cmmv"
-  if kfirst >= 0
-    let fns = (kfirst + 1)*40 - 0.3
-    echo "first_ok_ns = $&fns"
-  end
-  if klast < nk - 1
-    let tns = (klast + 2)*40 - 0.3
+  echo "idd_pd_ua = $&idpd"
+  echo "ready_pd_v = $&vrpd"
+  if (klasta < na - 1) & (klastb < nk - 1)
+    let tns = (klasta + 2)*40 - 0.3
+    let tens = (klastb + 2)*40 - 0.3 - 1e9*ten1
     echo "t_ns = $&tns"
+    echo "t_en_ns = $&tens"
+    if (tra > 0) & (trb > 0)
+      let rns = 1e9*tra
+      let rens = 1e9*(trb - ten1)
+      let ma = rns - tns
+      let mb = rens - tens
+      let mg = min(ma, mb)
+      echo "ready_ns = $&rns"
+      echo "ready_en_ns = $&rens"
+      echo "ready_margin_ns = $&mg"
+    else
+      echo "startup: ready never rose"
+    end
   else
-    echo "startup: the last sample is still out of bounds, no t_ns"
+    echo "startup: the last sample of a run is still out of bounds, no t_ns"
   end
 else
   echo "startup: $&nbad measures found nothing"

@@ -1,4 +1,4 @@
-.subckt todra_bias ibias vbp vbnc vbpc vbp3 vbi vcmref vdd vss
+.subckt todra_bias ibias vbp vbnc vbpc vbp3 vbi vcmref pd vdd vss
 
 * INPUT DIODE
 * The cascode holds the diode's drain at the fold node's voltage, so the folding sources
@@ -22,7 +22,9 @@ XMB12 vbi vbp vdd vdd sg13_lv_pmos w=12.8u l=0.5u ng=2 as=4.352p ad=2.432p ps=26
 XRB1 vbi vss vss rppd w=1u l=28.6u b=0 ; 7.5 kohm
 
 * NMOS CASCODE BIAS
-XMB6 vbnc vbp vdd vdd sg13_lv_pmos w=12.8u l=0.5u ng=2 as=4.352p ad=2.432p ps=26.96u pd=13.56u
+* mirrored from vbp3, whose NMOS has no cascode: fed from vbp, this branch and the tail bias
+* held each other off after a power-down (vbp needs vbnc on XMB2C)
+XMB6 vbnc vbp3 vdd vdd sg13_lv_pmos w=9.33u l=1.2u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u ; 20 uA, a copy of XMB5
 XMB7 vbnc vbnc vss vss sg13_lv_nmos w=1u l=1.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; narrow diode, about 0.6 V at 20 uA
 
 * PMOS CASCODE BIAS
@@ -32,4 +34,10 @@ XMB9 vbpc vbpc vdd vdd sg13_lv_pmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd
 * CMFB REFERENCE
 XMB10 vcmref vbp vdd vdd sg13_lv_pmos w=6.4u l=0.5u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u ; 10 uA
 XMB11 vcmref vcmref vss vss sg13_lv_nmos w=6.3u l=0.5u ng=1 as=2.142p ad=2.142p ps=13.28u pd=13.28u ; replica of the CMFB control device at its current density
+
+* POWER-DOWN
+* pd takes the input current and the cascode bias to ground: every NMOS mirror stops, so the
+* PMOS diodes carry nothing and their mirrors only leak
+XMB13 ibias pd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMB14 vbnc pd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends todra_bias

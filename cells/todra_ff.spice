@@ -1,4 +1,4 @@
-.subckt todra_ff sump sumn fp fn vbp vbi p1 vdd vss
+.subckt todra_ff sump sumn fp fn vbp vbi p1 hold vdd vss
 
 * SPLIT TAILS
 XM10A fsa vbp vdd vdd sg13_lv_pmos w=57.6u l=0.5u ng=8 as=12.96p ad=10.37p ps=75.2u pd=60.3u ; 90 uA
@@ -36,6 +36,12 @@ XR2B gfn vbi vss rppd w=0.5u l=437u b=0
 * the fd loads, left a fifth of it each period.
 XM15 gfp p1 gfn vss sg13_lv_nmos w=8u l=0.3u ng=2 as=1.52p ad=0.88p ps=12.76u pd=4.44u
 XM16 fdn p1 fdp vss sg13_lv_nmos w=8u l=0.3u ng=2 as=1.52p ad=0.88p ps=12.76u pd=4.44u
+
+* R2 SHORT
+* on while the logic holds the stage at enable, so the injection gates reach vbi in a few ns
+* instead of R2 (C2 + Cgi), about 1.2 us
+XM17A gfp hold vbi vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM17B gfn hold vbi vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * INJECTION PAIR
 XM13 itail vbp vdd vdd sg13_lv_pmos w=76.8u l=0.5u ng=8 as=17.28p ad=14.59p ps=99.8u pd=80.6u ; 120 uA: with the main tail, under twice the load branch, so no cascode cuts off in the kick

@@ -411,7 +411,7 @@ def single(n):
     return [n] * split(DEV[n]["ng"], 2)
 
 
-# The feedforward path sits in one stack around C2: the injection pair, its reset switch and R2
+# The feedforward path sits in one stack around C2: the injection pair, its reset and R2 switches and R2
 # below it (gfp, gfn), the CM-sense resistors, loads and pair above it (fdn, fdp), so those nets
 # reach only the channels next to C2.
 _cc = cap_rows("XCCA", "XCCB")
@@ -427,7 +427,7 @@ ROWS = [
     *pair_2d("XM1A", "XM1B", None),
     row("p", single("XM0"), single("XM13")),
     *pair_2d("XM14A", "XM14B", None),
-    row("n", single("XM15")),
+    row("n", single("XM15"), abba("XM17A", "XM17B")),
     Row("r", [res_group(["XR2A", "XR2B"], seg=R2SEG)]),
     *[Row("c", [cap_group(r)], gap=2.0) for r in _c2],
     Row("r", [res_group(["XRCA", "XRCB"])]),
@@ -459,11 +459,11 @@ for a in DEV:
     OPP |= {frozenset((x, y)) for x in sa for y in sb if x != y}
 
 
-# The p1 clock swings rail to rail: no signal net gets a track or spine beside it, or its edges
+# The p1 clock and the hold line swing rail to rail: no signal net gets a track or spine beside it, or its edges
 # land on one side of the sum nodes and the FF network (2.8 fF p1 to sumn against 0.1 fF to sump
 # read as a 0.9 % sample error in the stage).
 QUIET_RAILS = {"vdd", "vss"}
-CLOCKS = {"p1"}
+CLOCKS = {"p1", "hold"}
 ALL_NETS = {n for d in DEV.values() for n in d["nets"]}
 OPP |= {frozenset((c, n)) for c in CLOCKS for n in ALL_NETS - QUIET_RAILS - CLOCKS}
 

@@ -546,3 +546,15 @@ corner. At ss_cold the main path alone is already fast (crossover 88 MHz, phase 
 - Fix: 60 periods before the hold (step at period 48): drift under 0.2 mV at every corner,
   cm_gain 1.00 to 1.02, cm_step_sign 1, pm_deg 62.8 to 63.8 (`signoff sim cmloop`, four
   corners, extracted core). CPU 62 to 70 s a run.
+
+## Bias held off after a power-down
+- Seen: scratch transient of the `loop` deck at tt with the power-down switches added to
+  `todra_bias`, before the commit that added the control logic: after pd fell, vbp stayed
+  at 1.0 V, vbnc at 2 to 60 mV, the output CM at 1.12 V, and the CMFB pulled vcmref to
+  -0.2 V through its refresh capacitors.
+- Cause: a self-biased loop in the bias. The cascode bias vbnc came from a PMOS on vbp, and
+  vbp's 20 uA passes through XMB2C, whose gate is vbnc. Each held the other off. The supply
+  ramp had always started it, but pd discharged vbnc to ground first.
+- Fix: XMB6 is a copy of XMB5 on vbp3, whose NMOS (XMB4) has no cascode, so vbnc follows
+  the input current alone. Scratch result: vbnc 0.648 V, output CM 0.602 V, vcmref 0.310 V
+  by 800 ns.
