@@ -2,7 +2,7 @@ CONFIG := signoff/todra.toml
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all stage test bench-% layout layout-png core-check extract schematic crossings crossing-runs clean
+.PHONY: all stage test model-test bench-% layout layout-png core-check extract schematic crossings crossing-runs clean
 
 all: stage
 
@@ -32,7 +32,11 @@ BENCHES := stage settle ffoffset dcgain loop cmloop noise power startup offset s
 schematic:
 	signoff sim $(CONFIG) $(BENCHES) --schematic --out build/signoff/todra.schematic
 
-test: extract
+# MODEL
+model-test:
+	python3 -m pytest -q tests
+
+test: model-test extract
 	status=0; \
 	signoff run signoff/core.toml || status=1; \
 	signoff run $(CONFIG) || status=1; \

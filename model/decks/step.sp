@@ -1,0 +1,55 @@
+TODRA model bench, 0.8 Vppd rising step held in p2
+
+* SEQUENCE
+* As the rising step of benches/settle.sp: from the held DC state (vod -0.4 V) the references
+* step at ts1, and the run goes on tfin past the step, where the final value is read. vod is
+* written to step.dat for model/settling.py.
+.param tfin=10u
+.param tramp=0 nh=0 th=0
+.param vrd0=0.4 vrd1=-0.4 ts1=50n ts2={ts1 + tfin + 10n}
+.param dvcm=0 tcm=1
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/benches/harness.inc
+.include $ROOT/cells/todra_ota.spice
+.include $ROOT/cells/todra_stage.spice
+.csparam ts1={ts1}
+.csparam tfin={tfin}
+.csparam tr={tr}
+.csparam tmx=10n
+
+* INPUT
+Vid vid 0 0
+
+* STAGE
+Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk vdd 0 todra_stage
+
+* HELD DC STATE
+* the sum nodes and vctl fed from their DC laws for the operating point, released 10 ps in
+Vfeed feed 0 dc 1 pwl(0 1 10p 0)
+Bsp 0 xdut.sump i = 1e3*v(feed)*(0.285 + 0.15*(v(voutp) - v(voutn) + {vrd0}) - v(xdut.sump))
+Bsn 0 xdut.sumn i = 1e3*v(feed)*(0.285 - 0.15*(v(voutp) - v(voutn) + {vrd0}) - v(xdut.sumn))
+Bct 0 xdut.xota.xcmfb.vctl i = 1e3*v(feed)*(v(xdut.xota.vcmref) + 0.5*(v(voutp) + v(voutn))
++ - v(vocm) - v(xdut.xota.xcmfb.vctl))
+
+* TIME STEP
+* a breakpoint every 50 ps in the 80 ns after the step, up to 10 ns (tmx) after that
+Vbk1 bk1 0 pulse(0 1 {ts1} 50p 50p 50p 200p 400)
+Rbk1 bk1 0 1k
+
+.options method=gear reltol=1e-4
+.save v(voutp) v(voutn)
+
+.control
+set num_threads=1
+let tsm = ts1 + tr/2
+let tstop = tsm + tfin + 1e-9
+tran 20p $&tstop 0 $&tmx
+let vod = v(voutp) - v(voutn)
+set wr_singlescale
+wrdata step.dat vod
+echo "step: t_step = $&tsm"
+echo "step: t_final = $&tfin"
+rusage time
+.endc
+.end
