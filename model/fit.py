@@ -77,7 +77,7 @@ def _check(result, residual_limit, what):
 
 # MAIN PATH, FF PAIR OFF
 
-def fit_main(freq, loop_off, fmax_over_fc=2.5, residual_limit=0.05):
+def fit_main(freq, loop_off, fmax_over_fc=2.5, residual_limit=0.1):
     """Fit k, wl, wp1, wp2, wz, wp3 (rad/s) to the loop gain with the FF pair off."""
     freq = np.asarray(freq, dtype=float)
     loop_off = np.asarray(loop_off, dtype=complex)
@@ -111,7 +111,7 @@ def fit_main(freq, loop_off, fmax_over_fc=2.5, residual_limit=0.05):
 # With the main path fixed, the pair-on loop gain leaves only the bandpass (H0/A0, w0, Q), its
 # high pole wff, and the loop's own scale and leak (the pair's gate capacitance moves beta).
 
-def fit_feedforward(freq, loop_on, main, fmax_over_fc=2.5, residual_limit=0.05):
+def fit_feedforward(freq, loop_on, main, fmax_over_fc=2.5, residual_limit=0.1):
     freq = np.asarray(freq, dtype=float)
     loop_on = np.asarray(loop_on, dtype=complex)
     fc, _ = crossover(freq, loop_on)

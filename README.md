@@ -9,8 +9,8 @@ amplifier runs in a flip-around gain-of-2 switched-capacitor stage, aimed at 0.1
 of a 0.8 Vppd step within 15 ns with the core extracted.
 
 The core (`todra_core`) is drawn by a script and passes DRC and LVS; every row of the
-stage is judged with that core extracted. The behavioural model, the control logic and
-the datasheet are not built yet. Every such part, and every row not yet met, is listed in
+stage is judged with that core extracted. The control logic and the datasheet are not
+built yet. Every such part, and every row not yet met, is listed in
 `signoff/pending`.
 
 ## Block diagram
@@ -111,8 +111,8 @@ the same benches with `--schematic`. The tables were printed by `tools/results_t
 | power | at most 10 | 3.0206 (tt) | 3.0199 (tt) | mW | met |
 | offset_sigma | at most 2 | 1.2564 (tt, sigma of 30 samples) | 0.91451 (tt, sigma of 30 samples) | mV | met (stretch) |
 | startup | at most 1000 | 839.7 (ss_hot) | 839.7 (ss_hot) | ns | met |
-| model_robustness | at most 20 | none | none | ns | pending (not built) |
-| model_agreement | at most 15 | none | none | % | pending (not built) |
+| model_robustness | at most 20 | 9.80 (ss_hot, model fitted on the extracted core, `signoff sim model`) | not run | ns | met |
+| model_agreement | at most 15 | 23.9 (tt, `signoff sim model`) | not run | % | missed, pending |
 | logic_bench | at most 0 | none | none | count | pending (not built) |
 | logic_reset | at most 0 | none | none | count | pending (not built) |
 | flow_violations | at most 0 | none | none | count | pending (not built) |
@@ -227,6 +227,41 @@ circuit.
 How the design departs from the plan: the p1 switches across fd and the injection gates
 (D4), and a feedforward gain G near 0.75 instead of 1 to 2 (D5), both in
 `doc/design_review.rst`.
+
+## Behavioural model
+
+`model/` holds the BPFF equations (`equations.py`), the loop fits (`fit.py`), the large-signal
+loop and its predictions (`stage.py`) and the settling extractor (`settling.py`). The
+command bench `model` (`python3 -m model.bench`) runs its own decks (`model/decks/`) on the
+extracted core at signoff's corner. The held p2 loop gain with the feedforward pair on and
+off (Tian's double injection) gives A0, wp1, the output path (wp2, the Miller zero wz and
+the pole wp3) and, with the main path held, the bandpass H0, w0, Q and the path's own high
+pole. The rising 0.8 Vppd step of `settle` gives the transistors' settling and the slope from
+10 to 60 % of the step, to which the model's limit of the fold-node drive (u = umax tanh(g/umax))
+is fitted. The model then predicts 0.1 % settling, the six cases with H0, w0 or Q moved by
+10 % alone, the slow residue and sample-to-sample memory left at the end of p2, and the
+stage noise (an estimate: the p2 `.noise` density at 1 MHz over the loop's noise bandwidth,
+plus kT/C of Cs + Cf).
+
+| figure (model bench, extracted core) | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| 0.1 % settling, worst of the +-10 % cases, ns (`t01_pm10_ns`) | 6.10 | 8.02 | 9.80 | 6.66 |
+| 0.1 % settling, model, ns (`t01_model_ns`) | 5.72 | 7.92 | 9.19 | 4.95 |
+| 0.1 % settling, transistors, ns (`t01_tran_ns`) | 7.52 | 7.51 | 7.79 | 6.22 |
+| model against transistors, % (`agree_pct`) | 23.9 | 5.5 | 17.9 | 20.4 |
+| A0, dB / fp1, kHz | 69.2 / 87.0 | 70.2 / 80.8 | 66.0 / 97.5 | 72.0 / 85.2 |
+| H0 / f0, kHz / Q | 720 / 117 / 0.462 | 1065 / 99.8 / 0.452 | 455 / 112 / 0.468 | 927 / 129 / 0.452 |
+| G / tau2 (1 + G) wp1 | 0.73 / 0.86 | 0.90 / 0.97 | 0.56 / 0.94 | 0.78 / 0.75 |
+| phase margin, transistors / model, deg | 70.4 / 71.0 | 65.7 / 66.5 | 73.2 / 73.8 | 69.3 / 70.0 |
+| memory at the end of p2 without the p1 reset, % (`memory_pct`) | 0.031 | 0.026 | 0.016 | 0.042 |
+| amplifier noise at 1 MHz, nV/rtHz / stage noise estimate, uV rms | 15.6 / 371 | 12.6 / 316 | 18.5 / 368 | 13.8 / 393 |
+| CPU of the bench, s (`cpu_s`) | 65 | 79 | 74 | 78 |
+
+The model misses the specification's 15 % agreement at tt, ss_hot and ff_cold: it has no
+recovery of the fold node after slewing (`doc/failures.md`, "Model against transistors").
+With R2 at a tenth of its length (`tests/faults/r2_short.patch`) the model reads 394 ns (tt)
+and 469 ns (ss_cold) for the worst case and agrees with the transistors' slow tail within
+12 %. `make model-test` runs the model's tests; `make test` runs them first.
 
 ## Running
 
