@@ -259,9 +259,10 @@ plus kT/C of Cs + Cf).
 
 The model misses the specification's 15 % agreement at tt, ss_hot and ff_cold: it has no
 recovery of the fold node after slewing (`doc/failures.md`, "Model against transistors").
-With R2 at a tenth of its length (`tests/faults/r2_short.patch`) the model reads 394 ns (tt)
-and 469 ns (ss_cold) for the worst case and agrees with the transistors' slow tail within
-12 %. `make model-test` runs the model's tests; `make test` runs them first.
+With R2 at a tenth of its length (`tests/faults/r2_short.patch`, applied to a scratch copy
+and extracted) the worst case reads 394 ns (tt), 469 ns (ss_cold), 397 ns (ss_hot) and
+339 ns (ff_cold), so `model_robustness` catches it at every corner, and the model follows
+the transistors' slow tail within 2 to 13 %. `make model-test` runs the model's tests; `make test` runs them first.
 
 ## Running
 

@@ -551,8 +551,8 @@ corner. At ss_cold the main path alone is already fast (crossover 88 MHz, phase 
 - Seen: `signoff sim signoff/todra.toml model` at the four corners (extracted core):
   model 5.72 against 7.52 ns at tt (23.9 %), 9.19 against 7.79 ns at ss_hot (17.9 %),
   4.95 against 6.22 ns at ff_cold (20.4 %), against the specification's 15 %. ss_cold
-  agrees (7.92 against 7.51 ns, 5.5 %), and so do tt and ss_cold with R2 a tenth of its
-  length, where a slow tail sets the time (371 against 332 ns, 440 against 431 ns).
+  agrees (7.92 against 7.51 ns, 5.5 %), and so do all four corners with R2 at a tenth of
+  its length, where a slow tail sets the time (2 to 13 %, 318 to 440 ns).
 - Cause: the fitted loop matches the transistors' small-signal loop (phase margin within
   1 deg, crossover within 2 %), and the fitted slew limit matches the first 60 % of the
   step to within about 10 mV. What the model lacks is the large-signal recovery after
