@@ -8,6 +8,7 @@ TODRA model bench, loop gain with the feedforward pair on and off, output stage 
 .param tramp=100n nh=30 th={20n + nh*40n}
 .param vrd0=0 vrd1=0 ts1=1 ts2=2
 .param dvcm=0 tcm=1
+.param ten0=1 ten1=2
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/harness.inc
@@ -20,9 +21,10 @@ Vid vid 0 0
 * STAGE
 * todra_stage's instances written out, the sum nodes split between the network (sump, sumn)
 * and the amplifier's gates (gap, gan)
-Xclk clk p1 p1b p1e p1eb p2 p2b vdd 0 todra_clkgen
+Xctrl ck1 en rst_n pd hold ready vdd 0 todra_ctrl
+Xclk clk hold p1 p1b p1e p1eb p2 p2b p1c p1cb p2c p2cb ck1 vdd 0 todra_clkgen
 Xsc vinp vinn vrefp vrefn voutp voutn sump sumn xp xn vicm p1 p1b p1e p1eb p2 p2b vdd 0 todra_sc
-Xota gap gan voutp voutn xp xn vocm ibias p1 p1b p2 p2b vdd 0 todra_ota
+Xota gap gan voutp voutn xp xn vocm ibias p1 p1c p1cb p2c p2cb hold pd vdd 0 todra_ota
 
 * FEEDFORWARD OFF
 * both names of each source net of the FF pair: 1e12 ohm here, 1 ohm for the FF-off runs

@@ -8,6 +8,7 @@ TODRA model bench, 0.8 Vppd rising step held in p2
 .param tramp=0 nh=0 th=0
 .param vrd0=0.4 vrd1=-0.4 ts1=50n ts2={ts1 + tfin + 10n}
 .param dvcm=0 tcm=1
+.param ten0=1 ten1=2
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/harness.inc
@@ -22,7 +23,7 @@ TODRA model bench, 0.8 Vppd rising step held in p2
 Vid vid 0 0
 
 * STAGE
-Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk vdd 0 todra_stage
+Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk en rst_n ready vdd 0 todra_stage
 
 * HELD DC STATE
 * the sum nodes and vctl fed from their DC laws for the operating point, released 10 ps in
