@@ -2,7 +2,8 @@ CONFIG := signoff/todra.toml
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all stage test bench-% layout layout-png core-check extract schematic crossings crossing-runs clean
+.PHONY: all stage test bench-% layout layout-png core-check extract schematic crossings crossing-runs clean \
+  ctrl-netlist logic flow ctrl-spice flow-png
 
 all: stage
 
@@ -32,12 +33,40 @@ BENCHES := stage settle ffoffset dcgain loop cmloop noise power startup offset s
 schematic:
 	signoff sim $(CONFIG) $(BENCHES) --schematic --out build/signoff/todra.schematic
 
-test: extract
+test: extract ctrl-netlist
 	status=0; \
 	signoff run signoff/core.toml || status=1; \
 	signoff run $(CONFIG) || status=1; \
 	echo "== signoff/pending =="; cat signoff/pending; \
 	exit $$status
+
+# CONTROL LOGIC
+# Gate-level netlist of todra_ctrl on the kit's cells, as a SPICE subcircuit for the transistor runs
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+ctrl-netlist: build/ctrl/todra_ctrl.spice
+
+build/ctrl/todra_ctrl.spice: rtl/todra_ctrl.sv flow/ctrl_synth.tcl tools/netlist_to_spice.py
+	mkdir -p build/ctrl
+	CTRL_OUT=build/ctrl TMPDIR=/tmp yosys -q -l build/ctrl/yosys.log -c flow/ctrl_synth.tcl
+	python3 tools/netlist_to_spice.py build/ctrl/todra_ctrl.json $(STDCELL_SPICE) $@
+
+# Testbench and reset test, RTL and gate level
+logic:
+	tests/logic.sh
+
+# Stock ORFS flow, timed at the slow and fast corners
+flow:
+	NUM_CORES=3 flow/run_flow.sh
+
+# Outside CI: the netlist on transistor cells at 1.2 and 1.08 V, and the datasheet's plots
+ctrl-spice: ctrl-netlist
+	tests/ctrl_spice.sh
+	python3 tools/plot_ctrl.py build/ctrl/spice_1.2/ctrl_netlist.txt doc/todra_ctrl_sequence.png
+
+flow-png:
+	$(KLAYOUT) -rd gds=build/flow/results/ihp-sg13g2/todra_ctrl/base/6_final.gds \
+	  -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd png=doc/todra_ctrl_layout.png -r flow/layout_png.py
 
 # CROSSINGS
 # Outside CI. Every run is recorded by its exit status, so a failing bench stays in the table.

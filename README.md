@@ -9,9 +9,10 @@ amplifier runs in a flip-around gain-of-2 switched-capacitor stage, aimed at 0.1
 of a 0.8 Vppd step within 15 ns with the core extracted.
 
 The core (`todra_core`) is drawn by a script and passes DRC and LVS; every row of the
-stage is judged with that core extracted. The behavioural model, the control logic and
-the datasheet are not built yet. Every such part, and every row not yet met, is listed in
-`signoff/pending`.
+stage is judged with that core extracted. The control logic (`todra_ctrl`,
+`doc/todra_ctrl.md`) is built, verified in Icarus and routed by the stock flow, but not yet
+wired into the stage. The behavioural model and the datasheet are not built yet. Every
+such part, and every row not yet met, is listed in `signoff/pending`.
 
 ## Block diagram
 

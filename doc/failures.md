@@ -546,3 +546,26 @@ corner. At ss_cold the main path alone is already fast (crossover 88 MHz, phase 
 - Fix: 60 periods before the hold (step at period 48): drift under 0.2 mV at every corner,
   cm_gain 1.00 to 1.02, cm_step_sign 1, pm_deg 62.8 to 63.8 (`signoff sim cmloop`, four
   corners, extracted core). CPU 62 to 70 s a run.
+
+## Control logic: no reset seen by the cycle model at time zero
+- Seen: first run of the `todra_ctrl` testbench, 9 failures: the reference outputs stayed
+  unknown for the first three cycles while the RTL was in reset.
+- Cause: rst_n was given 0 in its declaration, which raises no negedge event, so the
+  model's asynchronous reset never ran. The RTL happened to see the value.
+- Fix: rst_n starts unknown and falls at 1 ns, before the first edge.
+
+## Control logic: synthesised netlist with undriven outputs
+- Seen: `check -assert` in `flow/ctrl_synth.tcl` failed with pd, hold and ready "used but
+  has no driver".
+- Cause: the kit's cells were not read before mapping, so yosys knew no pin directions
+  for the instances that abc and dfflibmap placed.
+- Fix: `read_liberty -lib` of the typical Liberty before synthesis.
+
+## Control logic: gate-level testbench 25 failures around random en glitches
+- Seen: the testbench on the zero-delay gate-level netlist, 25 mismatches at about
+  130 us, while the RTL passed.
+- Cause: a random en glitch started 2 to 37 ns after an edge and lasted 1 to 38 ns, so it
+  could end exactly on the next edge. Which of the model and the flip-flops saw the new
+  value then depended on the simulator's event order.
+- Fix: every random pulse width is chosen so that both ends keep 2 ns from any edge, as
+  directed inputs already did.
