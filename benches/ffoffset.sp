@@ -39,6 +39,14 @@ Vid vid 0 0
 
 Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk en rst_n ready vdd 0 todra_stage
 
+* LOGIC STATE
+* The flip-flops have two states at DC: the held DC state starts the logic running, with both
+* synchronisers released, the counter at its end, pd and hold low and ready high.
+.nodeset v(xdut.xctrl.rst_meta)=1 v(xdut.xctrl.rst_sync_n)=1 v(xdut.xctrl.en_meta)=1
+.nodeset v(xdut.xctrl.en_sync)=1 v(xdut.xctrl.powered)=1 v(xdut.xctrl.released)=1
+.nodeset v(xdut.xctrl.ready)=1 v(xdut.xctrl.count_0)=0 v(xdut.xctrl.count_1)=1
+.nodeset v(xdut.xctrl.count_2)=1 v(xdut.xctrl.count_3)=1
+
 * HELD DC STATE
 * as the settle bench: for the operating point the sum nodes and vctl are fed from their DC
 * laws through 1e-3 ohm, and Vfeed takes the feeds off 10 ps into the transient

@@ -33,6 +33,14 @@ Vid vid 0 0
 
 Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk en rst_n ready vdd 0 todra_stage
 
+* LOGIC STATE
+* The flip-flops have two states at DC: the held DC state starts the logic running, with both
+* synchronisers released, the counter at its end, pd and hold low and ready high.
+.nodeset v(xdut.xctrl.rst_meta)=1 v(xdut.xctrl.rst_sync_n)=1 v(xdut.xctrl.en_meta)=1
+.nodeset v(xdut.xctrl.en_sync)=1 v(xdut.xctrl.powered)=1 v(xdut.xctrl.released)=1
+.nodeset v(xdut.xctrl.ready)=1 v(xdut.xctrl.count_0)=0 v(xdut.xctrl.count_1)=1
+.nodeset v(xdut.xctrl.count_2)=1 v(xdut.xctrl.count_3)=1
+
 * reltol 1e-3: four tt samples read within 0.003 mV of reltol 1e-4, with 37 % fewer time
 * points (doc/failures.md)
 .options method=gear reltol=1e-3

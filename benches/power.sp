@@ -31,6 +31,14 @@ Vid vid 0 pulse(0.2 -0.2 30n {tr} {tr} 39.9n 80n)
 
 Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk en rst_n ready vdd 0 todra_stage
 
+* LOGIC STATE
+* The flip-flops have two states at DC: the held DC state starts the logic running, with both
+* synchronisers released, the counter at its end, pd and hold low and ready high.
+.nodeset v(xdut.xctrl.rst_meta)=1 v(xdut.xctrl.rst_sync_n)=1 v(xdut.xctrl.en_meta)=1
+.nodeset v(xdut.xctrl.en_sync)=1 v(xdut.xctrl.powered)=1 v(xdut.xctrl.released)=1
+.nodeset v(xdut.xctrl.ready)=1 v(xdut.xctrl.count_0)=0 v(xdut.xctrl.count_1)=1
+.nodeset v(xdut.xctrl.count_2)=1 v(xdut.xctrl.count_3)=1
+
 * INNER NETS
 * The injection gates are xcore.xff.gfp in the core's schematic and xcore.xff_gfp in its
 * extracted netlist; each name is tied to ground through 1e12 ohm (the absent one is then a

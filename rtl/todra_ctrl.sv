@@ -43,25 +43,32 @@ module todra_ctrl #(
   // SEQUENCE
   // pd is registered once more after en_sync so that, on a disable, it turns over on the
   // same edge as hold and ready: ready never stays high with the analog blocks powered down.
+  // pd and hold are stored inverted, since the kit's flip-flops reset to 0 only; the held
+  // benches of the stage name these registers to start in the running state.
   logic [WIDTH-1:0] count;
+  logic powered;   // pd inverted
+  logic released;  // hold inverted
 
   always_ff @(posedge clk or negedge rst_sync_n)
     if (!rst_sync_n) begin
-      count <= '0;
-      pd    <= 1'b1;
-      hold  <= 1'b1;
-      ready <= 1'b0;
+      count    <= '0;
+      powered  <= 1'b0;
+      released <= 1'b0;
+      ready    <= 1'b0;
     end else if (!en_sync) begin
-      count <= '0;
-      pd    <= 1'b1;
-      hold  <= 1'b1;
-      ready <= 1'b0;
+      count    <= '0;
+      powered  <= 1'b0;
+      released <= 1'b0;
+      ready    <= 1'b0;
     end else begin
       if (count != WIDTH'(LAST))
         count <= count + 1'b1;
-      pd    <= 1'b0;
-      hold  <= count < WIDTH'(HOLD_CYCLES);
-      ready <= count == WIDTH'(LAST);
+      powered  <= 1'b1;
+      released <= count >= WIDTH'(HOLD_CYCLES);
+      ready    <= count == WIDTH'(LAST);
     end
+
+  assign pd   = ~powered;
+  assign hold = ~released;
 
 endmodule
