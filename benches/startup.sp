@@ -66,6 +66,11 @@ while k < nk
     else
       let cme = c - o
       let e = y - 2*vid
+      if (k >= nb0) & (k < nb0 + 25)
+        let cmv = 1e3*cme
+        let ev = 1e3*e
+        echo "startup: after en, sample $&k: output CM error $&cmv mV, vod error $&ev mV"
+      end
       if (abs(cme) >= 10e-3) | (abs(e) >= 8e-3)
         if k < na
           let klasta = k

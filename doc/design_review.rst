@@ -280,4 +280,26 @@ otherwise. Cases D1 to D3 record where the first-cut circuit departs from the pl
        crossover ratio is 1.44 to 1.83 over the corners; the own row ``ff_crossover`` holds
        its sign, and ``ff_speedup`` its effect on settling.
      - ``loop`` (``fc_ratio``), ``settle`` (``ff_speedup``)
-
+   * - D6
+     - Departure: the clock generator gates the signal phases with the logic's hold (a NOR on
+       p1 and p1e, a NAND on p2) and drives the CMFB from free-running copies (p1c, p2c).
+     - moderate
+     - R13 asks that the hold keep the CMFB toggling; gating inside the generator keeps one
+       gate level in every phase, so the non-overlap gaps are unchanged in kind
+       (``clkgen``). hold changes on the logic's clock, which rises at the start of p1, after
+       the p2 predriver has fallen, so neither gated phase glitches.
+     - ``clkgen``, ``startup``
+   * - D7
+     - After a power-down, the bias stayed off: vbnc came from a PMOS on vbp, and vbp's
+       current passes a cascode whose gate is vbnc (scratch ``loop`` deck, tt).
+     - serious
+     - XMB6 mirrors vbp3, whose NMOS has no cascode, so vbnc follows the input current alone
+       (``doc/failures.md``, "Bias held off after a power-down").
+     - ``startup`` (en cycled after 2 us of power-down)
+   * - D8
+     - The injection gates settle to vbi through R2 (C2 + Cgi), about 1.2 us, longer than
+       the start-up row allows.
+     - serious
+     - XM17A and XM17B short R2 while the logic holds the stage, as the plan has it; ready
+       rises two clocks after the hold ends, after the first sample.
+     - ``startup`` (``t_en_ns``, ``ready_margin_ns``)

@@ -90,7 +90,11 @@ def convert(netlist_path, spice_path, out_path, top):
                 drivers[bit] = drivers.get(bit, 0) + 1
             else:
                 loads.add(bit)
-        lines.append(f"x{index} {' '.join(nodes)} {kind}")
+        # a flip-flop is named after the register it holds, so a deck can reach its latches
+        instance = f"x{index}"
+        if "Q" in pins[kind] and kind.startswith("sg13g2_df"):
+            instance = f"x{nodes[pins[kind].index('Q')]}"
+        lines.append(f"{instance} {' '.join(nodes)} {kind}")
 
     # CHECKS
     for name, port in module["ports"].items():
