@@ -41,7 +41,16 @@ Xclk clk hold p1 p1b p1e p1eb p2 p2b p1c p1cb p2c p2cb ck1 vdd 0 todra_clkgen
 Xsc vinp vinn vrefp vrefn voutp voutn sump sumn xp xn vicm p1 p1b p1e p1eb p2 p2b vdd 0 todra_sc
 Xbias ibias vbp vbnc vbpc vbp3 vbi vcmref pd vdd 0 todra_bias
 Xcore sump sumn xp xn voutp voutn vbp ibias vbnc vbpc vplf vbp3 vbi p1 hold vdd 0 todra_core
-Xcmfb voutp voutn vocm vcmref vbnc vplc p1c p1cb p2c p2cb vdd 0 todra_cmfb
+Xcmfb voutp voutn vocm vcmref vbnc vplc p1c p1cb p2c p2cb hold vdd 0 todra_cmfb
+
+* LOGIC IN THE HELD ANALYSES
+* The operating point of the .ac runs is free to find the flip-flops in power-down (cmloop's
+* did, and measured a dead amplifier), so pd and hold are fed low: through 1e15 ohm in the
+* transient, through 1 ohm after it, against the logic's output inverters.
+Vpdh pdh 0 dc 0
+Rpdh pdh pd 1e15
+Vhdh hdh 0 dc 0
+Rhdh hdh hold 1e15
 
 * LOOP PROBE
 * Tian's double injection: Vpc in series from the mirror to the gates (voltage run), Ipc into
@@ -138,6 +147,8 @@ else
   set dqs = "$&dqv"
   alter Vscm dc = $scms
   alter Vdq dc = $dqs
+  alter Rpdh = 1
+  alter Rhdh = 1
   alter Rsp = 1e-3
   alter Rsn = 1e-3
   alter Rct = 1e-3

@@ -27,6 +27,15 @@ Vid vid 0 0
 
 Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk en rst_n ready vdd 0 todra_stage
 
+* LOGIC IN THE HELD ANALYSES
+* The operating point of the .dc runs is free to find the flip-flops in power-down (cmloop's
+* did, and measured a dead amplifier), so pd and hold are fed low: through 1e15 ohm in the
+* transient, through 1 ohm after it, against the logic's output inverters.
+Vpdh pdh 0 dc 0
+Rpdh pdh xdut.pd 1e15
+Vhdh hdh 0 dc 0
+Rhdh hdh xdut.hold 1e15
+
 * INNER NETS
 * The core's inner nets are named xcore.xfc.tail in its schematic and xcore.xfc_tail in its
 * extracted netlist. Each name is tied to ground through 1e12 ohm (the absent one is then a
@@ -114,6 +123,8 @@ else
   set dqs = "$&dqv"
   alter Vscm dc = $scms
   alter Vdq dc = $dqs
+  alter Rpdh = 1
+  alter Rhdh = 1
   alter Rsp = 1e-3
   alter Rsn = 1e-3
   alter Rct = 1e-3

@@ -1,4 +1,4 @@
-.subckt todra_cmfb outp outn vocm vcmref vbnc vpl p1 p1b p2 p2b vdd vss
+.subckt todra_cmfb outp outn vocm vcmref vbnc vpl p1 p1b p2 p2b hold vdd vss
 
 * SENSE CAPACITORS
 XCSA outp vctl cap_cmim w=6.3u l=6.3u ; 60 fF each, a small share of the 0.5 pF load
@@ -12,6 +12,19 @@ XCG vctl vss cap_cmim w=11.5u l=11.5u ; 200 fF
 * REFRESH CAPACITORS
 XCRA ra1 ra2 cap_cmim w=4.5u l=4.5u ; 30 fF, half the sense capacitance: the CM error halves each clock
 XCRB rb1 rb2 cap_cmim w=4.5u l=4.5u
+
+* HOLD REFRESH
+* In power-down the refresh pumps vctl and vcmref down to the junction clamp (outputs at 0,
+* vocm at 0.6 V), and vctl's 0.55 pF to ground then needs ten clocks after the bias returns.
+* In hold a further 90 fF a side joins each refresh capacitor, so the CM loop is back within
+* the hold. Out of hold it is shorted on ra1, which keeps its free plate at a DC level.
+XCHA ra1 ha cap_cmim w=7.75u l=7.75u ; 90 fF
+XCHB rb1 hb cap_cmim w=7.75u l=7.75u
+XNHA ha hold ra2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNHB hb hold rb2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNSA ha holdb ra1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNSB hb holdb rb1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XIH holdb hold vdd vss sg13g2_inv_1
 
 * P1: CHARGE TO VOCM - VCMREF
 XN1A ra1 p1 vocm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

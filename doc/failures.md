@@ -611,3 +611,30 @@ corner. At ss_cold the main path alone is already fast (crossover 88 MHz, phase 
   value then depended on the simulator's event order.
 - Fix: every random pulse width is chosen so that both ends keep 2 ns from any edge, as
   directed inputs already did.
+
+## Output CM late after a power-down
+- Seen: `startup` at tt on the extracted core with the control logic, en cycled after
+  2 us of power-down: ready rose 670 ns after en, the first correct sample came 790 ns
+  after en (`ready_margin_ns` -119). The output CM was at the upper rail four clocks after
+  pd fell and then came back by a factor of 0.65 a clock.
+- Cause: in power-down the CMFB's refresh kept running with the outputs at 0 and vocm at
+  0.6 V, and pumped vctl and vcmref down to the junction clamp (-0.3 V). After the bias
+  returned, vctl's 0.55 pF to ground (XCG and the gate of XMC) had to be recharged by
+  the 30 fF refresh capacitors, which move it by a third of the error a clock.
+- Fix: in hold a further 90 fF joins each refresh capacitor (XCHA, XCHB, switched on the
+  vctl side by hold and shorted out of hold). Scratch `startup` at tt with the floating
+  first version: the output CM within 10 mV four clocks after pd fell, the first correct
+  sample 630 ns after en, when the hold ends, and ready 670 ns after en (margin +40.7 ns).
+  The added capacitor's free plate first floated out of hold, and the operating point of
+  `cmloop` did not converge; a switch now shorts it onto ra1 out of hold.
+
+## CM loop measured on a powered-down amplifier
+- Seen: `cmloop` at tt with the control logic in the stage: pm_deg 85.6 at a crossover
+  of 9.9 kHz, where the loop had crossed near 20 MHz before the logic came in. A scratch
+  copy printed the operating point of its .ac runs: pd and hold at 1.2 V, vctl at -47 mV.
+- Cause: .ic holds the flip-flops only for the transient. The .ac, .noise and .dc runs
+  after it solve a new operating point, and the logic's latches may settle in any state;
+  in `cmloop` they settled in power-down. `loop` happened to find the running state.
+- Fix: the held-analysis decks (`loop`, `noise`, `dcgain`, `cmloop` and the model's
+  `openloop`) feed pd and hold low through 1e15 ohm in the transient and 1 ohm after it,
+  as they already feed the capacitor-only nodes.

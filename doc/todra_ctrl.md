@@ -51,12 +51,19 @@ cannot glitch.
 
 ## Integration
 
-- The stage's clk input is low in p1 and rises at the start of p2. `todra_ctrl` must be
-  clocked by the inverted clock (or by p1), so that its edges fall at the start of p1.
-- The start-up bench of the stage (from a supply ramp) settles the output common mode in
-  up to 840 ns at ss_hot. The default hold of 480 ns is shorter. Whether the stage is
-  settled when hold falls after a power-down is for the stage's own bench to show; if
-  not, HOLD_CYCLES must be raised.
+- In `todra_stage` the logic is clocked by ck1 from `todra_clkgen`, which rises at the start
+  of p1, so pd, hold and ready change inside p1. The generator gates the signal phases with
+  hold (p1 and p1e held on, p2 held off) and runs the CMFB phases p1c and p2c freely.
+- hold also shorts R2 in the core (XM17A, XM17B) and adds 90 fF to each CMFB refresh
+  capacitor, so the injection gates start at vbi and the output common mode recovers from
+  a power-down within the hold. pd takes the bias generator's input current and cascode
+  bias to ground.
+- The held benches of the stage start the logic in its running state: `.ic` on each
+  flip-flop's output and its slave latch for the transient, and pd and hold fed low
+  through 1 ohm for the .ac, .noise and .dc runs that follow.
+- `startup` cycles en after 2 us of power-down and checks, through the row `ready_order`,
+  that ready rises after the first correct sample, both from the supply ramp and after the
+  power-down.
 
 ## Verification
 
