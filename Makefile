@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: all stage test model-test bench-% layout layout-png core-check extract schematic crossings crossing-runs clean \
-  ctrl-netlist logic flow ctrl-spice flow-png
+  ctrl-netlist logic flow ctrl-spice flow-png plots
 
 all: stage
 
@@ -32,6 +32,11 @@ extract: layout
 BENCHES := stage settle ffoffset dcgain loop cmloop noise power startup offset switch clkgen
 schematic:
 	signoff sim $(CONFIG) $(BENCHES) --schematic --out build/signoff/todra.schematic
+
+# DATASHEET CURVES
+# Outside CI, after make test: the curves of doc/datasheet.md from the run's bench files (needs matplotlib)
+plots:
+	python3 tools/plots.py build/signoff/todra/spec doc
 
 # MODEL
 model-test:

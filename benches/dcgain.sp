@@ -71,9 +71,10 @@ Bct fct 0 v = v(xdut.xota.vcmref) + 0.5*(v(voutp) + v(voutn)) - v(vocm) + v(dq)
 Rct fct lct 1e15
 Lct lct xdut.xota.xcmfb.vctl 1p
 
-* rshunt: 1e12 ohm from every node to ground, so the operating points with the 1e16 H feeds
-* converge on the extracted core (dcgain at ss_cold stopped in its operating point without it)
-.options method=gear reltol=1e-3 rshunt=1e12
+* rshunt: 1 Gohm from every node to ground, so the operating points with the 1e16 H feeds
+* converge on the extracted core with the logic's latches in (at 1e12 ohm the tf runs at
+* ff_cold stopped in their operating point); it moves the gain by under 0.01 dB
+.options method=gear reltol=1e-3 rshunt=1e9
 .save v(voutp) v(voutn) v(vocm) v(xdut.sump) v(xdut.sumn) v(xdut.xota.xcmfb.vctl) v(xdut.xota.vcmref)
 
 .control

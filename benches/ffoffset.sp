@@ -92,7 +92,9 @@ Rbk1 bk1 0 1k
 Vbk2 bk2 0 pulse(0 1 {ts2} 50p 50p 50p 200p 400)
 Rbk2 bk2 0 1k
 
-.options method=gear reltol=1e-4
+* rshunt: a DC path from every node, since the first operating point of ffoffset failed
+* at tt and ss_cold without it (doc/failures.md)
+.options method=gear reltol=1e-4 rshunt=1e12
 .save v(voutp) v(voutn) v(fdn) v(fdp) v(fsa) v(fsb) v(xdut.xota.xcore.xff_fsa)
 
 .control

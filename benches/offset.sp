@@ -53,7 +53,9 @@ Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk en rst_n ready vdd 0 
 
 * reltol 1e-3: four tt samples read within 0.003 mV of reltol 1e-4, with 37 % fewer time
 * points (doc/failures.md)
-.options method=gear reltol=1e-3
+* rshunt: a DC path from every node, since the first operating point of ffoffset failed
+* at tt and ss_cold without it (doc/failures.md)
+.options method=gear reltol=1e-3 rshunt=1e12
 .save v(voutp) v(voutn)
 
 .control

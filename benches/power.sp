@@ -60,7 +60,9 @@ Rt4 xdut.xota.xcore.xff_gfn 0 1e12
 Bgi gi 0 v = 0.5*(v(xdut.xota.xcore.xff.gfp) + v(xdut.xota.xcore.xff_gfp) + v(xdut.xota.xcore.xff.gfn)
 + + v(xdut.xota.xcore.xff_gfn))
 
-.options method=gear reltol=1e-3
+* rshunt: a DC path from every node, since the first operating point of ffoffset failed
+* at tt and ss_cold without it (doc/failures.md)
+.options method=gear reltol=1e-3 rshunt=1e12
 .save v(vdd) i(Vdd) v(xdut.xota.vbi) v(gi)
 
 .control

@@ -44,7 +44,9 @@ Vid vid 0 pwl(0 0.2 {t1-10n} 0.2 {t1-10n+tr} -0.2 {t2-10n} -0.2 {t2-10n+tr} 0.2
 Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk en rst_n ready vdd 0 todra_stage
 
 * reltol 1e-3 moved err_pct by 0.008 % against 1e-4 at tt and halves the CPU time
-.options method=gear reltol=1e-3
+* rshunt: a DC path from every node, since the first operating point of ffoffset failed
+* at tt and ss_cold without it (doc/failures.md)
+.options method=gear reltol=1e-3 rshunt=1e12
 .save v(voutp) v(voutn) v(vid) v(xdut.p2) v(vdd)
 
 .control

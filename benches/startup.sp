@@ -31,7 +31,9 @@ Vid vid 0 {vid}
 
 Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk en rst_n ready vdd 0 todra_stage
 
-.options method=gear reltol=1e-4
+* rshunt: a DC path from every node, since the first operating point of ffoffset failed
+* at tt and ss_cold without it (doc/failures.md)
+.options method=gear reltol=1e-4 rshunt=1e12
 .save v(voutp) v(voutn) v(vocm) v(ready) i(Vdd)
 
 .control

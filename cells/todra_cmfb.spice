@@ -15,7 +15,7 @@ XCRB rb1 rb2 cap_cmim w=4.5u l=4.5u
 
 * HOLD REFRESH
 * In power-down the refresh pumps vctl and vcmref down to the junction clamp (outputs at 0,
-* vocm at 0.6 V), and vctl's 0.55 pF to ground then needs ten clocks after the bias returns.
+* vocm at 0.6 V), and vctl's 0.5 pF to ground then needs ten clocks after the bias returns.
 * In hold a further 90 fF a side joins each refresh capacitor, so the CM loop is back within
 * the hold. Out of hold it is shorted on ra1, which keeps its free plate at a DC level.
 XCHA ra1 ha cap_cmim w=7.75u l=7.75u ; 90 fF

@@ -129,17 +129,16 @@ otherwise. Cases D1 to D3 record where the first-cut circuit departs from the pl
    * - S3
      - ``ready`` rises after 8 clocks while M3's gates settle over microseconds.
      - serious
-     - Not built yet: the control logic does not exist. Measured here: with the clock
-       running from power-up the samples are correct 320 ns after the supply ramp at tt
-       and 760 ns at ss_cold (``startup``, whole ``signoff run``, commit 99e3af7), while M3's gates
-       still creep towards vbp3 (R2 (C2 + Cgs3) near 1.8 us; 1 us after the ramp they sit
-       about 0.1 V low and M3 carries 3.5 times its current, scratch probe of ``power``);
-       the loop absorbs it.
-       The logic's hold must outlast this, or switch M3's gates to vbp3 (listed).
-       The same creep had misled two benches: ``power`` averaged at 1 us (2.55 mW at tt,
+     - M3's gates sit on vbp3 (R21), so no gate creeps at start-up. ``todra_ctrl`` holds
+       the stage for 12 clocks after pd falls, with R2 shorted (D8) and the CMFB's hold
+       refresh (D9), and raises ready two clocks after the hold. ``startup`` cycles en
+       after 2 us of power-down; the own row ``ready_order`` requires ready after the
+       first correct sample with the output CM within 10 mV, both from the supply ramp
+       and after the power-down. Figures in the README's table of results.
+       An earlier creep had misled two benches: ``power`` averaged at 1 us (2.55 mW at tt,
        against 1.49) and ``offset`` read at 1 us. Both now start at the operating point
        with the supply up; ``power`` averages from 6 us on (``doc/failures.md``).
-     - ``startup`` (power-up only); logic case pending; ``power``, ``offset``
+     - ``startup`` (``t_ns``, ``t_en_ns``, ``ready_margin_ns``), ``power``, ``offset``
    * - S4
      - 16 samples are too short to see the slow state.
      - moderate
@@ -303,3 +302,12 @@ otherwise. Cases D1 to D3 record where the first-cut circuit departs from the pl
      - XM17A and XM17B short R2 while the logic holds the stage, as the plan has it; ready
        rises two clocks after the hold ends, after the first sample.
      - ``startup`` (``t_en_ns``, ``ready_margin_ns``)
+   * - D9
+     - After a power-down the output CM came back 120 ns after ready rose (``startup`` at
+       tt): in power-down the CMFB's refresh pumped vctl to the junction clamp, and vctl's
+       capacitance to ground (about 0.5 pF) took ten clocks to recharge through the 30 fF refresh capacitors.
+     - serious
+     - In hold a further 90 fF joins each refresh capacitor (XCHA, XCHB), shorted out of
+       hold. The output CM is within 10 mV four clocks after pd falls, inside the hold
+       (``doc/failures.md``, "Output CM late after a power-down").
+     - ``startup`` (``ready_order``)

@@ -10,8 +10,8 @@ of a 0.8 Vppd step within 15 ns with the core extracted.
 
 The core (`todra_core`) is drawn by a script and passes DRC and LVS; every row of the
 stage is judged with that core extracted. The control logic (`todra_ctrl`,
-`doc/todra_ctrl.md`) runs the stage's power-down, hold and ready. The datasheet is not
-written yet. Every such part, and every row not yet met, is listed in `signoff/pending`.
+`doc/todra_ctrl.md`) runs the stage's power-down, hold and ready. The datasheet is
+`doc/datasheet.md`. Every row not yet met is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -37,11 +37,12 @@ One half shown; the circuit is fully differential.
 | `todra_out` | M2 (40/0.5 um, 660 uA), M3 on vbp3 (280/1.2 um), Cc = 1 pF (five cmim units a side), Rz about 0.65 kohm |
 | `todra_ff` | feedforward PMOS pair on split tails with Rs = 1 kohm between its sources, NMOS loads with a 1.5 kohm CM sense (node fd), C2 = 5 pF a side (four cmim units), R2 = 227 kohm to vbi, injection PMOS pair (60 uA a side) on its own tail with its drains on the fold nodes, and the p1 switches across fd and across the injection gates |
 | `todra_core` | fc, out, ff (instances only): the drawn cell |
-| `todra_cmfb` | switched-capacitor CMFB, cascoded control device, 1:1 PMOS diode onto the fc loads |
+| `todra_cmfb` | switched-capacitor CMFB, cascoded control device, 1:1 PMOS diode onto the fc loads; in hold 90 fF more on each refresh capacitor |
 | `todra_sc` | Cs = Cf = 0.5 pF (cmim), sampling, reference and feedback TGs, p1e NMOS to vicm, reset TGs across vout and X |
-| `todra_clkgen` | non-overlapping clock generator from the kit's standard cells, with rppd-cmim gap delays |
+| `todra_clkgen` | non-overlapping clock generator from the kit's standard cells, with rppd-cmim gap delays; signal phases held in p1 by hold, CMFB phases free |
+| `todra_ctrl` | control logic (`rtl/todra_ctrl.sv`), synthesised onto the kit's standard cells (`doc/todra_ctrl.md`) |
 | `todra_ota` | bias, core, cmfb (instances only) |
-| `todra_stage` | clkgen, sc, ota (instances only) |
+| `todra_stage` | ctrl, clkgen, sc, ota (instances only) |
 
 The p1 switches across fd and across the injection gates are a departure from the plan: the
 kick at the sum nodes at each p2 start leaves an average on fd that follows the input, and
@@ -58,9 +59,10 @@ the C2-R2 high-pass would carry it into the following samples (`doc/design_revie
 | vicm | in | 0.30 V | amplifier input common mode |
 | ibias | in | 20 uA into the cell | the only bias current |
 | clk | in | 25 MHz, 0 to vdd | low: p1 (sample, reset); high: p2 (amplify) |
+| en | in | logic | high: run; low: power-down |
+| rst_n | in | logic, asynchronous | low: power-down and reset of the logic |
+| ready | out | logic | high: samples are valid |
 | vdd, vss | supply | 1.08 to 1.32 V | |
-
-The enable and reset ports of the plan come with the control logic.
 
 ## Layout
 
@@ -293,7 +295,11 @@ Each bench is a plain ngspice deck under `benches/` that prints its figures as
 stage's 0.5 pF per side) is included by every deck that needs it. The core's inner nets are
 probed under both of their names (`xcore.xff.fdn` in the schematic, `xcore.xff_fdn` in the
 extracted netlist). Every bench runs at the four corners; `settle` also runs 10 fixed-seed
-mismatch samples and `offset` 30, at tt.
+mismatch samples and `offset` 30, at tt. The harness releases rst_n 20 ns after the supply
+ramp and drives en, which `startup` takes low for 2 us. The benches that start from the
+operating point hold the logic's flip-flops in the running state by `.ic`, and the .ac,
+.noise and .dc runs that follow a transient feed pd and hold low through 1 ohm, since their
+operating point may find the latches in any state (`doc/failures.md`).
 
 | bench | what it runs | figures |
 |---|---|---|
@@ -305,10 +311,13 @@ mismatch samples and `offset` 30, at tt.
 | `cmloop` | a +10 mV vocm step while clocked; then held in p2, double injection at the CMFB's mirror node | `pm_deg`, `cm_step_sign`, `cm_gain` |
 | `noise` | .noise held in p2, referred to the input; the groups of contributors on the schematic | `vn_nv` (1 MHz), `vn_100k_nv`, `vn_10m_nv`, `vn_main_nv`, `vn_ff_nv`, `vn_r2_nv`, `vn_fold_nv`, `vn_load_nv` |
 | `power` | the clocked stage with a +-0.4 V output swing each period, from the operating point | `p_mw` |
-| `startup` | from the supply ramp to a correct sample with the output CM within 10 mV | `t_ns`, `cm_err_mv` |
+| `startup` | from the supply ramp to a correct sample with the output CM within 10 mV; en low for 2 us, then again to a correct sample; ready against both | `t_ns`, `t_en_ns`, `ready_ns`, `ready_en_ns`, `ready_margin_ns`, `cm_err_mv`, `idd_pd_ua` |
 | `offset` | zero input, clocked; vod over the stage gain | `vos_mv` |
 | `switch` | the TGs of `todra_sc` at mid-rail, and Cs | `ron_fb_ohm`, `ron_in_ohm`, `ron_rst_ohm` |
 | `clkgen` | the clock generator alone, its outputs loaded by 0.5 pF of switch gates | `gap12_max_ns`, `gap21_max_ns`, `early_max_ns` |
+| `model` | command (`python3 -m model.bench`): its own decks, the fit and the model's prediction at the corner | `t01_pm10_ns`, `agree_pct`, `t01_model_ns`, `t01_tran_ns` |
+| `logic` | command (`tests/logic.sh`), no corner: Icarus testbench and reset test, RTL and gate level | `failures`, `unknown_outputs` |
+| `flow` | command (`flow/run_flow.sh`), no corner: the stock OpenROAD flow on `todra_ctrl`, timed at slow and fast | `violations`, `setup_slack_ns`, `hold_slack_ns` |
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the
 noise row is the held-phase `.noise` estimate; the stage's kT/C noise is left to the model.

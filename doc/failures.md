@@ -619,7 +619,7 @@ corner. At ss_cold the main path alone is already fast (crossover 88 MHz, phase 
   pd fell and then came back by a factor of 0.65 a clock.
 - Cause: in power-down the CMFB's refresh kept running with the outputs at 0 and vocm at
   0.6 V, and pumped vctl and vcmref down to the junction clamp (-0.3 V). After the bias
-  returned, vctl's 0.55 pF to ground (XCG and the gate of XMC) had to be recharged by
+  returned, vctl's capacitance to ground (XCG and the gate of XMC, about 0.5 pF) had to be recharged by
   the 30 fF refresh capacitors, which move it by a third of the error a clock.
 - Fix: in hold a further 90 fF joins each refresh capacitor (XCHA, XCHB, switched on the
   vctl side by hold and shorted out of hold). Scratch `startup` at tt with the floating
@@ -638,3 +638,31 @@ corner. At ss_cold the main path alone is already fast (crossover 88 MHz, phase 
 - Fix: the held-analysis decks (`loop`, `noise`, `dcgain`, `cmloop` and the model's
   `openloop`) feed pd and hold low through 1e15 ohm in the transient and 1 ohm after it,
   as they already feed the capacitor-only nodes.
+
+## Benches three times slower with the control logic
+- Seen: `make test` in the work tree at commit 09d58c2, 8 runs at a time: settle 212 to
+  350 s of CPU a run (85 before the logic), offset 103 to 150 s (41), loop 100 to 122 s
+  (35), startup 877 to 1364 s (117, now 4.4 us long), ffoffset 528 to 960 s (112); the
+  four `stage` runs were stopped by signoff's 30-minute limit.
+- Cause: `todra_ctrl` adds about 350 transistors of the kit's standard cells (eleven
+  flip-flops) to the stage's 300, and its clock switches the flip-flops' clock buffers in
+  every period, so each time step costs about twice as much and each clock edge takes
+  more steps.
+- Fix: none to the circuit. The three longest benches get `minutes` in
+  `signoff/todra.toml` (stage 90, startup and ffoffset 60), and `cpu_budget` in
+  `signoff/pending` keeps the figures. The held benches keep the logic's cells, since the
+  stage's ports and blocks are simulated as they are built.
+
+## Operating points lost with the logic's latches in the stage
+- Seen: `make test` at commit 09d58c2: `ffoffset` at tt and ss_cold stopped in the
+  operating point of its first transient (singular matrix on floating nets of the
+  extracted core, then gmin and source stepping failed), and `dcgain` at ff_cold in the
+  operating points of its tf runs.
+- Cause: not traced in full. The extracted core's floating nets leave the matrix
+  singular, and the logic's latches give the operating point more than one solution.
+- Tried: 100 gmin and source steps and itl1 = 500 made both worse (scratch copies of the
+  two runs). A copy of dcgain at ff_cold with .nodeset on the flip-flops ran without an
+  error until it was stopped unfinished, in favour of the fix below.
+- Fix: rshunt = 1e12 ohm on every transient deck, which let ffoffset at tt through with
+  the same figures; settle at tt read the same to 0.01 ps with it. dcgain takes 1 Gohm,
+  which let ff_cold through (a0_db 73.56) and moves its gain by under 0.01 dB.
