@@ -71,10 +71,11 @@ Bct fct 0 v = v(xdut.xota.vcmref) + 0.5*(v(voutp) + v(voutn)) - v(vocm) + v(dq)
 Rct fct lct 1e15
 Lct lct xdut.xota.xcmfb.vctl 1p
 
-* rshunt: 1 Gohm from every node to ground, so the operating points with the 1e16 H feeds
-* converge on the extracted core with the logic's latches in (at 1e12 ohm the tf runs at
-* ff_cold stopped in their operating point); it moves the gain by under 0.01 dB
-.options method=gear reltol=1e-3 rshunt=1e9
+* rshunt: 1e11 ohm from every node to ground, so the operating points with the 1e16 H feeds
+* converge on the extracted core with the logic's latches in. At 1e12 ohm the tf runs at
+* ff_cold lost their operating point, at 1e9 and 1e10 ohm the transient stopped at an early
+* clock edge at tt or ss_cold (doc/failures.md); 1e11 moves the gain by under 0.001 dB.
+.options method=gear reltol=1e-3 rshunt=1e11
 .save v(voutp) v(voutn) v(vocm) v(xdut.sump) v(xdut.sumn) v(xdut.xota.xcmfb.vctl) v(xdut.xota.vcmref)
 
 .control

@@ -664,5 +664,10 @@ corner. At ss_cold the main path alone is already fast (crossover 88 MHz, phase 
   two runs). A copy of dcgain at ff_cold with .nodeset on the flip-flops ran without an
   error until it was stopped unfinished, in favour of the fix below.
 - Fix: rshunt = 1e12 ohm on every transient deck, which let ffoffset at tt through with
-  the same figures; settle at tt read the same to 0.01 ps with it. dcgain takes 1 Gohm,
-  which let ff_cold through (a0_db 73.56) and moves its gain by under 0.01 dB.
+  the same figures; settle at tt read the same to 0.01 ps with it. dcgain first took
+  1 Gohm, which let ff_cold through (a0_db 73.56), but in the clean-clone CI run of
+  commit e06abaa its transient then stopped with "timestep too small" 45 ns in at tt and
+  ss_cold. Scratch copies of that run at the four corners: 1e10 ohm stopped at ss_cold,
+  1e11 ohm ran at all four without an error (a0_db 70.68, 71.56, 67.28, 73.62 at tt,
+  ss_cold, ss_hot, ff_cold), and dcgain now takes 1e11 ohm. Which value converges moves
+  from corner to corner, so the deck stays near the edge (`transient_convergence`).
