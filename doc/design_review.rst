@@ -99,9 +99,11 @@ otherwise. Cases D1 to D3 record where the first-cut circuit departs from the pl
    * - R13
      - An 8-clock hold in p1 starves the CMFB; CI CPU near its limit.
      - moderate
-     - The control logic is not built yet; its hold must keep the CMFB phases toggling
-       (listed). CPU per bench is in the README.
-     - ``startup`` (without logic), README bench table
+     - The clock generator gates only the signal phases with hold; the CMFB phases p1c and
+       p2c run freely (D6), and the CMFB refreshes with a larger capacitor in hold (D9).
+       CPU per bench is in the README; with the logic's cells every deck takes about three
+       times as long, so CI is far over its 30-minute aim (``cpu_budget``, listed).
+     - ``startup`` (``ready_order``), README bench table
    * - S1
      - A feedforward share of 43 % of a full step moves M3's gate and X by 0.17 V, nearly
        turning off one side of the class-A output.

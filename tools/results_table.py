@@ -54,7 +54,9 @@ def main(extracted_table, schematic_table, core_table, commit):
             if status == "not measured" and f"{config}:spec:{name}" in pending:
                 status = "pending (not built)"
             ext = f"{worst} ({where})" if worst else "none"
-            sch = "loop bench of the core configuration" if config == "core" else "none"
+            sch = "loop bench of the core configuration" if config == "core" else "not run"
+            if name in other and not other[name][1]:
+                sch = "none"
             if name in other and other[name][1]:
                 sch = f"{other[name][1]} ({other[name][3]})"
             print(f"| {name} | {limit} | {ext} | {sch} | {unit} | {status} |")
@@ -89,6 +91,9 @@ FURTHER = [
     ("loop", "fc_mhz", "crossover of the gain-of-2 loop, MHz"),
     ("cmloop", "cm_step_sign", "sign of the output CM response to a vocm step (+1 correct)"),
     ("startup", "cm_err_mv", "output CM minus vocm after start-up, mV"),
+    ("startup", "t_en_ns", "first correct sample after en rises, following 2 us of power-down, ns"),
+    ("startup", "ready_margin_ns", "ready after the first correct sample, the worse of ramp and en, ns"),
+    ("startup", "idd_pd_ua", "supply current in power-down, clock running, uA"),
     ("noise", "vn_10m_nv", "input-referred noise at 10 MHz, nV/rtHz"),
 ]
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
@@ -100,13 +105,13 @@ def figure(run_dir, bench, corner, name):
             if line.startswith(name + " = "):
                 return line.split("=", 1)[1].strip()
     except OSError:
-        pass
+        return "not run"
     return "none"
 
 
 def number(run_dir, bench, corner, name):
     text = figure(run_dir, bench, corner, name)
-    return None if text == "none" else float(text)
+    return None if text in ("none", "not run") else float(text)
 
 
 def targets(run_dir):
@@ -135,16 +140,16 @@ def targets(run_dir):
 BENCHES = [
     ("stage", 300), ("settle", 120), ("ffoffset", 60), ("dcgain", 60), ("loop", 60),
     ("cmloop", 60), ("noise", 60), ("power", 60), ("startup", 60), ("offset", 60),
-    ("switch", 60), ("clkgen", 60),
+    ("switch", 60), ("clkgen", 60), ("model", 60),
 ]
 
 
 def cpu_seconds(path):
-    """Last 'Total analysis time' that the deck's rusage printed, or None."""
+    """Last 'Total analysis time' that the deck's rusage printed (a command bench: its cpu_s), or None."""
     seconds = None
     try:
         for line in open(path):
-            if line.startswith("Total analysis time (seconds) = "):
+            if line.startswith("Total analysis time (seconds) = ") or line.startswith("cpu_s = "):
                 seconds = float(line.split("=", 1)[1])
     except OSError:
         pass
@@ -159,7 +164,8 @@ def cpu(run_dir):
     print("| bench | CPU at tt, s | largest over its runs, s | runs | budget, s |")
     print("|---|---|---|---|---|")
     for bench, budget in BENCHES:
-        logs = sorted(glob.glob(f"{run_dir}/{bench}/*/run.log"))
+        log = "command.log" if bench == "model" else "run.log"
+        logs = sorted(glob.glob(f"{run_dir}/{bench}/*/{log}"))
         times = [cpu_seconds(path) for path in logs]
         # a bench that runs only mismatch samples at tt has no plain tt run: take its first
         tt_logs = [path for path in logs if path.split("/")[-2] in ("tt", "tt_sample_1")]
@@ -169,6 +175,46 @@ def cpu(run_dir):
             print(f"| {bench} | none | none | {len(logs)} | {budget} |")
             continue
         print(f"| {bench} | {seconds_text(tt)} | {seconds_text(max(found))} | {len(logs)} | {budget} |")
+
+
+MODEL = [
+    ("t01_pm10_ns", "0.1 % settling, worst of the +-10 % cases, ns"),
+    ("t01_model_ns", "0.1 % settling, model, ns"),
+    ("t01_tran_ns", "0.1 % settling, transistors, ns"),
+    ("agree_pct", "model against transistors, %"),
+    ("a0_db", "A0, dB"),
+    ("fp1_khz", "fp1, kHz"),
+    ("h0", "H0"),
+    ("f0_khz", "f0, kHz"),
+    ("q", "Q"),
+    ("g", "G"),
+    ("doublet_ratio", "tau2 (1 + G) wp1"),
+    ("residue_slow_mv", "slow residue of the doublet, mV"),
+    ("pm_tran_deg", "phase margin, transistors, deg"),
+    ("pm_model_deg", "phase margin, model, deg"),
+    ("memory_pct", "memory at the end of p2 without the p1 reset, %"),
+    ("vn_nv", "amplifier noise at 1 MHz, nV/rtHz"),
+    ("noise_stage_uv", "stage noise estimate, uV rms"),
+    ("cpu_s", "CPU of the bench, s"),
+]
+
+
+def model(run_dir):
+    """The model bench's figures, read from each corner's command.log."""
+    print("| figure (model bench, extracted core) | " + " | ".join(CORNERS) + " |")
+    print("|---|" + "---|" * len(CORNERS))
+    for name, about in MODEL:
+        values = []
+        for corner in CORNERS:
+            value = "not run"
+            try:
+                for line in open(f"{run_dir}/model/{corner}/command.log"):
+                    if line.startswith(name + " = "):
+                        value = f"{float(line.split('=', 1)[1]):.4g}"
+            except OSError:
+                pass
+            values.append(value)
+        print(f"| {about} (`{name}`) | " + " | ".join(values) + " |")
 
 
 def further(run_dir):
@@ -190,5 +236,7 @@ if __name__ == "__main__":
         further(table.rsplit("/", 1)[0])
     print()
     targets(sys.argv[2].rsplit("/", 1)[0])
+    print()
+    model(sys.argv[1].rsplit("/", 1)[0])
     print()
     cpu(sys.argv[1].rsplit("/", 1)[0])

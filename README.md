@@ -99,136 +99,148 @@ the same benches with `--schematic`. The tables were printed by `tools/results_t
 
 | row | limit | extracted core: worst (corner) | schematic: worst (corner) | unit | status |
 |---|---|---|---|---|---|
-| core_phase_margin | at least 55 | 65.632 (ss_cold) | loop bench of the core configuration | deg | met |
-| function_tt | at most 1 | 0.090963 (tt) | 0.094588 (tt) | % | met |
-| function | at most 1 | 0.15116 (ss_cold) | 0.1518 (ss_cold) | % | met |
-| settling | at most 15 | 7.9 (ss_hot) | 9.6711 (ss_hot) | ns | met |
-| settling_mismatch | at most 15 | 7.7192 (tt sample 7) | 7.31 (tt sample 2) | ns | met |
-| settling_10ns | at most 10 | 7.9 (ss_hot) | 9.6711 (ss_hot) | ns | met (stretch) |
-| dc_gain | at least 66 | 67.342 (ss_hot) | 67.338 (ss_hot) | dB | met |
-| dc_gain_swing | at least 60 | 63.004 (ss_hot) | 62.999 (ss_hot) | dB | met |
-| phase_margin | at least 55 | 65.708 (ss_cold) | 65.125 (ss_cold) | deg | met |
-| cm_phase_margin | at least 50 | 62.786 (ff_cold) | 60.794 (ff_cold) | deg | met |
-| noise | at most 15 | 18.471 (ss_hot) | 18.92 (ss_hot) | nV/rtHz | missed, pending |
-| power | at most 10 | 3.0206 (tt) | 3.0199 (tt) | mW | met |
-| offset_sigma | at most 2 | 1.2564 (tt, sigma of 30 samples) | 0.91451 (tt, sigma of 30 samples) | mV | met (stretch) |
-| startup | at most 1000 | 839.7 (ss_hot) | 839.7 (ss_hot) | ns | met |
-| model_robustness | at most 20 | 9.80 (ss_hot, model fitted on the extracted core, `signoff sim model`) | not run | ns | met |
-| model_agreement | at most 15 | 23.9 (tt, `signoff sim model`) | not run | % | missed, pending |
-| logic_bench | at most 0 | none | none | count | pending (not built) |
-| logic_reset | at most 0 | none | none | count | pending (not built) |
-| flow_violations | at most 0 | none | none | count | pending (not built) |
-| flow_setup_slack | at least 0 | none | none | ns | pending (not built) |
-| flow_hold_slack | at least 0 | none | none | ns | pending (not built) |
-| stage_memory | at most 0.1 | 0.0322 (ss_cold) | 0.031675 (ss_hot) | % | met |
-| ff_offset_settling | at most 15 | 8.43 (ss_hot) | 10.18 (ss_hot) | ns | met |
-| power_corners | at most 10 | 3.4791 (ff_cold) | 3.478 (ff_cold) | mW | met |
+| core_phase_margin | at least 55 | 65.498 (ss_cold) | loop bench of the core configuration | deg | met |
+| function_tt | at most 1 | 0.13151 (tt) | not run | % | met |
+| function | at most 1 | 0.19942 (ss_cold) | not run | % | met |
+| settling | at most 15 | 7.76 (ss_hot) | 9.6608 (ss_hot) | ns | met |
+| settling_mismatch | at most 15 | 7.62 (tt sample 2) | not run | ns | met |
+| settling_10ns | at most 10 | 7.76 (ss_hot) | 9.6608 (ss_hot) | ns | met (stretch) |
+| dc_gain | at least 66 | 67.279 (ss_hot) (dcgain at 008fb8d) | none | dB | met |
+| dc_gain_swing | at least 60 | 62.945 (ss_hot) (dcgain at 008fb8d) | none | dB | met |
+| phase_margin | at least 55 | 65.04 (ss_cold) | none | deg | met |
+| cm_phase_margin | at least 50 | 62.393 (ff_cold) | 60.174 (ff_cold) | deg | met |
+| noise | at most 15 | 18.463 (ss_hot) | 18.964 (ss_hot) | nV/rtHz | missed, pending |
+| power | at most 10 | 3.0305 (tt) | 3.0296 (tt) | mW | met |
+| offset_sigma | at most 2 | 1.0208 (tt, sigma of 30 samples) | not run | mV | met (stretch) |
+| startup | at most 1000 | 799.7 (tt) | not run | ns | met |
+| model_robustness | at most 20 | 9.7865 (ss_hot) | not run | ns | met |
+| model_agreement | at most 15 | 22.073 (tt) | not run | % | missed, pending |
+| logic_bench | at most 0 | 0 (tt) | not run | count | met |
+| logic_reset | at most 0 | 0 (tt) | not run | count | met |
+| flow_violations | at most 0 | 0 (tt) | not run | count | met |
+| flow_setup_slack | at least 0 | 9.6302 (tt) | not run | ns | met |
+| flow_hold_slack | at least 0 | 0.2086 (tt) | not run | ns | met |
+| stage_memory | at most 0.1 | 0.034612 (ss_cold) | not run | % | met |
+| ff_offset_settling | at most 15 | 8.8696 (ss_cold) | not run | ns | met |
+| power_corners | at most 10 | 3.4876 (ff_cold) | 3.4867 (ff_cold) | mW | met |
 | feedback_switch | at most 900 | 539.52 (ss_cold) | 539.52 (ss_cold) | ohm | met (stretch) |
-| clock_gap | at most 0.8 | 0.87653 (ss_cold) | 0.87653 (ss_cold) | ns | missed (stretch) |
-| ff_speedup | at least 1.5 | 1.1061 (ss_cold) | 1.2478 (ss_cold) | ratio | missed, pending |
-| ff_crossover | at least 1 | 1.4283 (ss_hot) | 1.437 (ss_hot) | ratio | met |
-| clocked_settling | at most 15 | 14.35 (ss_cold) | 14.54 (ss_cold) | ns | met |
+| clock_gap | at most 0.8 | 0.858 (ss_cold) | 0.858 (ss_cold) | ns | missed (stretch) |
+| ff_speedup | at least 1.5 | 1.1219 (ss_cold) | 0.99736 (ss_cold) | ratio | missed, pending |
+| ff_crossover | at least 1 | 1.4232 (ss_hot) | none | ratio | met |
+| clocked_settling | at most 15 | 14.56 (ss_cold) | not run | ns | met |
+| ready_order | at least 0 | 40.61 (ff_cold) | not run | ns | met |
 
-Runs: extracted, `signoff run` of signoff/core.toml and signoff/todra.toml; schematic, `make schematic`; extracted at commit 29acf54 (clean-clone CI, 18 min 51 s on 8 cores), schematic at commit 5c9123c, whose cells and benches differ from 29acf54 only in cmloop's 42 periods before its vocm step.
+Runs: extracted, `signoff run` of signoff/core.toml and signoff/todra.toml in the clean-clone CI run of commit e06abaa (69 min on 8 cores, two processes of the schematic run sharing them for 48 min), except the rows dc_gain and dc_gain_swing, whose transient stopped there at tt and ss_cold: they come from `signoff sim signoff/todra.toml dcgain` at commit 008fb8d, where dcgain takes rshunt = 1e11 ohm (`doc/failures.md`). Schematic, `signoff sim signoff/todra.toml` of the benches settle, dcgain, loop, cmloop, noise, power, clkgen and switch with `--schematic --samples 0` at commit e06abaa (a none there: loop and dcgain stopped at ss_cold, `transient_convergence`). The benches stage, ffoffset, startup and offset, the mismatch samples and the command benches were not run on the schematic after the control logic came in (CPU time); the schematic figures before it are in the README of commit 29acf54.
 
 Further figures, extracted core:
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| 0.1 % settling in the clocked stage from the p2 edge, ns (`stage.t01_clocked_ns`) | 6.39 | 14.35 | 7.37 | 5.25 |
-| sample-to-sample memory after 250-period holds, % of 0.8 V (`stage.memory_pct`) | 0.0093625 | 0.0322 | 0.01755 | 0.003975 |
-| 0.1 % settling of the held step, both polarities, ns (`settle.t01_ns`) | 7.5215 | 7.50614 | 7.9 | 6.21991 |
-| 0.1 % settling of the rising step with the feedforward pair off, ns (`settle.t01_noff_ns`) | 14.2017 | 8.30253 | 16.8946 | 11.4437 |
-| 0.1 % settling with 8.4 mV forced at the feedforward pair, ns (`ffoffset.t01_ns`) | 7.59058 | 7.51748 | 8.43 | 6.2655 |
-| feedforward pair's drains apart under that offset, mV (`ffoffset.ff_split_mv`) | 10.2012 | 11.939 | 7.59612 | 11.0265 |
-| smallest source-drain voltage of the feedforward pair under that offset, mV (`ffoffset.ff_vsd_min_mv`) | 125.865 | 192.157 | 79.4327 | 173.686 |
-| step to 90 % of its size, ns (`settle.slew_ns`) | 3.463 | 3.16173 | 4.43751 | 2.77602 |
-| 0.1 % settling with the feedforward pair off over on (`settle.ff_speedup`) | 1.88815 | 1.1061 | 2.16794 | 1.83985 |
-| largest fd excursion in the first 50 ns, mV (`settle.fd_exc_mv`) | 91.3966 | 114.487 | 85.4154 | 93.541 |
-| largest output CM excursion in the first 50 ns, mV (`settle.cm_exc_mv`) | 19.148 | 26.2793 | 17.5234 | 20.3741 |
-| phase margin, deg (`loop.pm_deg`) | 70.3774 | 65.7082 | 73.2477 | 69.2605 |
-| crossover with the feedforward pair off, MHz (`loop.fc_noff_mhz`) | 81.8015 | 90.8937 | 65.8537 | 105.805 |
-| feedback factor in p2, measured (`loop.beta`) | 0.309468 | 0.323299 | 0.318188 | 0.292891 |
-| first-stage gain, dB (`dcgain.a1_db`) | 43.9892 | 44.776 | 42.0093 | 45.5868 |
-| output-stage gain, dB (`dcgain.a2_db`) | 26.7681 | 26.7763 | 25.333 | 28.1274 |
-| least source-drain voltage of the feedforward tails, mV (`dcgain.vsd_fftail_mv`) | 489.469 | 287.358 | 351.744 | 626.576 |
+| 0.1 % settling in the clocked stage from the p2 edge, ns (`stage.t01_clocked_ns`) | 6.46 | 14.56 | 7.58 | 5.3 |
+| sample-to-sample memory after 250-period holds, % of 0.8 V (`stage.memory_pct`) | 0.0068 | 0.0346125 | 0.0173875 | 0.0056625 |
+| 0.1 % settling of the held step, both polarities, ns (`settle.t01_ns`) | 7.53519 | 7.48799 | 7.76 | 6.23082 |
+| 0.1 % settling of the rising step with the feedforward pair off, ns (`settle.t01_noff_ns`) | 14.1789 | 8.40066 | 16.8789 | 11.4435 |
+| 0.1 % settling with 8.4 mV forced at the feedforward pair, ns (`ffoffset.t01_ns`) | 7.6026 | 8.8696 | 8.34769 | 6.27676 |
+| feedforward pair's drains apart under that offset, mV (`ffoffset.ff_split_mv`) | 10.2017 | 11.9387 | 7.58745 | 11.0287 |
+| smallest source-drain voltage of the feedforward pair under that offset, mV (`ffoffset.ff_vsd_min_mv`) | 125.477 | 192.077 | 79.2943 | 173.071 |
+| step to 90 % of its size, ns (`settle.slew_ns`) | 3.4652 | 3.16998 | 4.44096 | 2.77903 |
+| 0.1 % settling with the feedforward pair off over on (`settle.ff_speedup`) | 1.88169 | 1.12188 | 2.17942 | 1.8366 |
+| largest fd excursion in the first 50 ns, mV (`settle.fd_exc_mv`) | 91.638 | 114.618 | 85.8101 | 93.6309 |
+| largest output CM excursion in the first 50 ns, mV (`settle.cm_exc_mv`) | 19.6377 | 26.8234 | 17.9039 | 20.8274 |
+| phase margin, deg (`loop.pm_deg`) | 70.3489 | 65.0403 | 73.3305 | 69.2324 |
+| crossover with the feedforward pair off, MHz (`loop.fc_noff_mhz`) | 81.9062 | 90.6854 | 65.9253 | 105.819 |
+| feedback factor in p2, measured (`loop.beta`) | 0.30961 | 0.323548 | 0.318262 | 0.292982 |
+| first-stage gain, dB (`dcgain.a1_db`) | 43.918 | 44.7759 | 41.9504 | 45.5167 |
+| output-stage gain, dB (`dcgain.a2_db`) | 26.7614 | 26.7868 | 25.3292 | 28.1035 |
+| least source-drain voltage of the feedforward tails, mV (`dcgain.vsd_fftail_mv`) | 489.67 | 286.746 | 352.16 | 628.124 |
 | noise of the main pair at 1 MHz, nV/rtHz (schematic only) (`noise.vn_main_nv`) | none | none | none | none |
 | noise of the feedforward path at 1 MHz, nV/rtHz (schematic only) (`noise.vn_ff_nv`) | none | none | none | none |
 | of which R2, nV/rtHz (schematic only) (`noise.vn_r2_nv`) | none | none | none | none |
 | noise of the folding sources at 1 MHz, nV/rtHz (schematic only) (`noise.vn_fold_nv`) | none | none | none | none |
 | noise of the PMOS loads at 1 MHz, nV/rtHz (schematic only) (`noise.vn_load_nv`) | none | none | none | none |
-| crossover of the gain-of-2 loop, MHz (`loop.fc_mhz`) | 128.21 | 152.358 | 94.0611 | 167.721 |
+| crossover of the gain-of-2 loop, MHz (`loop.fc_mhz`) | 128.099 | 151.226 | 93.8238 | 167.326 |
 | sign of the output CM response to a vocm step (+1 correct) (`cmloop.cm_step_sign`) | 1 | 1 | 1 | 1 |
-| output CM minus vocm after start-up, mV (`startup.cm_err_mv`) | 0.2996 | 7.6202 | 1.8054 | 1.2629 |
-| input-referred noise at 10 MHz, nV/rtHz (`noise.vn_10m_nv`) | 10.8962 | 9.1667 | 13.3481 | 9.05249 |
+| output CM minus vocm after start-up, mV (`startup.cm_err_mv`) | -1.2987 | 7.0167 | 1.0723 | -1.6543 |
+| first correct sample after en rises, following 2 us of power-down, ns (`startup.t_en_ns`) | 629.5 | 629.5 | 629.5 | 629.5 |
+| ready after the first correct sample, the worse of ramp and en, ns (`startup.ready_margin_ns`) | 40.734 | 40.956 | 40.943 | 40.6097 |
+| supply current in power-down, clock running, uA (`startup.idd_pd_ua`) | 43.8908 | 39.7177 | 44.8315 | 44.3812 |
+| input-referred noise at 10 MHz, nV/rtHz (`noise.vn_10m_nv`) | 10.8733 | 9.15801 | 13.339 | 9.03556 |
 
 Further figures, schematic:
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| 0.1 % settling in the clocked stage from the p2 edge, ns (`stage.t01_clocked_ns`) | 4.5 | 14.54 | 7.25 | 3.13 |
-| sample-to-sample memory after 250-period holds, % of 0.8 V (`stage.memory_pct`) | 0.0054125 | 0.0315625 | 0.031675 | 0.0042 |
-| 0.1 % settling of the held step, both polarities, ns (`settle.t01_ns`) | 6.29371 | 7.12525 | 9.67111 | 4.29005 |
-| 0.1 % settling of the rising step with the feedforward pair off, ns (`settle.t01_noff_ns`) | 14.0531 | 8.89109 | 16.6126 | 11.379 |
-| 0.1 % settling with 8.4 mV forced at the feedforward pair, ns (`ffoffset.t01_ns`) | 6.72 | 7.145 | 10.18 | 4.33239 |
-| feedforward pair's drains apart under that offset, mV (`ffoffset.ff_split_mv`) | 10.2013 | 11.9391 | 7.59623 | 11.0266 |
-| smallest source-drain voltage of the feedforward pair under that offset, mV (`ffoffset.ff_vsd_min_mv`) | 125.866 | 192.157 | 79.4332 | 173.689 |
-| step to 90 % of its size, ns (`settle.slew_ns`) | 3.52606 | 3.20687 | 4.51799 | 2.83404 |
-| 0.1 % settling with the feedforward pair off over on (`settle.ff_speedup`) | 2.23288 | 1.24783 | 1.71775 | 2.65242 |
-| largest fd excursion in the first 50 ns, mV (`settle.fd_exc_mv`) | 104.832 | 120.183 | 96.9774 | 106.265 |
-| largest output CM excursion in the first 50 ns, mV (`settle.cm_exc_mv`) | 18.529 | 25.0815 | 17.6872 | 19.3682 |
-| phase margin, deg (`loop.pm_deg`) | 70.4213 | 65.1248 | 73.2142 | 68.9045 |
-| crossover with the feedforward pair off, MHz (`loop.fc_noff_mhz`) | 79.7404 | 88.4639 | 64.5772 | 102.391 |
-| feedback factor in p2, measured (`loop.beta`) | 0.296557 | 0.310818 | 0.306678 | 0.278519 |
-| first-stage gain, dB (`dcgain.a1_db`) | 43.9829 | 44.7706 | 42.0049 | 45.5784 |
-| output-stage gain, dB (`dcgain.a2_db`) | 26.7686 | 26.7764 | 25.3329 | 28.1276 |
-| least source-drain voltage of the feedforward tails, mV (`dcgain.vsd_fftail_mv`) | 489.348 | 287.339 | 351.694 | 626.412 |
-| noise of the main pair at 1 MHz, nV/rtHz (schematic only) (`noise.vn_main_nv`) | 6.24818 | 4.63028 | 7.85434 | 5.33191 |
-| noise of the feedforward path at 1 MHz, nV/rtHz (schematic only) (`noise.vn_ff_nv`) | 11.5277 | 9.46002 | 12.408 | 10.9563 |
-| of which R2, nV/rtHz (schematic only) (`noise.vn_r2_nv`) | 6.97695 | 4.83287 | 7.18964 | 7.32021 |
-| noise of the folding sources at 1 MHz, nV/rtHz (schematic only) (`noise.vn_fold_nv`) | 5.1915 | 3.87142 | 6.51127 | 4.32372 |
-| noise of the PMOS loads at 1 MHz, nV/rtHz (schematic only) (`noise.vn_load_nv`) | 7.50247 | 5.55876 | 9.67847 | 6.04453 |
-| crossover of the gain-of-2 loop, MHz (`loop.fc_mhz`) | 127.675 | 153.342 | 92.8007 | 166.918 |
-| sign of the output CM response to a vocm step (+1 correct) (`cmloop.cm_step_sign`) | 1 | 1 | -1 | 1 |
-| output CM minus vocm after start-up, mV (`startup.cm_err_mv`) | 0.3236 | 7.6404 | 1.8103 | 1.3216 |
-| input-referred noise at 10 MHz, nV/rtHz (`noise.vn_10m_nv`) | 11.1192 | 9.29514 | 13.5924 | 9.27769 |
+| 0.1 % settling in the clocked stage from the p2 edge, ns (`stage.t01_clocked_ns`) | not run | not run | not run | not run |
+| sample-to-sample memory after 250-period holds, % of 0.8 V (`stage.memory_pct`) | not run | not run | not run | not run |
+| 0.1 % settling of the held step, both polarities, ns (`settle.t01_ns`) | 6.06071 | 8.904 | 9.66079 | 4.20685 |
+| 0.1 % settling of the rising step with the feedforward pair off, ns (`settle.t01_noff_ns`) | 14.0479 | 8.88054 | 16.6258 | 11.3755 |
+| 0.1 % settling with 8.4 mV forced at the feedforward pair, ns (`ffoffset.t01_ns`) | not run | not run | not run | not run |
+| feedforward pair's drains apart under that offset, mV (`ffoffset.ff_split_mv`) | not run | not run | not run | not run |
+| smallest source-drain voltage of the feedforward pair under that offset, mV (`ffoffset.ff_vsd_min_mv`) | not run | not run | not run | not run |
+| step to 90 % of its size, ns (`settle.slew_ns`) | 3.52188 | 3.20628 | 4.5177 | 2.82981 |
+| 0.1 % settling with the feedforward pair off over on (`settle.ff_speedup`) | 2.31787 | 0.997365 | 1.72095 | 2.70404 |
+| largest fd excursion in the first 50 ns, mV (`settle.fd_exc_mv`) | 104.376 | 120.202 | 96.5819 | 105.771 |
+| largest output CM excursion in the first 50 ns, mV (`settle.cm_exc_mv`) | 18.8197 | 25.6058 | 17.9987 | 19.6666 |
+| phase margin, deg (`loop.pm_deg`) | 70.4152 | none | 73.3053 | 68.8939 |
+| crossover with the feedforward pair off, MHz (`loop.fc_noff_mhz`) | 79.7522 | none | 64.5815 | 102.275 |
+| feedback factor in p2, measured (`loop.beta`) | 0.296365 | none | 0.306457 | 0.278267 |
+| first-stage gain, dB (`dcgain.a1_db`) | 43.9053 | none | 41.9405 | 45.5024 |
+| output-stage gain, dB (`dcgain.a2_db`) | 26.7709 | none | 25.3386 | 28.1142 |
+| least source-drain voltage of the feedforward tails, mV (`dcgain.vsd_fftail_mv`) | 489.091 | none | 351.678 | 627.396 |
+| noise of the main pair at 1 MHz, nV/rtHz (schematic only) (`noise.vn_main_nv`) | 6.26014 | 4.63566 | 7.88389 | 5.34412 |
+| noise of the feedforward path at 1 MHz, nV/rtHz (schematic only) (`noise.vn_ff_nv`) | 11.5319 | 9.46022 | 12.4219 | 10.9623 |
+| of which R2, nV/rtHz (schematic only) (`noise.vn_r2_nv`) | 6.9788 | 4.83166 | 7.20921 | 7.32165 |
+| noise of the folding sources at 1 MHz, nV/rtHz (schematic only) (`noise.vn_fold_nv`) | 5.20346 | 3.87893 | 6.53545 | 4.34086 |
+| noise of the PMOS loads at 1 MHz, nV/rtHz (schematic only) (`noise.vn_load_nv`) | 7.50886 | 5.55701 | 9.70779 | 6.05359 |
+| crossover of the gain-of-2 loop, MHz (`loop.fc_mhz`) | 127.502 | none | 92.499 | 166.445 |
+| sign of the output CM response to a vocm step (+1 correct) (`cmloop.cm_step_sign`) | 1 | 1 | 1 | 1 |
+| output CM minus vocm after start-up, mV (`startup.cm_err_mv`) | not run | not run | not run | not run |
+| first correct sample after en rises, following 2 us of power-down, ns (`startup.t_en_ns`) | not run | not run | not run | not run |
+| ready after the first correct sample, the worse of ramp and en, ns (`startup.ready_margin_ns`) | not run | not run | not run | not run |
+| supply current in power-down, clock running, uA (`startup.idd_pd_ua`) | not run | not run | not run | not run |
+| input-referred noise at 10 MHz, nV/rtHz (`noise.vn_10m_nv`) | 11.1293 | 9.31278 | 13.621 | 9.2927 |
+
+The plan's first-cut targets, extracted core, from the same runs (the tail current and gm3/gm2
+are printed on the schematic only, whose dcgain run stopped at ss_cold):
 
 | first-cut target | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| A0 >= 2400 at tt (V/V) | 3448 | 3779 | 2328 | 4845 |
-| GBW near 200 MHz, estimated as fc A0 / T0 (MHz) | 539.2 | 587.4 | 365.2 | 775.9 |
-| input pair's tail >= 150 uA (uA) | 183.2 | 171.1 | 179.3 | 187.9 |
-| gm3/gm2 <= 1.3 | 0.8772 | 0.8565 | 0.9298 | 0.8276 |
-| power <= 5 mW (mW) | 3.02 | 2.65 | 2.624 | 3.478 |
+| A0 >= 2400 at tt (V/V) | 3420 | 3786 | 2312 | 4797 |
+| GBW near 200 MHz, estimated as fc A0 / T0 (MHz) | 494.4 | 536.7 | 341.7 | 702.5 |
+| power <= 5 mW (mW) | 3.031 | 2.654 | 2.633 | 3.488 |
+
+CPU seconds of one ngspice thread (the model: its own count, `cpu_s`), with eight runs at
+a time; the budgets are the plan's. The control logic's standard cells tripled every deck
+(`doc/failures.md`), and `stage`, `startup` and `ffoffset` are allowed 90, 60 and 60
+minutes in `signoff/todra.toml` instead of signoff's 30. The dcgain row is from its run at
+commit 008fb8d, four runs at a time.
 
 | bench | CPU at tt, s | largest over its runs, s | runs | budget, s |
 |---|---|---|---|---|
-| stage | 755 | 785 | 4 | 300 |
-| settle | 85 | 89 | 14 | 120 |
-| ffoffset | 112 | 112 | 4 | 60 |
-| dcgain | 42 | 53 | 4 | 60 |
-| loop | 35 | 39 | 4 | 60 |
-| cmloop | 70 | 71 | 4 | 60 |
-| noise | 35 | 40 | 4 | 60 |
-| power | 40 | 41 | 4 | 60 |
-| startup | 117 | 123 | 4 | 60 |
-| offset | 41 | 45 | 30 | 60 |
-| switch | 0.0028 | 0.0044 | 4 | 60 |
-| clkgen | 15 | 16 | 4 | 60 |
-
-The schematic run's `cmloop` held 42 periods before its vocm step; at ss_hot the output CM
-was still settling at the step and its sign figure read -1 (`doc/failures.md`). The
-extracted run holds 60 periods and reads +1 at every corner.
+| stage | 2774 | 2941 | 4 | 300 |
+| settle | 321 | 346 | 14 | 120 |
+| ffoffset | 336 | 336 | 4 | 60 |
+| dcgain | 93 | 118 | 4 | 60 |
+| loop | 107 | 158 | 4 | 60 |
+| cmloop | 210 | 210 | 4 | 60 |
+| noise | 117 | 126 | 4 | 60 |
+| power | 178 | 178 | 4 | 60 |
+| startup | 660 | 685 | 4 | 60 |
+| offset | 180 | 180 | 30 | 60 |
+| switch | 0.0026 | 0.0029 | 4 | 60 |
+| clkgen | 21 | 24 | 4 | 60 |
+| model | 212 | 258 | 4 | 60 |
 
 The rows still missed are listed in `signoff/pending` with their reasons and attempts:
-noise (18.5 nV/rtHz at ss_hot against 15) and the own row `ff_speedup` at ss_cold (1.11
-against 1.5). The crossings run (`doc/crossings.md`) misses the DC gain at ff, 1.08 V,
-85 C (63.5 dB). The clock generator's gaps (stretch row `clock_gap`) are as in the first
+noise (18.5 nV/rtHz at ss_hot against 15), the own row `ff_speedup` at ss_cold (1.12
+against 1.5) and the model's agreement (22 % at tt against 15). The crossings run
+(`doc/crossings.md`, before the control logic) misses the DC gain at ff, 1.08 V, 85 C
+(63.5 dB). The clock generator's gaps (stretch row `clock_gap`) are as in the first
 circuit.
 
 How the design departs from the plan: the p1 switches across fd and the injection gates
-(D4), and a feedforward gain G near 0.75 instead of 1 to 2 (D5), both in
-`doc/design_review.rst`.
+(D4), a feedforward gain G near 0.75 instead of 1 to 2 (D5), the gated clock phases (D6)
+and the CMFB's hold refresh (D9), all in `doc/design_review.rst`.
 
 ## Behavioural model
 
@@ -247,17 +259,24 @@ plus kT/C of Cs + Cf).
 
 | figure (model bench, extracted core) | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| 0.1 % settling, worst of the +-10 % cases, ns (`t01_pm10_ns`) | 6.10 | 8.02 | 9.80 | 6.66 |
-| 0.1 % settling, model, ns (`t01_model_ns`) | 5.72 | 7.92 | 9.19 | 4.95 |
-| 0.1 % settling, transistors, ns (`t01_tran_ns`) | 7.52 | 7.51 | 7.79 | 6.22 |
-| model against transistors, % (`agree_pct`) | 23.9 | 5.5 | 17.9 | 20.4 |
-| A0, dB / fp1, kHz | 69.2 / 87.0 | 70.2 / 80.8 | 66.0 / 97.5 | 72.0 / 85.2 |
-| H0 / f0, kHz / Q | 720 / 117 / 0.462 | 1065 / 99.8 / 0.452 | 455 / 112 / 0.468 | 927 / 129 / 0.452 |
-| G / tau2 (1 + G) wp1 | 0.73 / 0.86 | 0.90 / 0.97 | 0.56 / 0.94 | 0.78 / 0.75 |
-| phase margin, transistors / model, deg | 70.4 / 71.0 | 65.7 / 66.5 | 73.2 / 73.8 | 69.3 / 70.0 |
-| memory at the end of p2 without the p1 reset, % (`memory_pct`) | 0.031 | 0.026 | 0.016 | 0.042 |
-| amplifier noise at 1 MHz, nV/rtHz / stage noise estimate, uV rms | 15.6 / 371 | 12.6 / 316 | 18.5 / 368 | 13.8 / 393 |
-| CPU of the bench, s (`cpu_s`) | 65 | 79 | 74 | 78 |
+| 0.1 % settling, worst of the +-10 % cases, ns (`t01_pm10_ns`) | 6.163 | 8.061 | 9.787 | 6.676 |
+| 0.1 % settling, model, ns (`t01_model_ns`) | 5.872 | 7.99 | 9.163 | 5.008 |
+| 0.1 % settling, transistors, ns (`t01_tran_ns`) | 7.535 | 7.488 | 7.745 | 6.231 |
+| model against transistors, % (`agree_pct`) | 22.07 | 6.709 | 18.31 | 19.63 |
+| A0, dB (`a0_db`) | 69.09 | 70.21 | 65.96 | 71.87 |
+| fp1, kHz (`fp1_khz`) | 88.06 | 80.86 | 98.37 | 86.45 |
+| H0 (`h0`) | 714.1 | 1062 | 449 | 917.5 |
+| f0, kHz (`f0_khz`) | 118.2 | 100 | 112.6 | 130.3 |
+| Q (`q`) | 0.4628 | 0.4525 | 0.4677 | 0.4534 |
+| G (`g`) | 0.727 | 0.896 | 0.5536 | 0.778 |
+| tau2 (1 + G) wp1 (`doublet_ratio`) | 0.8638 | 0.9735 | 0.9378 | 0.7526 |
+| slow residue of the doublet, mV (`residue_slow_mv`) | 0.07155 | 0.01069 | 0.05069 | 0.09692 |
+| phase margin, transistors, deg (`pm_tran_deg`) | 70.35 | 65.04 | 73.33 | 69.23 |
+| phase margin, model, deg (`pm_model_deg`) | 70.97 | 65.87 | 73.85 | 69.93 |
+| memory at the end of p2 without the p1 reset, % (`memory_pct`) | 0.03134 | 0.02607 | 0.01572 | 0.04148 |
+| amplifier noise at 1 MHz, nV/rtHz (`vn_nv`) | 15.57 | 12.62 | 18.46 | 13.77 |
+| stage noise estimate, uV rms (`noise_stage_uv`) | 370 | 314.4 | 366.9 | 391.6 |
+| CPU of the bench, s (`cpu_s`) | 211.7 | 258.1 | 208.7 | 226.8 |
 
 The model misses the specification's 15 % agreement at tt, ss_hot and ff_cold: it has no
 recovery of the fold node after slewing (`doc/failures.md`, "Model against transistors").
@@ -271,8 +290,8 @@ the transistors' slow tail within 2 to 13 %. `make model-test` runs the model's 
 On a fresh machine of this project's kind (the kit, ngspice 45 and `signoff` come with it):
 
 ```
-make test       # what CI runs: layout, extraction, signoff run on signoff/core.toml and
-                # signoff/todra.toml, then signoff/pending
+make test       # what CI runs: the model's tests, layout, extraction, the logic's netlist,
+                # signoff run on signoff/core.toml and signoff/todra.toml, then signoff/pending
 make layout     # build/layout/todra_core.gds; the script prints ntie_max_um and wide_space_min_um
 make extract    # layout, Magic's extraction (layout/extract.toml) and its reduction
 make core-check # DRC and LVS of the core alone
@@ -280,6 +299,9 @@ make schematic  # every bench on the core's schematic, for the side-by-side tabl
 make crossings  # each block's shortest bench at six crossings beyond the locked corners,
                 # three at a time, outside CI; writes doc/crossings.md
 make bench-NAME CORNER=ss_hot   # one bench at one corner, extracted core (after make extract)
+make logic      # the control logic's testbench and reset test (Icarus)
+make flow       # the stock OpenROAD flow on todra_ctrl, timed at slow and fast
+make plots      # the datasheet's curves from the last make test (needs matplotlib)
 ```
 
 The project needs the sign-off command `signoff`, which is part of the machine and not of
@@ -324,6 +346,8 @@ noise row is the held-phase `.noise` estimate; the stage's kT/C noise is left to
 
 ## Documents
 
+- `doc/datasheet.md`: the stage as a product, its ports, sequence, figures and curves.
+- `doc/todra_ctrl.md`: the control logic, its verification and its layout.
 - `doc/design_review.rst`: the review cases of the plan, their fixes and the runs that
   cover them.
 - `doc/failures.md`: design failures met on the way, with cause and fix.

@@ -81,7 +81,79 @@ output common mode is back within the hold. ready rises two clocks after hold fa
 
 ## Electrical characteristics
 
-RESULTS
+Every row of the specification and the project's own rows, worst over the four corners,
+with the amplifier core extracted and on its schematic. Mismatch rows are fixed-seed runs
+at tt (10 samples for settling, 30 for offset). Stretch rows are reported as measured and
+gate nothing. The table was printed by `tools/results_table.py`.
+
+| row | limit | extracted core: worst (corner) | schematic: worst (corner) | unit | status |
+|---|---|---|---|---|---|
+| core_phase_margin | at least 55 | 65.498 (ss_cold) | loop bench of the core configuration | deg | met |
+| function_tt | at most 1 | 0.13151 (tt) | not run | % | met |
+| function | at most 1 | 0.19942 (ss_cold) | not run | % | met |
+| settling | at most 15 | 7.76 (ss_hot) | 9.6608 (ss_hot) | ns | met |
+| settling_mismatch | at most 15 | 7.62 (tt sample 2) | not run | ns | met |
+| settling_10ns | at most 10 | 7.76 (ss_hot) | 9.6608 (ss_hot) | ns | met (stretch) |
+| dc_gain | at least 66 | 67.279 (ss_hot) (dcgain at 008fb8d) | none | dB | met |
+| dc_gain_swing | at least 60 | 62.945 (ss_hot) (dcgain at 008fb8d) | none | dB | met |
+| phase_margin | at least 55 | 65.04 (ss_cold) | none | deg | met |
+| cm_phase_margin | at least 50 | 62.393 (ff_cold) | 60.174 (ff_cold) | deg | met |
+| noise | at most 15 | 18.463 (ss_hot) | 18.964 (ss_hot) | nV/rtHz | missed, pending |
+| power | at most 10 | 3.0305 (tt) | 3.0296 (tt) | mW | met |
+| offset_sigma | at most 2 | 1.0208 (tt, sigma of 30 samples) | not run | mV | met (stretch) |
+| startup | at most 1000 | 799.7 (tt) | not run | ns | met |
+| model_robustness | at most 20 | 9.7865 (ss_hot) | not run | ns | met |
+| model_agreement | at most 15 | 22.073 (tt) | not run | % | missed, pending |
+| logic_bench | at most 0 | 0 (tt) | not run | count | met |
+| logic_reset | at most 0 | 0 (tt) | not run | count | met |
+| flow_violations | at most 0 | 0 (tt) | not run | count | met |
+| flow_setup_slack | at least 0 | 9.6302 (tt) | not run | ns | met |
+| flow_hold_slack | at least 0 | 0.2086 (tt) | not run | ns | met |
+| stage_memory | at most 0.1 | 0.034612 (ss_cold) | not run | % | met |
+| ff_offset_settling | at most 15 | 8.8696 (ss_cold) | not run | ns | met |
+| power_corners | at most 10 | 3.4876 (ff_cold) | 3.4867 (ff_cold) | mW | met |
+| feedback_switch | at most 900 | 539.52 (ss_cold) | 539.52 (ss_cold) | ohm | met (stretch) |
+| clock_gap | at most 0.8 | 0.858 (ss_cold) | 0.858 (ss_cold) | ns | missed (stretch) |
+| ff_speedup | at least 1.5 | 1.1219 (ss_cold) | 0.99736 (ss_cold) | ratio | missed, pending |
+| ff_crossover | at least 1 | 1.4232 (ss_hot) | none | ratio | met |
+| clocked_settling | at most 15 | 14.56 (ss_cold) | not run | ns | met |
+| ready_order | at least 0 | 40.61 (ff_cold) | not run | ns | met |
+
+Runs: extracted, `signoff run` of signoff/core.toml and signoff/todra.toml in the clean-clone CI run of commit e06abaa (69 min on 8 cores, two processes of the schematic run sharing them for 48 min), except the rows dc_gain and dc_gain_swing, whose transient stopped there at tt and ss_cold: they come from `signoff sim signoff/todra.toml dcgain` at commit 008fb8d, where dcgain takes rshunt = 1e11 ohm (`doc/failures.md`). Schematic, `signoff sim signoff/todra.toml` of the benches settle, dcgain, loop, cmloop, noise, power, clkgen and switch with `--schematic --samples 0` at commit e06abaa (a none there: loop and dcgain stopped at ss_cold, `transient_convergence`). The benches stage, ffoffset, startup and offset, the mismatch samples and the command benches were not run on the schematic after the control logic came in (CPU time); the schematic figures before it are in the README of commit 29acf54.
+
+Figures that explain the rows, extracted core, from the same run:
+
+| figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| 0.1 % settling in the clocked stage from the p2 edge, ns (`stage.t01_clocked_ns`) | 6.46 | 14.56 | 7.58 | 5.3 |
+| sample-to-sample memory after 250-period holds, % of 0.8 V (`stage.memory_pct`) | 0.0068 | 0.0346125 | 0.0173875 | 0.0056625 |
+| 0.1 % settling of the held step, both polarities, ns (`settle.t01_ns`) | 7.53519 | 7.48799 | 7.76 | 6.23082 |
+| 0.1 % settling of the rising step with the feedforward pair off, ns (`settle.t01_noff_ns`) | 14.1789 | 8.40066 | 16.8789 | 11.4435 |
+| 0.1 % settling with 8.4 mV forced at the feedforward pair, ns (`ffoffset.t01_ns`) | 7.6026 | 8.8696 | 8.34769 | 6.27676 |
+| feedforward pair's drains apart under that offset, mV (`ffoffset.ff_split_mv`) | 10.2017 | 11.9387 | 7.58745 | 11.0287 |
+| smallest source-drain voltage of the feedforward pair under that offset, mV (`ffoffset.ff_vsd_min_mv`) | 125.477 | 192.077 | 79.2943 | 173.071 |
+| step to 90 % of its size, ns (`settle.slew_ns`) | 3.4652 | 3.16998 | 4.44096 | 2.77903 |
+| 0.1 % settling with the feedforward pair off over on (`settle.ff_speedup`) | 1.88169 | 1.12188 | 2.17942 | 1.8366 |
+| largest fd excursion in the first 50 ns, mV (`settle.fd_exc_mv`) | 91.638 | 114.618 | 85.8101 | 93.6309 |
+| largest output CM excursion in the first 50 ns, mV (`settle.cm_exc_mv`) | 19.6377 | 26.8234 | 17.9039 | 20.8274 |
+| phase margin, deg (`loop.pm_deg`) | 70.3489 | 65.0403 | 73.3305 | 69.2324 |
+| crossover with the feedforward pair off, MHz (`loop.fc_noff_mhz`) | 81.9062 | 90.6854 | 65.9253 | 105.819 |
+| feedback factor in p2, measured (`loop.beta`) | 0.30961 | 0.323548 | 0.318262 | 0.292982 |
+| first-stage gain, dB (`dcgain.a1_db`) | 43.918 | 44.7759 | 41.9504 | 45.5167 |
+| output-stage gain, dB (`dcgain.a2_db`) | 26.7614 | 26.7868 | 25.3292 | 28.1035 |
+| least source-drain voltage of the feedforward tails, mV (`dcgain.vsd_fftail_mv`) | 489.67 | 286.746 | 352.16 | 628.124 |
+| noise of the main pair at 1 MHz, nV/rtHz (schematic only) (`noise.vn_main_nv`) | none | none | none | none |
+| noise of the feedforward path at 1 MHz, nV/rtHz (schematic only) (`noise.vn_ff_nv`) | none | none | none | none |
+| of which R2, nV/rtHz (schematic only) (`noise.vn_r2_nv`) | none | none | none | none |
+| noise of the folding sources at 1 MHz, nV/rtHz (schematic only) (`noise.vn_fold_nv`) | none | none | none | none |
+| noise of the PMOS loads at 1 MHz, nV/rtHz (schematic only) (`noise.vn_load_nv`) | none | none | none | none |
+| crossover of the gain-of-2 loop, MHz (`loop.fc_mhz`) | 128.099 | 151.226 | 93.8238 | 167.326 |
+| sign of the output CM response to a vocm step (+1 correct) (`cmloop.cm_step_sign`) | 1 | 1 | 1 | 1 |
+| output CM minus vocm after start-up, mV (`startup.cm_err_mv`) | -1.2987 | 7.0167 | 1.0723 | -1.6543 |
+| first correct sample after en rises, following 2 us of power-down, ns (`startup.t_en_ns`) | 629.5 | 629.5 | 629.5 | 629.5 |
+| ready after the first correct sample, the worse of ramp and en, ns (`startup.ready_margin_ns`) | 40.734 | 40.956 | 40.943 | 40.6097 |
+| supply current in power-down, clock running, uA (`startup.idd_pd_ua`) | 43.8908 | 39.7177 | 44.8315 | 44.3812 |
+| input-referred noise at 10 MHz, nV/rtHz (`noise.vn_10m_nv`) | 10.8733 | 9.15801 | 13.339 | 9.03556 |
 
 ## Curves
 
@@ -90,19 +162,19 @@ RESULTS
 *The rising 0.8 Vppd step of the `settle` bench at each corner, extracted core, with the
 feedforward pair on (solid) and off (dashed); below, the error against the final value
 read 10 us later, with the 0.8 mV band. Drawn by `tools/plots.py` (`make plots`) from the
-files that `settle` writes, RUN.*
+files that `settle` writes, clean-clone CI run of commit e06abaa.*
 
 ![Loop gain of the gain-of-2 stage](plot_loop.png)
 
 *Loop gain T of the gain-of-2 stage held in p2 (Tian's double injection, `loop` bench),
 extracted core, feedforward pair on (solid) and off (dashed). Drawn by `tools/plots.py`
-from the files that `loop` writes, RUN.*
+from the files that `loop` writes, clean-clone CI run of commit e06abaa.*
 
 ![Input-referred noise density](plot_noise.png)
 
 *Input-referred noise density of the amplifier held in p2 (`noise` bench, .noise),
 extracted core; the cross marks the specification's 15 nV/rtHz at 1 MHz. Drawn by
-`tools/plots.py` from the files that `noise` writes, RUN.*
+`tools/plots.py` from the files that `noise` writes, clean-clone CI run of commit e06abaa.*
 
 ![todra_core layout](todra_core_layout.png)
 
@@ -124,15 +196,19 @@ which leaves one pole. TODRA departs from that form in four ways.
   tau2 (1 + G) wp1 = 1. The lower pole tracks by construction.
 - The doublet drifts over the corners. wp1 is set by Rx, Cc and the output stage's gain,
   the upper corner by R2 and C2, and G by gm ratios, so the product tau2 (1 + G) wp1 reads
-  MODELTAU (model bench) and G reads MODELG, not 1 and 1 to 2. The zero then misses wp1,
-  which leaves a slow residue of a few tens of microvolts for our beta and A0, inside the
-  0.8 mV band.
-- Slewing comes first. The 0.8 Vppd step drives the fold nodes out of their linear range
-  for SLEW ns of the settling time at the slowest corner (`settle.slew_ns`); the
-  feedforward path's advantage applies to the linear part that follows.
+  0.75 to 0.97 over the corners and G 0.55 to 0.90 (model bench), not 1 and 1 to 2. The
+  zero then misses wp1, and the slow residue that it leaves is 0.01 to 0.10 mV of the step
+  (`residue_slow_mv`), inside the 0.8 mV band. The settling curves show it as the floor of
+  0.1 to 0.25 mV that the error keeps until the final value is read, 10 us later.
+- Slewing comes first. The 0.8 Vppd step reaches 90 % of its size only after 2.8 (ff_cold)
+  to 4.4 ns (ss_hot) (`settle.slew_ns`), about half of the settling time, with the fold
+  nodes out of their linear range. The feedforward path speeds only the linear part that
+  follows, and at ss_cold, where the main path alone settles in 8.4 ns, it gains little
+  (`ff_speedup` 1.12 there against 1.5, listed in `signoff/pending`).
 - The output pole remains. The amplifier has two stages with Miller compensation, and the
-  output pole near 2.5 times the crossover (with the Miller zero of Rz) sets the phase
-  margin of PMRANGE, not the paper's 90 deg.
+  output pole near 2.5 times the crossover (with the Miller zero of Rz) sets a phase
+  margin of 65 to 73 deg, not the paper's 90 deg, and bounds the crossover at 94 to
+  167 MHz, where the paper's compensated amplifier is a single pole.
 
 The model in `model/` carries all four: a two-stage main path with its output pole and
 Miller zero, the bandpass with wp1 as its lower pole, a tanh limit of the fold-node
@@ -140,4 +216,18 @@ drive, and fitted parameters at each corner.
 
 ## Open items
 
-MISSES
+These rows and budgets are not met. Each stands in `signoff/pending` with its figures,
+and the first three with three recorded attempts in `doc/failures.md`.
+
+- Input-referred noise at 1 MHz: 18.5 nV/rtHz at ss_hot and 15.6 at tt, against 15. The
+  noise is spread over the main pair, the feedforward path and the folding-cascode loads,
+  none above a fifth, so no single device change closes it.
+- `ff_speedup` at ss_cold: 1.12 against 1.5. The feedforward path still shortens settling
+  there, from 8.4 to 7.5 ns.
+- Model against transistors: 22 % at tt, 18 % at ss_hot, 20 % at ff_cold, against 15 %.
+  The model has no recovery of the fold node after slewing.
+- Stretch row `clock_gap`: 0.86 ns at ss_cold against 0.8 ns.
+- Beyond the locked corners (`doc/crossings.md`, run before the control logic was added),
+  the DC gain at ff, 1.08 V, 85 C reads 63.5 dB against 66.
+- The benches take three to ten times the CPU time that the plan budgets, since the
+  control logic's standard cells came in.
