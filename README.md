@@ -278,6 +278,9 @@ plus kT/C of Cs + Cf).
 | stage noise estimate, uV rms (`noise_stage_uv`) | 370 | 314.4 | 366.9 | 391.6 |
 | CPU of the bench, s (`cpu_s`) | 211.7 | 258.1 | 208.7 | 226.8 |
 
+The table is from the model bench in the clean-clone CI run of commit e06abaa, printed by
+`tools/results_table.py`.
+
 The model misses the specification's 15 % agreement at tt, ss_hot and ff_cold: it has no
 recovery of the fold node after slewing (`doc/failures.md`, "Model against transistors").
 With R2 at a tenth of its length (`tests/faults/r2_short.patch`, applied to a scratch copy

@@ -142,11 +142,6 @@ Figures that explain the rows, extracted core, from the same run:
 | first-stage gain, dB (`dcgain.a1_db`) | 43.918 | 44.7759 | 41.9504 | 45.5167 |
 | output-stage gain, dB (`dcgain.a2_db`) | 26.7614 | 26.7868 | 25.3292 | 28.1035 |
 | least source-drain voltage of the feedforward tails, mV (`dcgain.vsd_fftail_mv`) | 489.67 | 286.746 | 352.16 | 628.124 |
-| noise of the main pair at 1 MHz, nV/rtHz (schematic only) (`noise.vn_main_nv`) | none | none | none | none |
-| noise of the feedforward path at 1 MHz, nV/rtHz (schematic only) (`noise.vn_ff_nv`) | none | none | none | none |
-| of which R2, nV/rtHz (schematic only) (`noise.vn_r2_nv`) | none | none | none | none |
-| noise of the folding sources at 1 MHz, nV/rtHz (schematic only) (`noise.vn_fold_nv`) | none | none | none | none |
-| noise of the PMOS loads at 1 MHz, nV/rtHz (schematic only) (`noise.vn_load_nv`) | none | none | none | none |
 | crossover of the gain-of-2 loop, MHz (`loop.fc_mhz`) | 128.099 | 151.226 | 93.8238 | 167.326 |
 | sign of the output CM response to a vocm step (+1 correct) (`cmloop.cm_step_sign`) | 1 | 1 | 1 | 1 |
 | output CM minus vocm after start-up, mV (`startup.cm_err_mv`) | -1.2987 | 7.0167 | 1.0723 | -1.6543 |
@@ -219,9 +214,21 @@ drive, and fitted parameters at each corner.
 These rows and budgets are not met. Each stands in `signoff/pending` with its figures,
 and the first three with three recorded attempts in `doc/failures.md`.
 
-- Input-referred noise at 1 MHz: 18.5 nV/rtHz at ss_hot and 15.6 at tt, against 15. The
-  noise is spread over the main pair, the feedforward path and the folding-cascode loads,
-  none above a fifth, so no single device change closes it.
+- Input-referred noise at 1 MHz: 18.5 nV/rtHz at ss_hot and 15.6 at tt, against 15. On
+  the schematic the feedforward path (its pair, loads, R2 and injection pair together)
+  gives about half of the noise power, and the main pair, the folding sources and the PMOS
+  loads share the rest:
+
+  | contributor at 1 MHz, schematic, nV/rtHz | tt | ss_cold | ss_hot | ff_cold |
+  |---|---|---|---|---|
+  | total (`noise.vn_nv`) | 16.07 | 12.93 | 18.96 | 14.34 |
+  | feedforward path (`vn_ff_nv`) | 11.53 | 9.46 | 12.42 | 10.96 |
+  | of which R2 (`vn_r2_nv`) | 6.98 | 4.83 | 7.21 | 7.32 |
+  | main pair (`vn_main_nv`) | 6.26 | 4.64 | 7.88 | 5.34 |
+  | PMOS loads (`vn_load_nv`) | 7.51 | 5.56 | 9.71 | 6.05 |
+  | folding sources (`vn_fold_nv`) | 5.20 | 3.88 | 6.54 | 4.34 |
+
+  (`noise` bench, schematic, commit e06abaa.)
 - `ff_speedup` at ss_cold: 1.12 against 1.5. The feedforward path still shortens settling
   there, from 8.4 to 7.5 ns.
 - Model against transistors: 22 % at tt, 18 % at ss_hot, 20 % at ff_cold, against 15 %.
@@ -231,3 +238,4 @@ and the first three with three recorded attempts in `doc/failures.md`.
   the DC gain at ff, 1.08 V, 85 C reads 63.5 dB against 66.
 - The benches take three to ten times the CPU time that the plan budgets, since the
   control logic's standard cells came in.
+
