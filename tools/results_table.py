@@ -99,9 +99,9 @@ FURTHER = [
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 
 
-def figure(run_dir, bench, corner, name):
+def figure(run_dir, bench, corner, name, log="run.log"):
     try:
-        for line in open(f"{run_dir}/{bench}/{corner}/run.log"):
+        for line in open(f"{run_dir}/{bench}/{corner}/{log}"):
             if line.startswith(name + " = "):
                 return line.split("=", 1)[1].strip()
     except OSError:
@@ -204,16 +204,8 @@ def model(run_dir):
     print("| figure (model bench, extracted core) | " + " | ".join(CORNERS) + " |")
     print("|---|" + "---|" * len(CORNERS))
     for name, about in MODEL:
-        values = []
-        for corner in CORNERS:
-            value = "not run"
-            try:
-                for line in open(f"{run_dir}/model/{corner}/command.log"):
-                    if line.startswith(name + " = "):
-                        value = f"{float(line.split('=', 1)[1]):.4g}"
-            except OSError:
-                pass
-            values.append(value)
+        values = [figure(run_dir, "model", corner, name, "command.log") for corner in CORNERS]
+        values = [value if value in ("none", "not run") else f"{float(value):.4g}" for value in values]
         print(f"| {about} (`{name}`) | " + " | ".join(values) + " |")
 
 
