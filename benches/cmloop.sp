@@ -23,34 +23,24 @@ TODRA common-mode loop, loop gain in the amplification phase and the sign of its
 .include cells/todra_cmfb.spice
 .include cells/todra_sc.spice
 .include cells/todra_clkgen.spice
-.include build/ctrl/todra_ctrl.spice
 .include cells/todra_ota.spice
-.include cells/todra_stage.spice
 
 * INPUT
 * differential zero
 Vid vid 0 0
 
 * STAGE
-* todra_stage's and todra_ota's instances written out, vpl split between the CMFB's mirror
+* todra_analog's and todra_ota's instances written out, vpl split between the CMFB's mirror
 * (vplc) and the gates of the fc loads (vplf) for the loop probe. vctl, the node the loop is
 * closed on, lies inside todra_cmfb and has no series point; vpl is the CMFB's only output, and
 * the double injection gives the same loop gain at any point of a single loop.
-Xctrl ck1 en rst_n pd hold ready vdd 0 todra_ctrl
 Xclk clk hold p1 p1b p1e p1eb p2 p2b p1c p1cb p2c p2cb ck1 vdd 0 todra_clkgen
 Xsc vinp vinn vrefp vrefn voutp voutn sump sumn xp xn vicm p1 p1b p1e p1eb p2 p2b vdd 0 todra_sc
 Xbias ibias vbp vbnc vbpc vbp3 vbi vcmref pd vdd 0 todra_bias
 Xcore sump sumn xp xn voutp voutn vbp ibias vbnc vbpc vplf vbp3 vbi p1 hold vdd 0 todra_core
 Xcmfb voutp voutn vocm vcmref vbnc vplc p1c p1cb p2c p2cb hold vdd 0 todra_cmfb
 
-* LOGIC IN THE HELD ANALYSES
-* The operating point of the .ac runs is free to find the flip-flops in power-down (cmloop's
-* did, and measured a dead amplifier), so pd and hold are fed low: through 1e15 ohm in the
-* transient, through 1 ohm after it, against the logic's output inverters.
-Vpdh pdh 0 dc 0
-Rpdh pdh pd 1e15
-Vhdh hdh 0 dc 0
-Rhdh hdh hold 1e15
+.include benches/logic_held.inc
 
 * LOOP PROBE
 * Tian's double injection: Vpc in series from the mirror to the gates (voltage run), Ipc into
@@ -147,8 +137,6 @@ else
   set dqs = "$&dqv"
   alter Vscm dc = $scms
   alter Vdq dc = $dqs
-  alter Rpdh = 1
-  alter Rhdh = 1
   alter Rsp = 1e-3
   alter Rsn = 1e-3
   alter Rct = 1e-3

@@ -17,24 +17,16 @@ TODRA amplifier, open-loop DC gain in the amplification phase
 .include cells/todra_cmfb.spice
 .include cells/todra_sc.spice
 .include cells/todra_clkgen.spice
-.include build/ctrl/todra_ctrl.spice
 .include cells/todra_ota.spice
-.include cells/todra_stage.spice
+.include cells/todra_analog.spice
 
 * INPUT
 * differential zero
 Vid vid 0 0
 
-Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk en rst_n ready vdd 0 todra_stage
+Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk pd hold ck1 vdd 0 todra_analog
 
-* LOGIC IN THE HELD ANALYSES
-* The operating point of the .dc runs is free to find the flip-flops in power-down (cmloop's
-* did, and measured a dead amplifier), so pd and hold are fed low: through 1e15 ohm in the
-* transient, through 1 ohm after it, against the logic's output inverters.
-Vpdh pdh 0 dc 0
-Rpdh pdh xdut.pd 1e15
-Vhdh hdh 0 dc 0
-Rhdh hdh xdut.hold 1e15
+.include benches/logic_held.inc
 
 * INNER NETS
 * The core's inner nets are named xcore.xfc.tail in its schematic and xcore.xfc_tail in its
@@ -72,9 +64,10 @@ Rct fct lct 1e15
 Lct lct xdut.xota.xcmfb.vctl 1p
 
 * rshunt: 1e11 ohm from every node to ground, so the operating points with the 1e16 H feeds
-* converge on the extracted core with the logic's latches in. At 1e12 ohm the tf runs at
-* ff_cold lost their operating point, at 1e9 and 1e10 ohm the transient stopped at an early
-* clock edge at tt or ss_cold (doc/failures.md); 1e11 moves the gain by under 0.001 dB.
+* converge on the extracted core. It was chosen while the logic's cells were in this deck: at
+* 1e12 ohm the tf runs at ff_cold lost their operating point, at 1e9 and 1e10 ohm the
+* transient stopped at an early clock edge at tt or ss_cold (doc/failures.md); 1e11 moves the
+* gain by under 0.001 dB.
 .options method=gear reltol=1e-3 rshunt=1e11
 .save v(voutp) v(voutn) v(vocm) v(xdut.sump) v(xdut.sumn) v(xdut.xota.xcmfb.vctl) v(xdut.xota.vcmref)
 
@@ -125,8 +118,6 @@ else
   set dqs = "$&dqv"
   alter Vscm dc = $scms
   alter Vdq dc = $dqs
-  alter Rpdh = 1
-  alter Rhdh = 1
   alter Rsp = 1e-3
   alter Rsn = 1e-3
   alter Rct = 1e-3

@@ -29,33 +29,15 @@ TODRA stage, 0.1% settling of a 0.8 Vppd step with an offset forced at the feedf
 .include cells/todra_cmfb.spice
 .include cells/todra_sc.spice
 .include cells/todra_clkgen.spice
-.include build/ctrl/todra_ctrl.spice
 .include cells/todra_ota.spice
-.include cells/todra_stage.spice
+.include cells/todra_analog.spice
 
 * INPUT
 * differential zero
 Vid vid 0 0
 
-Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk en rst_n ready vdd 0 todra_stage
-
-* LOGIC STATE
-* The flip-flops have two states at DC: the held DC state starts the logic running, with both
-* synchronisers released, the counter at its end, pd and hold low and ready high. Each
-* register is held at its output and at its slave latch (net5 in the kit's sg13g2_dfrbpq_1)
-* for the operating point and released at the start of the transient (.ic without uic); a
-* .nodeset was lost in the operating point's gmin stepping.
-.ic v(xdut.xctrl.rst_meta)=1 v(xdut.xctrl.xrst_meta.net5)=1
-.ic v(xdut.xctrl.rst_sync_n)=1 v(xdut.xctrl.xrst_sync_n.net5)=1
-.ic v(xdut.xctrl.en_meta)=1 v(xdut.xctrl.xen_meta.net5)=1
-.ic v(xdut.xctrl.en_sync)=1 v(xdut.xctrl.xen_sync.net5)=1
-.ic v(xdut.xctrl.powered)=1 v(xdut.xctrl.xpowered.net5)=1
-.ic v(xdut.xctrl.released)=1 v(xdut.xctrl.xreleased.net5)=1
-.ic v(ready)=1 v(xdut.xctrl.xready.net5)=1
-.ic v(xdut.xctrl.count_0)=0 v(xdut.xctrl.xcount_0.net5)=0
-.ic v(xdut.xctrl.count_1)=1 v(xdut.xctrl.xcount_1.net5)=1
-.ic v(xdut.xctrl.count_2)=1 v(xdut.xctrl.xcount_2.net5)=1
-.ic v(xdut.xctrl.count_3)=1 v(xdut.xctrl.xcount_3.net5)=1
+Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk pd hold ck1 vdd 0 todra_analog
+.include benches/logic_held.inc
 
 * HELD DC STATE
 * as the settle bench: for the operating point the sum nodes and vctl are fed from their DC

@@ -17,30 +17,20 @@ TODRA gain-of-2 loop, differential loop gain in the amplification phase
 .include cells/todra_cmfb.spice
 .include cells/todra_sc.spice
 .include cells/todra_clkgen.spice
-.include build/ctrl/todra_ctrl.spice
 .include cells/todra_ota.spice
-.include cells/todra_stage.spice
 
 * INPUT
 * differential zero
 Vid vid 0 0
 
 * STAGE
-* todra_stage's four instances written out, the sum nodes split between the network (sump,
+* todra_analog's three instances written out, the sum nodes split between the network (sump,
 * sumn) and the amplifier's gates (gap, gan) for the loop probe
-Xctrl ck1 en rst_n pd hold ready vdd 0 todra_ctrl
 Xclk clk hold p1 p1b p1e p1eb p2 p2b p1c p1cb p2c p2cb ck1 vdd 0 todra_clkgen
 Xsc vinp vinn vrefp vrefn voutp voutn sump sumn xp xn vicm p1 p1b p1e p1eb p2 p2b vdd 0 todra_sc
 Xota gap gan voutp voutn xp xn vocm ibias p1 p1c p1cb p2c p2cb hold pd vdd 0 todra_ota
 
-* LOGIC IN THE HELD ANALYSES
-* The operating point of the .ac runs is free to find the flip-flops in power-down (cmloop's
-* did, and measured a dead amplifier), so pd and hold are fed low: through 1e15 ohm in the
-* transient, through 1 ohm after it, against the logic's output inverters.
-Vpdh pdh 0 dc 0
-Rpdh pdh pd 1e15
-Vhdh hdh 0 dc 0
-Rhdh hdh hold 1e15
+.include benches/logic_held.inc
 
 * FEEDFORWARD OFF
 * open here; .control sets 1 ohm for the second pair of .ac runs: both sources of the FF pair
@@ -126,8 +116,6 @@ else
   set dqs = "$&dqv"
   alter Vscm dc = $scms
   alter Vdq dc = $dqs
-  alter Rpdh = 1
-  alter Rhdh = 1
   alter Rsp = 1e-3
   alter Rsn = 1e-3
   alter Rct = 1e-3

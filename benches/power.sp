@@ -23,6 +23,7 @@ TODRA gain-of-2 stage, supply power while clocked
 .include cells/todra_clkgen.spice
 .include build/ctrl/todra_ctrl.spice
 .include cells/todra_ota.spice
+.include cells/todra_analog.spice
 .include cells/todra_stage.spice
 
 * INPUT
@@ -53,17 +54,17 @@ Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk en rst_n ready vdd 0 
 * The injection gates are xcore.xff.gfp in the core's schematic and xcore.xff_gfp in its
 * extracted netlist; each name is tied to ground through 1e12 ohm (the absent one is then a
 * node of its own at 0 V), and the probe adds the two.
-Rt1 xdut.xota.xcore.xff.gfp 0 1e12
-Rt2 xdut.xota.xcore.xff_gfp 0 1e12
-Rt3 xdut.xota.xcore.xff.gfn 0 1e12
-Rt4 xdut.xota.xcore.xff_gfn 0 1e12
-Bgi gi 0 v = 0.5*(v(xdut.xota.xcore.xff.gfp) + v(xdut.xota.xcore.xff_gfp) + v(xdut.xota.xcore.xff.gfn)
-+ + v(xdut.xota.xcore.xff_gfn))
+Rt1 xdut.xana.xota.xcore.xff.gfp 0 1e12
+Rt2 xdut.xana.xota.xcore.xff_gfp 0 1e12
+Rt3 xdut.xana.xota.xcore.xff.gfn 0 1e12
+Rt4 xdut.xana.xota.xcore.xff_gfn 0 1e12
+Bgi gi 0 v = 0.5*(v(xdut.xana.xota.xcore.xff.gfp) + v(xdut.xana.xota.xcore.xff_gfp) + v(xdut.xana.xota.xcore.xff.gfn)
++ + v(xdut.xana.xota.xcore.xff_gfn))
 
 * rshunt: a DC path from every node, since the first operating point of ffoffset failed
 * at tt and ss_cold without it (doc/failures.md)
 .options method=gear reltol=1e-3 rshunt=1e12
-.save v(vdd) i(Vdd) v(xdut.xota.vbi) v(gi)
+.save v(vdd) i(Vdd) v(xdut.xana.xota.vbi) v(gi)
 
 .control
 set num_threads=1
@@ -72,7 +73,7 @@ let tstop = tend + 10e-9
 tran 20p $&tstop 0 2n
 let pdd = -v(vdd)*i(Vdd)
 let idd = -i(Vdd)
-let gof = v(gi) - v(xdut.xota.vbi)
+let gof = v(gi) - v(xdut.xana.xota.vbi)
 let pav = -1
 let iav = -1
 let gav = 99

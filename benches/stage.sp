@@ -28,6 +28,7 @@ TODRA gain-of-2 stage, clocked at 25 MHz
 .include cells/todra_clkgen.spice
 .include build/ctrl/todra_ctrl.spice
 .include cells/todra_ota.spice
+.include cells/todra_analog.spice
 .include cells/todra_stage.spice
 
 * INPUT
@@ -47,7 +48,7 @@ Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk en rst_n ready vdd 0 
 * rshunt: a DC path from every node, since the first operating point of ffoffset failed
 * at tt and ss_cold without it (doc/failures.md)
 .options method=gear reltol=1e-3 rshunt=1e12
-.save v(voutp) v(voutn) v(vid) v(xdut.p2) v(vdd)
+.save v(voutp) v(voutn) v(vid) v(xdut.xana.p2) v(vdd)
 
 .control
 set num_threads=1
@@ -97,7 +98,7 @@ while k < 16
   let tp2 = -1
   meas tran y find vod at=ta
   meas tran x find v(vid) at=tb
-  meas tran tp2 when v(xdut.p2)=vh rise=1 from=tb to=ta
+  meas tran tp2 when v(xdut.xana.p2)=vh rise=1 from=tb to=ta
   if (y = 99) | (x = 99) | (tp2 < 0)
     let nbad = nbad + 1
   else

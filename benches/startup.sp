@@ -23,6 +23,7 @@ TODRA stage start-up from the supply ramp, then from a long power-down
 .include cells/todra_clkgen.spice
 .include build/ctrl/todra_ctrl.spice
 .include cells/todra_ota.spice
+.include cells/todra_analog.spice
 .include cells/todra_stage.spice
 
 * INPUT

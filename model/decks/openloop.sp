@@ -19,21 +19,13 @@ TODRA model bench, loop gain with the feedforward pair on and off, output stage 
 Vid vid 0 0
 
 * STAGE
-* todra_stage's instances written out, the sum nodes split between the network (sump, sumn)
+* todra_analog's instances written out, the sum nodes split between the network (sump, sumn)
 * and the amplifier's gates (gap, gan)
-Xctrl ck1 en rst_n pd hold ready vdd 0 todra_ctrl
 Xclk clk hold p1 p1b p1e p1eb p2 p2b p1c p1cb p2c p2cb ck1 vdd 0 todra_clkgen
 Xsc vinp vinn vrefp vrefn voutp voutn sump sumn xp xn vicm p1 p1b p1e p1eb p2 p2b vdd 0 todra_sc
 Xota gap gan voutp voutn xp xn vocm ibias p1 p1c p1cb p2c p2cb hold pd vdd 0 todra_ota
 
-* LOGIC IN THE HELD ANALYSES
-* The operating point of the .ac runs is free to find the flip-flops in power-down (cmloop's
-* did, and measured a dead amplifier), so pd and hold are fed low: through 1e15 ohm in the
-* transient, through 1 ohm after it, against the logic's output inverters.
-Vpdh pdh 0 dc 0
-Rpdh pdh pd 1e15
-Vhdh hdh 0 dc 0
-Rhdh hdh hold 1e15
+.include $ROOT/benches/logic_held.inc
 
 * FEEDFORWARD OFF
 * both names of each source net of the FF pair: 1e12 ohm here, 1 ohm for the FF-off runs
@@ -100,8 +92,6 @@ else
   set dqs = "$&dqv"
   alter Vscm dc = $scms
   alter Vdq dc = $dqs
-  alter Rpdh = 1
-  alter Rhdh = 1
   alter Rsp = 1e-3
   alter Rsn = 1e-3
   alter Rct = 1e-3

@@ -42,7 +42,8 @@ One half shown; the circuit is fully differential.
 | `todra_clkgen` | non-overlapping clock generator from the kit's standard cells, with rppd-cmim gap delays; signal phases held in p1 by hold, CMFB phases free |
 | `todra_ctrl` | control logic (`rtl/todra_ctrl.sv`), synthesised onto the kit's standard cells (`doc/todra_ctrl.md`) |
 | `todra_ota` | bias, core, cmfb (instances only) |
-| `todra_stage` | ctrl, clkgen, sc, ota (instances only) |
+| `todra_analog` | clkgen, sc, ota (instances only): the stage's analog blocks |
+| `todra_stage` | ctrl, analog (instances only) |
 
 The p1 switches across fd and across the injection gates are a departure from the plan: the
 kick at the sum nodes at each p2 start leaves an average on fd that follows the input, and
@@ -321,10 +322,13 @@ stage's 0.5 pF per side) is included by every deck that needs it. The core's inn
 probed under both of their names (`xcore.xff.fdn` in the schematic, `xcore.xff_fdn` in the
 extracted netlist). Every bench runs at the four corners; `settle` also runs 10 fixed-seed
 mismatch samples and `offset` 30, at tt. The harness releases rst_n 20 ns after the supply
-ramp and drives en, which `startup` takes low for 2 us. The benches that start from the
-operating point hold the logic's flip-flops in the running state by `.ic`, and the .ac,
-.noise and .dc runs that follow a transient feed pd and hold low through 1 ohm, since their
-operating point may find the latches in any state (`doc/failures.md`).
+ramp and drives en, which `startup` takes low for 2 us. The logic acts in `stage`,
+`startup` and `power`, which simulate `todra_stage`. The held benches (`settle`, `ffoffset`,
+`offset`, `dcgain`, `loop`, `cmloop`, `noise` and the model's decks) simulate `todra_analog`
+with the logic's running state from `benches/logic_held.inc`: pd and hold low through 2 kohm,
+and ck1 loaded by the flip-flops' 31 fF of clock pins. With the logic's cells in these decks
+each took about three times the CPU, and their operating points could find the latches in
+power-down (`doc/failures.md`).
 
 | bench | what it runs | figures |
 |---|---|---|

@@ -648,10 +648,22 @@ corner. At ss_cold the main path alone is already fast (crossover 88 MHz, phase 
   flip-flops) to the stage's 300, and its clock switches the flip-flops' clock buffers in
   every period, so each time step costs about twice as much and each clock edge takes
   more steps.
-- Fix: none to the circuit. The three longest benches get `minutes` in
+- First fix: none to the circuit. The three longest benches get `minutes` in
   `signoff/todra.toml` (stage 90, startup and ffoffset 60), and `cpu_budget` in
-  `signoff/pending` keeps the figures. The held benches keep the logic's cells, since the
-  stage's ports and blocks are simulated as they are built.
+  `signoff/pending` keeps the figures. The held benches kept the logic's cells, since the
+  stage's ports and blocks were simulated as they are built; the clean-clone CI run of
+  commit 2d44570 then took 63 min.
+- Second fix: `todra_stage` is now `todra_ctrl` beside `todra_analog` (clkgen, sc, ota).
+  The benches that hold the stage in its running state (settle, ffoffset, offset, dcgain,
+  loop, cmloop, noise, the model's two decks) simulate `todra_analog`, with pd and hold low
+  through 2 kohm and ck1 loaded by 31 fF (`benches/logic_held.inc`); stage, startup and power
+  keep the logic. `signoff sim` of the seven held benches at the four corners (extracted core,
+  --samples 0, working tree after commit b178c0c, seven runs at a time) read every row
+  within 0.05 deg, 0.01 dB and 0.02 nV/rtHz of the CI run of 2d44570, and the settling
+  times within 1 ps, except `ff_offset_settling` at ss_cold (7.50 against 8.87 ns, the last
+  exit from the band of a response that touches it). CPU at tt: settle 65 s (283), ffoffset
+  83 s (332), cmloop 57 s (179), dcgain 41 s (113), loop 33 s (97), noise 33 s (99), model
+  63 s (212 to 258).
 
 ## Operating points lost with the logic's latches in the stage
 - Seen: `make test` at commit 09d58c2: `ffoffset` at tt and ss_cold stopped in the
