@@ -51,14 +51,20 @@ test: model-test extract ctrl-netlist
 
 # CONTROL LOGIC
 # Gate-level netlist of todra_ctrl on the kit's cells, as a SPICE subcircuit for the transistor runs
+# and as XSPICE digital primitives for the stage bench
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-ctrl-netlist: build/ctrl/todra_ctrl.spice
+ctrl-netlist: build/ctrl/todra_ctrl.spice build/ctrl/todra_ctrl_xspice.spice
 
-build/ctrl/todra_ctrl.spice: rtl/todra_ctrl.sv flow/ctrl_synth.tcl tools/netlist_to_spice.py
+build/ctrl/todra_ctrl.json: rtl/todra_ctrl.sv flow/ctrl_synth.tcl
 	mkdir -p build/ctrl
 	CTRL_OUT=build/ctrl TMPDIR=/tmp yosys -q -l build/ctrl/yosys.log -c flow/ctrl_synth.tcl
+
+build/ctrl/todra_ctrl.spice: build/ctrl/todra_ctrl.json tools/netlist_to_spice.py
 	python3 tools/netlist_to_spice.py build/ctrl/todra_ctrl.json $(STDCELL_SPICE) $@
+
+build/ctrl/todra_ctrl_xspice.spice: build/ctrl/todra_ctrl.json tools/netlist_to_xspice.py tools/netlist_to_spice.py
+	python3 tools/netlist_to_xspice.py build/ctrl/todra_ctrl.json $(STDCELL_SPICE) $@
 
 # Testbench and reset test, RTL and gate level
 logic:

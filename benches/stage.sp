@@ -26,10 +26,9 @@ TODRA gain-of-2 stage, clocked at 25 MHz
 .include cells/todra_cmfb.spice
 .include cells/todra_sc.spice
 .include cells/todra_clkgen.spice
-.include build/ctrl/todra_ctrl.spice
+.include build/ctrl/todra_ctrl_xspice.spice
 .include cells/todra_ota.spice
 .include cells/todra_analog.spice
-.include cells/todra_stage.spice
 
 * INPUT
 * vid(k) as listed above
@@ -42,13 +41,22 @@ Vid vid 0 pwl(0 0.2 {t1-10n} 0.2 {t1-10n+tr} -0.2 {t2-10n} -0.2 {t2-10n+tr} 0.2
 + {t3+350n} {v8} {t3+350n+tr} {v9} {t3+390n} {v9} {t3+390n+tr} {v10} {t3+430n} {v10} {t3+430n+tr} {v11}
 + {t3+470n} {v11} {t3+470n+tr} {v12} {t3+510n} {v12} {t3+510n+tr} {v13} {t3+550n} {v13} {t3+550n+tr} {v14}
 + {t3+590n} {v14} {t3+590n+tr} {v15})
-Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk en rst_n ready vdd 0 todra_stage
+
+* STAGE
+* todra_stage's two instances written out, the logic as XSPICE digital primitives of its
+* synthesised netlist (tools/netlist_to_xspice.py) with the kit's inverters driving pd and
+* hold. As transistors its flip-flops took about two thirds of this run's CPU time
+* (doc/failures.md); startup and power run the logic as transistors. Cck1 stands for the
+* flip-flops' clock pins, which the adc_bridge does not load.
+Xctrl ck1 en rst_n pd hold ready vdd 0 todra_ctrl_xspice
+Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk pd hold ck1 vdd 0 todra_analog
+Cck1 ck1 0 31f
 
 * reltol 1e-3 moved err_pct by 0.008 % against 1e-4 at tt and halves the CPU time
 * rshunt: a DC path from every node, since the first operating point of ffoffset failed
 * at tt and ss_cold without it (doc/failures.md)
 .options method=gear reltol=1e-3 rshunt=1e12
-.save v(voutp) v(voutn) v(vid) v(xdut.xana.p2) v(vdd)
+.save v(voutp) v(voutn) v(vid) v(xdut.p2) v(vdd)
 
 .control
 set num_threads=1
@@ -98,7 +106,7 @@ while k < 16
   let tp2 = -1
   meas tran y find vod at=ta
   meas tran x find v(vid) at=tb
-  meas tran tp2 when v(xdut.xana.p2)=vh rise=1 from=tb to=ta
+  meas tran tp2 when v(xdut.p2)=vh rise=1 from=tb to=ta
   if (y = 99) | (x = 99) | (tp2 < 0)
     let nbad = nbad + 1
   else

@@ -43,8 +43,8 @@ module todra_ctrl #(
   // SEQUENCE
   // pd is registered once more after en_sync so that, on a disable, it turns over on the
   // same edge as hold and ready: ready never stays high with the analog blocks powered down.
-  // pd and hold are stored inverted, since the kit's flip-flops reset to 0 only; the held
-  // benches of the stage name these registers to start in the running state.
+  // pd and hold are stored inverted, since the kit's flip-flops reset to 0 only; the power
+  // bench names these registers to start in the running state.
   logic [WIDTH-1:0] count;
   logic powered;   // pd inverted
   logic released;  // hold inverted

@@ -526,6 +526,18 @@ corner. At ss_cold the main path alone is already fast (crossover 88 MHz, phase 
 - A 0.4 Vppd step at ss_cold overshot by 16 mV with the pair off as well, for about 10 ns:
   the overshoot after slewing is the main path's (its class-A output and the fold node
   recovering), not the feedforward path's. Listed in `signoff/pending` with its figure.
+- Analysis of the bound (figures of the clean-clone CI run of commit 2d44570, extracted
+  core, ss_cold): the pair-off step settles in 8.40 ns, so a ratio of 1.5 needs the pair-on
+  step within 5.60 ns. Slewing to 90 % of the step takes 3.17 ns, which leaves 2.43 ns for
+  the error to fall from 10 % to 0.1 % of the step, ln 100 = 4.6 time constants: a
+  closed-loop time constant of 0.53 ns, a loop crossover near 300 MHz. The loop crosses at
+  151 MHz with the pair on (65 deg), and the output pole is sized for 300 MHz at ss_hot, so a
+  300 MHz crossover would leave almost no phase margin. The row is out of reach at ss_cold
+  unless the slewing time falls by about half as well, which takes the load branch's
+  current (see `slew_budget`) against the DC gain at ss_hot (67.3 dB against 66). The ratio
+  is low at ss_cold because the main path alone is fast there (crossover 90.7 MHz with the
+  pair off, against 81.9 MHz at tt, where it settles in 14.2 ns), not because the pair-on
+  step is slow: it settles in 7.49 ns at ss_cold and 7.54 ns at tt.
 
 ## Crossover ratio under the plan's 1 + G
 - Seen: `loop` with the pair on and off, schematic: 1.60 (tt), 1.73 (ss_cold), 1.44 (ss_hot),
@@ -683,3 +695,24 @@ corner. At ss_cold the main path alone is already fast (crossover 88 MHz, phase 
   1e11 ohm ran at all four without an error (a0_db 70.68, 71.56, 67.28, 73.62 at tt,
   ss_cold, ss_hot, ff_cold), and dcgain now takes 1e11 ohm. Which value converges moves
   from corner to corner, so the deck stays near the edge (`transient_convergence`).
+
+## DC gain 62.8 dB at ff, 1.08 V, 85 C (crossing)
+- Seen: `make crossings` at commit 3cefbc0 (extracted core): `dcgain` at ff_hot_lowv read
+  a0_db 62.75 against 66 and a1v_db 58.42 against 60 (63.5 and 59.2 at commit 5c9123c);
+  a1_db 37.3 against 43.9 at tt, a2_db 25.5 against 26.8. Every other bench ran at the six
+  crossings and met its rows.
+- Cause: X sits at M2's gate-source voltage, 0.434 V there (0.490 V at tt), while the fold
+  node sits at vbnc less M5's gate-source voltage, 0.291 V (0.255 V at tt), since vbnc comes
+  from its own narrow diode (XMB7), whose high overdrive falls less with temperature. M5
+  keeps 0.143 V from drain to source (0.235 V at tt, 0.237 V at ss_hot) and the fold node's
+  output resistance falls (operating points read from scratch copies of the dcgain runs).
+- Tried: the XMB7 diode at W = 0.8, 1.5, 2 and 3 um (L = 1.2 um) and at L = 1.5 um
+  (W = 1 um), `signoff sim dcgain` in scratch copies of commit 3cefbc0, extracted core.
+  a0_db at ss_hot: 66.28, 66.32, 61.44, 54.60, 66.58 against 67.28 now; at ff_hot_lowv:
+  56.51, 65.91, 62.29, 55.45, 57.26 against 62.75. The present diode is the best for the
+  locked corners, and W = 1.5 um, the best at this crossing, still misses there and leaves
+  ss_hot 0.32 dB above its limit. Not kept.
+- Now: listed under `crossings` in `signoff/pending`. A fold-node bias that follows M2's
+  gate-source voltage instead of its own diode would split the 0.43 V between M4 and M5 at
+  every corner. It needs a new branch in the bias generator and a run of every bench at
+  every corner, and is not done.

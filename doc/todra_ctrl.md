@@ -58,9 +58,12 @@ cannot glitch.
   capacitor, so the injection gates start at vbi and the output common mode recovers from
   a power-down within the hold. pd takes the bias generator's input current and cascode
   bias to ground.
-- The held benches of the stage start the logic in its running state: `.ic` on each
-  flip-flop's output and its slave latch for the transient, and pd and hold fed low
-  through 1 ohm for the .ac, .noise and .dc runs that follow.
+- `startup` and `power` simulate the logic as the kit's transistor cells. `power` starts
+  it in its running state by `.ic` on each flip-flop's output and its slave latch.
+- `stage` runs the same synthesised netlist as XSPICE digital primitives
+  (`build/ctrl/todra_ctrl_xspice.spice`, written by `tools/netlist_to_xspice.py`), with the
+  kit's inverters on pd and hold as transistors. The held benches leave the logic out and
+  feed its running state (pd and hold low through 2 kohm) from `benches/logic_held.inc`.
 - `startup` cycles en after 2 us of power-down and checks, through the row `ready_order`,
   that ready rises after the first correct sample, both from the supply ramp and after the
   power-down.
