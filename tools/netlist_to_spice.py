@@ -47,19 +47,28 @@ def net_names(module):
     return names
 
 
-def convert(netlist_path, spice_path, out_path, top):
+def load_module(netlist_path, top):
     design = json.loads(Path(netlist_path).read_text())
     if top not in design["modules"]:
         raise SystemExit(f"{netlist_path}: no module {top}")
-    module = design["modules"][top]
-    pins = cell_pins(spice_path)
-    names = net_names(module)
+    return design["modules"][top]
 
+
+def single_bit_ports(module):
+    """(name, direction, bit) of each port, in order."""
     ports = []
     for name, port in module["ports"].items():
         if len(port["bits"]) != 1:
             raise SystemExit(f"port {name} is a bus; only single-bit ports are written")
-        ports.append(spice_name(name))
+        ports.append((spice_name(name), port["direction"], port["bits"][0]))
+    return ports
+
+
+def convert(netlist_path, spice_path, out_path, top):
+    module = load_module(netlist_path, top)
+    pins = cell_pins(spice_path)
+    names = net_names(module)
+    ports = [name for name, _, _ in single_bit_ports(module)]
 
     drivers = {bit: 1 for name, port in module["ports"].items()
                if port["direction"] == "input" for bit in port["bits"]}

@@ -322,8 +322,11 @@ stage's 0.5 pF per side) is included by every deck that needs it. The core's inn
 probed under both of their names (`xcore.xff.fdn` in the schematic, `xcore.xff_fdn` in the
 extracted netlist). Every bench runs at the four corners; `settle` also runs 10 fixed-seed
 mismatch samples and `offset` 30, at tt. The harness releases rst_n 20 ns after the supply
-ramp and drives en, which `startup` takes low for 2 us. The logic acts in `stage`,
-`startup` and `power`, which simulate `todra_stage`. The held benches (`settle`, `ffoffset`,
+ramp and drives en, which `startup` takes low for 2 us. `startup` and `power` simulate
+`todra_stage` with the logic as the kit's transistor cells. `stage` writes out its two
+instances with the logic as XSPICE digital primitives of the same synthesised netlist
+(`tools/netlist_to_xspice.py`), the kit's inverters driving pd and hold, which took 1129 s
+of CPU at tt against 1941 s with the logic as transistors (`doc/failures.md`). The held benches (`settle`, `ffoffset`,
 `offset`, `dcgain`, `loop`, `cmloop`, `noise` and the model's decks) simulate `todra_analog`
 with the logic's running state from `benches/logic_held.inc`: pd and hold low through 2 kohm,
 and ck1 loaded by the flip-flops' 31 fF of clock pins. With the logic's cells in these decks
@@ -332,7 +335,7 @@ power-down (`doc/failures.md`).
 
 | bench | what it runs | figures |
 |---|---|---|
-| `stage` | the clocked stage: +0.2 V held 250 periods (10 us), -0.2 V 250 periods, +0.2 V, then 16 levels over +-0.2 V | `err_pct`, `memory_pct`, `t01_clocked_ns` |
+| `stage` | the clocked stage from the supply ramp, the logic as XSPICE primitives: +0.2 V held 250 periods (10 us), -0.2 V 250 periods, +0.2 V, then 16 levels over +-0.2 V | `err_pct`, `memory_pct`, `t01_clocked_ns` |
 | `settle` | held in p2 from the held DC state, a 0.8 Vppd reference step each way with the final value 10 us on (at least 5/wp1 at every corner); the rising step again with the feedforward pair off | `t01_ns`, `t01_noff_ns`, `ff_speedup`, `slew_ns`, `slew_p_ns`, `slew_n_ns`, `fd_exc_mv`, `cm_exc_mv` |
 | `ffoffset` | as `settle`, with 8.4 mV forced at one feedforward device (its threshold), each sign | `t01_ns`, `ff_split_mv`, `ff_vsd_min_mv` |
 | `dcgain` | held in p2, the sum nodes servoed through 1e16 H so the amplifier runs open at DC; vod at 0 and +-0.5 V | `a0_db`, `a1v_db`, `a1_db`, `a2_db`, `vsd_tail_mv`, `vsd_fftail_mv`, `vsd_itail_mv` |

@@ -676,6 +676,15 @@ corner. At ss_cold the main path alone is already fast (crossover 88 MHz, phase 
   exit from the band of a response that touches it). CPU at tt: settle 65 s (283), ffoffset
   83 s (332), cmloop 57 s (179), dcgain 41 s (113), loop 33 s (97), noise 33 s (99), model
   63 s (212 to 258).
+- Third fix: `stage` runs the synthesised netlist as XSPICE digital primitives
+  (`tools/netlist_to_xspice.py`), with the kit's sg13g2_inv_1 on pd and hold as
+  transistors. At tt (scratch copies of the signoff run of commit 3cefbc0, one run at a
+  time) it took 1129 s, against 1941 s with the logic as transistors and 680 s with the
+  logic left out; it read err_pct 0.1311 against 0.1315 %, memory_pct 0.0060 against
+  0.0068 % and t01_clocked_ns 6.47 against 6.46. A 20-period version of both runs saw pd fall
+  at 281.4 against 280.5 ns, hold at 761.5 against 760.6 ns and ready rise at 841.4
+  against 840.4 ns, the same clock edges. `startup` and `power` keep the logic as
+  transistors, since they judge its sequence and its power.
 
 ## Operating points lost with the logic's latches in the stage
 - Seen: `make test` at commit 09d58c2: `ffoffset` at tt and ss_cold stopped in the
