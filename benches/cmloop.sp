@@ -72,9 +72,10 @@ Bct fct 0 v = v(vcmref) + 0.5*(v(voutp) + v(voutn)) - v(vocm) + v(dq)
 Rct fct lct 1e15
 Lct lct xcmfb.vctl 1p
 
-* rshunt: 1e12 ohm from every node to ground, so the operating points with the 1e16 H feeds
-* converge on the extracted core (dcgain at ss_cold stopped in its operating point without it)
-.options method=gear reltol=1e-3 rshunt=1e12
+* rshunt: 1e11 ohm from every node to ground, so the operating points with the 1e16 H feeds
+* converge (dcgain at ss_cold stopped in its operating point without it); at 1e12 and 3e11 ohm
+* the .ac operating point at ff_cold on the schematic failed (doc/failures.md)
+.options method=gear reltol=1e-3 rshunt=1e11
 .save v(voutp) v(voutn) v(vocm) v(sump) v(sumn) v(xcmfb.vctl) v(vcmref)
 
 .control

@@ -725,3 +725,14 @@ corner. At ss_cold the main path alone is already fast (crossover 88 MHz, phase 
   gate-source voltage instead of its own diode would split the 0.43 V between M4 and M5 at
   every corner. It needs a new branch in the bias generator and a run of every bench at
   every corner, and is not done.
+
+## CM loop's .ac operating point lost at ff_cold on the schematic
+- Seen: `signoff sim signoff/todra.toml ... --schematic` at commit 1781820: `cmloop` at
+  ff_cold stopped in the operating point of its .ac runs (gmin and source stepping failed,
+  "timestep too small" on vdd), after its transient had run. The extracted core ran at
+  every corner.
+- Fix: rshunt 1e11 ohm instead of 1e12 (1e10 also ran; 3e11 failed as 1e12 did), scratch
+  copies of that run. `signoff sim cmloop` at the four corners then ran on both netlists:
+  pm_deg on the extracted core the same as at 1e12 to 0.001 deg (62.39 to 63.57), on the
+  schematic 60.17 (ff_cold) to 61.90 deg. Like dcgain's, the value that converges is found
+  by trial (`transient_convergence`).
