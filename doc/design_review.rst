@@ -101,8 +101,10 @@ otherwise. Cases D1 to D3 record where the first-cut circuit departs from the pl
      - moderate
      - The clock generator gates only the signal phases with hold; the CMFB phases p1c and
        p2c run freely (D6), and the CMFB refreshes with a larger capacitor in hold (D9).
-       CPU per bench is in the README; with the logic's cells every deck takes about three
-       times as long, so CI is far over its 30-minute aim (``cpu_budget``, listed).
+       CPU per bench is in the README. The held benches leave the logic's cells out and
+       ``stage`` runs the logic as XSPICE primitives; the clean-clone CI run of commit
+       8af8913 took 26 min 50 s, with ``stage`` and ``startup`` still over their per-run
+       budgets (``cpu_budget``, listed).
      - ``startup`` (``ready_order``), README bench table
    * - S1
      - A feedforward share of 43 % of a full step moves M3's gate and X by 0.17 V, nearly
@@ -221,9 +223,12 @@ otherwise. Cases D1 to D3 record where the first-cut circuit departs from the pl
      - CPU per bench far above budget.
      - moderate
      - One bench harness; ``settle`` and ``ffoffset`` start from the held DC state. The
-       extracted core's fingers are merged back into multi-finger devices
-       (``tools/merge_fingers.py``): one finger a device ran 17 times slower in a scratch
-       transient, merged about twice. CPU per bench is in the README.
+       extracted core's fingers are merged back into multi-finger devices and its floating
+       nets eliminated (``tools/reduce_extracted.py``): one finger a device ran 17 times
+       slower in a scratch transient. The held benches simulate ``todra_analog`` with the
+       logic's running state, and ``stage`` runs the logic as XSPICE primitives. CPU per
+       bench is in the README: CI takes 26 min 50 s on 8 cores and about 184 CPU-minutes,
+       ``stage`` about 1200 s and ``startup`` about 530 s a run (``cpu_budget``, listed).
      - README bench table, CI log
    * - R20
      - Clocked settling 16.24 ns at ss_cold, cause not traced.

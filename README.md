@@ -100,144 +100,147 @@ the same benches with `--schematic`. The tables were printed by `tools/results_t
 
 | row | limit | extracted core: worst (corner) | schematic: worst (corner) | unit | status |
 |---|---|---|---|---|---|
-| core_phase_margin | at least 55 | 65.498 (ss_cold) | loop bench of the core configuration | deg | met |
-| function_tt | at most 1 | 0.13151 (tt) | not run | % | met |
-| function | at most 1 | 0.19942 (ss_cold) | not run | % | met |
-| settling | at most 15 | 7.76 (ss_hot) | 9.6608 (ss_hot) | ns | met |
-| settling_mismatch | at most 15 | 7.62 (tt sample 2) | not run | ns | met |
-| settling_10ns | at most 10 | 7.76 (ss_hot) | 9.6608 (ss_hot) | ns | met (stretch) |
-| dc_gain | at least 66 | 67.279 (ss_hot) (dcgain at 008fb8d) | none | dB | met |
-| dc_gain_swing | at least 60 | 62.945 (ss_hot) (dcgain at 008fb8d) | none | dB | met |
-| phase_margin | at least 55 | 65.04 (ss_cold) | none | deg | met |
-| cm_phase_margin | at least 50 | 62.393 (ff_cold) | 60.174 (ff_cold) | deg | met |
-| noise | at most 15 | 18.463 (ss_hot) | 18.964 (ss_hot) | nV/rtHz | missed, pending |
+| core_phase_margin | at least 55 | 65.243 (ss_cold) | loop bench of the core configuration | deg | met |
+| function_tt | at most 1 | 0.13165 (tt) | 0.12102 (tt) | % | met |
+| function | at most 1 | 0.18927 (ss_cold) | 0.18823 (ss_cold) | % | met |
+| settling | at most 15 | 7.76 (ss_hot) | 9.6565 (ss_hot) | ns | met |
+| settling_mismatch | at most 15 | 7.61 (tt sample 3) | 7.0536 (tt sample 4) | ns | met |
+| settling_10ns | at most 10 | 7.76 (ss_hot) | 9.6565 (ss_hot) | ns | met (stretch) |
+| dc_gain | at least 66 | 67.283 (ss_hot) | 67.279 (ss_hot) | dB | met |
+| dc_gain_swing | at least 60 | 62.951 (ss_hot) | 62.947 (ss_hot) | dB | met |
+| phase_margin | at least 55 | 65.02 (ss_cold) | 64.469 (ss_cold) | deg | met |
+| cm_phase_margin | at least 50 | 62.392 (ff_cold) | 60.173 (ff_cold) | deg | met |
+| noise | at most 15 | 18.445 (ss_hot) | 18.942 (ss_hot) | nV/rtHz | missed, pending |
 | power | at most 10 | 3.0305 (tt) | 3.0296 (tt) | mW | met |
-| offset_sigma | at most 2 | 1.0208 (tt, sigma of 30 samples) | not run | mV | met (stretch) |
-| startup | at most 1000 | 799.7 (tt) | not run | ns | met |
-| model_robustness | at most 20 | 9.7865 (ss_hot) | not run | ns | met |
-| model_agreement | at most 15 | 22.073 (tt) | not run | % | missed, pending |
+| offset_sigma | at most 2 | 1.2443 (tt, sigma of 30 samples) | 1.0643 (tt, sigma of 30 samples) | mV | met (stretch) |
+| startup | at most 1000 | 799.7 (tt) | 799.7 (tt) | ns | met |
+| model_robustness | at most 20 | 9.7642 (ss_hot) | not run | ns | met |
+| model_agreement | at most 15 | 21.829 (tt) | not run | % | missed, pending |
 | logic_bench | at most 0 | 0 (tt) | not run | count | met |
 | logic_reset | at most 0 | 0 (tt) | not run | count | met |
 | flow_violations | at most 0 | 0 (tt) | not run | count | met |
 | flow_setup_slack | at least 0 | 9.6302 (tt) | not run | ns | met |
 | flow_hold_slack | at least 0 | 0.2086 (tt) | not run | ns | met |
-| stage_memory | at most 0.1 | 0.034612 (ss_cold) | not run | % | met |
-| ff_offset_settling | at most 15 | 8.8696 (ss_cold) | not run | ns | met |
+| stage_memory | at most 0.1 | 0.0284 (ss_cold) | 0.033063 (ss_hot) | % | met |
+| ff_offset_settling | at most 15 | 8.3369 (ss_hot) | 10.2 (ss_hot) | ns | met |
 | power_corners | at most 10 | 3.4876 (ff_cold) | 3.4867 (ff_cold) | mW | met |
 | feedback_switch | at most 900 | 539.52 (ss_cold) | 539.52 (ss_cold) | ohm | met (stretch) |
 | clock_gap | at most 0.8 | 0.858 (ss_cold) | 0.858 (ss_cold) | ns | missed (stretch) |
-| ff_speedup | at least 1.5 | 1.1219 (ss_cold) | 0.99736 (ss_cold) | ratio | missed, pending |
-| ff_crossover | at least 1 | 1.4232 (ss_hot) | none | ratio | met |
-| clocked_settling | at most 15 | 14.56 (ss_cold) | not run | ns | met |
-| ready_order | at least 0 | 40.61 (ff_cold) | not run | ns | met |
+| ff_speedup | at least 1.5 | 1.1288 (ss_cold) | 0.98329 (ss_cold) | ratio | missed, pending |
+| ff_crossover | at least 1 | 1.4249 (ss_hot) | 1.4342 (ss_hot) | ratio | met |
+| clocked_settling | at most 15 | 14.67 (ss_cold) | 14.89 (ss_cold) | ns | met |
+| ready_order | at least 0 | 40.61 (ff_cold) | 40.61 (ff_cold) | ns | met |
 
-Runs: extracted, `signoff run` of signoff/core.toml and signoff/todra.toml in the clean-clone CI run of commit e06abaa (69 min on 8 cores, two processes of the schematic run sharing them for 48 min), except the rows dc_gain and dc_gain_swing, whose transient stopped there at tt and ss_cold: they come from `signoff sim signoff/todra.toml dcgain` at commit 008fb8d, where dcgain takes rshunt = 1e11 ohm (`doc/failures.md`). Schematic, `signoff sim signoff/todra.toml` of the benches settle, dcgain, loop, cmloop, noise, power, clkgen and switch with `--schematic --samples 0` at commit e06abaa (a none there: loop and dcgain stopped at ss_cold, `transient_convergence`). The benches stage, ffoffset, startup and offset, the mismatch samples and the command benches were not run on the schematic after the control logic came in (CPU time); the schematic figures before it are in the README of commit 29acf54.
+Runs: extracted, `signoff run` of signoff/core.toml and signoff/todra.toml in the clean-clone CI run of commit 8af8913 (26 min 50 s on 8 cores, nothing else running). Schematic, `signoff sim signoff/todra.toml` of every deck bench with `--schematic`, mismatch samples included, at commit 1781820, four runs at a time while four `stage` runs of the extracted core shared the machine. There cmloop at ff_cold stopped in its .ac operating point; the cm_phase_margin row and cmloop's schematic figures come from `signoff sim signoff/todra.toml cmloop --schematic` at the four corners with rshunt = 1e11 ohm, as in commit 8af8913 (`doc/failures.md`). Commit 1781820 differs from 8af8913 only in cmloop's rshunt, in tools whose output is unchanged and in documents. The command benches (model, logic, flow) were not run on the schematic. With the control logic's devices out of the held decks, the fixed-seed mismatch samples are not the same draws as before, so settling_mismatch and offset_sigma moved (offset sigma 1.02 mV on the previous 30 samples, 1.24 mV now); the seeds are unchanged.
 
 Further figures, extracted core:
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| 0.1 % settling in the clocked stage from the p2 edge, ns (`stage.t01_clocked_ns`) | 6.46 | 14.56 | 7.58 | 5.3 |
-| sample-to-sample memory after 250-period holds, % of 0.8 V (`stage.memory_pct`) | 0.0068 | 0.0346125 | 0.0173875 | 0.0056625 |
-| 0.1 % settling of the held step, both polarities, ns (`settle.t01_ns`) | 7.53519 | 7.48799 | 7.76 | 6.23082 |
-| 0.1 % settling of the rising step with the feedforward pair off, ns (`settle.t01_noff_ns`) | 14.1789 | 8.40066 | 16.8789 | 11.4435 |
-| 0.1 % settling with 8.4 mV forced at the feedforward pair, ns (`ffoffset.t01_ns`) | 7.6026 | 8.8696 | 8.34769 | 6.27676 |
-| feedforward pair's drains apart under that offset, mV (`ffoffset.ff_split_mv`) | 10.2017 | 11.9387 | 7.58745 | 11.0287 |
-| smallest source-drain voltage of the feedforward pair under that offset, mV (`ffoffset.ff_vsd_min_mv`) | 125.477 | 192.077 | 79.2943 | 173.071 |
-| step to 90 % of its size, ns (`settle.slew_ns`) | 3.4652 | 3.16998 | 4.44096 | 2.77903 |
-| 0.1 % settling with the feedforward pair off over on (`settle.ff_speedup`) | 1.88169 | 1.12188 | 2.17942 | 1.8366 |
-| largest fd excursion in the first 50 ns, mV (`settle.fd_exc_mv`) | 91.638 | 114.618 | 85.8101 | 93.6309 |
-| largest output CM excursion in the first 50 ns, mV (`settle.cm_exc_mv`) | 19.6377 | 26.8234 | 17.9039 | 20.8274 |
-| phase margin, deg (`loop.pm_deg`) | 70.3489 | 65.0403 | 73.3305 | 69.2324 |
-| crossover with the feedforward pair off, MHz (`loop.fc_noff_mhz`) | 81.9062 | 90.6854 | 65.9253 | 105.819 |
-| feedback factor in p2, measured (`loop.beta`) | 0.30961 | 0.323548 | 0.318262 | 0.292982 |
-| first-stage gain, dB (`dcgain.a1_db`) | 43.918 | 44.7759 | 41.9504 | 45.5167 |
-| output-stage gain, dB (`dcgain.a2_db`) | 26.7614 | 26.7868 | 25.3292 | 28.1035 |
-| least source-drain voltage of the feedforward tails, mV (`dcgain.vsd_fftail_mv`) | 489.67 | 286.746 | 352.16 | 628.124 |
+| 0.1 % settling in the clocked stage from the p2 edge, ns (`stage.t01_clocked_ns`) | 6.47 | 14.67 | 7.55 | 5.3 |
+| sample-to-sample memory after 250-period holds, % of 0.8 V (`stage.memory_pct`) | 0.008025 | 0.0284 | 0.0194 | 0.0038375 |
+| 0.1 % settling of the held step, both polarities, ns (`settle.t01_ns`) | 7.53583 | 7.48767 | 7.76 | 6.23057 |
+| 0.1 % settling of the rising step with the feedforward pair off, ns (`settle.t01_noff_ns`) | 14.1787 | 8.45211 | 16.8792 | 11.4428 |
+| 0.1 % settling with 8.4 mV forced at the feedforward pair, ns (`ffoffset.t01_ns`) | 7.60837 | 7.49958 | 8.33685 | 6.27786 |
+| feedforward pair's drains apart under that offset, mV (`ffoffset.ff_split_mv`) | 10.2037 | 11.9389 | 7.59014 | 11.0302 |
+| smallest source-drain voltage of the feedforward pair under that offset, mV (`ffoffset.ff_vsd_min_mv`) | 125.686 | 192.156 | 79.3463 | 173.589 |
+| step to 90 % of its size, ns (`settle.slew_ns`) | 3.46444 | 3.16972 | 4.44023 | 2.77861 |
+| 0.1 % settling with the feedforward pair off over on (`settle.ff_speedup`) | 1.8815 | 1.1288 | 2.18097 | 1.83656 |
+| largest fd excursion in the first 50 ns, mV (`settle.fd_exc_mv`) | 91.6651 | 114.61 | 85.8202 | 93.6879 |
+| largest output CM excursion in the first 50 ns, mV (`settle.cm_exc_mv`) | 19.6467 | 26.8193 | 17.9035 | 20.8411 |
+| phase margin, deg (`loop.pm_deg`) | 70.312 | 65.0197 | 73.2877 | 69.2187 |
+| crossover with the feedforward pair off, MHz (`loop.fc_noff_mhz`) | 81.9102 | 90.6691 | 65.9256 | 105.829 |
+| feedback factor in p2, measured (`loop.beta`) | 0.309647 | 0.323556 | 0.318334 | 0.292994 |
+| first-stage gain, dB (`dcgain.a1_db`) | 43.9192 | 44.7772 | 41.9522 | 45.518 |
+| output-stage gain, dB (`dcgain.a2_db`) | 26.768 | 26.7878 | 25.3305 | 28.1108 |
+| least source-drain voltage of the feedforward tails, mV (`dcgain.vsd_fftail_mv`) | 489.382 | 286.466 | 351.96 | 628.102 |
 | noise of the main pair at 1 MHz, nV/rtHz (schematic only) (`noise.vn_main_nv`) | none | none | none | none |
 | noise of the feedforward path at 1 MHz, nV/rtHz (schematic only) (`noise.vn_ff_nv`) | none | none | none | none |
 | of which R2, nV/rtHz (schematic only) (`noise.vn_r2_nv`) | none | none | none | none |
 | noise of the folding sources at 1 MHz, nV/rtHz (schematic only) (`noise.vn_fold_nv`) | none | none | none | none |
 | noise of the PMOS loads at 1 MHz, nV/rtHz (schematic only) (`noise.vn_load_nv`) | none | none | none | none |
-| crossover of the gain-of-2 loop, MHz (`loop.fc_mhz`) | 128.099 | 151.226 | 93.8238 | 167.326 |
+| crossover of the gain-of-2 loop, MHz (`loop.fc_mhz`) | 128.154 | 151.192 | 93.9376 | 167.355 |
 | sign of the output CM response to a vocm step (+1 correct) (`cmloop.cm_step_sign`) | 1 | 1 | 1 | 1 |
 | output CM minus vocm after start-up, mV (`startup.cm_err_mv`) | -1.2987 | 7.0167 | 1.0723 | -1.6543 |
 | first correct sample after en rises, following 2 us of power-down, ns (`startup.t_en_ns`) | 629.5 | 629.5 | 629.5 | 629.5 |
 | ready after the first correct sample, the worse of ramp and en, ns (`startup.ready_margin_ns`) | 40.734 | 40.956 | 40.943 | 40.6097 |
 | supply current in power-down, clock running, uA (`startup.idd_pd_ua`) | 43.8908 | 39.7177 | 44.8315 | 44.3812 |
-| input-referred noise at 10 MHz, nV/rtHz (`noise.vn_10m_nv`) | 10.8733 | 9.15801 | 13.339 | 9.03556 |
+| input-referred noise at 10 MHz, nV/rtHz (`noise.vn_10m_nv`) | 10.8703 | 9.15686 | 13.3273 | 9.03474 |
 
 Further figures, schematic:
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| 0.1 % settling in the clocked stage from the p2 edge, ns (`stage.t01_clocked_ns`) | not run | not run | not run | not run |
-| sample-to-sample memory after 250-period holds, % of 0.8 V (`stage.memory_pct`) | not run | not run | not run | not run |
-| 0.1 % settling of the held step, both polarities, ns (`settle.t01_ns`) | 6.06071 | 8.904 | 9.66079 | 4.20685 |
-| 0.1 % settling of the rising step with the feedforward pair off, ns (`settle.t01_noff_ns`) | 14.0479 | 8.88054 | 16.6258 | 11.3755 |
-| 0.1 % settling with 8.4 mV forced at the feedforward pair, ns (`ffoffset.t01_ns`) | not run | not run | not run | not run |
-| feedforward pair's drains apart under that offset, mV (`ffoffset.ff_split_mv`) | not run | not run | not run | not run |
-| smallest source-drain voltage of the feedforward pair under that offset, mV (`ffoffset.ff_vsd_min_mv`) | not run | not run | not run | not run |
-| step to 90 % of its size, ns (`settle.slew_ns`) | 3.52188 | 3.20628 | 4.5177 | 2.82981 |
-| 0.1 % settling with the feedforward pair off over on (`settle.ff_speedup`) | 2.31787 | 0.997365 | 1.72095 | 2.70404 |
-| largest fd excursion in the first 50 ns, mV (`settle.fd_exc_mv`) | 104.376 | 120.202 | 96.5819 | 105.771 |
-| largest output CM excursion in the first 50 ns, mV (`settle.cm_exc_mv`) | 18.8197 | 25.6058 | 17.9987 | 19.6666 |
-| phase margin, deg (`loop.pm_deg`) | 70.4152 | none | 73.3053 | 68.8939 |
-| crossover with the feedforward pair off, MHz (`loop.fc_noff_mhz`) | 79.7522 | none | 64.5815 | 102.275 |
-| feedback factor in p2, measured (`loop.beta`) | 0.296365 | none | 0.306457 | 0.278267 |
-| first-stage gain, dB (`dcgain.a1_db`) | 43.9053 | none | 41.9405 | 45.5024 |
-| output-stage gain, dB (`dcgain.a2_db`) | 26.7709 | none | 25.3386 | 28.1142 |
-| least source-drain voltage of the feedforward tails, mV (`dcgain.vsd_fftail_mv`) | 489.091 | none | 351.678 | 627.396 |
-| noise of the main pair at 1 MHz, nV/rtHz (schematic only) (`noise.vn_main_nv`) | 6.26014 | 4.63566 | 7.88389 | 5.34412 |
-| noise of the feedforward path at 1 MHz, nV/rtHz (schematic only) (`noise.vn_ff_nv`) | 11.5319 | 9.46022 | 12.4219 | 10.9623 |
-| of which R2, nV/rtHz (schematic only) (`noise.vn_r2_nv`) | 6.9788 | 4.83166 | 7.20921 | 7.32165 |
-| noise of the folding sources at 1 MHz, nV/rtHz (schematic only) (`noise.vn_fold_nv`) | 5.20346 | 3.87893 | 6.53545 | 4.34086 |
-| noise of the PMOS loads at 1 MHz, nV/rtHz (schematic only) (`noise.vn_load_nv`) | 7.50886 | 5.55701 | 9.70779 | 6.05359 |
-| crossover of the gain-of-2 loop, MHz (`loop.fc_mhz`) | 127.502 | none | 92.499 | 166.445 |
+| 0.1 % settling in the clocked stage from the p2 edge, ns (`stage.t01_clocked_ns`) | 4.41 | 14.89 | 7.18 | 3.11 |
+| sample-to-sample memory after 250-period holds, % of 0.8 V (`stage.memory_pct`) | 0.0001 | 0.0242625 | 0.0330625 | 8.75E-05 |
+| 0.1 % settling of the held step, both polarities, ns (`settle.t01_ns`) | 6.04873 | 8.86477 | 9.65654 | 4.20259 |
+| 0.1 % settling of the rising step with the feedforward pair off, ns (`settle.t01_noff_ns`) | 14.0476 | 8.71666 | 16.6261 | 11.375 |
+| 0.1 % settling with 8.4 mV forced at the feedforward pair, ns (`ffoffset.t01_ns`) | 6.43 | 8.90356 | 10.2 | 4.24457 |
+| feedforward pair's drains apart under that offset, mV (`ffoffset.ff_split_mv`) | 10.2039 | 11.939 | 7.59025 | 11.0304 |
+| smallest source-drain voltage of the feedforward pair under that offset, mV (`ffoffset.ff_vsd_min_mv`) | 125.688 | 192.156 | 79.3468 | 173.592 |
+| step to 90 % of its size, ns (`settle.slew_ns`) | 3.5211 | 3.20601 | 4.51692 | 2.82941 |
+| 0.1 % settling with the feedforward pair off over on (`settle.ff_speedup`) | 2.3224 | 0.983292 | 1.72174 | 2.70665 |
+| largest fd excursion in the first 50 ns, mV (`settle.fd_exc_mv`) | 104.4 | 120.183 | 96.5938 | 105.824 |
+| largest output CM excursion in the first 50 ns, mV (`settle.cm_exc_mv`) | 18.8287 | 25.603 | 17.9993 | 19.6816 |
+| phase margin, deg (`loop.pm_deg`) | 70.374 | 64.469 | 73.2661 | 68.8776 |
+| crossover with the feedforward pair off, MHz (`loop.fc_noff_mhz`) | 79.7568 | 88.1894 | 64.5819 | 102.286 |
+| feedback factor in p2, measured (`loop.beta`) | 0.296407 | 0.310759 | 0.306528 | 0.278283 |
+| first-stage gain, dB (`dcgain.a1_db`) | 43.9137 | 44.7724 | 41.9485 | 45.5105 |
+| output-stage gain, dB (`dcgain.a2_db`) | 26.7685 | 26.7878 | 25.3305 | 28.1114 |
+| least source-drain voltage of the feedforward tails, mV (`dcgain.vsd_fftail_mv`) | 489.224 | 286.43 | 351.884 | 627.828 |
+| noise of the main pair at 1 MHz, nV/rtHz (schematic only) (`noise.vn_main_nv`) | 6.25646 | 4.63502 | 7.87108 | 5.34316 |
+| noise of the feedforward path at 1 MHz, nV/rtHz (schematic only) (`noise.vn_ff_nv`) | 11.5291 | 9.45992 | 12.4145 | 10.961 |
+| of which R2, nV/rtHz (schematic only) (`noise.vn_r2_nv`) | 6.975 | 4.83135 | 7.19795 | 7.3204 |
+| noise of the folding sources at 1 MHz, nV/rtHz (schematic only) (`noise.vn_fold_nv`) | 5.20052 | 3.8786 | 6.52518 | 4.33997 |
+| noise of the PMOS loads at 1 MHz, nV/rtHz (schematic only) (`noise.vn_load_nv`) | 7.5048 | 5.55665 | 9.69301 | 6.0524 |
+| crossover of the gain-of-2 loop, MHz (`loop.fc_mhz`) | 127.573 | 152.097 | 92.6246 | 166.483 |
 | sign of the output CM response to a vocm step (+1 correct) (`cmloop.cm_step_sign`) | 1 | 1 | 1 | 1 |
-| output CM minus vocm after start-up, mV (`startup.cm_err_mv`) | not run | not run | not run | not run |
-| first correct sample after en rises, following 2 us of power-down, ns (`startup.t_en_ns`) | not run | not run | not run | not run |
-| ready after the first correct sample, the worse of ramp and en, ns (`startup.ready_margin_ns`) | not run | not run | not run | not run |
-| supply current in power-down, clock running, uA (`startup.idd_pd_ua`) | not run | not run | not run | not run |
-| input-referred noise at 10 MHz, nV/rtHz (`noise.vn_10m_nv`) | 11.1293 | 9.31278 | 13.621 | 9.2927 |
+| output CM minus vocm after start-up, mV (`startup.cm_err_mv`) | -1.3341 | 7.0105 | 1.0587 | -1.6664 |
+| first correct sample after en rises, following 2 us of power-down, ns (`startup.t_en_ns`) | 629.5 | 629.5 | 629.5 | 629.5 |
+| ready after the first correct sample, the worse of ramp and en, ns (`startup.ready_margin_ns`) | 40.734 | 40.956 | 40.943 | 40.6097 |
+| supply current in power-down, clock running, uA (`startup.idd_pd_ua`) | 44.0672 | 39.873 | 45.0423 | 44.559 |
+| input-referred noise at 10 MHz, nV/rtHz (`noise.vn_10m_nv`) | 11.1257 | 9.3113 | 13.6073 | 9.29152 |
 
-The plan's first-cut targets, extracted core, from the same runs (the tail current and gm3/gm2
-are printed on the schematic only, whose dcgain run stopped at ss_cold):
+The plan's first-cut targets, from the schematic run (the tail current and gm3/gm2 are
+printed by dcgain on the schematic only):
 
 | first-cut target | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| A0 >= 2400 at tt (V/V) | 3420 | 3786 | 2312 | 4797 |
-| GBW near 200 MHz, estimated as fc A0 / T0 (MHz) | 494.4 | 536.7 | 341.7 | 702.5 |
-| power <= 5 mW (mW) | 3.031 | 2.654 | 2.633 | 3.488 |
+| A0 >= 2400 at tt (V/V) | 3421 | 3785 | 2312 | 4798 |
+| GBW near 200 MHz, estimated as fc A0 / T0 (MHz) | 540.6 | 584.4 | 365.1 | 781.3 |
+| input pair's tail >= 150 uA (uA) | 183.5 | 171 | 179.4 | 188.1 |
+| gm3/gm2 <= 1.3 | 0.8774 | 0.8566 | 0.9299 | 0.8281 |
+| power <= 5 mW (mW) | 3.03 | 2.653 | 2.632 | 3.487 |
 
-CPU seconds of one ngspice thread (the model: its own count, `cpu_s`), with eight runs at
-a time; the budgets are the plan's. The control logic's standard cells tripled every deck
-(`doc/failures.md`), and `stage`, `startup` and `ffoffset` are allowed 90, 60 and 60
-minutes in `signoff/todra.toml` instead of signoff's 30. The dcgain row is from its run at
-commit 008fb8d, four runs at a time.
+CPU seconds of one ngspice thread (the model: its own count, `cpu_s`) in the clean-clone
+CI run of commit 8af8913, eight runs at a time; the budgets are the plan's. The held
+benches leave the control logic out and `stage` runs it as XSPICE primitives
+(`doc/failures.md`, "Benches three times slower with the control logic"); `stage` is
+allowed 45 minutes in `signoff/todra.toml`. The whole CI run took 26 min 50 s against
+the aim of 30, with about 184 CPU-minutes of simulation against the plan's 150.
 
 | bench | CPU at tt, s | largest over its runs, s | runs | budget, s |
 |---|---|---|---|---|
-| stage | 2774 | 2941 | 4 | 300 |
-| settle | 321 | 346 | 14 | 120 |
-| ffoffset | 336 | 336 | 4 | 60 |
-| dcgain | 93 | 118 | 4 | 60 |
-| loop | 107 | 158 | 4 | 60 |
-| cmloop | 210 | 210 | 4 | 60 |
-| noise | 117 | 126 | 4 | 60 |
-| power | 178 | 178 | 4 | 60 |
-| startup | 660 | 685 | 4 | 60 |
-| offset | 180 | 180 | 30 | 60 |
-| switch | 0.0026 | 0.0029 | 4 | 60 |
-| clkgen | 21 | 24 | 4 | 60 |
-| model | 212 | 258 | 4 | 60 |
+| stage | 1179 | 1212 | 4 | 300 |
+| settle | 64 | 68 | 14 | 120 |
+| ffoffset | 85 | 88 | 4 | 60 |
+| dcgain | 38 | 44 | 4 | 60 |
+| loop | 33 | 36 | 4 | 60 |
+| cmloop | 60 | 63 | 4 | 60 |
+| noise | 35 | 36 | 4 | 60 |
+| power | 121 | 121 | 4 | 60 |
+| startup | 526 | 531 | 4 | 60 |
+| offset | 35 | 38 | 30 | 60 |
+| switch | 0.0025 | 0.0031 | 4 | 60 |
+| clkgen | 19 | 20 | 4 | 60 |
+| model | 64 | 67 | 4 | 60 |
 
 The rows still missed are listed in `signoff/pending` with their reasons and attempts:
-noise (18.5 nV/rtHz at ss_hot against 15), the own row `ff_speedup` at ss_cold (1.12
-against 1.5) and the model's agreement (22 % at tt against 15). The crossings run
-(`doc/crossings.md`, before the control logic) misses the DC gain at ff, 1.08 V, 85 C
-(63.5 dB). The clock generator's gaps (stretch row `clock_gap`) are as in the first
-circuit.
+noise (18.4 nV/rtHz at ss_hot against 15), the own row `ff_speedup` at ss_cold (1.13
+against 1.5, which `doc/failures.md` shows to be out of reach without halving the slewing
+time) and the model's agreement (21.8 % at tt against 15). The crossings run
+(`doc/crossings.md`, commit 3cefbc0) misses the DC gain at ff, 1.08 V, 85 C (62.8 dB).
+The clock generator's gaps (stretch row `clock_gap`) are as in the first circuit.
 
 How the design departs from the plan: the p1 switches across fd and the injection gates
 (D4), a feedforward gain G near 0.75 instead of 1 to 2 (D5), the gated clock phases (D6)
@@ -260,26 +263,26 @@ plus kT/C of Cs + Cf).
 
 | figure (model bench, extracted core) | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| 0.1 % settling, worst of the +-10 % cases, ns (`t01_pm10_ns`) | 6.163 | 8.061 | 9.787 | 6.676 |
-| 0.1 % settling, model, ns (`t01_model_ns`) | 5.872 | 7.99 | 9.163 | 5.008 |
-| 0.1 % settling, transistors, ns (`t01_tran_ns`) | 7.535 | 7.488 | 7.745 | 6.231 |
-| model against transistors, % (`agree_pct`) | 22.07 | 6.709 | 18.31 | 19.63 |
-| A0, dB (`a0_db`) | 69.09 | 70.21 | 65.96 | 71.87 |
-| fp1, kHz (`fp1_khz`) | 88.06 | 80.86 | 98.37 | 86.45 |
-| H0 (`h0`) | 714.1 | 1062 | 449 | 917.5 |
+| 0.1 % settling, worst of the +-10 % cases, ns (`t01_pm10_ns`) | 6.167 | 8.062 | 9.764 | 6.678 |
+| 0.1 % settling, model, ns (`t01_model_ns`) | 5.891 | 7.992 | 9.134 | 5.008 |
+| 0.1 % settling, transistors, ns (`t01_tran_ns`) | 7.536 | 7.488 | 7.739 | 6.231 |
+| model against transistors, % (`agree_pct`) | 21.83 | 6.733 | 18.03 | 19.62 |
+| A0, dB (`a0_db`) | 69.1 | 70.21 | 65.96 | 71.87 |
+| fp1, kHz (`fp1_khz`) | 87.99 | 80.83 | 98.34 | 86.38 |
+| H0 (`h0`) | 715.1 | 1062 | 450.6 | 918.1 |
 | f0, kHz (`f0_khz`) | 118.2 | 100 | 112.6 | 130.3 |
-| Q (`q`) | 0.4628 | 0.4525 | 0.4677 | 0.4534 |
-| G (`g`) | 0.727 | 0.896 | 0.5536 | 0.778 |
-| tau2 (1 + G) wp1 (`doublet_ratio`) | 0.8638 | 0.9735 | 0.9378 | 0.7526 |
-| slow residue of the doublet, mV (`residue_slow_mv`) | 0.07155 | 0.01069 | 0.05069 | 0.09692 |
-| phase margin, transistors, deg (`pm_tran_deg`) | 70.35 | 65.04 | 73.33 | 69.23 |
-| phase margin, model, deg (`pm_model_deg`) | 70.97 | 65.87 | 73.85 | 69.93 |
-| memory at the end of p2 without the p1 reset, % (`memory_pct`) | 0.03134 | 0.02607 | 0.01572 | 0.04148 |
-| amplifier noise at 1 MHz, nV/rtHz (`vn_nv`) | 15.57 | 12.62 | 18.46 | 13.77 |
-| stage noise estimate, uV rms (`noise_stage_uv`) | 370 | 314.4 | 366.9 | 391.6 |
-| CPU of the bench, s (`cpu_s`) | 211.7 | 258.1 | 208.7 | 226.8 |
+| Q (`q`) | 0.4627 | 0.4526 | 0.4677 | 0.4534 |
+| G (`g`) | 0.7277 | 0.8961 | 0.5554 | 0.7782 |
+| tau2 (1 + G) wp1 (`doublet_ratio`) | 0.8636 | 0.9735 | 0.9388 | 0.7522 |
+| slow residue of the doublet, mV (`residue_slow_mv`) | 0.07153 | 0.01067 | 0.04981 | 0.09697 |
+| phase margin, transistors, deg (`pm_tran_deg`) | 70.31 | 65.02 | 73.29 | 69.22 |
+| phase margin, model, deg (`pm_model_deg`) | 70.94 | 65.85 | 73.8 | 69.91 |
+| memory at the end of p2 without the p1 reset, % (`memory_pct`) | 0.03138 | 0.02609 | 0.01576 | 0.0415 |
+| amplifier noise at 1 MHz, nV/rtHz (`vn_nv`) | 15.57 | 12.62 | 18.44 | 13.76 |
+| stage noise estimate, uV rms (`noise_stage_uv`) | 369.9 | 314.3 | 366.7 | 391.6 |
+| CPU of the bench, s (`cpu_s`) | 63.95 | 63.24 | 64.72 | 66.66 |
 
-The table is from the model bench in the clean-clone CI run of commit e06abaa, printed by
+The table is from the model bench in the clean-clone CI run of commit 8af8913, printed by
 `tools/results_table.py`.
 
 The model misses the specification's 15 % agreement at tt, ss_hot and ff_cold: it has no
@@ -294,7 +297,7 @@ the transistors' slow tail within 2 to 13 %. `make model-test` runs the model's 
 On a fresh machine of this project's kind (the kit, ngspice 45 and `signoff` come with it):
 
 ```
-make test       # what CI runs: the model's tests, layout, extraction, the logic's netlist,
+make test       # what CI runs: the model's tests, layout, extraction, the logic's two netlists,
                 # signoff run on signoff/core.toml and signoff/todra.toml, then signoff/pending
 make layout     # build/layout/todra_core.gds; the script prints ntie_max_um and wide_space_min_um
 make extract    # layout, Magic's extraction (layout/extract.toml) and its reduction

@@ -88,67 +88,67 @@ gate nothing. The table was printed by `tools/results_table.py`.
 
 | row | limit | extracted core: worst (corner) | schematic: worst (corner) | unit | status |
 |---|---|---|---|---|---|
-| core_phase_margin | at least 55 | 65.498 (ss_cold) | loop bench of the core configuration | deg | met |
-| function_tt | at most 1 | 0.13151 (tt) | not run | % | met |
-| function | at most 1 | 0.19942 (ss_cold) | not run | % | met |
-| settling | at most 15 | 7.76 (ss_hot) | 9.6608 (ss_hot) | ns | met |
-| settling_mismatch | at most 15 | 7.62 (tt sample 2) | not run | ns | met |
-| settling_10ns | at most 10 | 7.76 (ss_hot) | 9.6608 (ss_hot) | ns | met (stretch) |
-| dc_gain | at least 66 | 67.279 (ss_hot) (dcgain at 008fb8d) | none | dB | met |
-| dc_gain_swing | at least 60 | 62.945 (ss_hot) (dcgain at 008fb8d) | none | dB | met |
-| phase_margin | at least 55 | 65.04 (ss_cold) | none | deg | met |
-| cm_phase_margin | at least 50 | 62.393 (ff_cold) | 60.174 (ff_cold) | deg | met |
-| noise | at most 15 | 18.463 (ss_hot) | 18.964 (ss_hot) | nV/rtHz | missed, pending |
+| core_phase_margin | at least 55 | 65.243 (ss_cold) | loop bench of the core configuration | deg | met |
+| function_tt | at most 1 | 0.13165 (tt) | 0.12102 (tt) | % | met |
+| function | at most 1 | 0.18927 (ss_cold) | 0.18823 (ss_cold) | % | met |
+| settling | at most 15 | 7.76 (ss_hot) | 9.6565 (ss_hot) | ns | met |
+| settling_mismatch | at most 15 | 7.61 (tt sample 3) | 7.0536 (tt sample 4) | ns | met |
+| settling_10ns | at most 10 | 7.76 (ss_hot) | 9.6565 (ss_hot) | ns | met (stretch) |
+| dc_gain | at least 66 | 67.283 (ss_hot) | 67.279 (ss_hot) | dB | met |
+| dc_gain_swing | at least 60 | 62.951 (ss_hot) | 62.947 (ss_hot) | dB | met |
+| phase_margin | at least 55 | 65.02 (ss_cold) | 64.469 (ss_cold) | deg | met |
+| cm_phase_margin | at least 50 | 62.392 (ff_cold) | 60.173 (ff_cold) | deg | met |
+| noise | at most 15 | 18.445 (ss_hot) | 18.942 (ss_hot) | nV/rtHz | missed, pending |
 | power | at most 10 | 3.0305 (tt) | 3.0296 (tt) | mW | met |
-| offset_sigma | at most 2 | 1.0208 (tt, sigma of 30 samples) | not run | mV | met (stretch) |
-| startup | at most 1000 | 799.7 (tt) | not run | ns | met |
-| model_robustness | at most 20 | 9.7865 (ss_hot) | not run | ns | met |
-| model_agreement | at most 15 | 22.073 (tt) | not run | % | missed, pending |
+| offset_sigma | at most 2 | 1.2443 (tt, sigma of 30 samples) | 1.0643 (tt, sigma of 30 samples) | mV | met (stretch) |
+| startup | at most 1000 | 799.7 (tt) | 799.7 (tt) | ns | met |
+| model_robustness | at most 20 | 9.7642 (ss_hot) | not run | ns | met |
+| model_agreement | at most 15 | 21.829 (tt) | not run | % | missed, pending |
 | logic_bench | at most 0 | 0 (tt) | not run | count | met |
 | logic_reset | at most 0 | 0 (tt) | not run | count | met |
 | flow_violations | at most 0 | 0 (tt) | not run | count | met |
 | flow_setup_slack | at least 0 | 9.6302 (tt) | not run | ns | met |
 | flow_hold_slack | at least 0 | 0.2086 (tt) | not run | ns | met |
-| stage_memory | at most 0.1 | 0.034612 (ss_cold) | not run | % | met |
-| ff_offset_settling | at most 15 | 8.8696 (ss_cold) | not run | ns | met |
+| stage_memory | at most 0.1 | 0.0284 (ss_cold) | 0.033063 (ss_hot) | % | met |
+| ff_offset_settling | at most 15 | 8.3369 (ss_hot) | 10.2 (ss_hot) | ns | met |
 | power_corners | at most 10 | 3.4876 (ff_cold) | 3.4867 (ff_cold) | mW | met |
 | feedback_switch | at most 900 | 539.52 (ss_cold) | 539.52 (ss_cold) | ohm | met (stretch) |
 | clock_gap | at most 0.8 | 0.858 (ss_cold) | 0.858 (ss_cold) | ns | missed (stretch) |
-| ff_speedup | at least 1.5 | 1.1219 (ss_cold) | 0.99736 (ss_cold) | ratio | missed, pending |
-| ff_crossover | at least 1 | 1.4232 (ss_hot) | none | ratio | met |
-| clocked_settling | at most 15 | 14.56 (ss_cold) | not run | ns | met |
-| ready_order | at least 0 | 40.61 (ff_cold) | not run | ns | met |
+| ff_speedup | at least 1.5 | 1.1288 (ss_cold) | 0.98329 (ss_cold) | ratio | missed, pending |
+| ff_crossover | at least 1 | 1.4249 (ss_hot) | 1.4342 (ss_hot) | ratio | met |
+| clocked_settling | at most 15 | 14.67 (ss_cold) | 14.89 (ss_cold) | ns | met |
+| ready_order | at least 0 | 40.61 (ff_cold) | 40.61 (ff_cold) | ns | met |
 
-Runs: extracted, `signoff run` of signoff/core.toml and signoff/todra.toml in the clean-clone CI run of commit e06abaa (69 min on 8 cores, two processes of the schematic run sharing them for 48 min), except the rows dc_gain and dc_gain_swing, whose transient stopped there at tt and ss_cold: they come from `signoff sim signoff/todra.toml dcgain` at commit 008fb8d, where dcgain takes rshunt = 1e11 ohm (`doc/failures.md`). Schematic, `signoff sim signoff/todra.toml` of the benches settle, dcgain, loop, cmloop, noise, power, clkgen and switch with `--schematic --samples 0` at commit e06abaa (a none there: loop and dcgain stopped at ss_cold, `transient_convergence`). The benches stage, ffoffset, startup and offset, the mismatch samples and the command benches were not run on the schematic after the control logic came in (CPU time); the schematic figures before it are in the README of commit 29acf54.
+Runs: extracted, `signoff run` of signoff/core.toml and signoff/todra.toml in the clean-clone CI run of commit 8af8913 (26 min 50 s on 8 cores, nothing else running). Schematic, `signoff sim signoff/todra.toml` of every deck bench with `--schematic`, mismatch samples included, at commit 1781820, four runs at a time while four `stage` runs of the extracted core shared the machine. There cmloop at ff_cold stopped in its .ac operating point; the cm_phase_margin row and cmloop's schematic figures come from `signoff sim signoff/todra.toml cmloop --schematic` at the four corners with rshunt = 1e11 ohm, as in commit 8af8913 (`doc/failures.md`). Commit 1781820 differs from 8af8913 only in cmloop's rshunt, in tools whose output is unchanged and in documents. The command benches (model, logic, flow) were not run on the schematic. With the control logic's devices out of the held decks, the fixed-seed mismatch samples are not the same draws as before, so settling_mismatch and offset_sigma moved (offset sigma 1.02 mV on the previous 30 samples, 1.24 mV now); the seeds are unchanged.
 
 Figures that explain the rows, extracted core, from the same run:
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| 0.1 % settling in the clocked stage from the p2 edge, ns (`stage.t01_clocked_ns`) | 6.46 | 14.56 | 7.58 | 5.3 |
-| sample-to-sample memory after 250-period holds, % of 0.8 V (`stage.memory_pct`) | 0.0068 | 0.0346125 | 0.0173875 | 0.0056625 |
-| 0.1 % settling of the held step, both polarities, ns (`settle.t01_ns`) | 7.53519 | 7.48799 | 7.76 | 6.23082 |
-| 0.1 % settling of the rising step with the feedforward pair off, ns (`settle.t01_noff_ns`) | 14.1789 | 8.40066 | 16.8789 | 11.4435 |
-| 0.1 % settling with 8.4 mV forced at the feedforward pair, ns (`ffoffset.t01_ns`) | 7.6026 | 8.8696 | 8.34769 | 6.27676 |
-| feedforward pair's drains apart under that offset, mV (`ffoffset.ff_split_mv`) | 10.2017 | 11.9387 | 7.58745 | 11.0287 |
-| smallest source-drain voltage of the feedforward pair under that offset, mV (`ffoffset.ff_vsd_min_mv`) | 125.477 | 192.077 | 79.2943 | 173.071 |
-| step to 90 % of its size, ns (`settle.slew_ns`) | 3.4652 | 3.16998 | 4.44096 | 2.77903 |
-| 0.1 % settling with the feedforward pair off over on (`settle.ff_speedup`) | 1.88169 | 1.12188 | 2.17942 | 1.8366 |
-| largest fd excursion in the first 50 ns, mV (`settle.fd_exc_mv`) | 91.638 | 114.618 | 85.8101 | 93.6309 |
-| largest output CM excursion in the first 50 ns, mV (`settle.cm_exc_mv`) | 19.6377 | 26.8234 | 17.9039 | 20.8274 |
-| phase margin, deg (`loop.pm_deg`) | 70.3489 | 65.0403 | 73.3305 | 69.2324 |
-| crossover with the feedforward pair off, MHz (`loop.fc_noff_mhz`) | 81.9062 | 90.6854 | 65.9253 | 105.819 |
-| feedback factor in p2, measured (`loop.beta`) | 0.30961 | 0.323548 | 0.318262 | 0.292982 |
-| first-stage gain, dB (`dcgain.a1_db`) | 43.918 | 44.7759 | 41.9504 | 45.5167 |
-| output-stage gain, dB (`dcgain.a2_db`) | 26.7614 | 26.7868 | 25.3292 | 28.1035 |
-| least source-drain voltage of the feedforward tails, mV (`dcgain.vsd_fftail_mv`) | 489.67 | 286.746 | 352.16 | 628.124 |
-| crossover of the gain-of-2 loop, MHz (`loop.fc_mhz`) | 128.099 | 151.226 | 93.8238 | 167.326 |
+| 0.1 % settling in the clocked stage from the p2 edge, ns (`stage.t01_clocked_ns`) | 6.47 | 14.67 | 7.55 | 5.3 |
+| sample-to-sample memory after 250-period holds, % of 0.8 V (`stage.memory_pct`) | 0.008025 | 0.0284 | 0.0194 | 0.0038375 |
+| 0.1 % settling of the held step, both polarities, ns (`settle.t01_ns`) | 7.53583 | 7.48767 | 7.76 | 6.23057 |
+| 0.1 % settling of the rising step with the feedforward pair off, ns (`settle.t01_noff_ns`) | 14.1787 | 8.45211 | 16.8792 | 11.4428 |
+| 0.1 % settling with 8.4 mV forced at the feedforward pair, ns (`ffoffset.t01_ns`) | 7.60837 | 7.49958 | 8.33685 | 6.27786 |
+| feedforward pair's drains apart under that offset, mV (`ffoffset.ff_split_mv`) | 10.2037 | 11.9389 | 7.59014 | 11.0302 |
+| smallest source-drain voltage of the feedforward pair under that offset, mV (`ffoffset.ff_vsd_min_mv`) | 125.686 | 192.156 | 79.3463 | 173.589 |
+| step to 90 % of its size, ns (`settle.slew_ns`) | 3.46444 | 3.16972 | 4.44023 | 2.77861 |
+| 0.1 % settling with the feedforward pair off over on (`settle.ff_speedup`) | 1.8815 | 1.1288 | 2.18097 | 1.83656 |
+| largest fd excursion in the first 50 ns, mV (`settle.fd_exc_mv`) | 91.6651 | 114.61 | 85.8202 | 93.6879 |
+| largest output CM excursion in the first 50 ns, mV (`settle.cm_exc_mv`) | 19.6467 | 26.8193 | 17.9035 | 20.8411 |
+| phase margin, deg (`loop.pm_deg`) | 70.312 | 65.0197 | 73.2877 | 69.2187 |
+| crossover with the feedforward pair off, MHz (`loop.fc_noff_mhz`) | 81.9102 | 90.6691 | 65.9256 | 105.829 |
+| feedback factor in p2, measured (`loop.beta`) | 0.309647 | 0.323556 | 0.318334 | 0.292994 |
+| first-stage gain, dB (`dcgain.a1_db`) | 43.9192 | 44.7772 | 41.9522 | 45.518 |
+| output-stage gain, dB (`dcgain.a2_db`) | 26.768 | 26.7878 | 25.3305 | 28.1108 |
+| least source-drain voltage of the feedforward tails, mV (`dcgain.vsd_fftail_mv`) | 489.382 | 286.466 | 351.96 | 628.102 |
+| crossover of the gain-of-2 loop, MHz (`loop.fc_mhz`) | 128.154 | 151.192 | 93.9376 | 167.355 |
 | sign of the output CM response to a vocm step (+1 correct) (`cmloop.cm_step_sign`) | 1 | 1 | 1 | 1 |
 | output CM minus vocm after start-up, mV (`startup.cm_err_mv`) | -1.2987 | 7.0167 | 1.0723 | -1.6543 |
 | first correct sample after en rises, following 2 us of power-down, ns (`startup.t_en_ns`) | 629.5 | 629.5 | 629.5 | 629.5 |
 | ready after the first correct sample, the worse of ramp and en, ns (`startup.ready_margin_ns`) | 40.734 | 40.956 | 40.943 | 40.6097 |
 | supply current in power-down, clock running, uA (`startup.idd_pd_ua`) | 43.8908 | 39.7177 | 44.8315 | 44.3812 |
-| input-referred noise at 10 MHz, nV/rtHz (`noise.vn_10m_nv`) | 10.8733 | 9.15801 | 13.339 | 9.03556 |
+| input-referred noise at 10 MHz, nV/rtHz (`noise.vn_10m_nv`) | 10.8703 | 9.15686 | 13.3273 | 9.03474 |
 
 ## Curves
 
@@ -157,19 +157,19 @@ Figures that explain the rows, extracted core, from the same run:
 *The rising 0.8 Vppd step of the `settle` bench at each corner, extracted core, with the
 feedforward pair on (solid) and off (dashed); below, the error against the final value
 read 10 us later, with the 0.8 mV band. Drawn by `tools/plots.py` (`make plots`) from the
-files that `settle` writes, clean-clone CI run of commit e06abaa.*
+files that `settle` writes, clean-clone CI run of commit 8af8913.*
 
 ![Loop gain of the gain-of-2 stage](plot_loop.png)
 
 *Loop gain T of the gain-of-2 stage held in p2 (Tian's double injection, `loop` bench),
 extracted core, feedforward pair on (solid) and off (dashed). Drawn by `tools/plots.py`
-from the files that `loop` writes, clean-clone CI run of commit e06abaa.*
+from the files that `loop` writes, clean-clone CI run of commit 8af8913.*
 
 ![Input-referred noise density](plot_noise.png)
 
 *Input-referred noise density of the amplifier held in p2 (`noise` bench, .noise),
 extracted core; the cross marks the specification's 15 nV/rtHz at 1 MHz. Drawn by
-`tools/plots.py` from the files that `noise` writes, clean-clone CI run of commit e06abaa.*
+`tools/plots.py` from the files that `noise` writes, clean-clone CI run of commit 8af8913.*
 
 ![todra_core layout](todra_core_layout.png)
 
@@ -214,28 +214,32 @@ drive, and fitted parameters at each corner.
 These rows and budgets are not met. Each stands in `signoff/pending` with its figures,
 and the first three with three recorded attempts in `doc/failures.md`.
 
-- Input-referred noise at 1 MHz: 18.5 nV/rtHz at ss_hot and 15.6 at tt, against 15. On
+- Input-referred noise at 1 MHz: 18.4 nV/rtHz at ss_hot and 15.6 at tt, against 15. On
   the schematic the feedforward path (its pair, loads, R2 and injection pair together)
   gives about half of the noise power, and the main pair, the folding sources and the PMOS
   loads share the rest:
 
   | contributor at 1 MHz, schematic, nV/rtHz | tt | ss_cold | ss_hot | ff_cold |
   |---|---|---|---|---|
-  | total (`noise.vn_nv`) | 16.07 | 12.93 | 18.96 | 14.34 |
-  | feedforward path (`vn_ff_nv`) | 11.53 | 9.46 | 12.42 | 10.96 |
-  | of which R2 (`vn_r2_nv`) | 6.98 | 4.83 | 7.21 | 7.32 |
-  | main pair (`vn_main_nv`) | 6.26 | 4.64 | 7.88 | 5.34 |
-  | PMOS loads (`vn_load_nv`) | 7.51 | 5.56 | 9.71 | 6.05 |
-  | folding sources (`vn_fold_nv`) | 5.20 | 3.88 | 6.54 | 4.34 |
+  | total (`noise.vn_nv`) | 16.07 | 12.93 | 18.94 | 14.34 |
+  | feedforward path (`vn_ff_nv`) | 11.53 | 9.46 | 12.41 | 10.96 |
+  | of which R2 (`vn_r2_nv`) | 6.98 | 4.83 | 7.20 | 7.32 |
+  | main pair (`vn_main_nv`) | 6.26 | 4.64 | 7.87 | 5.34 |
+  | PMOS loads (`vn_load_nv`) | 7.50 | 5.56 | 9.69 | 6.05 |
+  | folding sources (`vn_fold_nv`) | 5.20 | 3.88 | 6.53 | 4.34 |
 
-  (`noise` bench, schematic, commit e06abaa.)
-- `ff_speedup` at ss_cold: 1.12 against 1.5. The feedforward path still shortens settling
-  there, from 8.4 to 7.5 ns.
-- Model against transistors: 22 % at tt, 18 % at ss_hot, 20 % at ff_cold, against 15 %.
-  The model has no recovery of the fold node after slewing.
+  (`noise` bench, schematic, commit 1781820.)
+- `ff_speedup` at ss_cold: 1.13 against 1.5. The feedforward path still shortens settling
+  there, from 8.5 to 7.5 ns. A ratio of 1.5 needs the step within 5.6 ns, while slewing
+  alone takes 3.2 ns and the rest needs a loop crossover near 300 MHz against 151 MHz, so
+  the row is out of reach without a faster slew (`doc/failures.md`).
+- Model against transistors: 21.8 % at tt, 18.0 % at ss_hot, 19.6 % at ff_cold, against
+  15 %. The model has no recovery of the fold node after slewing.
 - Stretch row `clock_gap`: 0.86 ns at ss_cold against 0.8 ns.
-- Beyond the locked corners (`doc/crossings.md`, run before the control logic was added),
-  the DC gain at ff, 1.08 V, 85 C reads 63.5 dB against 66.
-- The benches take three to ten times the CPU time that the plan budgets, since the
-  control logic's standard cells came in.
-
+- Beyond the locked corners (`doc/crossings.md`, commit 3cefbc0), the DC gain at ff,
+  1.08 V, 85 C reads 62.8 dB against 66. The NMOS cascode keeps 0.14 V from drain to
+  source there; no size of the cascode-bias diode mends it without costing ss_hot its
+  margin.
+- CPU: the whole CI run takes 26 min 50 s on 8 cores, inside its 30-minute aim, but about
+  184 CPU-minutes against the plan's 150, and `stage` (about 1200 s) and `startup` (about
+  530 s) stay far above their per-run budgets of 300 and 60 s.
