@@ -684,7 +684,10 @@ corner. At ss_cold the main path alone is already fast (crossover 88 MHz, phase 
   0.0068 % and t01_clocked_ns 6.47 against 6.46. A 20-period version of both runs saw pd fall
   at 281.4 against 280.5 ns, hold at 761.5 against 760.6 ns and ready rise at 841.4
   against 840.4 ns, the same clock edges. `startup` and `power` keep the logic as
-  transistors, since they judge its sequence and its power.
+  transistors, since they judge its sequence and its power. The event-driven part costs
+  about 0.65 s of CPU a period: a 60-period copy took 112 to 114 s with the adc_bridge
+  delays at 1 ps, 10 ps or 1 ns and with 1 ns dac_bridge edges, and 73 s with the logic
+  left out (scratch copies at tt, five at a time), so the bridges' timing is not the cause.
 
 ## Operating points lost with the logic's latches in the stage
 - Seen: `make test` at commit 09d58c2: `ffoffset` at tt and ss_cold stopped in the
