@@ -108,6 +108,15 @@ subcircuit on the kit's cells (`build/ctrl/todra_ctrl.spice`, by
 | spread of pd, hold and ready on a disable, ns | 0.036 | 0.044 |
 | rst_n falling to pd rising, ns | 0.704 | 0.868 |
 
+The XSPICE form that `stage` simulates (`build/ctrl/todra_ctrl_xspice.spice`, by
+`tools/netlist_to_xspice.py`) maps each cell onto digital primitives of the same function
+(o21ai and a21oi as two gates each, the flip-flop as a d_dff with an inverted reset) with
+60 ps gate and 150 ps clock-to-output delays, and keeps the two inverters that drive pd
+and hold as the kit's transistor cells. In a 20-period run of the stage bench at tt
+(scratch copies of commit 3cefbc0) pd fell at 281.4 ns, hold at 761.5 ns and ready rose at
+841.4 ns, against 280.5, 760.6 and 840.4 ns with the logic on transistors: the same clock
+edges.
+
 ![todra_ctrl sequence on transistor cells](todra_ctrl_sequence.png)
 
 *`doc/todra_ctrl_sequence.png`, written by `make ctrl-spice` (1.2 V run).*
@@ -146,7 +155,7 @@ and minimum at the fast one. The block was not run through KLayout DRC or LVS.
 | command | what it does | time on this machine |
 |---|---|---|
 | `make logic` | testbench and reset test, RTL and gate level | 1.3 s wall, 1.1 s CPU |
-| `make ctrl-netlist` | `build/ctrl/todra_ctrl.spice` | under 1 s |
+| `make ctrl-netlist` | `build/ctrl/todra_ctrl.spice` and `build/ctrl/todra_ctrl_xspice.spice` | under 1 s |
 | `make flow` | the flow and its timing (3 cores) | 65 s wall, 79 s CPU |
 | `make ctrl-spice` | the netlist on transistors at 1.2 and 1.08 V, and the plot (outside CI) | 47 s wall, 89 s CPU |
 
