@@ -317,10 +317,10 @@ that every failure is on the pending list.
 
 ## Benches
 
-Each bench is a plain ngspice deck under `benches/` that prints its figures as
-`name = value`, and prints no figure when a measure finds nothing. The stage's harness
-(`benches/harness.inc`: supply, references, vocm, vicm, the 20 uA bias current through
-10 Mohm and 1 pF, the 50 ohm clock source with 100 ps edges, the inputs' 50 ohm and the next
+Each bench is a plain ngspice deck under `benches/` that prints its figures as `name =
+value`, and prints no figure when a measure finds nothing. The stage's harness
+(`benches/harness.inc`: supply, references, vocm, vicm, the 20 uA bias current through 10
+Mohm and 1 pF, the 50 ohm clock source with 100 ps edges, the inputs' 50 ohm and the next
 stage's 0.5 pF per side) is included by every deck that needs it. The core's inner nets are
 probed under both of their names (`xcore.xff.fdn` in the schematic, `xcore.xff_fdn` in the
 extracted netlist). Every bench runs at the four corners; `settle` also runs 10 fixed-seed
@@ -329,12 +329,12 @@ ramp and drives en, which `startup` takes low for 2 us. `startup` and `power` si
 `todra_stage` with the logic as the kit's transistor cells. `stage` writes out its two
 instances with the logic as XSPICE digital primitives of the same synthesised netlist
 (`tools/netlist_to_xspice.py`), the kit's inverters driving pd and hold, which took 1129 s
-of CPU at tt against 1941 s with the logic as transistors (`doc/failures.md`). The held benches (`settle`, `ffoffset`,
-`offset`, `dcgain`, `loop`, `cmloop`, `noise` and the model's decks) simulate `todra_analog`
-with the logic's running state from `benches/logic_held.inc`: pd and hold low through 2 kohm,
-and ck1 loaded by the flip-flops' 31 fF of clock pins. With the logic's cells in these decks
-each took about three times the CPU, and their operating points could find the latches in
-power-down (`doc/failures.md`).
+of CPU at tt against 1941 s with the logic as transistors (`doc/failures.md`). The held
+benches (`settle`, `ffoffset`, `offset`, `dcgain`, `loop`, `cmloop`, `noise` and the model's
+decks) simulate `todra_analog` with the logic's running state from `benches/logic_held.inc`:
+pd and hold low through 2 kohm, and ck1 loaded by the flip-flops' 31 fF of clock pins. With
+the logic's cells in these decks each took about three times the CPU, and their operating
+points could find the latches in power-down (`doc/failures.md`).
 
 | bench | what it runs | figures |
 |---|---|---|
