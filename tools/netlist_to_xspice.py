@@ -32,20 +32,20 @@ MODELS = f""".model xs_adc adc_bridge(in_low={{0.4*vdd}} in_high={{0.6*vdd}} ris
 .model xs_high d_pullup(load=1f)"""
 
 # CELL FUNCTIONS
-# type: (inputs in order, output, list of (model, inputs, output)); "t" is an inner net
+# type: (output pin, list of (model, input pins, output pin)); "t" is an inner net
 GATES = {
-    "sg13g2_inv_1": (["A"], "Y", [("xs_inv", ["A"], "Y")]),
-    "sg13g2_and2_1": (["A", "B"], "X", [("xs_and", ["A", "B"], "X")]),
-    "sg13g2_and3_1": (["A", "B", "C"], "X", [("xs_and", ["A", "B", "C"], "X")]),
-    "sg13g2_nand2_1": (["A", "B"], "Y", [("xs_nand", ["A", "B"], "Y")]),
-    "sg13g2_nand3_1": (["A", "B", "C"], "Y", [("xs_nand", ["A", "B", "C"], "Y")]),
-    "sg13g2_nand4_1": (["A", "B", "C", "D"], "Y", [("xs_nand", ["A", "B", "C", "D"], "Y")]),
-    "sg13g2_nor2_1": (["A", "B"], "Y", [("xs_nor", ["A", "B"], "Y")]),
-    "sg13g2_xnor2_1": (["A", "B"], "Y", [("xs_xnor", ["A", "B"], "Y")]),
+    "sg13g2_inv_1": ("Y", [("xs_inv", ["A"], "Y")]),
+    "sg13g2_and2_1": ("X", [("xs_and", ["A", "B"], "X")]),
+    "sg13g2_and3_1": ("X", [("xs_and", ["A", "B", "C"], "X")]),
+    "sg13g2_nand2_1": ("Y", [("xs_nand", ["A", "B"], "Y")]),
+    "sg13g2_nand3_1": ("Y", [("xs_nand", ["A", "B", "C"], "Y")]),
+    "sg13g2_nand4_1": ("Y", [("xs_nand", ["A", "B", "C", "D"], "Y")]),
+    "sg13g2_nor2_1": ("Y", [("xs_nor", ["A", "B"], "Y")]),
+    "sg13g2_xnor2_1": ("Y", [("xs_xnor", ["A", "B"], "Y")]),
     # Y = !((A1 | A2) & B1)
-    "sg13g2_o21ai_1": (["A1", "A2", "B1"], "Y", [("xs_or", ["A1", "A2"], "t"), ("xs_nand", ["t", "B1"], "Y")]),
+    "sg13g2_o21ai_1": ("Y", [("xs_or", ["A1", "A2"], "t"), ("xs_nand", ["t", "B1"], "Y")]),
     # Y = !((A1 & A2) | B1)
-    "sg13g2_a21oi_1": (["A1", "A2", "B1"], "Y", [("xs_and", ["A1", "A2"], "t"), ("xs_nor", ["t", "B1"], "Y")]),
+    "sg13g2_a21oi_1": ("Y", [("xs_and", ["A1", "A2"], "t"), ("xs_nor", ["t", "B1"], "Y")]),
 }
 
 
@@ -74,7 +74,7 @@ def convert(netlist_path, spice_path, out_path, top):
     for index, (label, cell) in enumerate(module["cells"].items(), start=1):
         kind = cell["type"]
         if kind in GATES:
-            ins, out, parts = GATES[kind]
+            out, parts = GATES[kind]
             out_bit = bit_of(label, cell, out)
             if out_bit in output_bits:
                 if kind not in pins:
