@@ -86,8 +86,8 @@ flow-png:
 # CROSSINGS
 # Outside CI. Every run is recorded by its exit status, so a failing bench stays in the table.
 CROSS_CONFIG := crossings/crossings.toml
-CROSS_BENCHES := switch clkgen loop dcgain cmloop
-CROSS_CORNERS := ff_hot_lowv ss_hot_highv tt_wcs tt_bcs ss_bcs ff_wcs
+CROSS_BENCHES := switch clkgen loop dcgain cmloop settle noise
+CROSS_CORNERS := ff_hot_highv ss_hot_highv tt_wcs tt_bcs ss_bcs ff_wcs
 CROSS_RUNS := $(foreach bench,$(CROSS_BENCHES),$(foreach corner,$(CROSS_CORNERS),build/crossings/$(bench)/$(corner).rc))
 
 crossings:
@@ -101,10 +101,10 @@ crossings:
 
 crossing-runs: $(CROSS_RUNS)
 
-# One ngspice process a run, three runs at once
+# One ngspice process a run, three runs at once; the corners alone, no mismatch samples
 build/crossings/%.rc:
 	mkdir -p $(@D)
-	signoff sim $(CROSS_CONFIG) $(notdir $(@D)) --corner $(notdir $*) -j 1 --out build/crossings/$* \
+	signoff sim $(CROSS_CONFIG) $(notdir $(@D)) --corner $(notdir $*) --samples 0 -j 1 --out build/crossings/$* \
 	  > build/crossings/$*.log 2>&1; echo $$? > $@
 
 clean:

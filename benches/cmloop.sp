@@ -80,6 +80,12 @@ Lct lct xcmfb.vctl 1p
 
 .control
 set num_threads=1
+* OPERATING POINT
+* source stepping from zero, then ngspice's transient to the operating point; Newton from the
+* starting values and gmin stepping are left out: after either had failed, source stepping
+* and the transient stopped too ("timestep too small" on vdd), in loop at tt and ss_hot and
+* settle at ss_cold on the schematic (doc/failures.md)
+optran 0 0 1 100n 10u 0
 * results kept across analyses live in the const plot
 setplot const
 let nbad = 0
@@ -152,6 +158,8 @@ end
 option reltol=1e-4
 save v(vplc) v(vplf) i(Vpc)
 if nbad = 0
+  * AC operating points by Newton from the held state, as the 1e16 H feeds need (doc/failures.md)
+  optran 1 1 1 100n 10u 0
   alter @Vpc[acmag] = 1
   ac dec 20 100 10g
   let tv = -v(vplc)/v(vplf)

@@ -40,6 +40,10 @@ Rt5 xdut.xota.xcore.xff.fsb 0 1e12
 Rt6 xdut.xota.xcore.xff_fsb 0 1e12
 Rt7 xdut.xota.xcore.xff.itail 0 1e12
 Rt8 xdut.xota.xcore.xff_itail 0 1e12
+* the fold nodes are nets of the core itself, fn and fp in both netlists; tied the same way,
+* a fold node that reads 0 V is absent and its voltages are not printed
+Rt9 xdut.xota.xcore.fn 0 1e12
+Rt10 xdut.xota.xcore.fp 0 1e12
 
 * SUM NODE SERVO
 * In p2 the amplifier's DC loop is open (its network is capacitors), so each sum node is fed:
@@ -73,6 +77,12 @@ Lct lct xdut.xota.xcmfb.vctl 1p
 
 .control
 set num_threads=1
+* OPERATING POINT
+* source stepping from zero, then ngspice's transient to the operating point; Newton from the
+* starting values and gmin stepping are left out: after either had failed, source stepping
+* and the transient stopped too ("timestep too small" on vdd), in loop at tt and ss_hot and
+* settle at ss_cold on the schematic (doc/failures.md)
+optran 0 0 1 100n 10u 0
 * results kept across analyses live in the const plot
 setplot const
 let nbad = 0
@@ -87,6 +97,10 @@ let a2 = 0
 let vst = 0
 let vsf = 0
 let vsi = 0
+let vm4 = 0
+let vm5 = 0
+let vxl = 0
+let nfold = 0
 let ndev = 0
 let k = 0
 let okop = 0
@@ -129,8 +143,12 @@ end
 * INCREMENTAL GAIN
 * d(vod)/d(vtgt) over d(vid)/d(vtgt), vid = v(sump) - v(sumn), at each target vod; at zero
 * output also vx = v(xp) - v(xn): a1 = vx/vid, a2 = vod/vx
+* Operating points from here on start with Newton from the last solution (ngspice's default
+* order), which the 1e16 H feeds need: from zero, source stepping and the transient both
+* stopped at ff_hot on the extracted core. A third try starts from zero.
 option reltol=1e-4
 save all
+optran 1 1 1 100n 10u 0
 foreach tv 0 0.5 -0.5
   if nbad = 0
     alter Vtgt dc = $tv
@@ -142,20 +160,32 @@ foreach tv 0 0.5 -0.5
     * smaller) and otherwise run again, three times at most.
     let k = 0
     while (k < 3) & ((abs(g1) < 0.5) | (abs(g1) > 2))
+      if k = 2
+        optran 0 0 1 100n 10u 0
+      end
       tf v(voutp,voutn) Vtgt
+      optran 1 1 1 100n 10u 0
       let const.g1 = transfer_function
       let k = k + 1
     end
     let k = 0
     while (k < 3) & ((abs(g2) < 1e-7) | (abs(g2) > 0.1))
+      if k = 2
+        optran 0 0 1 100n 10u 0
+      end
       tf v(xdut.sump,xdut.sumn) Vtgt
+      optran 1 1 1 100n 10u 0
       let const.g2 = transfer_function
       let k = k + 1
     end
     if $tv = 0
       let k = 0
       while (k < 3) & ((abs(g3) < 1e-4) | (abs(g3) > 0.5))
+        if k = 2
+          optran 0 0 1 100n 10u 0
+        end
         tf v(xdut.xp,xdut.xn) Vtgt
+        optran 1 1 1 100n 10u 0
         let const.g3 = transfer_function
         let k = k + 1
       end
@@ -171,7 +201,11 @@ foreach tv 0 0.5 -0.5
     let k = 0
     let const.okop = 0
     while (k < 3) & (okop = 0)
+      if k = 2
+        optran 0 0 1 100n 10u 0
+      end
       op
+      optran 1 1 1 100n 10u 0
       let vod = v(voutp) - v(voutn)
       let vcm = 0.5*(v(voutp) + v(voutn))
       let vt = v(xdut.xota.xcore.xfc.tail) + v(xdut.xota.xcore.xfc_tail)
@@ -194,6 +228,16 @@ foreach tv 0 0.5 -0.5
       let const.vst = 1e3*(v(vdd) - vt)
       let const.vsf = 1e3*(v(vdd) - max(vfa, vfb))
       let const.vsi = 1e3*(v(vdd) - vit)
+      * the NMOS half of the fold: M4 from the fold node to ground, M5 from X to the fold
+      * node, the smaller side of each pair, and X's level (M2's gate-source voltage)
+      let vfn = v(xdut.xota.xcore.fn)
+      let vfp = v(xdut.xota.xcore.fp)
+      if (vfn > 0.01) & (vfp > 0.01)
+        let const.nfold = 1
+        let const.vm4 = 1e3*min(vfn, vfp)
+        let const.vm5 = 1e3*min(v(xdut.xn) - vfn, v(xdut.xp) - vfp)
+        let const.vxl = 1e3*0.5*(v(xdut.xn) + v(xdut.xp))
+      end
       if v(xdut.xota.xcore.xff_fsa) < 0.1
         let const.ndev = 1
         let const.gr = @n.xdut.xota.xcore.xout.xm3a.nsg13_lv_pmos[gm]/@n.xdut.xota.xcore.xout.xm2a.nsg13_lv_nmos[gm]
@@ -244,6 +288,11 @@ if nbad = 0
   echo "vsd_tail_mv = $&vst"
   echo "vsd_fftail_mv = $&vsf"
   echo "vsd_itail_mv = $&vsi"
+  if nfold = 1
+    echo "vds_m4_mv = $&vm4"
+    echo "vds_m5_mv = $&vm5"
+    echo "vx_mv = $&vxl"
+  end
   if ndev = 1
     echo "gm3_gm2 = $&gr"
     echo "tail_ua = $&itail"

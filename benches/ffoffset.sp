@@ -81,6 +81,12 @@ Rbk2 bk2 0 1k
 
 .control
 set num_threads=1
+* OPERATING POINT
+* source stepping from zero, then ngspice's transient to the operating point; Newton from the
+* starting values and gmin stepping are left out: after either had failed, source stepping
+* and the transient stopped too ("timestep too small" on vdd), in loop at tt and ss_hot and
+* settle at ss_cold on the schematic (doc/failures.md)
+optran 0 0 1 100n 10u 0
 * results kept across the two runs live in the const plot
 setplot const
 let tsm1 = ts1 + tr/2
@@ -97,7 +103,11 @@ let vsdmin = 9999
 
 * xff_fsa exists only in the extracted core; on the schematic it is a tied node at 0 V
 let nsch = 1
+* this operating point only tells the netlists apart; source stepping from zero lost it at tt
+* on the extracted core, ngspice's default order finds it (doc/failures.md)
+optran 1 1 1 100n 10u 0
 op
+optran 0 0 1 100n 10u 0
 let const.nsch = v(xdut.xota.xcore.xff_fsa) lt 0.1
 foreach dv 0.0084 -0.0084
   if nsch = 1

@@ -33,14 +33,26 @@ Xota gap gan voutp voutn xp xn vocm ibias p1 p1c p1cb p2c p2cb hold pd vdd 0 tod
 .include benches/logic_held.inc
 
 * FEEDFORWARD OFF
-* open here; .control sets 1 ohm for the second pair of .ac runs: both sources of the FF pair
-* go to ground, so the pair carries nothing (its tail devices then sink into ground). The
-* core's inner nets are named xcore.xff.fsa in its schematic and xcore.xff_fsa in its extracted
-* netlist: each name has its element (the absent one ties a node of its own to ground).
-Rffa xota.xcore.xff.fsa 0 1e12
-Rffb xota.xcore.xff.fsb 0 1e12
-Rffc xota.xcore.xff_fsa 0 1e12
-Rffd xota.xcore.xff_fsb 0 1e12
+* open here; .control sets 1 ohm for the second pair of .ac runs: each injection gate to vbi,
+* its DC level (R2 carries no current), so the feedforward path injects nothing while every
+* device keeps its operating point, and the pair-off runs start from the same solution. The
+* core's inner nets are named xcore.xff.gfp in its schematic and xcore.xff_gfp in its extracted
+* netlist: each name has its element (the absent one ties a node of its own to vbi).
+Rffa xota.xcore.xff.gfp xota.vbi 1e12
+Rffb xota.xcore.xff.gfn xota.vbi 1e12
+Rffc xota.xcore.xff_gfp xota.vbi 1e12
+Rffd xota.xcore.xff_gfn xota.vbi 1e12
+
+* FEEDFORWARD PAIR HEADROOM
+* fd and the pair's sources under both names, as above; the absent name reads 0 V
+Rfd1 xota.xcore.xff.fdn 0 1e12
+Rfd2 xota.xcore.xff_fdn 0 1e12
+Rfd3 xota.xcore.xff.fdp 0 1e12
+Rfd4 xota.xcore.xff_fdp 0 1e12
+Bfsa fsa 0 v = v(xota.xcore.xff.fsa) + v(xota.xcore.xff_fsa)
+Bfsb fsb 0 v = v(xota.xcore.xff.fsb) + v(xota.xcore.xff_fsb)
+Bfdn fdn 0 v = v(xota.xcore.xff.fdn) + v(xota.xcore.xff_fdn)
+Bfdp fdp 0 v = v(xota.xcore.xff.fdp) + v(xota.xcore.xff_fdp)
 
 * LOOP PROBE
 * Tian's double injection, differential: Vpp/Vpn in series from the network's sum nodes to the
@@ -72,13 +84,21 @@ Bct fct 0 v = v(xota.vcmref) + 0.5*(v(voutp) + v(voutn)) - v(vocm) + v(dq)
 Rct fct lct 1e15
 Lct lct xota.xcmfb.vctl 1p
 
-* rshunt: 1e12 ohm from every node to ground, so the operating points with the 1e16 H feeds
-* converge on the extracted core (dcgain at ss_cold stopped in its operating point without it)
-.options method=gear reltol=1e-3 rshunt=1e12
+* rshunt: 1e11 ohm from every node to ground, so the operating points with the 1e16 H feeds
+* converge (dcgain at ss_cold stopped in its operating point without it; at 1e12 ohm the .ac
+* operating point at ss_cold stopped on the schematic, as cmloop's at ff_cold)
+.options method=gear reltol=1e-3 rshunt=1e11
 .save v(voutp) v(voutn) v(vocm) v(sump) v(sumn) v(xota.xcmfb.vctl) v(xota.vcmref)
+.save v(fsa) v(fsb) v(fdn) v(fdp)
 
 .control
 set num_threads=1
+* OPERATING POINT
+* source stepping from zero, then ngspice's transient to the operating point; Newton from the
+* starting values and gmin stepping are left out: after either had failed, source stepping
+* and the transient stopped too ("timestep too small" on vdd), in loop at tt and ss_hot and
+* settle at ss_cold on the schematic (doc/failures.md)
+optran 0 0 1 100n 10u 0
 * results kept across analyses live in the const plot
 setplot const
 let nbad = 0
@@ -88,6 +108,12 @@ let fp1 = -1
 let pmv = 0
 let t0v = 0
 let fcm = 0
+let vsdm = -1
+let vfd = -1
+let ton1 = 0
+let ton10 = 0
+let toff1 = 0
+let toff10 = 0
 let tstop = th + 160e-9
 tran 20p $&tstop 0 2n
 
@@ -107,6 +133,20 @@ meas tran vcr find v(xota.vcmref) at=ta
 meas tran vop find v(voutp) at=ta
 meas tran von find v(voutn) at=ta
 meas tran vcm0 find v(vocm) at=ta
+* the feedforward pair's smaller source-drain voltage and fd's level in the hold
+let vfsa = -1
+let vfsb = -1
+let vfdn = -1
+let vfdp = -1
+meas tran vfsa find v(fsa) at=ta
+meas tran vfsb find v(fsb) at=ta
+meas tran vfdn find v(fdn) at=ta
+meas tran vfdp find v(fdp) at=ta
+if (vfsa > 0) & (vfsb > 0) & (vfdn > 0) & (vfdp > 0)
+  let const.vsdm = 1e3*min(vfsa - vfdn, vfsb - vfdp)
+  let const.vfd = 1e3*0.5*(vfdn + vfdp)
+  echo "loop: held state: sum nodes $&vsp $&vsn V, FF sources $&vfsa $&vfsb V, fd $&vfdn $&vfdp V"
+end
 if (vsp < 0) | (vsn < 0) | (vct < 0) | (vcr < 0) | (vop < 0) | (von < 0) | (vcm0 < 0)
   let const.nbad = 1
 else
@@ -133,8 +173,13 @@ end
 * network into the gates, and the gates take id = yg vg (voltage run). Two runs give bn and
 * zn; with the probe shorted the gates see beta = bn/(1 + zn yg) of vout. Read at 1 MHz,
 * where the capacitors set it.
+* OPERATING POINTS OF THE AC RUNS
+* Newton from the held state (the transient's last solution), as the 1e16 H feeds need; with
+* the pair's sources at ground, the pair-off runs had started far from it, and every method
+* failed there at ss_cold and ff_cold on the extracted core (doc/failures.md)
 option reltol=1e-4
 save v(sump) v(sumn) v(gap) v(gan) v(voutp) v(voutn) i(Vpp) i(Vpn)
+optran 1 1 1 100n 10u 0
 foreach run 1 2
   if nbad = 0
     if $run = 2
@@ -175,6 +220,19 @@ foreach run 1 2
     let fc = -1
     let phc = 999
     meas ac t0 find tdb at=1e3
+    * |T| at 1 and 10 MHz, above the C2-R2 corner (near 0.15 MHz) and below the fd pole:
+    * the ratio of the two runs is 1 + G there
+    let ta1 = 0
+    let ta10 = 0
+    meas ac ta1 find tdb at=1e6
+    meas ac ta10 find tdb at=1e7
+    if $run = 1
+      let const.ton1 = ta1
+      let const.ton10 = ta10
+    else
+      let const.toff1 = ta1
+      let const.toff10 = ta10
+    end
     meas ac fc when tdb=0 fall=1
     meas ac phc find tph when tdb=0 fall=1
     * cph unwraps from the first point; the crossover phase is taken in (-360, 0]
@@ -235,6 +293,15 @@ if nbad = 0
   echo "fc_ratio = $&fcr"
   if fp1 > 0
     echo "fp1_noff_khz = $&fp1"
+  end
+  * G, the feedforward path's gain over the main path's: |T_on|/|T_off| - 1 at 1 MHz
+  let gff = 10^((ton1 - toff1)/20) - 1
+  let gff10 = 10^((ton10 - toff10)/20) - 1
+  echo "g_ff = $&gff"
+  echo "g_ff_10m = $&gff10"
+  if vsdm > -1
+    echo "vsd_m11_mv = $&vsdm"
+    echo "vfd_mv = $&vfd"
   end
 else
   echo "loop: a step found nothing"

@@ -72,6 +72,12 @@ Lct lct xota.xcmfb.vctl 1p
 
 .control
 set num_threads=1
+* OPERATING POINT
+* source stepping from zero, then ngspice's transient to the operating point; Newton from the
+* starting values and gmin stepping are left out: after either had failed, source stepping
+* and the transient stopped too ("timestep too small" on vdd), in loop at tt and ss_hot and
+* settle at ss_cold on the schematic (doc/failures.md)
+optran 0 0 1 100n 10u 0
 * results kept across analyses live in the const plot
 setplot const
 let nbad = 0
@@ -120,12 +126,16 @@ end
 * CONTRIBUTORS
 * With a summary at every point, ngspice keeps each device's output noise density at 1 MHz;
 * over the gain (onoise/inoise) it is referred to the input, and each group adds in power:
-* main pair, feedforward path (pair, Rs, loads, CM sense, R2, injection pair, tails) and R2 in
-* it, folding sources, PMOS cascode loads (cascodes and current sources), and the rest. The
+* main pair, feedforward path (pair, Rs, loads, CM sense, R2, injection pair, tails) and in it
+* R2, the pair with its tails and Rs, the loads with the CM sense, and the injection pair with
+* its tail; folding sources, PMOS cascode loads (cascodes and both parts of the current
+* sources, and these alone), and the rest. The
 * extracted core renumbers its devices, so there the groups are not read.
 option reltol=1e-4
 save all
 if nbad = 0
+  * operating point by Newton from the held state, as the 1e16 H feeds need (doc/failures.md)
+  optran 1 1 1 100n 10u 0
   noise v(voutp,voutn) Vpp dec 1 100k 10meg 1
   setplot noise1
   let f1 = frequency[1]
@@ -144,27 +154,43 @@ if nbad = 0
       let g2 = (vno/vn)^2
       let pmain = onoise_n.xota.xcore.xfc.xm1a.nsg13_lv_pmos[1]^2 + onoise_n.xota.xcore.xfc.xm1b.nsg13_lv_pmos[1]^2
       let pr2 = onoise_n.xota.xcore.xff.xr2a.nr1[1]^2 + onoise_n.xota.xcore.xff.xr2b.nr1[1]^2
-      let pff = pr2 + onoise_n.xota.xcore.xff.xm11a.nsg13_lv_pmos[1]^2 + onoise_n.xota.xcore.xff.xm11b.nsg13_lv_pmos[1]^2
-      let pff = pff + onoise_n.xota.xcore.xff.xm10a.nsg13_lv_pmos[1]^2 + onoise_n.xota.xcore.xff.xm10b.nsg13_lv_pmos[1]^2
-      let pff = pff + onoise_n.xota.xcore.xff.xm12a.nsg13_lv_nmos[1]^2 + onoise_n.xota.xcore.xff.xm12b.nsg13_lv_nmos[1]^2
-      let pff = pff + onoise_n.xota.xcore.xff.xrca.nr1[1]^2 + onoise_n.xota.xcore.xff.xrcb.nr1[1]^2
-      let pff = pff + onoise_n.xota.xcore.xff.xrs.nr1[1]^2 + onoise_n.xota.xcore.xff.xm13.nsg13_lv_pmos[1]^2
-      let pff = pff + onoise_n.xota.xcore.xff.xm14a.nsg13_lv_pmos[1]^2 + onoise_n.xota.xcore.xff.xm14b.nsg13_lv_pmos[1]^2
+      let pffp = onoise_n.xota.xcore.xff.xm11a.nsg13_lv_pmos[1]^2 + onoise_n.xota.xcore.xff.xm11b.nsg13_lv_pmos[1]^2
+      let pfft = onoise_n.xota.xcore.xff.xm10a.nsg13_lv_pmos[1]^2 + onoise_n.xota.xcore.xff.xm10b.nsg13_lv_pmos[1]^2
+      let pffp = pffp + pfft
+      let pffp = pffp + onoise_n.xota.xcore.xff.xrs.nr1[1]^2
+      let pffl = onoise_n.xota.xcore.xff.xm12a.nsg13_lv_nmos[1]^2 + onoise_n.xota.xcore.xff.xm12b.nsg13_lv_nmos[1]^2
+      let pffl = pffl + onoise_n.xota.xcore.xff.xrca.nr1[1]^2 + onoise_n.xota.xcore.xff.xrcb.nr1[1]^2
+      let pffl = pffl + onoise_n.xota.xcore.xff.xrpa.nr1[1]^2 + onoise_n.xota.xcore.xff.xrpb.nr1[1]^2
+      let pinj = onoise_n.xota.xcore.xff.xm13.nsg13_lv_pmos[1]^2
+      let pinj = pinj + onoise_n.xota.xcore.xff.xm14a.nsg13_lv_pmos[1]^2 + onoise_n.xota.xcore.xff.xm14b.nsg13_lv_pmos[1]^2
+      let pff = pr2 + pffp + pffl + pinj
       let pfold = onoise_n.xota.xcore.xfc.xm4a.nsg13_lv_nmos[1]^2 + onoise_n.xota.xcore.xfc.xm4b.nsg13_lv_nmos[1]^2
       let pload = onoise_n.xota.xcore.xfc.xm6a.nsg13_lv_pmos[1]^2 + onoise_n.xota.xcore.xfc.xm6b.nsg13_lv_pmos[1]^2
-      let pload = pload + onoise_n.xota.xcore.xfc.xm7a.nsg13_lv_pmos[1]^2 + onoise_n.xota.xcore.xfc.xm7b.nsg13_lv_pmos[1]^2
+      let pm7 = onoise_n.xota.xcore.xfc.xm7a.nsg13_lv_pmos[1]^2 + onoise_n.xota.xcore.xfc.xm7b.nsg13_lv_pmos[1]^2
+      let pm7 = pm7 + onoise_n.xota.xcore.xfc.xm7fa.nsg13_lv_pmos[1]^2 + onoise_n.xota.xcore.xfc.xm7fb.nsg13_lv_pmos[1]^2
+      let pload = pload + pm7
       let prest = vno^2 - pmain - pff - pfold - pload
       let vmain = 1e9*sqrt(pmain/g2)
       let vff = 1e9*sqrt(pff/g2)
       let vr2 = 1e9*sqrt(pr2/g2)
+      let vffp = 1e9*sqrt(pffp/g2)
+      let vfft = 1e9*sqrt(pfft/g2)
+      let vffl = 1e9*sqrt(pffl/g2)
+      let vinj = 1e9*sqrt(pinj/g2)
       let vfold = 1e9*sqrt(pfold/g2)
       let vload = 1e9*sqrt(pload/g2)
+      let vm7 = 1e9*sqrt(pm7/g2)
       let vrest = 1e9*sqrt(abs(prest)/g2)
       echo "vn_main_nv = $&vmain"
       echo "vn_ff_nv = $&vff"
       echo "vn_r2_nv = $&vr2"
+      echo "vn_ffpair_nv = $&vffp"
+      echo "vn_fftail_nv = $&vfft"
+      echo "vn_ffload_nv = $&vffl"
+      echo "vn_inj_nv = $&vinj"
       echo "vn_fold_nv = $&vfold"
       echo "vn_load_nv = $&vload"
+      echo "vn_load_m7_nv = $&vm7"
       echo "vn_rest_nv = $&vrest"
     else
       echo "noise: extracted core, contributors not read"

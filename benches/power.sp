@@ -8,13 +8,15 @@ TODRA gain-of-2 stage, supply power while clocked
 * AVERAGING WINDOW
 * M3 sits on vbp3, so the only slow node left is the injection pair's gate, tied to vbi
 * through R2 (C2 + Cgi); from the operating point the clocking pulls it 1 to 1.6 mV off. The
-* averages from 0.6, 1, 2, 4 and 6 us agree within 0.01 % at tt and ss_hot (doc/failures.md).
+* averages from 0.6, 1, 2, 4 and 6 us agree within 0.01 % at tt and ss_hot, and the one from
+* 0.4 us reads 0.04 % above the one from 1 us at tt and ss_cold, at 60 % of the CPU time
+* (doc/failures.md).
 .param tramp=0 nh=0 th=1
 .param vrd0=0 vrd1=0 ts1=1 ts2=2
 .param dvcm=0 tcm=1
 .param ten0=1 ten1=2
 .include benches/harness.inc
-.csparam tav=1u
+.csparam tav=0.4u
 
 .include cells/todra_bias.spice
 .include cells/todra_core.spice
@@ -68,6 +70,12 @@ Bgi gi 0 v = 0.5*(v(xdut.xana.xota.xcore.xff.gfp) + v(xdut.xana.xota.xcore.xff_g
 
 .control
 set num_threads=1
+* OPERATING POINT
+* source stepping from zero, then ngspice's transient to the operating point; Newton from the
+* starting values and gmin stepping are left out: after either had failed, source stepping
+* and the transient stopped too ("timestep too small" on vdd), in loop at tt and ss_hot and
+* settle at ss_cold on the schematic (doc/failures.md)
+optran 0 0 1 100n 10u 0
 let tend = tav + 0.4e-6
 let tstop = tend + 10e-9
 tran 20p $&tstop 0 2n

@@ -84,10 +84,16 @@ Rbk2 bk2 0 1k
 * rshunt: a DC path from every node, since the first operating point of ffoffset failed
 * at tt and ss_cold without it (doc/failures.md)
 .options method=gear reltol=1e-4 rshunt=1e12
-.save v(voutp) v(voutn) v(fdn) v(fdp)
+.save v(voutp) v(voutn) v(fdn) v(fdp) v(xdut.sump) v(xdut.sumn)
 
 .control
 set num_threads=1
+* OPERATING POINT
+* source stepping from zero, then ngspice's transient to the operating point; Newton from the
+* starting values and gmin stepping are left out: after either had failed, source stepping
+* and the transient stopped too ("timestep too small" on vdd), in loop at tt and ss_hot and
+* settle at ss_cold on the schematic (doc/failures.md)
+optran 0 0 1 100n 10u 0
 * results kept across the two runs live in the const plot
 setplot const
 let tsm1 = ts1 + tr/2
@@ -106,6 +112,9 @@ let t01n = 0
 let slew = 0
 let slewp = 0
 let slewn = 0
+let ts01s = 0
+let ovs = 0
+let scx = 0
 
 tran 20p $&tstop 0 $&tmx
 let vod = v(voutp) - v(voutn)
@@ -241,6 +250,76 @@ else
   end
 end
 
+* 0.4 VPPD STEP, BOTH POLARITIES
+* The deck again with the references at +-0.2 V, pair on (reset also undoes the alter above).
+* Beside the last exit from the band: the largest excursion past the final value after the
+* output has first crossed it (overshoot), and the sum nodes' common-mode dip from its value
+* before the step, which the error followed at ss_cold.
+alterparam vrd0=0.2
+alterparam vrd1=-0.2
+reset
+tran 20p $&tstop 0 $&tmx
+let vod = v(voutp) - v(voutn)
+let scm = 0.5*(v(xdut.sump) + v(xdut.sumn))
+wrdata settle_small.txt vod
+let k = 1
+while k < 3
+  if k = 1
+    let ta = tsm1
+    let tb = tf1
+  else
+    let ta = tsm2
+    let tb = tf2
+  end
+  let tp = ta - tr/2 - 0.1e-9
+  let tg = ta + 50e-9
+  let f = 99
+  let s0 = 99
+  let smin = 99
+  let smax = 99
+  meas tran f find vod at=tb
+  meas tran s0 find scm at=tp
+  meas tran smin min scm from=ta to=tg
+  meas tran smax max scm from=ta to=tg
+  if (f = 99) | (s0 = 99) | (smin = 99) | (smax = 99)
+    let const.nbad = nbad + 1
+  else
+    let yh = f + 0.8e-3
+    let yl = f - 0.8e-3
+    let tshi = -1
+    let tslo = -1
+    let tx = -1
+    meas tran tshi when vod=yh cross=last from=ta to=tb
+    meas tran tslo when vod=yl cross=last from=ta to=tb
+    meas tran tx when vod=f cross=1 from=ta to=tb
+    let thl = max(tshi, tslo)
+    if thl < 0
+      let const.nbad = nbad + 1
+    else
+      * no crossing of the final value: the output approaches it from one side, no overshoot
+      let ov = 0
+      if tx > 0
+        let vmx = 99
+        let vmn = 99
+        meas tran vmx max vod from=tx to=tg
+        meas tran vmn min vod from=tx to=tg
+        if f > 0
+          let ov = 1e3*(vmx - f)
+        else
+          let ov = 1e3*(f - vmn)
+        end
+      end
+      let t01s = 1e9*(thl - ta)
+      let dip = 1e3*max(s0 - smin, smax - s0)
+      let const.ts01s = max(ts01s, t01s)
+      let const.ovs = max(ovs, ov)
+      let const.scx = max(scx, dip)
+      echo "settle: 0.4 Vppd step $&k: final vod $&f V, settled in $&t01s ns; overshoot $&ov mV; sum-node CM moves $&dip mV in 50 ns"
+    end
+  end
+  let k = k + 1
+end
+
 * FIGURES
 if nbad = 0
   let t01 = max(t01r, t01f)
@@ -256,6 +335,9 @@ if nbad = 0
   echo "slew_n_ns = $&slewn"
   echo "fd_exc_mv = $&fdx"
   echo "cm_exc_mv = $&cmx"
+  echo "t01_small_ns = $&ts01s"
+  echo "overshoot_small_mv = $&ovs"
+  echo "sum_cm_small_mv = $&scx"
   echo "tfinal_us = $&tfu"
 else
   echo "settle: $&nbad measures found nothing"

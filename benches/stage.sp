@@ -1,8 +1,9 @@
 TODRA gain-of-2 stage, clocked at 25 MHz
 
 * SEQUENCE
-* Periods of 40 ns, p1 in the first half, p2 in the second. The input is held at +0.2 V
-* (differential) for na periods from power-up, at -0.2 V for nb periods, then +0.2 V once,
+* Periods of 40 ns, p1 in the first half, p2 in the second. The supply is up from the start,
+* so the run begins at the operating point with the stage running. The input is held at
+* +0.2 V (differential) for na periods, at -0.2 V for nb periods, then +0.2 V once,
 * then 16 levels spanning -0.2 to +0.2 V in the order 0 7 14 5 12 3 10 1 8 15 6 13 4 11 2 9
 * (steps of 7/15 of the range). The input of period k changes at 40k-10 ns, mid p2 of the
 * previous period; each output is read 0.3 ns before the end of its p2.
@@ -12,10 +13,16 @@ TODRA gain-of-2 stage, clocked at 25 MHz
 * The first sample after each change of polarity then carries the whole memory of the slow
 * state.
 .param na=250 nb=250
+* TIME STEPS
+* up to tmx; holds run with 1 ns steps read memory_pct 0.0329 against 0.0253 % at ss_cold, and
+* with 2 ns 0.0050 % (doc/failures.md, "Stage, start-up and power benches over their CPU
+* budgets with five corners")
+.param tmx=200p
+.csparam tmx={tmx}
 .csparam t1={na*40n} t2={(na+nb)*40n} t3={(na+nb+1)*40n}
 .param t1={na*40n} t2={(na+nb)*40n} t3={(na+nb+1)*40n}
 
-.param tramp=100n nh=0 th=1
+.param tramp=0 nh=0 th=1
 .param vrd0=0 vrd1=0 ts1=1 ts2=2
 .param dvcm=0 tcm=1
 .param ten0=1 ten1=2
@@ -26,7 +33,6 @@ TODRA gain-of-2 stage, clocked at 25 MHz
 .include cells/todra_cmfb.spice
 .include cells/todra_sc.spice
 .include cells/todra_clkgen.spice
-.include build/ctrl/todra_ctrl_xspice.spice
 .include cells/todra_ota.spice
 .include cells/todra_analog.spice
 
@@ -43,14 +49,12 @@ Vid vid 0 pwl(0 0.2 {t1-10n} 0.2 {t1-10n+tr} -0.2 {t2-10n} -0.2 {t2-10n+tr} 0.2
 + {t3+590n} {v14} {t3+590n+tr} {v15})
 
 * STAGE
-* todra_stage's two instances written out, the logic as XSPICE digital primitives of its
-* synthesised netlist (tools/netlist_to_xspice.py) with the kit's inverters driving pd and
-* hold. As transistors its flip-flops took about two thirds of this run's CPU time
-* (doc/failures.md); startup and power run the logic as transistors. Cck1 stands for the
-* flip-flops' clock pins, which the adc_bridge does not load.
-Xctrl ck1 en rst_n pd hold ready vdd 0 todra_ctrl_xspice
+* todra_analog with the logic's running state (benches/logic_held.inc): pd, hold and ready do
+* not change in a running stage, and the logic's cells took a third of this bench's CPU time
+* as XSPICE primitives (doc/failures.md). startup judges the logic's sequence with its cells
+* as transistors.
 Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk pd hold ck1 vdd 0 todra_analog
-Cck1 ck1 0 31f
+.include benches/logic_held.inc
 
 * reltol 1e-3 moved err_pct by 0.008 % against 1e-4 at tt and halves the CPU time
 * rshunt: a DC path from every node, since the first operating point of ffoffset failed
@@ -60,8 +64,14 @@ Cck1 ck1 0 31f
 
 .control
 set num_threads=1
+* OPERATING POINT
+* source stepping from zero, then ngspice's transient to the operating point; Newton from the
+* starting values and gmin stepping are left out: after either had failed, source stepping
+* and the transient stopped too ("timestep too small" on vdd), in loop at tt and ss_hot and
+* settle at ss_cold on the schematic (doc/failures.md)
+optran 0 0 1 100n 10u 0
 let tstop = t3 + 640e-9
-tran 20p $&tstop 0 200p
+tran 20p $&tstop 0 $&tmx
 let vod = v(voutp) - v(voutn)
 let vcm = 0.5*(v(voutp) + v(voutn))
 let vh = 0.5*vecmax(v(vdd))
@@ -138,6 +148,7 @@ end
 
 * CPU
 * analysis time of this run, for the README's bench table (ngspice counts CPU seconds)
+rusage all
 rusage time
 .endc
 .end

@@ -28,7 +28,7 @@ Vicm vicm 0 0.3
 .include cells/todra_sc.spice
 XDUT vinp vinn vrefp vrefn voutp voutn sump sumn xp xn vicm p1 p1b p1e p1eb p2 p2b vdd vss todra_sc
 
-.save v(vdd) v(vinp) v(voutp) v(voutn) v(xdut.cf_p) v(xdut.cs_p) i(Voutp) i(Vicm)
+.save v(vdd) v(vinp) v(voutp) v(voutn) v(vrefp) v(xdut.cf_p) v(xdut.cs_p) i(Voutp) i(Vrefp) i(Vicm)
 
 .control
 set num_threads=1
@@ -51,6 +51,73 @@ if iq > 1e-9
     echo "ron_in_ohm = $&rin"
   end
 end
+
+* OVER THE OUTPUT AND REFERENCE RANGE
+* The same currents with every terminal moved together, vdd/2 - 0.25 V to vdd/2 + 0.25 V in
+* 25 mV steps: a TG is weakest where neither device has much overdrive, at ss_cold near
+* 0.6 V, above mid-rail, where the outputs and references of a 0.4 Vppd step end
+* (doc/failures.md). The reference TG carries the input TG's current into vrefp.
+let vd0 = v(vdd)
+set vdcs = "$&vd0"
+setplot const
+let vdc = $vdcs
+let rfbx = 0
+let rrfx = 0
+let vfbx = 0
+let vrfx = 0
+let nbad = 0
+let dv = -0.25
+while dv < 0.2501
+  let va = vdc/2 + dv
+  let vh = va + 0.005
+  let vl = va - 0.005
+  set vhs = "$&vh"
+  set vls = "$&vl"
+  alter Vinp dc = $vhs
+  alter Vinn dc = $vhs
+  alter Vrefp dc = $vls
+  alter Vrefn dc = $vls
+  alter Voutp dc = $vls
+  alter Voutn dc = $vls
+  op
+  let io = i(Voutp)
+  let ir = i(Vrefp)
+  if (io > 1e-12) & (ir > 1e-12)
+    let rf = (v(xdut.cf_p) - v(voutp))/io
+    let rr = (v(xdut.cs_p) - v(vrefp))/ir
+    if rf > const.rfbx
+      let const.rfbx = rf
+      let const.vfbx = const.va
+    end
+    if rr > const.rrfx
+      let const.rrfx = rr
+      let const.vrfx = const.va
+    end
+  else
+    let const.nbad = const.nbad + 1
+  end
+  setplot const
+  let dv = dv + 0.025
+end
+if nbad = 0
+  echo "ron_fb_max_ohm = $&rfbx"
+  echo "ron_fb_max_v = $&vfbx"
+  echo "ron_ref_max_ohm = $&rrfx"
+  echo "ron_ref_max_v = $&vrfx"
+else
+  echo "switch: $&nbad points of the range carried no current"
+end
+let vh = vdc/2 + 0.005
+let vl = vdc/2 - 0.005
+set vhs = "$&vh"
+set vls = "$&vl"
+alter Vinp dc = $vhs
+alter Vinn dc = $vhs
+alter Vrefp dc = $vls
+alter Vrefn dc = $vls
+alter Voutp dc = $vls
+alter Voutn dc = $vls
+op
 
 * CS
 * p1 off: vrefp drives cs_p alone, and the top-plate charge leaves through vicm

@@ -4,12 +4,12 @@
 * The cascode holds the diode's drain at the fold node's voltage, so the folding sources
 * and the tail mirror keep their ratio over the corners.
 XMB1 d1 ibias vss vss sg13_lv_nmos w=15u l=3u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u ; 20 uA, the folding sources' current density
-XMB1C ibias vbnc d1 vss sg13_lv_nmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u ; current density of the fc cascodes
+XMB1C ibias vbnc d1 vss sg13_lv_nmos w=6u l=0.6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; one finger of the fc cascodes at their current density
 CWB ibias vss 20f ; wire estimate to the pad side
 
 * TAIL BIAS
 XMB2 d2 ibias vss vss sg13_lv_nmos w=15u l=3u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
-XMB2C vbp vbnc d2 vss sg13_lv_nmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XMB2C vbp vbnc d2 vss sg13_lv_nmos w=6u l=0.6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMB3 vbp vbp vdd vdd sg13_lv_pmos w=12.8u l=0.5u ng=2 as=4.352p ad=2.432p ps=26.96u pd=13.56u ; 20 uA, 1:10 of the main tail, 1:5 of the FF tail
 
 * OUTPUT STAGE PMOS BIAS
@@ -25,7 +25,11 @@ XRB1 vbi vss vss rppd w=1u l=28.6u b=0 ; 7.5 kohm
 * mirrored from vbp3, whose NMOS has no cascode: fed from vbp, this branch and the tail bias
 * held each other off after a power-down (vbp needs vbnc on XMB2C)
 XMB6 vbnc vbp3 vdd vdd sg13_lv_pmos w=9.33u l=1.2u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u ; 20 uA, a copy of XMB5
-XMB7 vbnc vbnc vss vss sg13_lv_nmos w=1u l=1.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; narrow diode, about 0.6 V at 20 uA
+* vbnc is the fold node's level plus a cascode's gate-source voltage. The fold node's level is
+* the gate-source voltage of an M2 device (X's level) at a lower current density, so it follows
+* X over process and temperature and leaves the NMOS cascode the difference of the two.
+XMB7 vbnc vbnc vfr vss sg13_lv_nmos w=6u l=0.6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; 20 uA, one finger of M5 at its current density and source level
+XMB15 vfr vfr vss vss sg13_lv_nmos w=13u l=0.5u ng=2 as=4.42p ad=2.47p ps=27.36u pd=13.76u ; M2's length at a tenth of its current density: the fold node about 0.21 V under X at ff_hot
 
 * PMOS CASCODE BIAS
 XMB8 vbpc ibias vss vss sg13_lv_nmos w=15u l=3u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u

@@ -7,7 +7,7 @@ XCSB outn vctl cap_cmim w=6.3u l=6.3u
 * CM LOOP GAIN
 * Divides the sensed CM with the sense capacitors, so the CM crossover sits below the
 * mirror pole at vpl. The switched-capacitor equilibrium does not depend on it.
-XCG vctl vss cap_cmim w=11.5u l=11.5u ; 200 fF
+XCG vctl vss cap_cmim w=8.1u l=8.1u ; 100 fF: the fc loads' controlled part carries about 60 of 160 uA, so less division
 
 * REFRESH CAPACITORS
 XCRA ra1 ra2 cap_cmim w=4.5u l=4.5u ; 30 fF, half the sense capacitance: the CM error halves each clock
@@ -47,5 +47,5 @@ XN4B rb2 p2 vctl vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XMC ccd vctl vss vss sg13_lv_nmos w=88u l=0.5u ng=8 as=20.9p ad=17.6p ps=118.8u pd=96.0u ; 135 uA at gm/Id 20: the CM error is the imbalance current over gm of this device
 * The cascode holds the control device near the replica diode\'s Vds at every supply.
 XMCC vpl vbnc ccd vss sg13_lv_nmos w=88u l=0.5u ng=8 as=20.9p ad=17.6p ps=118.8u pd=96.0u
-XMPD vpl vpl vdd vdd sg13_lv_pmos w=40u l=0.5u ng=5 as=8.8p ad=7.2p ps=54.4u pd=41.8u ; equal to one fc load device, 1:1
+XMPD vpl vpl vdd vdd sg13_lv_pmos w=40u l=0.5u ng=5 as=8.8p ad=7.2p ps=54.4u pd=41.8u ; 40:16 of the fc loads' controlled part (XM7A, XM7B)
 .ends todra_cmfb

@@ -3,8 +3,10 @@ Design review
 
 The plan of record was reviewed before design work (cases R1 to R13) and read a second
 time against the specification (cases S1 to S4). The first circuit and revision 2 of the
-plan were reviewed in turn (cases R14 to R25), which led to revision 3 and the circuit now
-in ``cells/``. The table keeps each failing case, its
+plan were reviewed in turn (cases R14 to R25), which led to revision 3. The drawn core
+and revision 4 were reviewed at points of the specification's ranges outside the four
+corners and at another step size (cases R26 to R37; R29, R30 and R37 are the next work),
+which led to the fifth corner ff_hot and the circuit now in ``cells/``. The table keeps each failing case, its
 severity, what was done about it, and the bench or run that covers it. Figures are from the
 schematic at the commit named in the README's table of results, unless a row says
 otherwise. Cases D1 to D3 record where the first-cut circuit departs from the plan, and why.
@@ -318,3 +320,114 @@ otherwise. Cases D1 to D3 record where the first-cut circuit departs from the pl
        hold. The output CM is within 10 mV four clocks after pd falls, inside the hold
        (``doc/failures.md``, "Output CM late after a power-down").
      - ``startup`` (``ready_order``)
+
+   * - R26
+     - ff, 85 C, 1.08 V, outside the four corners: ``dcgain`` 62.75 dB (a1v 58.4 dB) and
+       ``noise`` 22.3 nV/rtHz on the extracted core; M5 kept 0.14 V.
+     - serious
+     - Fifth locked corner ff_hot; every row of both configurations runs there in CI. The
+       gain and noise fixes are R32 to R34. ``make crossings`` moved to ff and ss at 1.32 V,
+       85 C, with ``settle`` and ``noise`` added (``doc/crossings.md``).
+     - every row at ff_hot; ``make crossings``
+   * - R27
+     - ss_cold, a 0.4 Vppd step settled in 21.3 ns (overshoot 16 mV); the clocked stage's
+       small samples took 12.8 ns.
+     - serious
+     - Traced with probes at ss_cold (``doc/failures.md``, "A 0.4 Vppd step settling in
+       21.9 ns at ss_cold"): the sum nodes' CM followed the reference and feedback plates,
+       which lagged through the p2 TGs near 0.6 V, where at ss_cold both devices are near
+       threshold; the TGs' PMOS had 20 and 24 um fingers, which in the kit's models have a
+       far higher threshold than 10 um fingers. Every TG PMOS of ``todra_sc`` is now in
+       fingers of 10 um or less (reference 80 um, feedback 120 um). Schematic, ss_cold:
+       t01_small_ns 5.18 ns (21.9), the clocked samples 7.65 ns (14.89). ``settle`` prints
+       ``t01_small_ns``, ``overshoot_small_mv``, ``sum_cm_small_mv``; own row
+       ``settling_small``; ``switch`` prints the largest Ron over the signal range. On the
+       extracted core (clean-clone CI run of commit 6d42e5c) the small step settles in 6.8 to 11.4 ns and the clocked
+       samples in 7.0 to 11.7 ns at the five corners; ff_speedup is 1.53 to 2.12.
+     - ``settle`` (``t01_small_ns``), ``stage`` (``t01_clocked_ns``), ``switch``
+       (``ron_fb_max_ohm``, ``ron_ref_max_ohm``)
+   * - R28
+     - Noise 23.3 nV/rtHz at ff_hot on the schematic.
+     - serious
+     - G restored first (R33), then the allocation in ``doc/noise_budget.md`` before sizing:
+       the fc loads split into a long fixed part and a short CMFB part, the feedforward pair
+       at 180 uA, C2 = 15 pF with R2 = 78 kohm. ``noise`` prints the feedforward path's
+       groups. Extracted core (clean-clone CI run of commit 6d42e5c): 10.4 to 13.9 nV/rtHz, the worst at ff_hot.
+     - ``noise`` at five corners
+   * - R29
+     - Model against transistors 18 to 22 %.
+     - moderate
+     - Not done here: the next work, on the circuit of R27's mend (``model_agreement``
+       pending).
+     - ``model`` (``agree_pct``)
+   * - R30
+     - Layout one column of rows, half empty, 2.1 pF of wiring.
+     - moderate
+     - Not done here: the next work. The script now draws rsil, the split loads, the fd TG
+       and its inverter and the 24-unit C2; DRC and LVS pass. The FF nodes carry 235 to
+       260 fF of wiring each across the C2 array (``tools/net_caps.py``), which slows the
+       extracted step (``doc/failures.md``, "Phase margin 53 deg with G near 1.2").
+     - ``core.toml`` (drc, lvs), signoff's ``wiring_fF``
+   * - R31
+     - CPU: ``stage`` 1,180 to 1,210 s a run against 300.
+     - moderate
+     - ``stage`` runs ``todra_analog`` with the logic's running state held, from its
+       operating point: about 800 s a run (``doc/failures.md``, "Stage, start-up and power
+       benches over their CPU budgets with five corners"). The 600 s aim is missed; a
+       coarser step in the holds moved memory_pct at ss_cold. Listed (``cpu_budget``).
+     - README bench table, CI log
+   * - R32
+     - ff_hot ``dcgain``: M4 and M5 share X's 0.434 V; the best split misses 67.5 dB.
+     - serious
+     - A1 budgeted inside X's level from a sweep of M4 and M5 (``doc/gain_budget.md``); the
+       NMOS cascode bias is a replica stack (an M5 finger on a diode at M2's length), so the
+       fold node follows X; M5 at L = 0.6 um. Schematic ff_hot 66.70 dB (a1v 62.25), ss_hot
+       68.12 dB; M4 and M5 keep 227 and 209 mV at ff_hot, M5 153 mV at ff_cold. The 67.5 dB
+       aim at ff_hot is missed by 0.8 dB: each lever that reached it (a longer M2, a wider
+       M4, less fold current) cost settling, start-up or the cascodes' current in the kick
+       (attempts in ``doc/failures.md``). ``dcgain`` prints ``vds_m4_mv`` and
+       ``vds_m5_mv``. Extracted core (clean-clone CI run of commit 6d42e5c): 70.83 dB at tt, 66.70 dB at ff_hot; at
+       ss_cold, ss_hot and ff_cold dcgain lost its operating points at +-0.5 V and printed
+       nothing (pending).
+     - ``dcgain`` at five corners
+   * - R33
+     - The feedforward pair kept 70 to 83 mV at the hot corners; G 0.33 to 0.56.
+     - serious
+     - fd's level set by wide NMOS loads near weak inversion, which follow the pair's
+       source-gate voltage: M11 keeps 334 to 403 mV (schematic), above fd's excursion plus
+       0.12 V at every corner; the CM sense partly rsil, so G holds over process. G 1.02 to
+       1.30 on the schematic. ``loop`` prints ``g_ff`` and ``vsd_m11_mv``; since its pair-off
+       runs tie the injection gates to vbi, G reads 1.29 to 1.57 on the extracted core with
+       335 to 403 mV on M11 (clean-clone CI run of commit 6d42e5c).
+     - ``loop`` (``g_ff``, ``vsd_m11_mv``, ``fc_ratio``), ``settle`` (``fd_exc_mv``)
+   * - R34
+     - The fc loads and folding sources alone gave 14.1 nV at ff_hot.
+     - serious
+     - With G restored the main path's groups fall by 1 + G; the allocation and each lever's
+       cost are in ``doc/noise_budget.md``; the 14 nV aim is missed at ff_hot on the
+       schematic (14.49), the row's 15 nV is met there.
+     - ``noise`` contributors at five corners
+   * - R35
+     - CI past 30 minutes with five corners.
+     - moderate
+     - ``stage`` on ``todra_analog`` (R31), ``power`` averaged from 0.4 us; ``startup`` is
+       unchanged at about 530 s: a looser tolerance moved ``ready_order`` at ss_cold, where
+       the output CM after a power-down ends near its 10 mV bound. The five-corner CPU
+       table is in the README; ``cpu_budget`` is listed.
+     - README bench table, CI log
+   * - R36
+     - The fd reset was one NMOS on a mid-rail node; memory 0.024 and 0.033 % at the ss
+       corners.
+     - moderate
+     - A TG (NMOS 16 um, PMOS 8 um, its p1b from an inverter inside ``todra_ff``), scaled
+       with C2. With C2 three times larger, memory_pct at ss_cold reads 0.070 % on the
+       schematic, under the 0.1 % row (``doc/failures.md``, "Stage memory 0.070 % at
+       ss_cold with C2 at 15 pF"); 0.081 % on the extracted core (clean-clone CI run of commit 6d42e5c).
+     - ``stage`` (``memory_pct``) at five corners
+   * - D10
+     - Departure: Cc = 1.4 pF against the plan's 1 pF.
+     - moderate
+     - With G near 1.2 the crossover rose and the phase margin fell to 53 deg at ss_cold
+       and ff_hot; 1.2 pF left 55.3 deg at ff_hot on the extracted core
+       (``doc/failures.md``, "Phase margin 53 deg with G near 1.2").
+     - ``loop`` (``pm_deg``), ``settle``

@@ -77,7 +77,7 @@ for inst, nodes, model, _ in core["elems"]:
         d = {"name": name, "model": emodel, "nets": nets}
         if emodel.startswith("sg13_lv_"):
             d.update(w=um(p["w"]), l=um(p["l"]), ng=int(p.get("ng", "1")))
-        elif emodel == "rppd":
+        elif emodel in ("rppd", "rsil"):
             d.update(w=um(p["w"]), l=um(p["l"]))
         elif emodel == "cap_cmim":
             d.update(w=um(p["w"]), l=um(p["l"]))
@@ -195,16 +195,16 @@ def tie_strip(nwell, x1, x2, Y):
     pcell("ntap1" if nwell else "ptap1", {"w": "1u", "l": um_s(length)}, x2, Y - 1.9, 90)
 
 
-# RESISTOR UNIT (rppd, b=0, body from y=0 to l)
-def res_unit(w, l, bot, top_net):
-    cell = ly.create_cell("rppd", "SG13_dev", {"w": um_s(w), "l": um_s(l), "b": "0"})
+# RESISTOR UNIT (rppd or rsil, b=0, body from y=0 to l)
+def res_unit(w, l, bot, top_net, model="rppd"):
+    cell = ly.create_cell(model, "SG13_dev", {"w": um_s(w), "l": um_s(l), "b": "0"})
     pins = sorted((s.dbbox() for s in cell.shapes(ly.layer(8, 0)).each()), key=lambda b: b.center().y)
     yb, yt = pins[0].center().y, pins[-1].center().y
     width = snap(w + 1.4)
     xc = snap(0.7 + w / 2)
 
     def draw(X, Y):
-        pcell("rppd", {"w": um_s(w), "l": um_s(l), "b": "0"}, X + 0.7, Y)
+        pcell(model, {"w": um_s(w), "l": um_s(l), "b": "0"}, X + 0.7, Y)
         for yv, dx in ((yb, -0.45), (yt, 0.45)):
             square("Via1", X + xc, Y + yv, 0.19)
             box("Metal2", X + xc - 0.18 + min(dx, 0), Y + yv - 0.21, X + xc + 0.18 + max(dx, 0), Y + yv + 0.21)
@@ -291,15 +291,15 @@ def res_group(names, rail="vss", seg=SEG):
         segs = []
         for i in range(nseg):
             lo, hi = (nodes[i], nodes[i + 1]) if i % 2 == 0 else (nodes[i + 1], nodes[i])
-            segs.append((d["w"], lseg, lo, hi))
+            segs.append((d["w"], lseg, lo, hi, d["model"]))
         chains.append(segs)
-    w, lseg = chains[0][0][0], chains[0][0][1]
-    units = [res_unit(w, lseg, rail, rail)]
+    w, lseg, model = chains[0][0][0], chains[0][0][1], chains[0][0][4]
+    units = [res_unit(w, lseg, rail, rail, model)]
     for i in range(max(len(c) for c in chains)):
         for c in chains:
             if i < len(c):
                 units.append(res_unit(*c[i]))
-    units.append(res_unit(w, lseg, rail, rail))
+    units.append(res_unit(w, lseg, rail, rail, model))
     return units
 
 
@@ -421,8 +421,8 @@ ROWS = [
     row("p", abba("XM3A", "XM3B")),
     row("n", abba("XM2A", "XM2B")),
     Row("r", [res_group(["XRZA", "XRZB"]), res_group(["XRXA", "XRXB"], seg=RXSEG)]),
-    row("p", abba("XM7A", "XM7B"), abba("XM6A", "XM6B")),
-    row("n", abba("XM5A", "XM5B")),
+    row("p", abba("XM7FA", "XM7FB"), abba("XM7A", "XM7B"), abba("XM6A", "XM6B"), single("XM7D")),
+    row("n", abba("XM5A", "XM5B"), single("XM7S")),
     row("n", abba("XM4A", "XM4B")),
     *pair_2d("XM1A", "XM1B", None),
     row("p", single("XM0"), single("XM13")),
@@ -430,11 +430,11 @@ ROWS = [
     row("n", single("XM15"), abba("XM17A", "XM17B")),
     Row("r", [res_group(["XR2A", "XR2B"], seg=R2SEG)]),
     *[Row("c", [cap_group(r)], gap=2.0) for r in _c2],
-    Row("r", [res_group(["XRCA", "XRCB"])]),
-    row("n", abba("XM12A", "XM12B"), single("XM16")),
+    Row("r", [res_group(["XRCA", "XRCB"]), res_group(["XRPA", "XRPB"])]),
+    row("n", abba("XM12A", "XM12B"), single("XM16"), single("XMIN")),
     *pair_2d("XM11A", "XM11B", bulk("XM10A"), tie=True, dummy_tie=bulk("XM10A")),
     Row("r", [res_group(["XRS"])]),
-    row("p", abba("XM10A", "XM10B")),
+    row("p", abba("XM10A", "XM10B"), single("XM16P"), single("XMIP")),
 ]
 print("# Cc grid:", [["-" if n is None else n for n in r] for r in _cc])
 print("# C2 grid:", [["-" if n is None else n for n in r] for r in _c2])

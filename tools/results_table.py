@@ -52,7 +52,7 @@ def main(extracted_table, schematic_table, core_table, commit):
             if status.startswith("missed") and f"{config}:spec:{name}" in pending:
                 status += ", pending"
             if status == "not measured" and f"{config}:spec:{name}" in pending:
-                status = "pending (not built)"
+                status = "no value at some corner, pending"
             ext = f"{worst} ({where})" if worst else "none"
             sch = "loop bench of the core configuration" if config == "core" else "not run"
             if name in other and not other[name][1]:
@@ -61,8 +61,9 @@ def main(extracted_table, schematic_table, core_table, commit):
                 sch = f"{other[name][1]} ({other[name][3]})"
             print(f"| {name} | {limit} | {ext} | {sch} | {unit} | {status} |")
     print()
+    sch_run = "`make schematic`" if schematic else "not run at this commit"
     print(f"Runs: extracted, `signoff run` of signoff/core.toml and signoff/todra.toml; schematic, "
-          f"`make schematic`; {commit}.")
+          f"{sch_run}; {commit}.")
 
 
 FURTHER = [
@@ -70,6 +71,8 @@ FURTHER = [
     ("stage", "memory_pct", "sample-to-sample memory after 250-period holds, % of 0.8 V"),
     ("settle", "t01_ns", "0.1 % settling of the held step, both polarities, ns"),
     ("settle", "t01_noff_ns", "0.1 % settling of the rising step with the feedforward pair off, ns"),
+    ("settle", "t01_small_ns", "0.1 % settling of the 0.4 Vppd step, both polarities, ns"),
+    ("settle", "overshoot_small_mv", "overshoot of the 0.4 Vppd step, mV"),
     ("ffoffset", "t01_ns", "0.1 % settling with 8.4 mV forced at the feedforward pair, ns"),
     ("ffoffset", "ff_split_mv", "feedforward pair's drains apart under that offset, mV"),
     ("ffoffset", "ff_vsd_min_mv", "smallest source-drain voltage of the feedforward pair under that offset, mV"),
@@ -80,12 +83,17 @@ FURTHER = [
     ("loop", "pm_deg", "phase margin, deg"),
     ("loop", "fc_noff_mhz", "crossover with the feedforward pair off, MHz"),
     ("loop", "beta", "feedback factor in p2, measured"),
+    ("loop", "g_ff", "G: loop gain with the feedforward path on over off, less one, at 1 MHz"),
+    ("loop", "vsd_m11_mv", "smaller source-drain voltage of the feedforward pair, held, mV"),
+    ("dcgain", "vds_m4_mv", "smaller drain-source voltage of the folding sources, mV"),
+    ("dcgain", "vds_m5_mv", "smaller drain-source voltage of the NMOS cascodes, mV"),
     ("dcgain", "a1_db", "first-stage gain, dB"),
     ("dcgain", "a2_db", "output-stage gain, dB"),
     ("dcgain", "vsd_fftail_mv", "least source-drain voltage of the feedforward tails, mV"),
     ("noise", "vn_main_nv", "noise of the main pair at 1 MHz, nV/rtHz (schematic only)"),
     ("noise", "vn_ff_nv", "noise of the feedforward path at 1 MHz, nV/rtHz (schematic only)"),
     ("noise", "vn_r2_nv", "of which R2, nV/rtHz (schematic only)"),
+    ("noise", "vn_ffpair_nv", "of which the feedforward pair, nV/rtHz (schematic only)"),
     ("noise", "vn_fold_nv", "noise of the folding sources at 1 MHz, nV/rtHz (schematic only)"),
     ("noise", "vn_load_nv", "noise of the PMOS loads at 1 MHz, nV/rtHz (schematic only)"),
     ("loop", "fc_mhz", "crossover of the gain-of-2 loop, MHz"),
@@ -96,7 +104,7 @@ FURTHER = [
     ("startup", "idd_pd_ua", "supply current in power-down, clock running, uA"),
     ("noise", "vn_10m_nv", "input-referred noise at 10 MHz, nV/rtHz"),
 ]
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 
 
 def figure(run_dir, bench, corner, name, log="run.log"):

@@ -739,3 +739,357 @@ corner. At ss_cold the main path alone is already fast (crossover 88 MHz, phase 
   pm_deg on the extracted core the same as at 1e12 to 0.001 deg (62.39 to 63.57), on the
   schematic 60.17 (ff_cold) to 61.90 deg. Like dcgain's, the value that converges is found
   by trial (`transient_convergence`).
+
+## A 0.4 Vppd step settling in 21.9 ns at ss_cold: the p2 switches' PMOS in wide fingers
+- Seen: `settle` with its new 0.4 Vppd step (references at +-0.2 V, band +-0.8 mV), schematic,
+  ss_cold, commit 1394c31 plus the bench change: 21.9 ns, overshoot 16.7 mV, the sum nodes'
+  common mode moving 25 mV; the 0.8 Vppd step 8.86 ns (review R27: 21.3 ns on the extracted
+  core).
+- Traced: a scratch copy of that run with probes on the sum nodes, both tails, the
+  feedforward sources and drains, the fold nodes, X, vbnc, vbpc, vbp3, vbp, vbi, vpl, vctl
+  and the switched-capacitor plates, 140 ns from the step, at ss_cold and tt. The sum nodes'
+  CM fell 23 mV by 2 ns and came back with a time constant near 4.5 ns (2.7 mV at tt, back
+  in 1 ns); the main tail and the FF sources followed it as source followers, with the
+  pairs' Vsg unchanged; the fold nodes, fd, the bias nodes, vpl and vctl were back within
+  2 mV by 6 ns; the main pair kept 0.50 V from source to drain through the kick and the FF
+  pair 0.12 V. What lagged was on the far side of the sum nodes: the reference plate that
+  rises (cs_n, 0.44 to 0.64 V) was 82 mV short of vrefn at 2 ns, 33 mV at 4 ns and 12.5 mV
+  at 6 ns, while the falling one (cs_p) was within 0.6 mV by 2 ns; the rising feedback
+  plate (cf_p) trailed voutp by 57, 35, 27, 20 and 12 mV at 2, 4, 6, 8 and 10 ns. The sum
+  nodes' CM followed the two lagging plates through Cs and Cf.
+- Cause: the p2 TGs at the 0.6 V trough of ss_cold. There the NMOS has 0.48 V of gate drive
+  and the PMOS 0.6 V, both near their thresholds (DC sweeps of the kit's models, ss, -40 C,
+  1.08 V): a 40 um TG read 1.0 kohm at 0.55 V, 3.9 kohm at 0.60 V and 2.3 kohm at 0.65 V.
+  A 0.4 Vppd step ends there (vdd/2 + 0.1 V), the 0.8 Vppd step at 0.74 V, where the PMOS is
+  strong. A slow reference plate delays the charge into the sum nodes; a slow feedback
+  plate puts a pole at a few tens of MHz inside the loop, and the step overshoots. In
+  scratch copies, the feedback TGs three times wider alone gave 13.4 ns with 2.7 mV of
+  overshoot, the reference TGs alone 19.3 ns with 41 mV, both four times wider 7.7 ns.
+- The sweep of finger width then showed the larger lever: in the kit's models a PMOS finger
+  wider than 10 um has a far higher threshold. 160 um of PMOS at 0.6 V, ss_cold: 429 ohm in
+  5 or 10 um fingers, 604 ohm in 16 um, 3.2 kohm in 20 um, 60 kohm in 24 um; at tt 0.55 V,
+  231 ohm in 10 um against 865 ohm in 20 um; the same at ss_hot and at both ff corners. The
+  switches' PMOS had 20 and 24 um fingers. The NMOS goes the other way (wider fingers, lower
+  threshold), as the sampling switches' comment already said.
+- Fix: the PMOS of every TG in `todra_sc` in fingers of 10 um or less: reference 80 um in
+  8 fingers, feedback 120 um in 12, sampling 40 um in 4, output reset 16 um in 2; the NMOS
+  unchanged. `switch` now also sweeps the terminals over vdd/2 +- 0.25 V and prints the
+  largest Ron of the feedback and reference TGs with its voltage: at ss_cold 664 ohm
+  (0.565 V) and 945 ohm (0.565 V); mid-rail ron_fb_ohm 481 ohm (schematic, every corner of
+  `signoff sim switch`, uncommitted tree on commit 1394c31). `settle` on the schematic,
+  same tree: t01_small_ns 5.18, 4.11 and 7.83 ns, t01_ns 7.47, 5.68 and 10.01 ns,
+  ff_speedup 1.95, 2.47 and 1.69 at ss_cold, tt and ss_hot; the small step no longer
+  overshoots (under 0.1 mV).
+- The clocked stage had the same cause (review R20): `stage` at ss_cold on the schematic,
+  commit 041612c, reads t01_clocked_ns 7.65 (14.89 before), err_pct 0.078 (0.188) and
+  memory_pct 0.0225 (984 CPU seconds).
+
+## Feedforward pair without drain room at the hot corners
+- Seen: fd sat at the gate-source voltage of its loads (8/2 um diodes, 90 uA, strong
+  inversion): 0.568 V at tt and 0.556 V at ff_hot, while the pair's sources follow the PMOS
+  source-gate voltage, 0.709 V at tt and 0.631 V at ff_hot. M11 kept 142 mV at tt and 76 mV
+  at ff_hot, and G (`loop`'s g_ff, |T_on|/|T_off| - 1 at 1 MHz) read 0.61 at tt and 0.26 at
+  ff_hot (`loop`, schematic, commit 1394c31 with `loop`'s new figures, uncommitted).
+- Attempt 1: loads 64/1 um (weak inversion), pair at 120 uA, Rs 0.75 kohm, RC 1.9 kohm: fd
+  0.317 V (tt) and 0.251 V (ff_hot); M11 keeps 401 and 379 mV, so weak-inversion loads follow
+  the pair to within 20 mV, but fd's excursion would take the loads themselves out of
+  saturation; G 0.95 and 0.81, pm 62.9 and 59.5 deg (`loop`, schematic, uncommitted).
+- Attempt 2: loads 32/2 um, injection pair 64/0.3 um, Rs 0.6 kohm: fd 0.412 V (tt),
+  0.446 V (ss_hot); M11 keeps 307 and 287 mV; G 0.94 and 0.97, pm 64.9 and 64.4 deg
+  (`loop`, schematic, uncommitted).
+- Attempt 3: loads 48/2 um, RC 2.3 kohm (rppd): ff_hot G 0.93, pm 57.6 deg, M11 keeps
+  308 mV; ss_cold G 1.24, pm 54.2 deg, below the row's 55 (`loop`, schematic, uncommitted).
+  `settle` at ss_cold: fd moves 227 mV, t01 9.22 ns. The spread of G came from rppd (wcs at
+  ss, bcs at ff) and from the pairs' transconductance falling with temperature.
+- Attempt 4: the CM sense as rsil (+3100 ppm/K, +-14 %), whose rise with temperature offsets
+  the fall of Gm: at 2.4 kohm ss_cold read G 1.09 and pm 57.6 deg (commit e185c34). With the
+  pair at 180 uA, Rs 0.4 kohm and RC 2.0 kohm (commit 0a5bdb7) the temperature was
+  overcompensated: ss_hot G 1.42, pm 55.6 deg; ff_cold G 0.92.
+- Attempt 5: rsil and rppd in series, 1.0 kohm each (commit 9c6f0d2): ff_cold G 1.06,
+  ss_cold G 1.28 with pm 54.6 deg. What is left of the spread is the resistors' process
+  (wcs at ss, bcs at ff, about 1.2 from ss to ff), which the weakly degenerated pair passes
+  on to g1.
+- Fix: 0.95 + 0.95 kohm, the fd reset 16 um (NMOS) and 8 um (PMOS) for less capacitance on
+  fd (commit 67bff3c, `loop`, schematic):
+
+  | corner | g_ff | pm_deg | fc_mhz | vsd_m11_mv | fd_exc_mv (`settle`) |
+  |---|---|---|---|---|---|
+  | tt | 1.168 | 61.31 | 169.6 | 368.7 | 214 (commit 0a5bdb7) |
+  | ss_cold | 1.235 | 55.81 | 191.1 | 402.4 | 221 (commit 0a5bdb7) |
+  | ss_hot | 1.304 | 58.39 | 142.2 | 363.7 | 233 |
+  | ff_cold | 1.022 | 63.15 | 207.0 | 365.3 | 181 (commit 0a5bdb7) |
+  | ff_hot | 1.039 | 56.53 | 142.7 | 334.2 | 196 |
+
+  The window is narrow: G >= 1 at ff_cold and the phase margin at ss_cold bound it from
+  both sides. A wider one needs a higher fd pole or a larger output pole (Cc), or G taken
+  from the injection pair's current instead of g1, which the folding sources' budget sets.
+
+## Noise over 14 nV/rtHz at ff_hot: attempts of the R28 round
+The allocation is in `doc/noise_budget.md`. Figures are `noise` at ff_hot on the schematic.
+- Attempt 1: G restored alone (pair at 120 uA, RC 2.3 kohm rppd, loads 48/2 um): 16.66
+  nV/rtHz (23.29 before): main pair 6.15, feedforward path 12.46 (R2 6.71, pair 7.61, loads
+  5.14, injection pair 5.08), folding sources 5.04, fc loads 7.47 (uncommitted).
+- Attempt 2: with C2 at 7.5 pF (R2 154 kohm) and the rsil CM sense: 15.87 (commit e185c34).
+- Attempt 3: M11 at L = 0.5 um and the fc loads split (6:1 fixed part): 16.71. The longer
+  pair lost 16 % of Gm, G fell near 0.85, and its own noise rose; the fixed load part
+  carried more than its share, so the CMFB pulled its part down and the output CM sat 36 mV
+  below vocm (uncommitted).
+- Attempt 4: M11 at 216/0.3 um, the fixed load part at 5:1: 15.75. Per side, M11 gave 4.98
+  nV/rtHz against 5.14 at 144 um: neither width nor length moves its share; its current
+  did little either (4.99 at 180 uA). `loop` at ss_cold then stopped in its .ac operating
+  point, with and without the load split; rshunt 1e11 ohm mends it (uncommitted).
+- Attempt 5: M11 back to 144/0.3 um, C2 10 pF: 15.08; the pair at 180 uA, Rs 0.4 kohm, RC
+  1.8 kohm: 14.78 (uncommitted).
+- Attempt 6: C2 15 pF (R2 78 kohm, the p1 reset 24 um), RC 2.0 kohm: 14.35 (commit 0a5bdb7);
+  with the CM sense as rsil and rppd, 1.9 kohm, for the phase margin: 14.48 (commit 67bff3c).
+  Per side at 1 MHz: M11 5.14, main pair 3.99, injection pair 3.28, folding source 3.25,
+  fc load short part 2.97 and long part 2.49, fd load 2.99, R2 2.52 nV/rtHz.
+- Left: 14.35 against 14. With these groups the best G is near 1.65 (the main-side groups
+  against the feedforward pair's), worth about 0.3 nV/rtHz and out of the phase margin's
+  reach; the rest is in the main pair and the folding sources (about a quarter of the
+  power), which are not in these cells.
+
+## Stage memory 0.070 % at ss_cold with C2 at 15 pF
+- Seen: `stage`, schematic, commit 67bff3c: memory_pct 0.0704 at ss_cold (0.0243 before the
+  round) and 0.0008 at ss_hot (0.0331 before); t01_clocked_ns 12.55 and 8.01.
+- Cause: C2 tripled while the fd reset's NMOS only doubled (16 um), kept small for the fd pole;
+  at ss_cold fd sits at 0.42 V, where the NMOS has about 0.1 V of overdrive and the PMOS
+  half (8 um) little. At ss_hot fd's lower level lets the NMOS conduct, hence the gain there.
+- Now: within the row's 0.1 %. A wider reset costs phase margin at ss_cold (55.8 deg).
+
+## ffoffset's first operating point lost at ss_cold
+- Seen: `ffoffset`, ss_cold, schematic, commit 67bff3c: the bench's first operating point
+  stopped (gmin and source stepping failed), so it printed no figure, while both offset runs
+  after it converged and settled in 7.08 ns (smaller source-drain voltage of M11 373 mV). The
+  same commit ran at ss_hot and ff_hot. Another case of `transient_convergence`; not traced.
+
+## DC gain at ff_hot: the fold split and the cascode bias that follows X
+- Seen: `dcgain` at ff_hot (ff, 1.08 V, 85 C, bcs), schematic, commit 1394c31 of branch
+  wt_gain: a0_db 62.75 against 66 and the plan's 67.5, a1v_db 58.42 against 60; M5 keeps
+  142 mV from drain to source (saturation voltage 170 mV), M4 292 mV, X 434 mV.
+- Cause: see "DC gain 62.8 dB at ff, 1.08 V, 85 C (crossing)". The budget in
+  `doc/gain_budget.md` (a scratch copy of the dcgain deck with vbnc forced and sizes altered,
+  at ff_hot and ss_hot) puts the best split at 65.98 dB there and 67.42 dB at ss_hot, with M4
+  wanting 0.23 to 0.25 V; the rest has to come from outside the split.
+- Attempt 1: vbnc from XMB7, one finger of M5 at its current density, on XMB15, a diode at
+  M2's length and a ninth of its current density, so the fold node follows X; M2 60/1 um
+  (A2), M5 48/0.6 um. `dcgain`, schematic, uncommitted: a0_db 67.88 (ff_hot), 69.01 (ss_hot),
+  72.01 (tt), 72.01 (ss_cold), 74.20 (ff_cold), 70.31 at ff, 1.32 V, 85 C (a scratch
+  configuration with that corner added); a1v_db 62.14 or more. But `loop` read pm_deg 60.4
+  (tt), 56.4 (ss_cold), 64.3 (ss_hot), 62.6 (ff_hot), against 70.4, 64.5 and 73.3 before;
+  `settle` 9.55, 9.64, 11.74 and 12.02 ns; `cmloop` 54.8, 58.2, 55.7 and 54.0 deg. M2's gate
+  area tripled on X and its gm fell. Not kept.
+- Attempt 2: M2 50/0.75 um, M4 480/6 um with the bias diodes XMB1, XMB2, XMB4 and XMB8 at
+  30/6 um (M4's ro at the same W/L), M3 420/1.8 um with XMB5 and XMB6 at 14/1.8 um (A2),
+  Rz 1 kohm (the phase margin back to 68.8 deg at tt, crossover 142 MHz), uncommitted:
+  a0_db 68.38 at ff_hot, M5 0.153 V at ff_cold. At ss_hot the held benches' 1.2 us was too
+  short for the bias: the output CM sat at 0.40 V and `dcgain` printed nothing (again with
+  M3 as before, 0.416 V; 0.514 V at ff_hot). M4's and its mirrors' gates on the 20 uA ibias
+  input grew from 1620 to 6480 um2, so the input current takes four times as long to start
+  the bias, in the start-up and after each power-down as well. Not kept.
+- Attempt 3 (commit 2439b25): attempt 2 with M4, its mirrors and M3 as before. `dcgain`:
+  67.33 (ff_hot), 68.45 (ss_hot), 71.34 (tt), 71.41 (ss_cold), 73.50 (ff_cold), 69.60 at ff,
+  1.32 V, 85 C; `loop` 72.4, 63.6, 76.7 and 72.9 deg; `cmloop` 63.6, 67.7, 64.6 and 61.1 deg;
+  but `settle` 9.89 (tt), 9.31 (ss_cold), 13.03 (ss_hot) and 10.79 ns (ff_hot), against the
+  schematic target of 12 ns. The same cells with M4 240/3 um and M5 48/0.4 um read 9.84 ns
+  at tt, and the tracking bias alone 6.06 ns (6.05 ns before), so M2's length slows the step,
+  not the fold stack or the bias. Not kept.
+- Fix (commit 8d15efc): the tracking bias with XMB15 at M2's length (13/0.5 um, a tenth of
+  M2's current density), XMB1C, XMB2C and XMB7 one finger of M5, M5 48/0.6 um; M2 and Rz
+  as before. `signoff sim signoff/todra.toml BENCH --schematic` at each corner (ff at 1.32 V,
+  85 C from a scratch configuration that adds that corner):
+
+  | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | ff, 1.32 V, 85 C |
+  |---|---|---|---|---|---|---|
+  | dcgain a0_db | 70.53 | 70.64 | 67.68 | 72.75 | 66.46 | 68.60 |
+  | dcgain a1v_db | 68.93 | 68.79 | 63.29 | 71.84 | 61.99 | 67.20 |
+  | dcgain a1_db / a2_db | 43.77 / 26.77 | 43.83 / 26.81 | 42.35 / 25.33 | 44.65 / 28.11 | 41.02 / 25.44 | 41.79 / 26.81 |
+  | dcgain vds_m4_mv / vds_m5_mv | 301 / 189 | 369 / 176 | 303 / 227 | 302 / 153 | 227 / 209 | 236 / 202 |
+  | dcgain vx_mv | 490 | 545 | 530 | 455 | 436 | 439 |
+  | loop pm_deg (fc_mhz) | 68.9 (126) | 64.2 (151) | 72.0 (92) | | 70.0 (90) | |
+  | settle t01_ns | 5.19 | 9.18 | 9.01 | | 7.14 | |
+  | cmloop pm_deg | 59.2 | 62.2 | 60.2 | | 58.3 | |
+
+- Still missed: the plan's 67.5 dB at ff_hot (66.46 dB; the row's 66 dB holds). M5 keeps
+  0.153 V at ff_cold, where the difference of XMB15's and M2's gate-source voltages is
+  smallest. What is left is in `doc/gain_budget.md`. `loop`, `settle` and `cmloop` were not
+  run at ff_cold or at 1.32 V.
+- Start-up and power-down with the new branch: `startup` at ss_hot, schematic, commit 8d15efc:
+  t_ns 799.7, t_en_ns 629.5 after 2 us of power-down, ready_margin_ns 40.94, cm_err_mv 2.00,
+  idd_pd_ua 44.98 (799.7, 629.5, 40.94, 1.06 and 44.83 before, README).
+
+## Stage, start-up and power benches over their CPU budgets with five corners
+- Seen: CPU of one run against the plan's budgets: `stage` 1179 to 1212 s (300), `startup`
+  526 to 531 s (60), `power` 121 s (60), in the clean-clone CI run of commit 8af8913; with
+  ff_hot as a fifth corner the whole CI run would pass 30 minutes. References here, extracted
+  core, `signoff sim signoff/todra.toml BENCH --corner C --samples 0 -j 1`, decks of commit
+  1394c31, each run beside three to seven others on the 8 cores (about 6 % more CPU than in
+  CI): `stage` 1260 s at tt (err_pct 0.13165, memory_pct 0.008025, t01_clocked_ns 6.47) and
+  1302 s at ss_cold (0.18927, 0.0284, 14.67); `startup` 637 s at tt and 593 s at ss_cold;
+  `power` 146 s at tt (p_mw 3.0305).
+- Kept, `stage`: `todra_analog` with the logic held (`benches/logic_held.inc`), from the
+  operating point with the supply up, one run with the same 200 ps steps and holds. tt: 841 s,
+  err_pct 0.13104, memory_pct 0.00735, t01_clocked_ns 6.46; ss_cold: 783 s, 0.19657, 0.02534,
+  14.42 (the first hold now starts in the running state instead of at the ramp, and pd and
+  hold come from 2 kohm instead of the kit's inverters). Still over 600 s.
+- Tried, `stage` as two runs in one deck: the holds with longer steps (tmh), then 16 levels
+  after 10 periods at -0.2 V from the operating point with 200 ps steps. tt: tmh = 1 ns 599 s
+  (err 0.12934, memory 0.00735, t01 6.4583), 2 ns 570 s (0.13162, 0.008575, 6.4583).
+  ss_cold: 200 ps 765 s (0.19671, 0.02534, 14.374), 1 ns 584 s (0.19671, 0.03291, 14.374),
+  2 ns 579 s (0.19671, 0.00495, 14.374). The hold samples' errors at ss_cold (e0 to e3, %):
+  -0.0565, 0.1256, 0.1025, -0.0818 at 200 ps; -0.0488, 0.1268, 0.0939, -0.0780 at 1 ns;
+  -0.0504, 0.1012, 0.0963, -0.0554 at 2 ns. At ss_cold the memory is the fd reset's weak
+  conduction (review R36), and even the steady error of a hold moves with the step: 1 ns read
+  30 % more memory than 200 ps, 2 ns a fifth of it. The clocked run's short lead-in also
+  read t01 0.05 ns and err 0.0001 % off the single run at ss_cold. Not kept; worth a new try
+  once the fd reset is a TG, which should leave the memory less sensitive to the step.
+  Points: 160148 accepted and 28976 rejected at 200 ps, 92455 and 29407 at 1 ns, with 3.3
+  and 4.0 Newton iterations a point; device evaluation is 80 % of the time, so steps at the
+  clock edges, not the 200 ps limit, set most of the cost once the limit is 1 ns.
+- Tried, `startup` at reltol 1e-3 (run ended at 100 periods instead of 110): 266 s at tt and
+  284 s at ss_cold, 225 s at tt with 2 ns steps; with 4 ns it stopped with "timestep too
+  small" 36 ns into the ramp. At tt every time read the same (t_ns 799.7, t_en_ns 629.5,
+  ready_margin_ns 40.734) and the samples' CM error moved by up to 1 mV. At ss_cold the CM
+  error of the first sample after hold ends read 10.16 against 9.91 mV, across the 10 mV
+  bound: t_en_ns 669.5 against 629.5 and ready_margin_ns 0.965 against 40.956. Not kept: the
+  CM recovery after a power-down ends at the bound at ss_cold, so a change of tolerance
+  moves the row; `startup` stays at 1e-4 (about 530 s a run) until the recovery has margin.
+- Kept, `power`: averaged over ten periods from 0.4 us instead of 1 us. tt: 84 s against 146 s,
+  p_mw 3.0315 against 3.0305 (0.03 %), injection gates 0.37 against 0.25 mV from vbi;
+  ss_cold: 92 s against 141 s, 2.6546 against 2.6536 mW (0.04 %), 1.80 against 1.26 mV.
+- Five corners: CPU seconds of one run (stage and power: these runs less 6 % and 17 %, the
+  ratio of the reference runs to CI's; the others: the largest of CI's run of 8af8913) and
+  runs in CI (settle 5 corners and 10 mismatch samples, offset 30 samples, core.toml's loop
+  5 corners, estimated as loop's):
+
+  | bench | CPU a run, s | runs | CPU, s |
+  |---|---|---|---|
+  | stage | 790 | 5 | 3950 |
+  | settle | 68 | 15 | 1020 |
+  | ffoffset | 88 | 5 | 440 |
+  | dcgain | 44 | 5 | 220 |
+  | loop | 36 | 5 | 180 |
+  | cmloop | 63 | 5 | 315 |
+  | noise | 36 | 5 | 180 |
+  | power | 76 | 5 | 380 |
+  | startup | 531 | 5 | 2655 |
+  | offset | 38 | 30 | 1140 |
+  | switch | 0 | 5 | 0 |
+  | clkgen | 20 | 5 | 100 |
+  | model | 67 | 5 | 335 |
+  | core loop | 36 | 5 | 180 |
+  | all | | 105 | 11095 |
+
+  11095 s over 8 cores is 23.1 minutes; with the 3.8 minutes that the run of 8af8913 spent
+  beside its simulations (26 min 50 s against 184 CPU-minutes over 8), about 27 minutes,
+  which leaves about 3 minutes (1400 CPU-seconds) for settle's small step. A stage run
+  (about 13 minutes) stays shorter than the rest of the run.
+
+## Operating points lost with the revision 5 cells
+- Seen: with the feedforward and gain rounds merged (schematic, commit before c5022bd),
+  `loop` at tt stopped in the operating point of its first transient (supply ramp from zero),
+  and `settle` at ss_cold in its held-state transient, both with "timestep too small" on
+  vdd after Newton, gmin stepping, source stepping and ngspice's transient to the operating
+  point (optran) had each failed. Skipping gmin stepping let loop at tt through and stopped
+  settle at ss_cold and loop's AC operating point at ss_hot.
+- Tried, on copies of the failing decks: rshunt 1e11 and 1e10 ohm, optran with shorter or
+  longer steps, with its supply ramp, and with Newton, gmin or source stepping left out.
+  Source stepping from zero (no Newton from the starting values) ran all three; after a
+  failed Newton the same source stepping failed, so the failed iterations leave a state it
+  cannot start from.
+- Then `dcgain` at ff_hot (extracted) lost every operating point after its transient: its
+  tf and op runs hold the sum nodes through the 1e16 H feeds, which need Newton from the
+  held state; from zero, source stepping drives the feeds' B sources and stops. The same
+  for `loop`'s AC operating point at ss_cold on the extracted core in core.toml.
+- Tried: each transient and AC analysis run again with the other order when it left no
+  points (commit 0f2c623, reverted). In `signoff run` of signoff/core.toml the second try
+  ran loop's AC at ff_cold (pm_deg 69.27), but any ngspice error voids a run
+  (`../shared/tools.md`), so a failed first try fails the row however the deck recovers.
+- Fix: each deck's first operating point by source stepping from zero (optran 0 0 1);
+  after the held transient, the operating points of dcgain's tf and op, of the AC runs of
+  loop and cmloop and of noise's .noise by Newton from the held state (optran 1 1 1,
+  ngspice's default order); loop's runs with the feedforward pair off (its sources at
+  ground, far from the held state) by source stepping from zero, since from the last
+  solution Newton, gmin and source stepping all failed there at ff_cold on the extracted
+  core. dcgain tries a failed tf or op a third time from zero. The cause of the
+  sensitivity (`transient_convergence`) is still not traced.
+
+- Still lost: in the clean-clone CI run of commit 6d42e5c, `dcgain` at ss_cold, ss_hot and
+  ff_cold on the extracted core printed nothing: the operating points at vod = +-0.5 V
+  (a jump of the target from 0 or from +0.5 V) failed after Newton, gmin stepping, source
+  stepping and optran, while the held transient and the target at 0 V ran. Tried on
+  scratch copies at ss_cold and ss_hot: reaching each target by a DC sweep of the target
+  source in ten steps (the sweep ran; the tf and op that followed it started from
+  scratch and failed as before). Not mended: the rows dc_gain and dc_gain_swing stand in
+  `signoff/pending` there with the schematic figures. A dcgain that reads the gain from
+  a fine DC sweep around each target (which converged where the tf did not) is the next
+  attempt.
+
+## Phase margin 53 deg with G near 1.2, and a slower step on the extracted core
+- Seen: the merged circuit (switch fix, G restored, tracking cascode bias; Cc = 1 pF) on the
+  schematic: `loop` pm_deg 53.4 at ss_cold and 53.0 at ff_hot against 55, crossover 140 to
+  200 MHz; `settle` at ff_hot 10.6 ns with ff_speedup 1.21 and 38 mV of overshoot in the
+  0.4 Vppd step.
+- Cause: G near 1.1 to 1.3 raises the crossover by 1 + G against the same output, fold and
+  fd poles; M5 at L = 0.6 um lowers the fold-node pole.
+- Attempt 1, Cc = 1.2 pF (six units): schematic pm_deg 62.5 (ss_cold), 60.9 (ff_hot), 66.5
+  (tt), 68.1 (ff_cold); settle 7.4 (tt), 7.5 (ss_hot), 6.6 (ff_cold), 9.2 ns (ff_hot). On
+  the extracted core (commit c5022bd): pm_deg 55.3 at ff_hot, settle 11.8 (tt), 13.9
+  (ss_hot), 9.6 (ff_cold), 12.5 ns (ff_hot), ff_speedup 1.48, 1.52, 1.46, 1.36, with 20 to
+  40 mV of overshoot in the 0.4 Vppd step: a ring near 115 MHz after slewing. The extracted
+  FF nodes carry 235 to 260 fF of wiring each (fd and the injection gates, across the
+  24-unit C2 array, `tools/net_caps.py`), which lowers the fd pole.
+- Attempt 2, Cc = 1.4 pF (seven units), extracted, commit 2721447 cells: pm_deg 66.8, 65.6,
+  64.1, 69.3, 60.8; settle 9.98, 11.06, 14.41, 8.29, 13.71 ns; ff_speedup 2.12, 1.96, 1.78,
+  2.05, 1.53 at tt, ss_cold, ss_hot, ff_cold, ff_hot. Kept: every row holds, with 0.6 ns
+  left on `settling` at ss_hot. The step is slower than the 7.5 to 7.8 ns of the revision 4
+  core; the stretch row `settling_10ns` is missed at ss_cold, ss_hot and ff_hot.
+- Not done: a shorter fd and injection-gate wiring, which wants the C2 array beside the
+  feedforward pair in a compact floorplan (review R30).
+
+## Settling with a forced offset at the feedforward pair: a slow tail at ss_cold
+- Seen: `ffoffset` at ss_cold on the extracted core (commit 6d42e5c decks): with -8.4 mV at
+  one feedforward device the rising step leaves the +-0.8 mV band last 2.05 us after the
+  step (t01_ns 2048.92); the falling step 9.96 ns, +8.4 mV 9.86 and 10.04 ns; at tt 10 ns.
+  The feedforward drains sit 21.7 mV apart before the step, the pair keeps 374 mV.
+- Cause, not yet confirmed by a probe: a tail with the time constant of the high-pass
+  R2 (C2 + Cgi), about 1.2 us. With the pair unbalanced the fd level moves with the output
+  level, and C2 passes that change to the injection gates, from where R2 lets it decay; at
+  ss_cold its size sits at the edge of the band. The earlier C2 of 5 pF with R2 227 kohm
+  had the same time constant, and the feedforward pair now carries 180 uA with Rs 0.4 kohm
+  and a 1.9 kohm CM sense (g1 near 3.3 against 1.25), so the same offset moves fd about
+  twice as far.
+- Not mended: listed under `todra:spec:ff_offset_settling` in `signoff/pending`. A probe of
+  the injection gates through the step, then a smaller g1 or a smaller fd excursion for the
+  same G, is the next attempt.
+
+## Output CM off by 10 to 15 mV after the fc loads' split
+- Seen: `startup` in the clean-clone CI run of commit 6d42e5c (extracted core): cm_err_mv
+  -6.66 (tt), +10.25 (ss_cold), +5.31 (ss_hot), -15.17 (ff_cold), -9.07 mV (ff_hot); at
+  ss_cold and ff_cold the first correct sample with the CM within 10 mV never came, so
+  `startup` and `ready_order` print nothing there, and at ff_hot ready rose 79 ns before the
+  CM was within 10 mV. Before the split the same bench read +7.0 (ss_cold) and -1.65 mV
+  (ff_cold) (commit 8af8913).
+- Cause: each fc load is now a long fixed part (about 100 uA, biased from the fold bias in
+  `todra_fc`) and a short part on vpl (16/0.5 um against the CMFB diode's 40/0.5 um). The
+  fold node's current balance moves with the corner (PMOS tails from vbp, NMOS sinks from
+  ibias), and only the short part absorbs it; the switched-capacitor CMFB settles to
+  vctl = vcmref + vout_cm - vocm, so the output CM moves by the change of vctl that the
+  balance needs, about 2.5 times further than with the whole load on vpl. The helper's
+  schematic runs had already shown the shift (-19 mV at ff_cold, +8.6 mV at ss_cold, in
+  `cmloop`'s held state).
+- Not mended: listed under `todra:spec:startup` and `todra:spec:ready_order`. The next
+  attempt: the fixed part biased from a replica of the fold node's balance (the tails'
+  current less the sinks'), or a larger controlled share with its flicker noise weighed in
+  `doc/noise_budget.md`.
+
+## The planted R2 fault not caught by the model bench
+- Seen: the fault run of the clean-clone CI run of commit 6d42e5c: with
+  `tests/faults/r2_short.patch` (R2 at 14.9 um instead of 149 um) the model bench stopped
+  at tt with "loop gain never falls through 1", so `model_robustness` had no value there
+  and signoff did not count the fault as caught (it needs a row that passes to fail).
+- Cause, read from the message and not probed: with G near 1.4 and R2 C2 a tenth of its
+  value, the fitted loop's gain with the feedforward path on no longer crosses 1 in the
+  range the fit searches; the model is not refitted to the revision 5 circuit (review R29).
+- Not mended: listed as `todra:faults:r2_short`. The fault patch is unchanged in kind; the
+  design is not changed for it.
