@@ -9,8 +9,13 @@ TODRA amplifier, open-loop DC gain in the amplification phase
 .param vrd0=0 vrd1=0 ts1=1 ts2=2
 .param dvcm=0 tcm=1
 .param ten0=1 ten1=2
+* step of the target in the DC sweep (INCREMENTAL GAIN); 0.5 V must be a whole number of
+* steps. Halved to 5 mV, a0_db moves by under 0.001 dB and a1v_db by under 0.005 dB at the five
+* corners on the extracted core (doc/failures.md).
+.param dvt=10m
 .include benches/harness.inc
 .csparam th={th}
+.csparam dvt={dvt}
 
 .include cells/todra_bias.spice
 .include cells/todra_core.spice
@@ -51,7 +56,12 @@ Rt10 xdut.xota.xcore.fp 0 1e12
 * During the transient each feed is open (1e15 ohm, 1 pH); after it, 1e-3 ohm into 1e16 H, which
 * with the node's 1.2 pF resonates near 1.5 mHz, far below any frequency used.
 Vscm scm 0 dc 0
-Vtgt tgt 0 dc 0
+* The target follows the path length v(u) of the DC sweep below: up from 0 to T = 0.5 V + dvt,
+* back through 0 and down to -T, so that one sweep from zero reaches every target
+* continuously. v(u) is 0 through the transient.
+.param tpk={0.5 + dvt}
+Vu u 0 dc 0
+Btgt tgt 0 v = min(v(u), {2*tpk} - v(u))
 Bsp fsp 0 v = v(scm) + 0.5*(v(voutp) - v(voutn) - v(tgt))
 Bsn fsn 0 v = v(scm) - 0.5*(v(voutp) - v(voutn) - v(tgt))
 Rsp fsp lsp 1e15
@@ -89,9 +99,6 @@ let nbad = 0
 let adb = vector(3)
 let gr = 0
 let itail = 0
-let g1 = 0
-let g2 = 0
-let g3 = 0
 let a1 = 0
 let a2 = 0
 let vst = 0
@@ -102,8 +109,8 @@ let vm5 = 0
 let vxl = 0
 let nfold = 0
 let ndev = 0
-let k = 0
-let okop = 0
+let nk = 0
+let kz = 0
 let tstop = th + 160e-9
 tran 20p $&tstop 0 2n
 
@@ -141,133 +148,155 @@ else
 end
 
 * INCREMENTAL GAIN
-* d(vod)/d(vtgt) over d(vid)/d(vtgt), vid = v(sump) - v(sumn), at each target vod; at zero
-* output also vx = v(xp) - v(xn): a1 = vx/vid, a2 = vod/vx
-* Operating points from here on start with Newton from the last solution (ngspice's default
-* order), which the 1e16 H feeds need: from zero, source stepping and the transient both
-* stopped at ff_hot on the extracted core. A third try starts from zero.
+* Every operating point is reached continuously from one that converged: one DC sweep of the
+* path v(u) in steps of dvt, each point starting from the last. Only its first point, at zero
+* target, starts afresh from the held state, in ngspice's default order (Newton, gmin
+* stepping, source stepping), which the 1e16 H feeds need: from zero, source stepping and the
+* transient both stopped at ff_hot on the extracted core. A tf or op whose target jumped to
+* +-0.5 V failed at ss_cold, ss_hot and ff_cold on the extracted core (doc/failures.md).
+* Points: i*dvt for i = 0 .. nk + 1 (nk = 0.5 V/dvt), then back down to zero at i = 2nk + 2
+* and to -T at i = 3nk + 3. Targets: +0.5 V at i = nk, zero at i = 2nk + 2, -0.5 V at
+* i = 3nk + 2. The gain at a target is the central difference quotient over the points dvt
+* either side, a = -(vod(t + dvt) - vod(t - dvt))/(vid(t + dvt) - vid(t - dvt)),
+* vid = v(sump) - v(sumn), across which vid moves by about 2 dvt/a (some 6 uV); at zero also
+* vx = v(xp) - v(xn): a1 = vx/vid, a2 = vod/vx. The return to zero must meet the first point
+* (vid within 1 % of its change over one step).
 option reltol=1e-4
 save all
+* the plan targets gm3/gm2 of one output side and the input pair's tail current read devices
+* by their schematic names, which the extracted core does not keep (the save then finds
+* nothing); they are read only where xcore.xff_fsa reads 0 V
+save @n.xdut.xota.xcore.xout.xm3a.nsg13_lv_pmos[gm]
+save @n.xdut.xota.xcore.xout.xm2a.nsg13_lv_nmos[gm]
+save @n.xdut.xota.xcore.xfc.xm0.nsg13_lv_pmos[ids]
 optran 1 1 1 100n 10u 0
-foreach tv 0 0.5 -0.5
-  if nbad = 0
-    alter Vtgt dc = $tv
-    let const.g1 = 0
-    let const.g2 = 0
-    let const.g3 = 0
-    * An operating point that fails in a tf leaves a transfer function of nothing: each is
-    * kept only within its plausible range (vod follows the target, vid and vx are far
-    * smaller) and otherwise run again, three times at most.
-    let k = 0
-    while (k < 3) & ((abs(g1) < 0.5) | (abs(g1) > 2))
-      if k = 2
-        optran 0 0 1 100n 10u 0
-      end
-      tf v(voutp,voutn) Vtgt
-      optran 1 1 1 100n 10u 0
-      let const.g1 = transfer_function
-      let k = k + 1
+let const.nk = floor(0.5/dvt + 0.5)
+if abs(nk*dvt - 0.5) > 1e-9
+  let const.nbad = 1
+end
+let const.kz = 2*nk + 2
+let us1 = 3*(0.5 + dvt) + 0.5*dvt
+if nbad = 0
+  dc Vu 0 $&us1 $&dvt
+  let vod = v(voutp) - v(voutn)
+  let vid = v(xdut.sump) - v(xdut.sumn)
+  let vx = v(xdut.xp) - v(xdut.xn)
+  let vtg = v(tgt)
+  let vcm = 0.5*(v(voutp) + v(voutn))
+  let dcm = vcm - v(vocm)
+  let vt = v(xdut.xota.xcore.xfc.tail) + v(xdut.xota.xcore.xfc_tail)
+  let vdv = v(vdd)
+  let vtl = vdv - vt
+  let npt = length(vod)
+  if npt <> 3*nk + 4
+    let const.nbad = 1
+  else
+    let dz = abs(vid[kz] - vid[0])
+    let dz1 = abs(vid[1] - vid[0])
+    let dzr = dz/dz1
+    echo "back at zero: vid off by $&dzr of one step"
+    if dz > 0.01*dz1
+      let const.nbad = 1
     end
-    let k = 0
-    while (k < 3) & ((abs(g2) < 1e-7) | (abs(g2) > 0.1))
-      if k = 2
-        optran 0 0 1 100n 10u 0
-      end
-      tf v(xdut.sump,xdut.sumn) Vtgt
-      optran 1 1 1 100n 10u 0
-      let const.g2 = transfer_function
-      let k = k + 1
+  end
+  * at each target (index k): vod at the target, the output CM near vocm and the main tail
+  * conducting; vod following the target (d vod/d vtgt from 0.5 to 2), vid and vx far
+  * smaller (d vid/d vtgt from 1e-7 to 0.1, d vx/d vtgt from 1e-4 to 0.5)
+  let jt = 0
+  while (jt < 3) & (nbad = 0)
+    if jt = 0
+      let k = kz
+      let tv = 0
     end
-    if $tv = 0
-      let k = 0
-      while (k < 3) & ((abs(g3) < 1e-4) | (abs(g3) > 0.5))
-        if k = 2
-          optran 0 0 1 100n 10u 0
-        end
-        tf v(xdut.xp,xdut.xn) Vtgt
-        optran 1 1 1 100n 10u 0
-        let const.g3 = transfer_function
-        let k = k + 1
-      end
+    if jt = 1
+      let k = nk
+      let tv = 0.5
     end
+    if jt = 2
+      let k = 3*nk + 2
+      let tv = -0.5
+    end
+    let tgk = vtg[k]
+    let dtg = vtg[k + 1] - vtg[k - 1]
+    let g1 = (vod[k + 1] - vod[k - 1])/dtg
+    let g2 = (vid[k + 1] - vid[k - 1])/dtg
+    let g3 = (vx[k + 1] - vx[k - 1])/dtg
+    let vodk = vod[k]
+    let vcmk = vcm[k]
+    let dcmk = dcm[k]
+    let vtlk = vtl[k]
+    echo "target $&tv V: vod $&vodk V, vout_cm $&vcmk V"
     if (abs(g1) < 0.5) | (abs(g1) > 2) | (abs(g2) < 1e-7) | (abs(g2) > 0.1)
       let const.nbad = 1
     end
-    if ($tv = 0) & ((abs(g3) < 1e-4) | (abs(g3) > 0.5))
+    if (abs(tgk - tv) > 1e-6) | (abs(vodk - tv) > 0.01) | (abs(dcmk) > 0.1) | (vtlk < 0.05)
       let const.nbad = 1
     end
-    * the operating point likewise: vod at the target, the output CM near vocm and the main
-    * tail conducting, or run again
-    let k = 0
-    let const.okop = 0
-    while (k < 3) & (okop = 0)
-      if k = 2
-        optran 0 0 1 100n 10u 0
-      end
-      op
-      optran 1 1 1 100n 10u 0
-      let vod = v(voutp) - v(voutn)
-      let vcm = 0.5*(v(voutp) + v(voutn))
-      let vt = v(xdut.xota.xcore.xfc.tail) + v(xdut.xota.xcore.xfc_tail)
-      if (abs(vod - $tv) < 0.01) & (abs(vcm - v(vocm)) < 0.1) & (v(vdd) - vt > 0.05)
-        let const.okop = 1
-      end
-      let k = k + 1
-    end
-    if okop = 0
+    if (jt = 0) & ((abs(g3) < 1e-4) | (abs(g3) > 0.5))
       let const.nbad = 1
     end
-    echo "target $tv V: vod $&vod V, vout_cm $&vcm V"
-    * at zero output: the gain split, the three tails' voltages, and the plan targets gm3/gm2
-    * of one output side and the input pair's tail current; these two read devices by their
-    * schematic names, which the extracted core does not keep
-    if $tv = 0
+    if nbad = 0
+      let av = -g1/g2
+      if av > 0
+        let const.adb[jt] = 20*log10(av)
+      else
+        let const.nbad = 1
+      end
+    end
+    * at zero output: the gain split, the three tails' voltages and the fold
+    if (jt = 0) & (nbad = 0)
+      let const.a1 = abs(g3/g2)
+      let const.a2 = abs(g1/g3)
       let vfa = v(xdut.xota.xcore.xff.fsa) + v(xdut.xota.xcore.xff_fsa)
       let vfb = v(xdut.xota.xcore.xff.fsb) + v(xdut.xota.xcore.xff_fsb)
       let vit = v(xdut.xota.xcore.xff.itail) + v(xdut.xota.xcore.xff_itail)
-      let const.vst = 1e3*(v(vdd) - vt)
-      let const.vsf = 1e3*(v(vdd) - max(vfa, vfb))
-      let const.vsi = 1e3*(v(vdd) - vit)
+      let vfsx = v(xdut.xota.xcore.xff_fsa)
+      let vfak = vfa[k]
+      let vfbk = vfb[k]
+      let vitk = vit[k]
+      let vddk = vdv[k]
+      let const.vst = 1e3*vtlk
+      let const.vsf = 1e3*(vddk - max(vfak, vfbk))
+      let const.vsi = 1e3*(vddk - vitk)
       * the NMOS half of the fold: M4 from the fold node to ground, M5 from X to the fold
-      * node, the smaller side of each pair, and X's level (M2's gate-source voltage)
-      let vfn = v(xdut.xota.xcore.fn)
-      let vfp = v(xdut.xota.xcore.fp)
+      * node, the smaller side of each pair, and X's level (M2's gate-source voltage); a fold
+      * node that reads 0 V is absent and its voltages are not printed
+      let vfnv = v(xdut.xota.xcore.fn)
+      let vfpv = v(xdut.xota.xcore.fp)
+      let vxnv = v(xdut.xn)
+      let vxpv = v(xdut.xp)
+      let vfn = vfnv[k]
+      let vfp = vfpv[k]
+      let vxn = vxnv[k]
+      let vxp = vxpv[k]
       if (vfn > 0.01) & (vfp > 0.01)
         let const.nfold = 1
         let const.vm4 = 1e3*min(vfn, vfp)
-        let const.vm5 = 1e3*min(v(xdut.xn) - vfn, v(xdut.xp) - vfp)
-        let const.vxl = 1e3*0.5*(v(xdut.xn) + v(xdut.xp))
+        let const.vm5 = 1e3*min(vxn - vfn, vxp - vfp)
+        let const.vxl = 1e3*0.5*(vxn + vxp)
       end
-      if v(xdut.xota.xcore.xff_fsa) < 0.1
+      let vfsk = vfsx[k]
+      if vfsk < 0.1
         let const.ndev = 1
-        let const.gr = @n.xdut.xota.xcore.xout.xm3a.nsg13_lv_pmos[gm]/@n.xdut.xota.xcore.xout.xm2a.nsg13_lv_nmos[gm]
-        let const.itail = 1e6*abs(@n.xdut.xota.xcore.xfc.xm0.nsg13_lv_pmos[ids])
-      end
-      if (g2 = 0) | (g3 = 0)
-        let const.nbad = 1
-      else
-        let const.a1 = abs(g3/g2)
-        let const.a2 = abs(g1/g3)
-      end
-    end
-    if (abs(vod - $tv) > 0.01) | (g2 = 0)
-      let const.nbad = 1
-    else
-      let av = -g1/g2
-      if av > 0
-        if $tv = 0
-          let const.adb[0] = 20*log10(av)
+        let gm3v = @n.xdut.xota.xcore.xout.xm3a.nsg13_lv_pmos[gm]
+        let gm2v = @n.xdut.xota.xcore.xout.xm2a.nsg13_lv_nmos[gm]
+        let idv = @n.xdut.xota.xcore.xfc.xm0.nsg13_lv_pmos[ids]
+        if (length(gm3v) <> npt) | (length(gm2v) <> npt) | (length(idv) <> npt)
+          let const.nbad = 1
+        else
+          let gm3k = gm3v[k]
+          let gm2k = gm2v[k]
+          let idk = idv[k]
+          if (gm2k > 0) & (gm3k > 0)
+            let const.gr = gm3k/gm2k
+            let const.itail = 1e6*abs(idk)
+          else
+            let const.nbad = 1
+          end
         end
-        if $tv > 0
-          let const.adb[1] = 20*log10(av)
-        end
-        if $tv < 0
-          let const.adb[2] = 20*log10(av)
-        end
-      else
-        let const.nbad = 1
       end
     end
+    let jt = jt + 1
   end
 end
 

@@ -1093,3 +1093,52 @@ The allocation is in `doc/noise_budget.md`. Figures are `noise` at ff_hot on the
   range the fit searches; the model is not refitted to the revision 5 circuit (review R29).
 - Not mended: listed as `todra:faults:r2_short`. The fault patch is unchanged in kind; the
   design is not changed for it.
+
+## DC gain at +-0.5 V: the targets reached by one DC sweep
+- Seen: `dcgain` at ss_cold on the extracted core, cells of commit 476a5a0 (the same cells
+  and deck as the CI run of commit 6d42e5c in "Operating points lost with the revision 5
+  cells"): "dcgain: a step found nothing", 213 s; the tf and op runs at vod = +-0.5 V failed
+  after Newton, gmin stepping, source stepping and optran ("Transient op failed, timestep too
+  small"), while the target at 0 V ran.
+- Cause: every tf and op starts its operating point afresh. From the held state, at zero
+  target, neither Newton nor gmin and source stepping with the 1e16 H feeds reach +-0.5 V
+  at these corners. A DC sweep starts each point from the last: in scratch copies of the
+  run at ss_cold, sweeps of the target in 10 mV steps from 0 to +-0.52 V converged at every
+  point, 0.02 to 0.03 s a point.
+- Tried, not kept (scratch copies at ss_cold): the same sweeps at reltol 1e-6, vntol 1e-9 and
+  abstol 1e-14, to resolve the few uV that vid moves in a step: the first operating point
+  failed (gmin and source stepping), and at reltol 1e-4 the sweep already reads a smooth vid
+  (differences to 1e-12 V). Two sweeps, from zero to +0.51 V and from zero to -0.51 V, ran,
+  but the second starts afresh from the end of the first.
+- Fix: one DC sweep of a path source v(u) in steps of dvt = 10 mV, with the target
+  min(v(u), 2T - v(u)), T = 0.5 V + dvt: up to +T, back through zero and down to -T, so that
+  only the first point, at zero target, starts afresh (as the tf at zero did). The gain at
+  each target is the central difference quotient -(delta vod)/(delta vid) over the points
+  dvt either side (vid moves by about 6 uV), a1 and a2 the same with vx. Each target point is
+  checked (path at the target, vod within 10 mV of it, output CM within 0.1 V of vocm, main
+  tail conducting, the three quotients in their plausible ranges, gain positive), as are the
+  number of points and the return to zero, whose vid meets the first point's within 1 % of
+  one step (read 2e-6 to 6e-5). gm3_gm2 and tail_ua come from device vectors saved in the
+  sweep, read on the schematic only. In control-language lets, `let const.x` makes a vector
+  named "const.x" when x is not yet in the const plot, so every kept result is set up there
+  first.
+- Figures, `signoff sim dcgain`, extracted core, cells of commit 476a5a0, a0_db / a1v_db:
+
+  | corner | CI run of 6d42e5c (tf) | dvt 10 mV | dvt 5 mV (`--at dvt=5m`) | CPU, s |
+  |---|---|---|---|---|
+  | tt | 70.83 / 69.24 | 70.8315 / 69.2435 | 70.8312 / 69.2453 | 33.0 |
+  | ss_cold | none | 71.1638 / 69.2420 | 71.1636 / 69.2448 | 31.0 |
+  | ss_hot | none | 68.1279 / 63.7039 | 68.1274 / 63.7083 | 28.9 |
+  | ff_cold | none | 72.9891 / 72.0923 | 72.9890 / 72.0919 | 32.0 |
+  | ff_hot | 66.70 / 62.25 | 66.7028 / 62.2456 | 66.7024 / 62.2502 | 30.7 |
+
+  Halving dvt moves a0 by under 0.001 dB and a1v by under 0.005 dB. No ngspice "Error:" line
+  in any run; the first point takes gmin stepping (ss_cold, ff_hot) or source stepping after
+  both gmin methods failed (tt, ss_hot, ff_cold). Schematic, same cells, new deck against the
+  tf deck of commit 476a5a0: tt 70.8267 / 69.2380 against 70.8264 / 69.2393, gm3_gm2 0.877588
+  against 0.877586, tail_ua 184.253 both; ff_hot 66.6979 / 62.2412 against 66.6973 / 62.2472;
+  21 s against 43 and 32 s. a1_db, a2_db and the tail and fold voltages read as before (tt
+  extracted: a1_db 44.0843, a2_db 26.7471, vds_m4_mv 301.002, vds_m5_mv 188.82).
+- Left: the first point still takes the fallbacks of ngspice's operating point at four
+  corners; rows dc_gain and dc_gain_swing now read at every corner, ff_hot with 0.70 dB and
+  2.25 dB to spare.
