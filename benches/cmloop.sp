@@ -81,10 +81,7 @@ Lct lct xcmfb.vctl 1p
 .control
 set num_threads=1
 * OPERATING POINT
-* source stepping from zero, then ngspice's transient to the operating point; Newton from the
-* starting values and gmin stepping are left out: after either had failed, source stepping
-* and the transient stopped too ("timestep too small" on vdd), in loop at tt and ss_hot and
-* settle at ss_cold on the schematic (doc/failures.md)
+* source stepping from zero (benches/harness.inc)
 optran 0 0 1 100n 10u 0
 * results kept across analyses live in the const plot
 setplot const

@@ -11,6 +11,11 @@
 * and places a source from node vid to ground: the input's differential voltage.
 * Beside the transient, the DC values hold the supply up, the clock high (p2), the references
 * at vrd0 and vocm at vdd/2 + dvcm.
+* Each deck takes its first operating point by source stepping from zero, then ngspice's
+* transient to the operating point (optran 0 0 1 100n 10u 0 in its control section). Newton
+* from the starting values and gmin stepping are left out: after either had failed, source
+* stepping and the transient stopped too ("timestep too small" on vdd), in loop at tt and
+* ss_hot and settle at ss_cold on the schematic (doc/failures.md).
 .param tr=100p
 
 * SUPPLY

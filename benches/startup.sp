@@ -3,15 +3,19 @@ TODRA stage start-up from the supply ramp, then from a long power-down
 * SEQUENCE
 * Supply ramps 0 to vdd in 100 ns from t = 0, clock and bias present from t = 0, rst_n released
 * 20 ns after the ramp, en high, input held at +0.1 V differential, references at zero
-* differential. en falls at ten0 and rises again at ten1, 2 us later. Each sample is read
+* differential. en falls at ten0 and rises again at ten1, 1 us later. Each sample is read
 * 0.3 ns before the end of its p2: 30 after the ramp, 30 after en rises.
+* POWER-DOWN LENGTH
+* 1 us, 25 periods: the CMFB's refresh pumps vctl and vcmref to their power-down levels
+* within about ten, and the logic shorts R2 at enable, so the high-pass state does not
+* carry over. After 2 us the recovery read the same samples (doc/failures.md).
 .param vid=0.1
 .csparam vid=0.1
 
 .param tramp=100n nh=0 th=1
 .param vrd0=0 vrd1=0 ts1=1 ts2=2
 .param dvcm=0 tcm=1
-.param ten0=1.2102u ten1=3.2102u
+.param ten0=1.2102u ten1=2.2102u
 .csparam ten0={ten0}
 .csparam ten1={ten1}
 .include benches/harness.inc
@@ -21,33 +25,39 @@ TODRA stage start-up from the supply ramp, then from a long power-down
 .include cells/todra_cmfb.spice
 .include cells/todra_sc.spice
 .include cells/todra_clkgen.spice
-.include build/ctrl/todra_ctrl.spice
+.include build/ctrl/todra_ctrl_xspice.spice
 .include cells/todra_ota.spice
 .include cells/todra_analog.spice
-.include cells/todra_stage.spice
 
 * INPUT
 * vid held from the start
 Vid vid 0 {vid}
 
-Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk en rst_n ready vdd 0 todra_stage
+* STAGE
+* todra_stage's two instances written out, the logic as XSPICE digital primitives of its
+* synthesised netlist (tools/netlist_to_xspice.py) with the kit's inverters driving pd and
+* hold: as transistors its eleven flip-flops took about two thirds of the CPU time. Cck1
+* stands for the flip-flops' clock pins, which the adc_bridge does not load. `power` runs
+* the logic as transistors.
+Xctrl ck1 en rst_n pd hold ready vdd 0 todra_ctrl_xspice
+Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk pd hold ck1 vdd 0 todra_analog
+Cck1 ck1 0 31f
 
+* reltol 1e-3 read the same times at tt as 1e-4 and the CM error within 0.01 mV, at half the
+* CPU time (doc/failures.md)
 * rshunt: a DC path from every node, since the first operating point of ffoffset failed
 * at tt and ss_cold without it (doc/failures.md)
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-3 rshunt=1e12
 .save v(voutp) v(voutn) v(vocm) v(ready) i(Vdd)
 
 .control
 set num_threads=1
 * OPERATING POINT
-* source stepping from zero, then ngspice's transient to the operating point; Newton from the
-* starting values and gmin stepping are left out: after either had failed, source stepping
-* and the transient stopped too ("timestep too small" on vdd), in loop at tt and ss_hot and
-* settle at ss_cold on the schematic (doc/failures.md)
+* source stepping from zero (benches/harness.inc)
 optran 0 0 1 100n 10u 0
-let nk = 110
 let na = 30
-let nb0 = 80
+let nb0 = floor(ten1/40e-9)
+let nk = nb0 + 30
 let tstop = nk*40e-9 + 1e-9
 tran 20p $&tstop 0 1n
 let vod = v(voutp) - v(voutn)
@@ -93,11 +103,11 @@ while k < nk
 end
 
 * READY
-* its first rise after the ramp and after en, and its level 1 us into the power-down
+* its first rise after the ramp and after en, and its level 0.5 us into the power-down
 let vr = 99
 let tra = -1
 let trb = -1
-let tpd = ten0 + 1e-6
+let tpd = ten0 + 0.5e-6
 meas tran vr find v(ready) at=tpd
 meas tran tra when v(ready)=vh rise=1
 meas tran trb when v(ready)=vh rise=1 td=ten1
@@ -106,10 +116,11 @@ if vr = 99
 end
 
 * POWER-DOWN CURRENT
-* averaged over the second microsecond of the power-down; the clock generator still runs
+* averaged over the power-down's second half, which ends 10 ns before en rises; the clock
+* generator still runs
 let ipd = 99
-let tp0 = ten0 + 1e-6
-let tp1 = ten0 + 2e-6
+let tp0 = ten0 + 0.5e-6
+let tp1 = ten1 - 10e-9
 meas tran ipd avg i(Vdd) from=tp0 to=tp1
 if ipd = 99
   let nbad = nbad + 1

@@ -153,12 +153,14 @@ BENCHES = [
 
 
 def cpu_seconds(path):
-    """Last 'Total analysis time' that the deck's rusage printed (a command bench: its cpu_s), or None."""
+    """Sum of the 'Total analysis time' lines that the deck's rusage printed (ngspice's reset
+    zeroes the count, so a deck prints it before each reset), or a command bench's cpu_s; None
+    when there is neither."""
     seconds = None
     try:
         for line in open(path):
             if line.startswith("Total analysis time (seconds) = ") or line.startswith("cpu_s = "):
-                seconds = float(line.split("=", 1)[1])
+                seconds = (seconds or 0.0) + float(line.split("=", 1)[1])
     except OSError:
         pass
     return seconds

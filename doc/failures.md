@@ -1142,3 +1142,39 @@ The allocation is in `doc/noise_budget.md`. Figures are `noise` at ff_hot on the
 - Left: the first point still takes the fallbacks of ngspice's operating point at four
   corners; rows dc_gain and dc_gain_swing now read at every corner, ff_hot with 0.70 dB and
   2.25 dB to spare.
+
+## Stage and start-up runs cut to their CPU budgets
+- Seen: the clean-clone CI run of commit 6d42e5c (with `make crossings` beside it) spent
+  1281 to 1465 s of CPU in each `stage` run and 696 to 800 s in each `startup` run, against
+  the plan's 10 and 3 minutes. ngspice's `reset` also zeroes its analysis time, so the CPU
+  that `settle` printed (72 s at tt there) counted its last run alone: at tt, cells of commit
+  476a5a0, its first two runs took 60.1 s and the 0.4 Vppd run 42.1 s. The decks that reset
+  now print the time before each reset, and `tools/results_table.py` adds the lines up.
+- Cause, `stage`: about 1.1 to 1.2 s of CPU a period with 5 to 7 runs on the machine, most of
+  it in the steps at the clock edges (1 ns steps in the holds saved a tenth against 200 ps),
+  over 517 periods. `startup`: the logic's eleven flip-flops as transistors, about two thirds
+  of the device evaluations, over 110 periods at reltol 1e-4.
+- Tried, `stage`, a 61-period copy at tt (extracted, scratch copies of a `signoff sim` run):
+  trtol 14 took 12 % less CPU and moved memory_pct from 0.00465 to 0.0049 % and t01_clocked_ns
+  from 8.428 to 8.431; itl4 40 changed nothing. Not kept.
+- Kept, `stage`: holds of 150 periods a polarity (five time constants of R2 (C2 + Cgi)) with
+  1 ns steps, then the 16 levels in a second run from the operating point after a 10-period
+  lead-in, with 200 ps steps. The fd reset is a TG now, and the memory no longer moves with
+  the step: a one-run copy with 250-period holds at ss_cold read memory_pct 0.0814 % at 1 ns
+  against 0.0812 % at 200 ps in the CI run of 6d42e5c. `signoff sim stage`, extracted core,
+  cells of commit 476a5a0, 5 to 7 other runs on the machine:
+
+  | corner | CPU, s (holds + levels) | err_pct | memory_pct | t01_clocked_ns | CI run of 6d42e5c: memory_pct, t01_clocked_ns |
+  |---|---|---|---|---|---|
+  | ss_cold | 322 + 37 | 0.1125 | 0.080625 | 9.61 | 0.081175, 9.53 |
+  | ss_hot | 286 + 38 | 0.088362 | 0.0137 | 10.04 | 0.0146, 10.01 |
+  | ff_hot | 277 + 34 | 0.12083 | 0.00685 | 11.69 | 0.0078625, 11.69 |
+
+  At tt with 10-period holds the 16 levels read t01_clocked_ns 8.428 against 8.427 ns in one
+  run with 30-period holds at 200 ps.
+- Kept, `startup`: the logic as the XSPICE primitives of its synthesised netlist (as `stage`
+  had them before its logic was held), en low for 1 us instead of 2 us, reltol 1e-3. At tt,
+  extracted core: 119.5 s (234.7 s at reltol 1e-4) with t_ns 799.7, t_en_ns 629.5,
+  ready_margin_ns 41.75 and cm_err_mv -6.695 (-6.686 at 1e-4), against 799.7, 629.5, 40.73
+  and -6.66 with the logic as transistors and 2 us of power-down in the CI run of 6d42e5c;
+  ready rises 1 ns later with the primitives' delays. `power` keeps the logic as transistors.
