@@ -10,8 +10,8 @@ TODRA stage, 0.1% settling of a 0.8 Vppd step with an offset forced at the feedf
 * sees the difference of two offsets. dv = 8.4 mV is three sigma of that difference at 2 mV
 * sigma a pair (the specification's offset stretch), 2.8 mV for the two: above the 1.5 mV sigma of
 * the whole stage that the offset bench finds. A threshold shift on XM11A is a source in
-* series with its gate. The degenerated FF pair's g1 near 1.25 turns 8.4 mV into about 10 mV
-* at its drains (tt); C2 blocks the shift from the injection pair.
+* series with its gate. The degenerated FF pair's g1 near 3.3 turns 8.4 mV into 21 to 25 mV
+* at its drains (ff_split_mv, five corners); C2 blocks the shift from the injection pair.
 .param tfin=10u
 .param tramp=0 nh=0 th=0
 .param vrd0=0.4 vrd1=-0.4 ts1=50n ts2={ts1 + tfin + 10n}
@@ -85,8 +85,12 @@ set num_threads=1
 * source stepping from zero, then ngspice's transient to the operating point; Newton from the
 * starting values and gmin stepping are left out: after either had failed, source stepping
 * and the transient stopped too ("timestep too small" on vdd), in loop at tt and ss_hot and
-* settle at ss_cold on the schematic (doc/failures.md)
-optran 0 0 1 100n 10u 0
+* settle at ss_cold on the schematic (doc/failures.md). Where source stepping fails (ss_cold),
+* the transient runs for a fixed time: 100 us, since the closed loop's slow mode near
+* R2 (C2 + Cgi) (1 + G), about 3.4 us at ss_cold, kept about 5 % of its start after 10 us;
+* with the forced offset the injection gates were then 1.0 mV apart, and the first step's
+* tail stayed outside the 0.8 mV band for 2 us (doc/failures.md)
+optran 0 0 1 100n 100u 0
 * results kept across the two runs live in the const plot
 setplot const
 let tsm1 = ts1 + tr/2
@@ -103,12 +107,14 @@ let vsdmin = 9999
 
 * xff_fsa exists only in the extracted core; on the schematic it is a tied node at 0 V
 let nsch = 1
-* this operating point only tells the netlists apart; source stepping from zero lost it at tt
-* on the extracted core, ngspice's default order finds it (doc/failures.md)
-optran 1 1 1 100n 10u 0
-op
-optran 0 0 1 100n 10u 0
-let const.nsch = v(xdut.xota.xcore.xff_fsa) lt 0.1
+* a 20 ps transient only tells the netlists apart. An op by ngspice's default order, which did
+* this before, failed at ff_cold on the extracted core; with the runs' settings this first
+* operating point failed at ss_cold on the schematic, with 10 ns steps in the transient to the
+* operating point it converged on both netlists (doc/failures.md)
+optran 0 0 1 10n 100u 0
+tran 10p 20p
+optran 0 0 1 100n 100u 0
+let const.nsch = v(xdut.xota.xcore.xff_fsa)[0] lt 0.1
 foreach dv 0.0084 -0.0084
   if nsch = 1
     alter @n.xdut.xota.xcore.xff.xm11a.nsg13_lv_pmos[delvto] = $dv
@@ -127,17 +133,29 @@ foreach dv 0.0084 -0.0084
   let d0 = 99
   let sa = 99
   let sb = 99
+  let va = 99
+  let vb = 99
   meas tran d0 find fdd at=tpre
   meas tran sa find vsda at=tpre
   meas tran sb find vsdb at=tpre
-  if (d0 = 99) | (sa = 99) | (sb = 99)
+  * HELD STATE AT REST
+  * the output's drift in the 49 ns before the step: under 5 uV, or the operating point was
+  * not at rest and the step's tail is the start's (at most 0.8 uV at the five corners with
+  * the 100 us transient to the operating point, 25 uV at ss_cold with 10 us)
+  meas tran va find vod at=1n
+  meas tran vb find vod at=tpre
+  if (d0 = 99) | (sa = 99) | (sb = 99) | (va = 99) | (vb = 99)
     let nbad = nbad + 1
   else
     let dmv = 1e3*d0
     let vsd = 1e3*min(sa, sb)
+    let duv = 1e6*(vb - va)
     let fdmax = max(fdmax, abs(dmv))
     let vsdmin = min(vsdmin, vsd)
-    echo "ffoffset: dv $dv V: FF drains $&dmv mV apart before the step; smaller source-drain voltage $&vsd mV"
+    echo "ffoffset: dv $dv V: FF drains $&dmv mV apart before the step; smaller source-drain voltage $&vsd mV; output drift before the step $&duv uV"
+    if abs(duv) gt 5
+      let nbad = nbad + 1
+    end
   end
 
   * BOTH STEPS

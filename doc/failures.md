@@ -1093,3 +1093,61 @@ The allocation is in `doc/noise_budget.md`. Figures are `noise` at ff_hot on the
   range the fit searches; the model is not refitted to the revision 5 circuit (review R29).
 - Not mended: listed as `todra:faults:r2_short`. The fault patch is unchanged in kind; the
   design is not changed for it.
+
+## Slow tail with a forced offset at ss_cold: the held state not at rest
+- Seen: the tail of "Settling with a forced offset at the feedforward pair: a slow tail at
+  ss_cold" (t01_ns 2048.92, the rising step with -8.4 mV), traced on the extracted core with
+  the cells of commit 476a5a0: the bench's run.sp at ss_cold with the rising step alone and
+  fd, the injection gates (gi), the sum nodes and the fold nodes saved, dv = -8.4 mV and 0.
+- Before the step the state was not DC: the injection gates sat 1.00 mV apart with -8.4 mV
+  (0.43 mV with no offset) and 0.57 mV above vbi, so R2 still carried current, and the
+  output drifted by -24.7 uV (-10.6 uV) from 1 to 49.9 ns. vod read -397.69 mV against
+  -399.62 mV at rest.
+- After the step the output error read +1.46 mV at 30 ns with -8.4 mV (+0.47 mV with no
+  offset), +1.12 (+0.37) at 1 us and +0.61 (+0.20) at 3 us: a decay of about 3.4 us, the
+  closed loop's slow pole at the doublet's zero, R2 (C2 + Cgi) (1 + G), not R2 (C2 + Cgi).
+  The sum nodes' differential error was 0.455 (0.148) mV at 30 ns, 1/beta below the
+  output's. fd was not moved further by the offset: the fd split swung 317 mV at 3 ns with
+  -8.4 mV and 322 mV without, so the suspected path (fd following the output level through
+  an unbalanced pair) is not there.
+- Cause: at ss_cold source stepping fails, and ngspice's transient to the operating point
+  runs for a fixed time, optran's 10 us, about three times the slow pole, so the run starts
+  with about 5 % (e^(-10/3.4)) of the slow pole's start left. The forced offset splits fd by
+  21.7 mV, which C2 must take up through that slow pole, so with it the leftover at the
+  gates is 2.3 times and the output's tail 3.1 times larger, across the 0.8 mV band. Only
+  the first step of a run starts from that state: the falling step, 10 us later, read 9.96
+  ns. At the other corners source stepping converges and the operating point is exact.
+- Fix (benches/ffoffset.sp): optran's transient 100 us long. The same probe then starts at
+  rest (gates 0.000 mV apart, drift 0.06 uV), and the error at 30 ns after the rising step
+  reads -0.24 mV with -8.4 mV and -0.26 mV with no offset. The bench now counts a run as bad
+  when the output drifts more than 5 uV in the 49 ns before the step (at most 0.8 uV at the
+  five corners from rest). The circuit is unchanged. `signoff sim` of ffoffset on the cells
+  of this branch, extracted: t01_ns 10 (tt), 10.05 (ss_cold; 9.99941 ns rising with -8.4
+  mV), 14.50 (ss_hot), 8.33 (ff_cold), 14 ns (ff_hot), drift before the step at most 0.8 uV,
+  no ngspice error. ss_hot keeps the 0.6 ns that `settle` leaves there (14.41 ns).
+- Open: `settle` starts from the same 10 us transient at ss_cold (source stepping fails
+  there too). Its run.sp at ss_cold (extracted, cells of this branch) with the 100 us
+  transient reads t01_ns 10.04 (10.02 rising, 10.04 falling) and ff_speedup 2.17, against
+  11.06 (11.06 rising) and 1.96 as committed: about 1 ns of `settling` at ss_cold is the
+  start's tail, not the circuit's.
+
+## ffoffset's netlist test lost its operating point at ff_cold
+- Seen: `ffoffset` at ff_cold on the extracted core (clean-clone CI run of commit 6d42e5c,
+  and the cells of commit 476a5a0): the op that only tells the schematic from the extracted
+  netlist, run by ngspice's default order, failed (dynamic and true gmin stepping, source
+  stepping, then "Error: Transient op failed, timestep too small" on vdd). nsch was left
+  unset, the alter named the schematic's device ("Error: no such device"), and both runs
+  still settled in 8.29 ns, but signoff voided the row on the "Error:" lines.
+- Cause: as in "Operating points lost with the revision 5 cells": after a failed Newton from
+  the starting values, gmin and source stepping fail too. The runs' own transients, from
+  source stepping from zero, converged at ff_cold.
+- Tried: a 20 ps transient with the runs' optran settings (source stepping, then 100 us of
+  transient in 100 ns steps) to tell the netlists apart. It ran at the five corners on the
+  extracted core (ff_cold: no ngspice error, t01_ns 8.33), but on the schematic at ss_cold
+  its transient to the operating point stopped ("timestep too small" on vdd), as did the
+  same with a 1 us supply ramp and an op in its place; gmin stepping first converged there
+  in 1.3 s, but it is the order that failed at ff_cold on the extracted core.
+- Fix (benches/ffoffset.sp): the 20 ps transient with 10 ns steps in its transient to the
+  operating point, then the runs' settings again. At ss_cold it converged on the schematic
+  (t01_ns 11.1) and on the extracted core (t01_ns 10.05; the bench's CPU 113 s against 86 s,
+  for the finer transient).
