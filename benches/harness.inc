@@ -12,10 +12,13 @@
 * Beside the transient, the DC values hold the supply up, the clock high (p2), the references
 * at vrd0 and vocm at vdd/2 + dvcm.
 * Each deck takes its first operating point by source stepping from zero, then ngspice's
-* transient to the operating point (optran 0 0 1 100n 10u 0 in its control section). Newton
+* transient to the operating point (optran 0 0 1 100n 100u 0 in its control section). Newton
 * from the starting values and gmin stepping are left out: after either had failed, source
 * stepping and the transient stopped too ("timestep too small" on vdd), in loop at tt and
-* ss_hot and settle at ss_cold on the schematic (doc/failures.md).
+* ss_hot and settle at ss_cold on the schematic (doc/failures.md). Where source stepping
+* fails (ss_cold), the transient runs for a fixed time: 100 us, since the closed loop's slow
+* mode near R2 (C2 + Cgi) (1 + G), about 3.4 us at ss_cold, kept about 5 % of its start
+* after 10 us, and the first step of ffoffset carried it as a tail (doc/failures.md).
 .param tr=100p
 
 * SUPPLY
