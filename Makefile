@@ -30,8 +30,9 @@ extract: layout
 
 # Every bench of signoff/todra.toml on the core's schematic, for the README's side-by-side table
 BENCHES := stage settle ffoffset dcgain loop cmloop noise power startup offset switch clkgen
+SCHEMATIC_JOBS ?= 8
 schematic:
-	signoff sim $(CONFIG) $(BENCHES) --schematic --out build/signoff/todra.schematic
+	signoff sim $(CONFIG) $(BENCHES) --schematic -j $(SCHEMATIC_JOBS) --out build/signoff/todra.schematic
 
 # DATASHEET CURVES
 # Outside CI, after make test: the curves of doc/datasheet.md from the run's bench files (needs matplotlib)

@@ -99,7 +99,7 @@ FURTHER = [
     ("loop", "fc_mhz", "crossover of the gain-of-2 loop, MHz"),
     ("cmloop", "cm_step_sign", "sign of the output CM response to a vocm step (+1 correct)"),
     ("startup", "cm_err_mv", "output CM minus vocm after start-up, mV"),
-    ("startup", "t_en_ns", "first correct sample after en rises, following 2 us of power-down, ns"),
+    ("startup", "t_en_ns", "first correct sample after en rises, following 1 us of power-down, ns"),
     ("startup", "ready_margin_ns", "ready after the first correct sample, the worse of ramp and en, ns"),
     ("startup", "idd_pd_ua", "supply current in power-down, clock running, uA"),
     ("noise", "vn_10m_nv", "input-referred noise at 10 MHz, nV/rtHz"),
