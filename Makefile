@@ -1,6 +1,8 @@
 CONFIG := signoff/todra.toml
 PDK_ROOT ?= /opt/pdk
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes its preprocessed modules under TMPDIR by fixed names, so two
+# layout runs at once (the planted faults' builds) need a folder each
+KLAYOUT := mkdir -p build/tmp && TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: all stage test model-test bench-% layout layout-png core-check extract schematic crossings crossing-runs clean \
   ctrl-netlist logic flow ctrl-spice flow-png plots

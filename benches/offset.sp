@@ -17,6 +17,10 @@ TODRA stage input offset under mismatch
 .param dvcm=0 tcm=1
 .param ten0=1 ten1=2
 .include benches/harness.inc
+* steps of up to 1 ns: three tt samples read vos_mv within 0.001 mV of 200 ps steps, with a
+* fifth less CPU (doc/failures.md)
+.param tmx=1n
+.csparam tmx={tmx}
 
 .include cells/todra_bias.spice
 .include cells/todra_core.spice
@@ -47,7 +51,7 @@ set num_threads=1
 optran 0 0 1 100n 100u 0
 let nk = 25
 let tstop = nk*40e-9 + 1e-9
-tran 20p $&tstop 0 200p
+tran 20p $&tstop 0 $&tmx
 let vod = v(voutp) - v(voutn)
 
 * LAST FOUR SAMPLES

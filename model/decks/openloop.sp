@@ -60,6 +60,8 @@ Lct lct xota.xcmfb.vctl 1p
 
 .control
 set num_threads=1
+* operating point as in the benches (benches/harness.inc)
+optran 0 0 1 100n 100u 0
 setplot const
 let nbad = 0
 let beta = 0

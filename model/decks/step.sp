@@ -39,11 +39,15 @@ Bct 0 xdut.xota.xcmfb.vctl i = 1e3*v(feed)*(v(xdut.xota.vcmref) + 0.5*(v(voutp) 
 Vbk1 bk1 0 pulse(0 1 {ts1} 50p 50p 50p 200p 400)
 Rbk1 bk1 0 1k
 
-.options method=gear reltol=1e-4
+* rshunt and the operating point as in the benches (benches/harness.inc): with ngspice's default
+* order (Newton, then gmin stepping past a singular matrix on the extracted core's floating
+* nets) the run took 510 s at ss_hot, with these 18 s and the same t01 (doc/failures.md)
+.options method=gear reltol=1e-4 rshunt=1e12
 .save v(voutp) v(voutn)
 
 .control
 set num_threads=1
+optran 0 0 1 100n 100u 0
 let tsm = ts1 + tr/2
 let tstop = tsm + tfin + 1e-9
 tran 20p $&tstop 0 $&tmx

@@ -1236,3 +1236,14 @@ The allocation is in `doc/noise_budget.md`. Figures are `noise` at ff_hot on the
   operating point, then the runs' settings again. At ss_cold it converged on the schematic
   (t01_ns 11.1) and on the extracted core (t01_ns 10.05; the bench's CPU 113 s against 86 s,
   for the finer transient).
+- Then, the clean-clone-style CI run of commit adaf7f5 (beside two other runs): `stage`
+  452 to 539 s, `startup` 179 to 205 s, `settle` 137 to 177 s (now counted over its three
+  runs), wall 35 min 6 s, of which the model bench at ss_hot took the last 10 minutes: its
+  step deck took 510 s with ngspice's default operating point order, where gmin stepping met
+  a singular matrix on the extracted core's floating nets. The model's two decks now take
+  rshunt and the operating point as the benches do: 50 s at ss_hot with the same figures
+  (agree_pct 6.29, t01_tran_ns 14.4107). `offset` steps of up to 1 ns instead of 200 ps, at
+  tt with three mismatch samples: vos_mv 0.449755, -0.767233, 1.10942 against 0.450118,
+  -0.766207, 1.11006, 20 to 22 s against 26 to 28 s. The faults' two `make extract` builds
+  ran the layout at once and collided on the kit's PCell modules, which it preprocesses
+  under TMPDIR by fixed names; `make layout` now gives klayout a TMPDIR of its own tree.
