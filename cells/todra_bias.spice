@@ -60,7 +60,7 @@ XMR7D rpf rpf vdd vdd sg13_lv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=
 XMR7F pr rpf vdd vdd sg13_lv_pmos w=25u l=2u ng=3 as=6p ad=6p ps=34.77u pd=34.77u ; 25 uA, 1:4 of XM7FA
 XMR7A pr vplr vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1:4 of XM7A, the controlled part
 * copy of the CMFB's output chain, a fifth of XMC, XMCC and XMPD, at their biases
-XMRC rcd vcmref vss vss sg13_lv_nmos w=18.9u l=0.5u ng=2 as=6.426p ad=3.591p ps=39.16u pd=19.66u ; 1:5 of XMC, 7 % wider: the stage's sampled output CM at vocm at tt, against the narrower fingers of XMR7A (4 um) and XMRC
+XMRC rcd vcmref vss vss sg13_lv_nmos w=18.2u l=0.5u ng=2 as=6.188p ad=3.458p ps=37.76u pd=18.96u ; 1:5 of XMC and 3.5 % wider: XMR7A's 4 um finger (8 um in XM7A) asks 1 to 2 % too little; output CM centred on vocm
 XMRCC vplr vbnc rcd vss sg13_lv_nmos w=17.6u l=0.5u ng=2 as=5.984p ad=3.344p ps=36.56u pd=18.36u ; 1:5 of XMCC
 XMRPD vplr vplr vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 1:5 of XMPD, one finger
 * loop: xr is the only high-impedance node, its capacitor the dominant pole; vcmref sits on a

@@ -1082,6 +1082,9 @@ The allocation is in `doc/noise_budget.md`. Figures are `noise` at ff_hot on the
   attempt: the fixed part biased from a replica of the fold node's balance (the tails'
   current less the sinks'), or a larger controlled share with its flicker noise weighed in
   `doc/noise_budget.md`.
+- Fix: vcmref from a loop on a replica of the fold node's balance in `todra_bias` (note
+  "Output CM off by 10 to 15 mV: the fold balance at each corner"): `startup` cm_err_mv
+  -0.83 to +0.84 mV at the five corners, extracted core.
 
 ## The planted R2 fault not caught by the model bench
 - Seen: the fault run of the clean-clone CI run of commit 6d42e5c: with
@@ -1093,3 +1096,63 @@ The allocation is in `doc/noise_budget.md`. Figures are `noise` at ff_hot on the
   range the fit searches; the model is not refitted to the revision 5 circuit (review R29).
 - Not mended: listed as `todra:faults:r2_short`. The fault patch is unchanged in kind; the
   design is not changed for it.
+
+## Output CM off by 10 to 15 mV: the fold balance at each corner
+- Seen: the held state of `cmloop` (a scratch copy with 40 clocked periods, extracted core,
+  cells of commit 476a5a0; vocm stepped +10 mV), output CM minus vocm and the fold branch
+  currents of one side, uA:
+
+  | corner | CM error, mV | vctl - vcmref, mV | tail halves (XM0 + XM13)/2 | XM4A | XM7FA | XM7A | XMC | XM0 / XMB3 | XM0 Vsd, V | XM7D |
+  |---|---|---|---|---|---|---|---|---|---|---|
+  | tt | -4.5 | -6.5 | 152.7 | 324.9 | 107.4 | 64.8 | 175.5 | 9.02 | 0.49 | 22.3 |
+  | ss_cold | +12.4 | +11.1 | 142.5 | 324.8 | 99.4 | 82.9 | 238.3 | 8.48 | 0.29 | 20.9 |
+  | ss_hot | +4.6 | +5.6 | 148.0 | 324.1 | 102.6 | 73.5 | 200.0 | 8.81 | 0.36 | 21.3 |
+  | ff_cold | -15.9 | -16.0 | 157.9 | 326.2 | 113.4 | 54.9 | 149.3 | 9.27 | 0.63 | 23.6 |
+  | ff_hot | -7.1 | -10.2 | 154.5 | 325.8 | 109.0 | 62.3 | 165.0 | 9.08 | 0.47 | 22.4 |
+
+- Cause, from these figures: the controlled part XM7A must carry 82.9 uA at ss_cold and
+  54.9 uA at ff_cold. Of the 28 uA, 15.4 come from the PMOS tails (XM0 at a Vsd of 0.29 to
+  0.63 V against its diode XMB3 at 0.56 and 0.47 V: mirror ratio 8.48 to 9.27 against a
+  width ratio of 9.06; XM13 alike), 14.0 from the fixed part (its bias XM7S has its drain at
+  vpf, 0.46 to 0.78 V, against the bias diode's drain at the fold level: XM7D 20.9 to
+  23.6 uA), and the folding sources take back 1.4. The old vcmref, a 10 uA diode from vbp,
+  follows none of it, so vctl - vcmref followed the need one to one. The CMFB's own offset
+  (vctl - vcmref less the CM error) is -3.0 to +0.9 mV.
+- Attempt 1: a quarter-scale replica of one fold node in `todra_bias` (folding source, tail
+  halves with their pairs on a 0.29 V vicm replica and on vbi, cascodes, the fixed part from
+  a copy of XM7D and XM7S), its controlled part a cascoded diode whose gate drives a copy of
+  XMPD onto a copy of XMC (vcmref). Held state: -5.6, +1.6, -4.6, -9.4, -7.1 mV at tt,
+  ss_cold, ss_hot, ff_cold, ff_hot. The diode's gate (the replica's X) sits at vpl's level,
+  0.41 V at ss_cold, so the replica cascode had no drain room: the replica's fold node 21 mV
+  low, its controlled current 6 % low there.
+- Attempt 2: the replica's X lifted 0.12 V over the diode's gate by 48 kohm, its 2.5 uA
+  taken from the folding source's width by a 1.875 um sink. The replica's fold node came
+  within 1 mV, but the narrow sink carried 1.25 to 1.93 uA instead of 2.5, so the controlled
+  current came out 7 to 14 % low: held state +10.3 to +23.8 mV.
+- Fix: the replica is loaded by a fifth-scale copy of the CMFB's own output chain (XMC, XMCC,
+  XMPD) driving its controlled part, and a loop closes on the replica's X node xr: a device near
+  M2's current density (XMRX) pulls vcmref, which sits on a diode, so xr's 1 pF is the only
+  low pole. vcmref is then the vctl at which the real chain gives the fold node what it needs.
+  Held state with XMRC at exactly 1:5: -1.8, -2.5, -4.8, -3.9, -1.6 mV, the replica's
+  controlled current 1.3 to 2.4 % under the fc's (its 4 um finger against XM7A's 8 um).
+  The loop alone (bias cell, a 10 fC charge step on vcmref): settled within 30 ns, 5 %
+  overshoot at ff_cold with 1 pF (25 % with 0.5 pF); vcmref back 30 ns after pd falls.
+  `startup` with XMRC 7 % wider (commit a4540d0): cm_err_mv +2.52, +1.35, +3.19, +2.36,
+  +4.49; XMRC 3.5 % wider is kept. The loop adds about 175 uA (0.21 mW at 1.2 V).
+- Runs on the cells of this branch (extracted core, `signoff sim signoff/todra.toml BENCH`),
+  against the clean-clone CI run of commit 6d42e5c for `startup`:
+
+  | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+  |---|---|---|---|---|---|
+  | `startup.cm_err_mv`, before | -6.66 | +10.25 | +5.31 | -15.17 | -9.07 |
+  | `startup.cm_err_mv`, after | -0.83 | -1.87 | -0.76 | -0.40 | +0.84 |
+  | `startup.t_en_ns`, after (before) | 629.5 (629.5) | 629.5 (none) | 629.5 (629.5) | 629.5 (none) | 629.5 (709.5) |
+  | `startup.ready_margin_ns`, after (before) | 40.73 (40.73) | 40.96 (none) | 40.94 (40.94) | 40.61 (none) | 40.72 (-79.28) |
+  | `startup.idd_pd_ua`, after (before) | 44.23 (44.00) | 39.68 (39.58) | 45.59 (45.18) | 44.33 (44.27) | 60.34 (59.37) |
+  | `cmloop.pm_deg`, after | 75.29 | 69.76 | 74.22 | 75.22 | 73.87 |
+  | `cmloop.fc_mhz`, after | 30.7 | 29.1 | 24.7 | 36.0 | 25.9 |
+
+  t_ns 799.7 at every corner; cm_step_sign 1 and cm_gain 1.03 to 1.11 at every corner
+  (`cmloop` on the cells of commit 476a5a0: pm_deg 74.47 at tt, 74.41 at ff_cold).
+  `noise` at ff_hot: 13.935 nV/rtHz (13.941 before).
+  `settle`: t01_ns 9.98 at tt and 14.413 at ss_hot (9.98 and 14.41 before).
