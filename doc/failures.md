@@ -1156,3 +1156,4 @@ The allocation is in `doc/noise_budget.md`. Figures are `noise` at ff_hot on the
   (`cmloop` on the cells of commit 476a5a0: pm_deg 74.47 at tt, 74.41 at ff_cold).
   `noise` at ff_hot: 13.935 nV/rtHz (13.941 before).
   `settle`: t01_ns 9.98 at tt and 14.413 at ss_hot (9.98 and 14.41 before).
+  `power`: p_mw 3.50 at tt and 3.91 at ff_cold (3.28 and 3.69 in the CI run of commit 6d42e5c).
