@@ -1082,9 +1082,10 @@ The allocation is in `doc/noise_budget.md`. Figures are `noise` at ff_hot on the
   attempt named: the fixed part biased from a replica of the fold node's balance (the tails'
   current less the sinks'), or a larger controlled share with its flicker noise weighed in
   `doc/noise_budget.md`.
-- Fix: vcmref from a loop on a replica of the fold node's balance in `todra_bias` (note
-  "Output CM off by 10 to 15 mV: the fold balance at each corner"): `startup` cm_err_mv
-  -0.83 to +0.84 mV at the five corners, extracted core.
+- Three attempts followed (note "Output CM off by 10 to 15 mV: the fold balance at each
+  corner"); the third, vcmref from a loop on a replica of the fold node's balance, met the CM
+  within 2 mV at the five corners but lost the `loop` bench's operating points, and was not
+  kept.
 
 ## The planted R2 fault not caught by the model bench
 - Seen: the fault run of the clean-clone CI run of commit 6d42e5c: with
@@ -1283,8 +1284,8 @@ The allocation is in `doc/noise_budget.md`. Figures are `noise` at ff_hot on the
   taken from the folding source's width by a 1.875 um sink. The replica's fold node came
   within 1 mV, but the narrow sink carried 1.25 to 1.93 uA instead of 2.5, so the controlled
   current came out 7 to 14 % low: held state +10.3 to +23.8 mV.
-- Fix: the replica is loaded by a fifth-scale copy of the CMFB's own output chain (XMC, XMCC,
-  XMPD) driving its controlled part, and a loop closes on the replica's X node xr: a device near
+- Attempt 3, not kept (below): the replica is loaded by a fifth-scale copy of the CMFB's own
+  output chain (XMC, XMCC, XMPD) driving its controlled part, and a loop closes on the replica's X node xr: a device near
   M2's current density (XMRX) pulls vcmref, which sits on a diode, so xr's 1 pF is the only
   low pole. vcmref is then the vctl at which the real chain gives the fold node what it needs.
   Held state with XMRC at exactly 1:5: -1.8, -2.5, -4.8, -3.9, -1.6 mV, the replica's
@@ -1292,7 +1293,7 @@ The allocation is in `doc/noise_budget.md`. Figures are `noise` at ff_hot on the
   The loop alone (bias cell, a 10 fC charge step on vcmref): settled within 30 ns, 5 %
   overshoot at ff_cold with 1 pF (25 % with 0.5 pF); vcmref back 30 ns after pd falls.
   `startup` with XMRC 7 % wider (commit a4540d0): cm_err_mv +2.52, +1.35, +3.19, +2.36,
-  +4.49; XMRC 3.5 % wider is kept. The loop adds about 175 uA (0.21 mW at 1.2 V).
+  +4.49; XMRC 3.5 % wider was the trim. The loop adds about 175 uA (0.21 mW at 1.2 V).
 - Runs on the cells of this branch (extracted core, `signoff sim signoff/todra.toml BENCH`),
   against the clean-clone CI run of commit 6d42e5c for `startup`:
 
@@ -1311,3 +1312,18 @@ The allocation is in `doc/noise_budget.md`. Figures are `noise` at ff_hot on the
   `noise` at ff_hot: 13.935 nV/rtHz (13.941 before).
   `settle`: t01_ns 9.98 at tt and 14.413 at ss_hot (9.98 and 14.41 before).
   `power`: p_mw 3.50 at tt and 3.91 at ff_cold (3.28 and 3.69 in the CI run of commit 6d42e5c).
+- Why attempt 3 was not kept: in a clean-clone CI run of commit 47f807e, `loop` of
+  signoff/core.toml at ff_cold lost the operating point of its AC runs (Newton from the held
+  state, gmin and source stepping, then "Transient op failed, timestep too small"), so
+  core_phase_margin, a row met before, had no value there; `signoff sim signoff/todra.toml
+  loop --corner ff_cold` failed the same way. On a copy of that run, the old todra_bias ran
+  (pm_deg 69.27), and so did the new one with rshunt 1e10 instead of 1e11 (69.21) or with the
+  AC operating points by source stepping from zero (69.21); with the latter at the five
+  corners, `loop` of signoff/todra.toml then lost tt instead ("timestep too small"), while
+  core.toml's loop ran at tt, ff_cold and ff_hot. The replica loop's node xr, an integrating
+  node between two cascodes, leaves the operating point of the 1e16 H feeds chaotic from
+  corner to corner, and any ngspice error voids a run. todra_bias is back at the single
+  replica diode; `startup` and `ready_order` stay in `signoff/pending` with the figures of
+  the clean-clone CI run of commit adaf7f5, after three recorded attempts of this round. A
+  replica whose X node has a resistive DC level (as X has Rx), so that the loop's DC gain is
+  bounded, is the next attempt.
