@@ -10,6 +10,7 @@ which led to the fifth corner ff_hot and the circuit now in ``cells/``. The tabl
 severity, what was done about it, and the bench or run that covers it. Figures are from the
 schematic at the commit named in the README's table of results, unless a row says
 otherwise. Cases D1 to D3 record where the first-cut circuit departs from the plan, and why.
+Cases F1 and F2 were found by the benches on the revision 5 circuit.
 
 .. list-table::
    :header-rows: 1
@@ -372,9 +373,11 @@ otherwise. Cases D1 to D3 record where the first-cut circuit departs from the pl
      - CPU: ``stage`` 1,180 to 1,210 s a run against 300.
      - moderate
      - ``stage`` runs ``todra_analog`` with the logic's running state held, from its
-       operating point: about 800 s a run (``doc/failures.md``, "Stage, start-up and power
-       benches over their CPU budgets with five corners"). The 600 s aim is missed; a
-       coarser step in the holds moved memory_pct at ss_cold. Listed (``cpu_budget``).
+       operating point: holds of 150 periods a polarity (five time constants of
+       R2 (C2 + Cgi)) with 1 ns steps, then the 16 levels in a second run after a 10-period
+       lead-in with 200 ps steps. With the fd reset a TG, memory_pct no longer moves with the
+       step (0.0814 % at ss_cold with 1 ns against 0.0812 % with 200 ps). EXT_STAGE_CPU
+       (``doc/failures.md``, "Stage and start-up runs cut to their CPU budgets").
      - README bench table, CI log
    * - R32
      - ff_hot ``dcgain``: M4 and M5 share X's 0.434 V; the best split misses 67.5 dB.
@@ -385,10 +388,10 @@ otherwise. Cases D1 to D3 record where the first-cut circuit departs from the pl
        68.12 dB; M4 and M5 keep 227 and 209 mV at ff_hot, M5 153 mV at ff_cold. The 67.5 dB
        aim at ff_hot is missed by 0.8 dB: each lever that reached it (a longer M2, a wider
        M4, less fold current) cost settling, start-up or the cascodes' current in the kick
-       (attempts in ``doc/failures.md``). ``dcgain`` prints ``vds_m4_mv`` and
-       ``vds_m5_mv``. Extracted core (clean-clone CI run of commit 6d42e5c): 70.83 dB at tt, 66.70 dB at ff_hot; at
-       ss_cold, ss_hot and ff_cold dcgain lost its operating points at +-0.5 V and printed
-       nothing (pending).
+       (attempts in ``doc/failures.md``; listed as ``gain_target``). ``dcgain`` prints
+       ``vds_m4_mv`` and ``vds_m5_mv``, and reaches its +-0.5 V targets by one DC sweep from
+       zero, since tf and op runs lost their operating points there at three corners. The
+       row dc_gain (66 dB) is met at the five corners on the extracted core: EXT_DCGAIN.
      - ``dcgain`` at five corners
    * - R33
      - The feedforward pair kept 70 to 83 mV at the hot corners; G 0.33 to 0.56.
@@ -410,10 +413,12 @@ otherwise. Cases D1 to D3 record where the first-cut circuit departs from the pl
    * - R35
      - CI past 30 minutes with five corners.
      - moderate
-     - ``stage`` on ``todra_analog`` (R31), ``power`` averaged from 0.4 us; ``startup`` is
-       unchanged at about 530 s: a looser tolerance moved ``ready_order`` at ss_cold, where
-       the output CM after a power-down ends near its 10 mV bound. The five-corner CPU
-       table is in the README; ``cpu_budget`` is listed.
+     - ``stage`` as in R31; ``startup`` runs the logic as the XSPICE primitives of its
+       synthesised netlist with 1 us of power-down at reltol 1e-3 (the same times at tt as
+       the transistor cells with 2 us at 1e-4); ``offset`` at 1 ns steps; the model's decks
+       take the benches' operating point order, which cut its ss_hot run from 465 to 50 s;
+       ngspice's reset zeroes its analysis time, so decks print it before each reset and the
+       README's table adds the parts. EXT_CI_TIME
      - README bench table, CI log
    * - R36
      - The fd reset was one NMOS on a mid-rail node; memory 0.024 and 0.033 % at the ss
@@ -431,3 +436,26 @@ otherwise. Cases D1 to D3 record where the first-cut circuit departs from the pl
        and ff_hot; 1.2 pF left 55.3 deg at ff_hot on the extracted core
        (``doc/failures.md``, "Phase margin 53 deg with G near 1.2").
      - ``loop`` (``pm_deg``), ``settle``
+
+   * - F1
+     - The output CM after start-up 10.2 mV from vocm at ss_cold and -15.4 mV at ff_cold
+       (``startup``, extracted core): no correct sample there, and ready 78 ns early at
+       ff_hot.
+     - serious
+     - Traced: the fc loads' controlled part absorbs the fold node's current balance, which
+       moves with the PMOS tails' Vsd and with the fixed part's bias, and the SC CMFB turns
+       each change of vctl into CM error one to one. Three attempts at a vcmref that follows
+       the balance (``doc/failures.md``); the third held the CM within 2 mV at the five
+       corners but lost the ``loop`` bench's operating points at ff_cold and was not kept.
+       Listed (``todra:spec:startup``, ``todra:spec:ready_order``).
+     - ``startup`` (``cm_err_mv``, ``t_ns``, ``ready_margin_ns``)
+   * - F2
+     - ``ffoffset`` at ss_cold: a 2.05 us tail after the first step with 8.4 mV at the
+       feedforward pair.
+     - moderate
+     - Traced to the bench: where source stepping fails, ngspice's transient to the
+       operating point ran 10 us against the closed loop's 3.4 us slow mode, so the first
+       step started from a state not at rest. Every deck's transient to the operating point
+       now runs 100 us, and ``ffoffset`` checks the output's drift before the step. 10.05 ns
+       at ss_cold; ``settle`` there 10.04 ns (11.06 before).
+     - ``ffoffset`` (``t01_ns``), ``settle``

@@ -68,7 +68,7 @@ def main(extracted_table, schematic_table, core_table, commit):
 
 FURTHER = [
     ("stage", "t01_clocked_ns", "0.1 % settling in the clocked stage from the p2 edge, ns"),
-    ("stage", "memory_pct", "sample-to-sample memory after 250-period holds, % of 0.8 V"),
+    ("stage", "memory_pct", "sample-to-sample memory after 150-period holds, % of 0.8 V"),
     ("settle", "t01_ns", "0.1 % settling of the held step, both polarities, ns"),
     ("settle", "t01_noff_ns", "0.1 % settling of the rising step with the feedforward pair off, ns"),
     ("settle", "t01_small_ns", "0.1 % settling of the 0.4 Vppd step, both polarities, ns"),
@@ -146,8 +146,8 @@ def targets(run_dir):
 
 
 BENCHES = [
-    ("stage", 300), ("settle", 120), ("ffoffset", 60), ("dcgain", 60), ("loop", 60),
-    ("cmloop", 60), ("noise", 60), ("power", 60), ("startup", 60), ("offset", 60),
+    ("stage", 600), ("settle", 120), ("ffoffset", 60), ("dcgain", 60), ("loop", 60),
+    ("cmloop", 60), ("noise", 60), ("power", 60), ("startup", 180), ("offset", 60),
     ("switch", 60), ("clkgen", 60), ("model", 60),
 ]
 

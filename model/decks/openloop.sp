@@ -108,6 +108,9 @@ end
 option reltol=1e-4
 save v(sump) v(sumn) v(gap) v(gan) v(voutp) v(voutn) v(xp) v(xn) i(Vpp) i(Vpn)
 set wr_singlescale
+* Newton from the held state for the AC runs, as in benches/loop.sp: source stepping from
+* zero through the 1e16 H feeds gave a loop gain that never fell through 1 at tt
+optran 1 1 1 100n 10u 0
 foreach run 1 2
   if nbad = 0
     if $run = 2
