@@ -60,8 +60,6 @@ Lct lct xota.xcmfb.vctl 1p
 
 .control
 set num_threads=1
-* operating point as in the benches (benches/harness.inc)
-optran 0 0 1 100n 100u 0
 setplot const
 let nbad = 0
 let beta = 0
@@ -108,9 +106,6 @@ end
 option reltol=1e-4
 save v(sump) v(sumn) v(gap) v(gan) v(voutp) v(voutn) v(xp) v(xn) i(Vpp) i(Vpn)
 set wr_singlescale
-* Newton from the held state for the AC runs, as in benches/loop.sp: source stepping from
-* zero through the 1e16 H feeds gave a loop gain that never fell through 1 at tt
-optran 1 1 1 100n 10u 0
 foreach run 1 2
   if nbad = 0
     if $run = 2

@@ -1193,6 +1193,14 @@ The allocation is in `doc/noise_budget.md`. Figures are `noise` at ff_hot on the
   -0.766207, 1.11006, 20 to 22 s against 26 to 28 s. The faults' two `make extract` builds
   ran the layout at once and collided on the kit's PCell modules, which it preprocesses
   under TMPDIR by fixed names; `make layout` now gives klayout a TMPDIR of its own tree.
+- Then, in the clean-clone CI run of commit bce3b64 (26 min 23 s): the model bench printed
+  nothing at tt ("loop gain never falls through 1") and at ss_cold (the AC operating point of
+  its open-loop deck lost), where the run of adaf7f5 had read agree_pct 10.32 and 2.48. The
+  first operating point by source stepping (optran 0 0 1) also set the order for the AC runs
+  after the held transient. Newton from the held state for the AC runs (optran 1 1 1) ran at
+  tt (10.32 %) and still lost ss_cold. The open-loop deck is back at ngspice's default order
+  throughout, as in the run of adaf7f5; the step deck keeps rshunt and source stepping, which
+  ran at the five corners.
 
 ## Slow tail with a forced offset at ss_cold: the held state not at rest
 - Seen: the tail of "Settling with a forced offset at the feedforward pair: a slow tail at
