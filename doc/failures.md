@@ -1335,3 +1335,17 @@ The allocation is in `doc/noise_budget.md`. Figures are `noise` at ff_hot on the
   the clean-clone CI run of commit adaf7f5, after three recorded attempts of this round. A
   replica whose X node has a resistive DC level (as X has Rx), so that the loop's DC gain is
   bounded, is the next attempt.
+
+## Schematic settling rows voided by a one-sided approach
+- Seen: `make schematic` on the cells of commit 0aaee40: `settle` gave no value at four of
+  the five corners and in every mismatch sample ("the measure tshi, tslo, tx found nothing").
+  On the schematic the 0.4 Vppd step settles without overshoot, so its output crosses only
+  one edge of the +-0.8 mV band, and crosses its final value only at the end of the run.
+- Cause: the deck takes the crossings that it finds (the later of the two band edges, no
+  overshoot without a crossing of the final value), but signoff voids a run on a failed
+  measure that the configuration does not list, as it lists the held step's t1hi to t3lo.
+- Fix: `tshi`, `tslo` and `tx` join settle's may_fail in `signoff/todra.toml`; the deck
+  still prints no figure when both band crossings are missing.
+- Also seen in that run, not mended: `noise` and `power` on the schematic at ss_cold lost
+  their first operating point ("Transient op failed, timestep too small"), while both ran on
+  the extracted core (`transient_convergence`).
