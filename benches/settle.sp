@@ -295,9 +295,10 @@ while k < 3
     if thl < 0
       let const.nbad = nbad + 1
     else
-      * no crossing of the final value: the output approaches it from one side, no overshoot
+      * no crossing of the final value within the 50 ns window: the output approaches it from
+      * one side, no overshoot
       let ov = 0
-      if tx > 0
+      if (tx > 0) & (tx < tg)
         let vmx = 99
         let vmn = 99
         meas tran vmx max vod from=tx to=tg

@@ -376,8 +376,9 @@ Cases F1 and F2 were found by the benches on the revision 5 circuit.
        operating point: holds of 150 periods a polarity (five time constants of
        R2 (C2 + Cgi)) with 1 ns steps, then the 16 levels in a second run after a 10-period
        lead-in with 200 ps steps. With the fd reset a TG, memory_pct no longer moves with the
-       step (0.0814 % at ss_cold with 1 ns against 0.0812 % with 200 ps). EXT_STAGE_CPU
-       (``doc/failures.md``, "Stage and start-up runs cut to their CPU budgets").
+       step (0.0814 % at ss_cold with 1 ns against 0.0812 % with 200 ps). 345 to 399 s a run,
+       memory_pct 0.0035 to 0.0806 % (clean-clone CI run of commit c83a06e; ``doc/failures.md``,
+       "Stage and start-up runs cut to their CPU budgets").
      - README bench table, CI log
    * - R32
      - ff_hot ``dcgain``: M4 and M5 share X's 0.434 V; the best split misses 67.5 dB.
@@ -391,7 +392,9 @@ Cases F1 and F2 were found by the benches on the revision 5 circuit.
        (attempts in ``doc/failures.md``; listed as ``gain_target``). ``dcgain`` prints
        ``vds_m4_mv`` and ``vds_m5_mv``, and reaches its +-0.5 V targets by one DC sweep from
        zero, since tf and op runs lost their operating points there at three corners. The
-       row dc_gain (66 dB) is met at the five corners on the extracted core: EXT_DCGAIN.
+       row dc_gain (66 dB) is met at the five corners on the extracted core: 70.83, 71.16, 68.13,
+       72.99 and 66.70 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot (a1v 62.25 dB and up;
+       clean-clone CI run of commit c83a06e).
      - ``dcgain`` at five corners
    * - R33
      - The feedforward pair kept 70 to 83 mV at the hot corners; G 0.33 to 0.56.
@@ -418,7 +421,9 @@ Cases F1 and F2 were found by the benches on the revision 5 circuit.
        the transistor cells with 2 us at 1e-4); ``offset`` at 1 ns steps; the model's decks
        take the benches' operating point order, which cut its ss_hot run from 465 to 50 s;
        ngspice's reset zeroes its analysis time, so decks print it before each reset and the
-       README's table adds the parts. EXT_CI_TIME
+       README's table adds the parts. The clean-clone CI run of commit c83a06e took 22 min 16 s
+       (135 CPU-minutes); ``settle``, ``ffoffset``, ``cmloop``, ``power`` and the model bench
+       still pass the plan's one-minute budgets (``cpu_budget``).
      - README bench table, CI log
    * - R36
      - The fd reset was one NMOS on a mid-rail node; memory 0.024 and 0.033 % at the ss

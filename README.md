@@ -88,7 +88,7 @@ reduced netlist gave the same phase margin and crossover as the netlist as extra
 
 The layout script prints `ntie_max_um = 15.901` (largest distance from an N+ area outside
 the n-wells to a substrate tie, against 20 um) and `wide_space_min_um = 0.410` (least space
-beside a wide metal line); the core is 502.6 x 583.2 um with 85 schematic devices (clean-clone CI run of commit 6d42e5c).
+beside a wide metal line); the core is 502.6 x 583.2 um with 85 schematic devices (clean-clone CI run of commit c83a06e).
 
 ## Results
 

@@ -1345,7 +1345,12 @@ The allocation is in `doc/noise_budget.md`. Figures are `noise` at ff_hot on the
   overshoot without a crossing of the final value), but signoff voids a run on a failed
   measure that the configuration does not list, as it lists the held step's t1hi to t3lo.
 - Fix: `tshi`, `tslo` and `tx` join settle's may_fail in `signoff/todra.toml`; the deck
-  still prints no figure when both band crossings are missing.
+  still prints no figure when both band crossings are missing. The next schematic run then
+  voided three corners on the overshoot's max and min ("exactly 0, as ngspice gives for a
+  window outside the run"): the final value was first crossed after the 50 ns window, which
+  made the window run backwards. The overshoot is now measured only when that crossing falls
+  inside the window; on the extracted core every run of the clean-clone CI run of commit
+  c83a06e crossed inside it (overshoot_small_mv 8.4 to 24.6), so its figures stand.
 - Also seen in that run, not mended: `noise` and `power` on the schematic at ss_cold lost
   their first operating point ("Transient op failed, timestep too small"), while both ran on
   the extracted core (`transient_convergence`).
