@@ -93,26 +93,27 @@ beside a wide metal line); the core is 502.6 x 583.2 um with 85 schematic device
 ## Results
 
 The table gives the worst figure over the five corners tt (1.2 V, 27 C), ss_cold (1.08 V,
--40 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -40 C) and ff_hot (1.08 V, 85 C) with the
-core extracted. Mismatch rows use fixed seeds at tt. Every row of `signoff/todra.toml`
-simulates the extracted core. The tables were printed by `tools/results_table.py`.
+-40 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -40 C) and ff_hot (1.08 V, 85 C), with the
+core extracted and on its schematic. Mismatch rows use fixed seeds at tt. Every row of
+`signoff/todra.toml` simulates the extracted core. The tables were printed by
+`tools/results_table.py`.
 
 | row | limit | extracted core: worst (corner) | schematic: worst (corner) | unit | status |
 |---|---|---|---|---|---|
 | core_phase_margin | at least 55 | 60.803 (ff_hot) | loop bench of the core configuration | deg | met |
-| function_tt | at most 1 | 0.094812 (tt) | not run | % | met |
-| function | at most 1 | 0.12376 (ff_hot) | not run | % | met |
-| settling | at most 15 | 14.411 (ss_hot) | not run | ns | met |
-| settling_mismatch | at most 15 | 10.11 (tt sample 1) | not run | ns | met |
-| settling_10ns | at most 10 | 14.411 (ss_hot) | not run | ns | missed (stretch) |
-| dc_gain | at least 66 | none | not run | dB | no value at some corner, pending |
-| dc_gain_swing | at least 60 | none | not run | dB | no value at some corner, pending |
-| phase_margin | at least 55 | 60.772 (ff_hot) | not run | deg | met |
-| cm_phase_margin | at least 50 | 69.168 (ss_cold) | not run | deg | met |
-| noise | at most 15 | 13.941 (ff_hot) | not run | nV/rtHz | met |
-| power | at most 10 | 3.2848 (tt) | not run | mW | met |
-| offset_sigma | at most 2 | 0.84912 (tt, sigma of 30 samples) | not run | mV | met (stretch) |
-| startup | at most 1000 | none | not run | ns | no value at some corner, pending |
+| function_tt | at most 1 | 0.094275 (tt) | 0.10084 (tt) | % | met |
+| function | at most 1 | 0.12083 (ff_hot) | 0.12964 (ff_hot) | % | met |
+| settling | at most 15 | 14.411 (ss_hot) | none | ns | met |
+| settling_mismatch | at most 15 | 10.11 (tt sample 1) | 10.198 (tt sample 1) | ns | met |
+| settling_10ns | at most 10 | 14.411 (ss_hot) | none | ns | missed (stretch) |
+| dc_gain | at least 66 | 66.703 (ff_hot) | 66.698 (ff_hot) | dB | met |
+| dc_gain_swing | at least 60 | 62.246 (ff_hot) | 62.241 (ff_hot) | dB | met |
+| phase_margin | at least 55 | 60.772 (ff_hot) | 67.05 (ff_hot) | deg | met |
+| cm_phase_margin | at least 50 | 69.168 (ss_cold) | 67.232 (ss_cold) | deg | met |
+| noise | at most 15 | 13.941 (ff_hot) | none | nV/rtHz | met |
+| power | at most 10 | 3.2848 (tt) | 3.2825 (tt) | mW | met |
+| offset_sigma | at most 2 | 0.8492 (tt, sigma of 30 samples) | 1.0398 (tt, sigma of 30 samples) | mV | met (stretch) |
+| startup | at most 1000 | none | none | ns | no value at some corner, pending |
 | model_robustness | at most 20 | 13.543 (ss_hot) | not run | ns | met |
 | model_agreement | at most 15 | 15.607 (ff_cold) | not run | % | missed, pending |
 | logic_bench | at most 0 | 0 (tt) | not run | count | met |
@@ -120,97 +121,71 @@ simulates the extracted core. The tables were printed by `tools/results_table.py
 | flow_violations | at most 0 | 0 (tt) | not run | count | met |
 | flow_setup_slack | at least 0 | 9.6302 (tt) | not run | ns | met |
 | flow_hold_slack | at least 0 | 0.2086 (tt) | not run | ns | met |
-| stage_memory | at most 0.1 | 0.081175 (ss_cold) | not run | % | met |
-| ff_offset_settling | at most 15 | none | not run | ns | no value at some corner, pending |
-| power_corners | at most 10 | 3.6873 (ff_cold) | not run | mW | met |
-| feedback_switch | at most 900 | 481.04 (ss_cold) | not run | ohm | met (stretch) |
-| clock_gap | at most 0.8 | 0.858 (ss_cold) | not run | ns | missed (stretch) |
-| settling_small | at most 15 | 11.39 (ff_hot) | not run | ns | met |
-| ff_speedup | at least 1.5 | 1.5256 (ff_hot) | not run | ratio | met |
-| ff_crossover | at least 1 | 1.9079 (ff_cold) | not run | ratio | met |
-| clocked_settling | at most 15 | 11.69 (ff_hot) | not run | ns | met |
-| ready_order | at least 0 | none | not run | ns | no value at some corner, pending |
+| stage_memory | at most 0.1 | 0.080625 (ss_cold) | 0.081337 (ss_cold) | % | met |
+| ff_offset_settling | at most 15 | 14.497 (ss_hot) | 11.1 (ss_cold) | ns | met |
+| power_corners | at most 10 | 3.6873 (ff_cold) | none | mW | met |
+| feedback_switch | at most 900 | 481.04 (ss_cold) | 481.04 (ss_cold) | ohm | met (stretch) |
+| clock_gap | at most 0.8 | 0.858 (ss_cold) | 0.858 (ss_cold) | ns | missed (stretch) |
+| settling_small | at most 15 | 11.39 (ff_hot) | none | ns | met |
+| ff_speedup | at least 1.5 | 1.5256 (ff_hot) | none | ratio | met |
+| ff_crossover | at least 1 | 1.9079 (ff_cold) | 2.1146 (ff_hot) | ratio | met |
+| clocked_settling | at most 15 | 11.69 (ff_hot) | 10.312 (ss_cold) | ns | met |
+| ready_order | at least 0 | none | none | ns | no value at some corner, pending |
 
-Runs: extracted, `signoff run` of signoff/core.toml and signoff/todra.toml in the clean-clone
-CI run of commit 6d42e5c (`make crossings` ran beside it, so its CPU figures are high). The
-schematic column was not run at this commit: a full schematic run of the revision 5 circuit
-(`make schematic`) did not fit beside the two CI runs. The schematic figures that led the
-design are in `doc/failures.md`, `doc/gain_budget.md` and `doc/noise_budget.md`, each with
-its run. "No value" means that signoff judged no figure at some corner: there the bench
-printed none or ngspice reported an error, which voids the run (`signoff/pending`). The
-further table prints what each run printed, so a figure from a voided run can appear there
-(ffoffset at ff_cold).
+Runs: extracted, `signoff run` of signoff/core.toml and signoff/todra.toml in the
+clean-clone CI run of commit c83a06e; schematic, `make schematic` (`signoff sim` of every
+bench with `--schematic`, the same seeds) at commit c1ee318, the same cells with settle's
+overshoot window mended for a one-sided approach (`doc/failures.md`). "None" means that no
+figure was judged at some corner: there the bench printed none or ngspice reported an
+error, which voids the run (`signoff/pending`). On the schematic, `settle`, `noise` and
+`power` lost their first operating point at ss_cold (`transient_convergence`), and
+`startup` has no value at ss_cold and ff_cold, as on the extracted core; the further
+schematic table gives the figures of the other corners.
 
 Further figures, extracted core:
 
-| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| 0.1 % settling in the clocked stage from the p2 edge, ns (`stage.t01_clocked_ns`) | 8.43 | 9.53 | 10.01 | 6.96 | 11.69 |
-| sample-to-sample memory after 250-period holds, % of 0.8 V (`stage.memory_pct`) | 0.0057875 | 0.081175 | 0.0146 | 0.0033875 | 0.0078625 |
-| 0.1 % settling of the held step, both polarities, ns (`settle.t01_ns`) | 9.98 | 11.0556 | 14.4109 | 8.29 | 13.71 |
-| 0.1 % settling of the rising step with the feedforward pair off, ns (`settle.t01_noff_ns`) | 21.119 | 21.6886 | 25.6958 | 16.9488 | 20.8859 |
-| 0.1 % settling of the 0.4 Vppd step, both polarities, ns (`settle.t01_small_ns`) | 8.2 | 8.05 | 9.57 | 6.8 | 11.39 |
-| overshoot of the 0.4 Vppd step, mV (`settle.overshoot_small_mv`) | 13.1956 | 8.4429 | 18.3041 | 8.8654 | 24.6442 |
-| 0.1 % settling with 8.4 mV forced at the feedforward pair, ns (`ffoffset.t01_ns`) | 10 | 2048.92 | 14.4975 | 8.29 | 14 |
-| feedforward pair's drains apart under that offset, mV (`ffoffset.ff_split_mv`) | 23.3531 | 23.784 | 25.1941 | 0.229177 | 22.1666 |
-| smallest source-drain voltage of the feedforward pair under that offset, mV (`ffoffset.ff_vsd_min_mv`) | 350.024 | 373.593 | 337.054 | 372.46 | 317.14 |
-| step to 90 % of its size, ns (`settle.slew_ns`) | 4.32751 | 4.48124 | 5.0598 | 3.644 | 4.39795 |
-| 0.1 % settling with the feedforward pair off over on (`settle.ff_speedup`) | 2.12051 | 1.96177 | 1.78308 | 2.04891 | 1.52562 |
-| largest fd excursion in the first 50 ns, mV (`settle.fd_exc_mv`) | 178.294 | 188.409 | 194.343 | 160.172 | 168.875 |
-| largest output CM excursion in the first 50 ns, mV (`settle.cm_exc_mv`) | 18.2547 | 25.5538 | 17.6298 | 18.3648 | 16.9814 |
-| phase margin, deg (`loop.pm_deg`) | 66.8371 | 65.6222 | 64.0927 | 69.2571 | 60.7721 |
-| crossover with the feedforward pair off, MHz (`loop.fc_noff_mhz`) | 58.3341 | 64.9939 | 47.1113 | 75.0417 | 52.2204 |
-| feedback factor in p2, measured (`loop.beta`) | 0.290788 | 0.303585 | 0.304665 | 0.274382 | 0.277562 |
-| G: loop gain with the feedforward path on over off, less one, at 1 MHz (`loop.g_ff`) | 1.4364 | 1.48637 | 1.57078 | 1.28679 | 1.34695 |
-| smaller source-drain voltage of the feedforward pair, held, mV (`loop.vsd_m11_mv`) | 369.753 | 403.192 | 364.63 | 366.171 | 334.972 |
-| smaller drain-source voltage of the folding sources, mV (`dcgain.vds_m4_mv`) | 301.002 | none | none | none | 227.427 |
-| smaller drain-source voltage of the NMOS cascodes, mV (`dcgain.vds_m5_mv`) | 188.82 | none | none | none | 209.049 |
-| first-stage gain, dB (`dcgain.a1_db`) | 44.0844 | none | none | none | 41.2947 |
-| output-stage gain, dB (`dcgain.a2_db`) | 26.7468 | none | none | none | 25.4076 |
-| least source-drain voltage of the feedforward tails, mV (`dcgain.vsd_fftail_mv`) | 457.479 | none | none | none | 422.511 |
-| noise of the main pair at 1 MHz, nV/rtHz (schematic only) (`noise.vn_main_nv`) | none | none | none | none | none |
-| noise of the feedforward path at 1 MHz, nV/rtHz (schematic only) (`noise.vn_ff_nv`) | none | none | none | none | none |
-| of which R2, nV/rtHz (schematic only) (`noise.vn_r2_nv`) | none | none | none | none | none |
-| of which the feedforward pair, nV/rtHz (schematic only) (`noise.vn_ffpair_nv`) | none | none | none | none | none |
-| noise of the folding sources at 1 MHz, nV/rtHz (schematic only) (`noise.vn_fold_nv`) | none | none | none | none | none |
-| noise of the PMOS loads at 1 MHz, nV/rtHz (schematic only) (`noise.vn_load_nv`) | none | none | none | none | none |
-| crossover of the gain-of-2 loop, MHz (`loop.fc_mhz`) | 116.276 | 132.14 | 97.2562 | 143.168 | 100.763 |
-| sign of the output CM response to a vocm step (+1 correct) (`cmloop.cm_step_sign`) | 1 | 1 | 1 | 1 | 1 |
-| output CM minus vocm after start-up, mV (`startup.cm_err_mv`) | -6.6596 | 10.2543 | 5.3113 | -15.1739 | -9.0688 |
-| first correct sample after en rises, following 2 us of power-down, ns (`startup.t_en_ns`) | 629.5 | none | 629.5 | none | 709.5 |
-| ready after the first correct sample, the worse of ramp and en, ns (`startup.ready_margin_ns`) | 40.734 | none | 40.9436 | none | -79.2772 |
-| supply current in power-down, clock running, uA (`startup.idd_pd_ua`) | 44.0036 | 39.5801 | 45.1814 | 44.2706 | 59.3688 |
-| input-referred noise at 10 MHz, nV/rtHz (`noise.vn_10m_nv`) | 9.06918 | 8.10931 | 10.1523 | 7.86235 | 10.6497 |
+Further figures, schematic:
 
-CPU seconds of one ngspice thread (the model: its own count, `cpu_s`) in the same run, with
-up to eight runs of CI and three of `make crossings` sharing the eight cores. `stage` runs
-`todra_analog` with the logic's running state held (`doc/failures.md`, "Stage, start-up and
-power benches over their CPU budgets with five corners"); it is allowed 30 minutes in
-`signoff/todra.toml`. The 30-minute aim for the whole CI run and the plan's budgets are
-missed (`cpu_budget` in `signoff/pending`): that run took 55 min 28 s of wall time and 306 CPU-minutes, with the crossings' runs beside it.
+Schematic targets of the first cut:
+
+| first-cut target | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| A0 >= 2400 at tt (V/V) | 3478 | 3614 | 2548 | 4459 | 2162 |
+| GBW near 200 MHz, estimated as fc A0 / T0 (MHz) | 580.6 | 631.4 | 445.9 | 786.7 | 548 |
+| input pair's tail >= 150 uA (uA) | 184.3 | 172.7 | 179 | 190.3 | 186.1 |
+| gm3/gm2 <= 1.3 | 0.8776 | 0.8578 | 0.9295 | 0.8291 | 0.9254 |
+| power <= 5 mW (mW) | 3.282 | none | 2.873 | 3.686 | 2.954 |
+
+CPU seconds of one ngspice thread (the model: its own count, `cpu_s`) in the same CI run,
+with up to eight runs sharing the eight cores. ngspice's `reset` zeroes its count, so the
+decks that reset print it before each reset and the table adds the parts. The budgets are
+the plan's. That run took 22 min 16 s of wall time and 135 CPU-minutes; `stage` and
+`startup` are within their 10 and 3 minutes, while `settle`, `ffoffset`, `cmloop`, `power`
+and the model bench are still over the plan's budgets (`cpu_budget` in `signoff/pending`).
 
 | bench | CPU at tt, s | largest over its runs, s | runs | budget, s |
 |---|---|---|---|---|
-| stage | 1324 | 1465 | 5 | 300 |
-| settle | 72 | 103 | 15 | 120 |
-| ffoffset | 102 | 163 | 5 | 60 |
-| dcgain | 107 | 401 | 5 | 60 |
-| loop | 72 | 85 | 5 | 60 |
-| cmloop | 124 | 132 | 5 | 60 |
-| noise | 65 | 70 | 5 | 60 |
-| power | 113 | 113 | 5 | 60 |
-| startup | 754 | 800 | 5 | 60 |
-| offset | 54 | 76 | 30 | 60 |
-| switch | 0.031 | 0.044 | 5 | 60 |
-| clkgen | 25 | 25 | 5 | 60 |
-| model | 115 | 536 | 5 | 60 |
+| stage | 372 | 399 | 5 | 600 |
+| settle | 117 | 128 | 15 | 120 |
+| ffoffset | 91 | 114 | 5 | 60 |
+| dcgain | 31 | 34 | 5 | 60 |
+| loop | 45 | 51 | 5 | 60 |
+| cmloop | 65 | 76 | 5 | 60 |
+| noise | 43 | 43 | 5 | 60 |
+| power | 70 | 81 | 5 | 60 |
+| startup | 129 | 132 | 5 | 180 |
+| offset | 22 | 32 | 30 | 60 |
+| switch | 0.013 | 0.017 | 5 | 60 |
+| clkgen | 17 | 17 | 5 | 60 |
+| model | 75 | 75 | 5 | 60 |
 
-The rows and budgets still missed are listed in `signoff/pending` with their figures and
-reasons: dc_gain and dc_gain_swing (no value at ss_cold, ss_hot and ff_cold, where dcgain
-lost its operating points at +-0.5 V), startup and ready_order (the output CM 10 to 15 mV
-off after the fc loads' split, at ss_cold, ff_cold and ff_hot), ff_offset_settling
-(2.05 us at ss_cold), model_agreement (15.6 % at ff_cold), the planted R2 fault, which
-the model bench no longer turns into a failed row, and the plan budgets.
+The rows still missed are listed in `signoff/pending` with their figures, reasons and
+attempts: startup and ready_order (the output CM 10 to 15 mV off vocm at ss_cold and
+ff_cold after the fc loads' split; three attempts, the third held it within 2 mV but lost
+the loop bench's operating points), model_agreement (15.6 % at ff_cold) and the planted R2
+fault, which the model bench does not turn into a failed row; then the plan's targets and
+budgets (gain_target, crossings, cpu_budget, clkgen_gaps, slew_budget) and
+transient_convergence.
 
 ## Behavioural model
 
@@ -232,7 +207,7 @@ plus kT/C of Cs + Cf).
 | 0.1 % settling, worst of the +-10 % cases, ns (`t01_pm10_ns`) | 11.39 | 9.89 | 13.54 | 9.147 | 13 |
 | 0.1 % settling, model, ns (`t01_model_ns`) | 10.99 | 9.769 | 13.5 | 6.981 | 12.68 |
 | 0.1 % settling, transistors, ns (`t01_tran_ns`) | 9.959 | 10.02 | 14.41 | 8.272 | 13.69 |
-| model against transistors, % (`agree_pct`) | 10.32 | 2.476 | 6.286 | 15.61 | 7.37 |
+| model against transistors, % (`agree_pct`) | 10.32 | 2.476 | 6.286 | 15.61 | 7.368 |
 | A0, dB (`a0_db`) | 69.44 | 69.91 | 67.01 | 71.4 | 65.61 |
 | fp1, kHz (`fp1_khz`) | 62.51 | 61.62 | 63.94 | 67.5 | 92.34 |
 | H0 (`h0`) | 1205 | 1475 | 1150 | 1241 | 842.6 |
@@ -246,9 +221,9 @@ plus kT/C of Cs + Cf).
 | memory at the end of p2 without the p1 reset, % (`memory_pct`) | 0.04749 | 0.03687 | 0.02387 | 0.06138 | 0.0435 |
 | amplifier noise at 1 MHz, nV/rtHz (`vn_nv`) | 11.87 | 10.44 | 13.01 | 10.64 | 13.94 |
 | stage noise estimate, uV rms (`noise_stage_uv`) | 292 | 263.1 | 283.3 | 303.8 | 332.7 |
-| CPU of the bench, s (`cpu_s`) | 115 | 86.95 | 536.3 | 116 | 83.92 |
+| CPU of the bench, s (`cpu_s`) | 74.74 | 72.23 | 69.98 | 72.18 | 54.58 |
 
-The table is from the model bench in the clean-clone CI run of commit 6d42e5c, printed by
+The table is from the model bench in the clean-clone CI run of commit c83a06e, printed by
 `tools/results_table.py`.
 
 On the revision 5 circuit the model, not refitted, is within the specification's 15 % at

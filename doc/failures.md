@@ -1353,4 +1353,5 @@ The allocation is in `doc/noise_budget.md`. Figures are `noise` at ff_hot on the
   c83a06e crossed inside it (overshoot_small_mv 8.4 to 24.6), so its figures stand.
 - Also seen in that run, not mended: `noise` and `power` on the schematic at ss_cold lost
   their first operating point ("Transient op failed, timestep too small"), while both ran on
-  the extracted core (`transient_convergence`).
+  the extracted core (`transient_convergence`); in the run at commit c1ee318 `settle` at ss_cold
+  lost it too.
