@@ -8,7 +8,8 @@ TODRA stage start-up from the supply ramp, then from a long power-down
 * POWER-DOWN LENGTH
 * 1 us, 25 periods: the CMFB's refresh pumps vctl and vcmref to their power-down levels
 * within about ten, and the logic shorts R2 at enable, so the high-pass state does not
-* carry over. After 2 us the recovery read the same samples (doc/failures.md).
+* carry over. At tt the first correct sample after en came 629.5 ns after it both after 1 us
+* and after 2 us (doc/failures.md).
 .param vid=0.1
 .csparam vid=0.1
 
