@@ -184,7 +184,7 @@ attempts: startup and ready_order (the output CM 10 to 15 mV off vocm at ss_cold
 ff_cold after the fc loads' split; three attempts, the third held it within 2 mV but lost
 the loop bench's operating points), model_agreement (15.6 % at ff_cold) and the planted R2
 fault, which the model bench does not turn into a failed row; then the plan's targets and
-budgets (gain_target, crossings, cpu_budget, clkgen_gaps, slew_budget) and
+budgets (gain_target, noise_target, crossings, cpu_budget, clkgen_gaps, slew_budget) and
 transient_convergence.
 
 ## Behavioural model
