@@ -1355,3 +1355,24 @@ The allocation is in `doc/noise_budget.md`. Figures are `noise` at ff_hot on the
   their first operating point ("Transient op failed, timestep too small"), while both ran on
   the extracted core (`transient_convergence`); in the run at commit c1ee318 `settle` at ss_cold
   lost it too.
+
+## Schematic operating points at ss_cold: gmin first with a nodeset
+- Seen: `settle` on the schematic at ss_cold, cells of commit 5c4cf8e: source stepping ends
+  with every node at NaN and the transient to the operating point stops ("timestep too
+  small" on vdd); Newton first, dynamic and true gmin stepping first, a 10 us supply ramp in
+  the transient, 10 ns steps, gmin 1e-10, cshunt 1 fF, 1.09 V, all failed the same way.
+  From a supply ramped from zero (2 us ramp, no operating point) the transient ends with
+  both outputs at vdd, the output CM loop held at its rail, as the held DC state of the
+  deck's feeds does not start it.
+- Tried: a `.nodeset` of both outputs at vdd/2 with gmin stepping before source stepping
+  (`optran 0 1 1 100n 100u 0`). On copies of every bench's deck of the clean-clone CI run of
+  commit c4c1cfa, cut after its first transient's operating point (ten benches, five
+  corners, schematic and extracted: 92 runs), it converged on the schematic at ss_cold in
+  `settle` (0.87 s) and `power`, and on every other run as before, but lost `settle` at
+  ss_cold on the extracted core (gmin stepping failed, then source stepping and the
+  transient, as in "Operating points lost with the revision 5 cells"). The X node's 2310 um
+  resistors split into 77 segments of 30 um as drawn did not change the schematic's failure.
+- Not kept: the order is the same for both netlists, and the extracted core is the one
+  signed off. `transient_convergence` stays in `signoff/pending`; the schematic column keeps
+  no settle or power figure at ss_cold. `noise` passed its first operating point on the
+  schematic at ss_cold in the same copies; the one it loses there is a later one.
