@@ -112,6 +112,7 @@ let slewn = 0
 let ts01s = 0
 let ovs = 0
 let scx = 0
+let ts01n = 0
 
 tran 20p $&tstop 0 $&tmx
 let vod = v(voutp) - v(voutn)
@@ -320,6 +321,34 @@ while k < 3
   let k = k + 1
 end
 
+* RISING 0.4 VPPD STEP WITH THE FF PAIR OFF
+* for the datasheet's curves and the speed-up at the small step (a figure, not a row)
+alter Rffa 1
+alter Rffb 1
+alter Rffc 1
+alter Rffd 1
+tran 20p $&tstop3 0 $&tmx
+let vod = v(voutp) - v(voutn)
+wrdata settle_small_off.txt vod
+let fs = 99
+let t4hi = -1
+let t4lo = -1
+meas tran fs find vod at=tf1
+if fs = 99
+  let const.nbad = nbad + 1
+else
+  let yh = fs + 0.8e-3
+  let yl = fs - 0.8e-3
+  meas tran t4hi when vod=yh cross=last from=tsm1 to=tf1
+  meas tran t4lo when vod=yl cross=last from=tsm1 to=tf1
+  if (t4hi < 0) & (t4lo < 0)
+    let const.nbad = nbad + 1
+  else
+    let const.ts01n = 1e9*(max(t4hi, t4lo) - tsm1)
+    echo "settle: 0.4 Vppd step, FF off: final vod $&fs V, settled in $&ts01n ns"
+  end
+end
+
 * FIGURES
 if nbad = 0
   let t01 = max(t01r, t01f)
@@ -338,6 +367,7 @@ if nbad = 0
   echo "t01_small_ns = $&ts01s"
   echo "overshoot_small_mv = $&ovs"
   echo "sum_cm_small_mv = $&scx"
+  echo "t01_small_noff_ns = $&ts01n"
   echo "tfinal_us = $&tfu"
 else
   echo "settle: $&nbad measures found nothing"
