@@ -37,9 +37,9 @@ schematic:
 	signoff sim $(CONFIG) $(BENCHES) --schematic -j $(SCHEMATIC_JOBS) --out build/signoff/todra.schematic
 
 # DATASHEET CURVES
-# Outside CI, after make test: the curves of doc/datasheet.md from the run's bench files (needs matplotlib)
+# Outside CI, after make test and make schematic: the curves of doc/datasheet.md from the runs' bench files (needs matplotlib)
 plots:
-	python3 tools/plots.py build/signoff/todra/spec doc
+	python3 tools/plots.py build/signoff/todra/spec build/signoff/todra.schematic/spec doc
 
 # MODEL
 model-test:

@@ -198,12 +198,42 @@ if nbad = 0
 end
 
 * DENSITY CURVE
-* 10 points a decade for the datasheet's plot (noise_density.txt), no contributors
+* 10 points a decade for the datasheet's plot (noise_density.txt); on the schematic also the
+* contributors' input-referred densities by the groups above (noise_groups.txt: main pair,
+* feedforward path, folding sources, PMOS cascode loads, the rest)
 if nbad = 0
-  noise v(voutp,voutn) Vpp dec 10 10k 100meg
+  if vxf < 0.1
+    noise v(voutp,voutn) Vpp dec 10 10k 100meg 1
+  else
+    noise v(voutp,voutn) Vpp dec 10 10k 100meg
+  end
   * noise1 and noise2 are the first run's spectrum and totals
   setplot noise3
   wrdata noise_density.txt inoise_spectrum
+  if vxf < 0.1
+    let g2 = (onoise_spectrum/inoise_spectrum)^2
+    let pmain = onoise_n.xota.xcore.xfc.xm1a.nsg13_lv_pmos^2 + onoise_n.xota.xcore.xfc.xm1b.nsg13_lv_pmos^2
+    let pff = onoise_n.xota.xcore.xff.xr2a.nr1^2 + onoise_n.xota.xcore.xff.xr2b.nr1^2
+    let pff = pff + onoise_n.xota.xcore.xff.xm11a.nsg13_lv_pmos^2 + onoise_n.xota.xcore.xff.xm11b.nsg13_lv_pmos^2
+    let pff = pff + onoise_n.xota.xcore.xff.xm10a.nsg13_lv_pmos^2 + onoise_n.xota.xcore.xff.xm10b.nsg13_lv_pmos^2
+    let pff = pff + onoise_n.xota.xcore.xff.xrs.nr1^2
+    let pff = pff + onoise_n.xota.xcore.xff.xm12a.nsg13_lv_nmos^2 + onoise_n.xota.xcore.xff.xm12b.nsg13_lv_nmos^2
+    let pff = pff + onoise_n.xota.xcore.xff.xrca.nr1^2 + onoise_n.xota.xcore.xff.xrcb.nr1^2
+    let pff = pff + onoise_n.xota.xcore.xff.xrpa.nr1^2 + onoise_n.xota.xcore.xff.xrpb.nr1^2
+    let pff = pff + onoise_n.xota.xcore.xff.xm13.nsg13_lv_pmos^2
+    let pff = pff + onoise_n.xota.xcore.xff.xm14a.nsg13_lv_pmos^2 + onoise_n.xota.xcore.xff.xm14b.nsg13_lv_pmos^2
+    let pfold = onoise_n.xota.xcore.xfc.xm4a.nsg13_lv_nmos^2 + onoise_n.xota.xcore.xfc.xm4b.nsg13_lv_nmos^2
+    let pload = onoise_n.xota.xcore.xfc.xm6a.nsg13_lv_pmos^2 + onoise_n.xota.xcore.xfc.xm6b.nsg13_lv_pmos^2
+    let pload = pload + onoise_n.xota.xcore.xfc.xm7a.nsg13_lv_pmos^2 + onoise_n.xota.xcore.xfc.xm7b.nsg13_lv_pmos^2
+    let pload = pload + onoise_n.xota.xcore.xfc.xm7fa.nsg13_lv_pmos^2 + onoise_n.xota.xcore.xfc.xm7fb.nsg13_lv_pmos^2
+    let prest = abs(onoise_spectrum^2 - pmain - pff - pfold - pload)
+    let n_main = sqrt(pmain/g2)
+    let n_ff = sqrt(pff/g2)
+    let n_fold = sqrt(pfold/g2)
+    let n_load = sqrt(pload/g2)
+    let n_rest = sqrt(prest/g2)
+    wrdata noise_groups.txt inoise_spectrum n_main n_ff n_fold n_load n_rest
+  end
 end
 if nbad > 0
   echo "noise: a step found nothing"
