@@ -73,6 +73,7 @@ FURTHER = [
     ("settle", "t01_noff_ns", "0.1 % settling of the rising step with the feedforward pair off, ns"),
     ("settle", "t01_small_ns", "0.1 % settling of the 0.4 Vppd step, both polarities, ns"),
     ("settle", "overshoot_small_mv", "overshoot of the 0.4 Vppd step, mV"),
+    ("settle", "t01_small_noff_ns", "0.1 % settling of the rising 0.4 Vppd step with the feedforward pair off, ns"),
     ("ffoffset", "t01_ns", "0.1 % settling with 8.4 mV forced at the feedforward pair, ns"),
     ("ffoffset", "ff_split_mv", "feedforward pair's drains apart under that offset, mV"),
     ("ffoffset", "ff_vsd_min_mv", "smallest source-drain voltage of the feedforward pair under that offset, mV"),

@@ -249,7 +249,7 @@ make crossings  # each block's shortest bench at six crossings beyond the locked
 make bench-NAME CORNER=ss_hot   # one bench at one corner, extracted core (after make extract)
 make logic      # the control logic's testbench and reset test (Icarus)
 make flow       # the stock OpenROAD flow on todra_ctrl, timed at slow and fast
-make plots      # the datasheet's curves from the last make test (needs matplotlib)
+make plots      # the datasheet's curves from the last make test and make schematic (needs matplotlib)
 ```
 
 The project needs the sign-off command `signoff`, which is part of the machine and not of
