@@ -143,3 +143,36 @@ def fit_feedforward(freq, loop_on, main, fmax_over_fc=2.5, residual_limit=0.1):
     rms = _check(result, residual_limit, "feedforward path")
     k, wl, h, w0, q, wff = np.exp(result.x)
     return dict(k=k, wl=wl, h=h, w0=w0, q=q, wff=wff, rms=rms)
+
+
+# OUTPUT STAGE
+# vout/vx = -A2 (1 + s/wb)/(1 + s/wa): M2 into its load, wa the output node's pole with Cc and
+# CL, wb the Miller network's lead (Rz). Fitted from DC to the top of the loop's fitted band.
+
+def output_stage_form(s, a2, wa, wb):
+    return -a2 * (1 + s / wb) / (1 + s / wa)
+
+
+def fit_output_stage(freq, a2_data, fmax, residual_limit=0.1):
+    """Fit A2, wa, wb (rad/s) to vout/vx of the held amplifier up to fmax."""
+    freq = np.asarray(freq, dtype=float)
+    data = np.asarray(a2_data, dtype=complex)
+    use = freq <= fmax
+    f = freq[use]
+    s = 1j * TWO_PI * f
+    mag = np.abs(data[use])
+    a2_0 = mag[0]
+    corner = f[np.nonzero(mag < a2_0 / math.sqrt(2))[0]]
+    fa = corner[0] if corner.size else f[-1]
+    guess = np.log([a2_0, TWO_PI * fa, TWO_PI * 10 * fmax])
+    lower = np.log([a2_0 / 3, TWO_PI * fa / 10, TWO_PI * fa])
+    upper = np.log([a2_0 * 3, TWO_PI * fa * 10, TWO_PI * 1e4 * fmax])
+
+    def residual(p):
+        return log_residual(output_stage_form(s, *np.exp(p)), data[use], 1.0)
+
+    result = least_squares(residual, np.clip(guess, lower + 1e-9, upper - 1e-9), bounds=(lower, upper),
+                           xtol=1e-12, ftol=1e-12, max_nfev=2000)
+    rms = _check(result, residual_limit, "output stage")
+    a2, wa, wb = np.exp(result.x)
+    return dict(a2=a2, wa=wa, wb=wb, rms=rms)

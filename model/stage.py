@@ -16,7 +16,9 @@ T_P2 = 19e-9        # p2 at 25 MS/s
 
 @dataclass(frozen=True)
 class Amplifier:
-    """The BPFF amplifier as fitted: rates in rad/s, umax in volts at the amplifier input."""
+    """The BPFF amplifier as fitted: rates in rad/s; umax and uinj, the currents that the main
+    and the injection pair steer at most, in volts at the main pair's input (current over gm1);
+    uff, the FF pair's, in volts at its own input (current over its Gm at balance)."""
     a0: float
     wp1: float
     wp2: float
@@ -27,6 +29,8 @@ class Amplifier:
     q: float
     wff: float
     umax: float = math.inf
+    uinj: float = math.inf
+    uff: float = math.inf
 
     def open_loop(self):
         return equations.compensated(self.a0, self.wp1, self.h0, self.w0, self.q,
@@ -47,11 +51,20 @@ def loop_margins(amp, beta):
 # STATE SPACE
 # Time in ns and rates in rad/ns keep the coefficients near 1. The loop is
 #   e = beta (r - vout)              error at the amplifier input
-#   g = e + F(s) e                   fold-node drive, F = H (1 + s/wp1)/A0 the FF share
-#   u = umax tanh(g/umax)            slewing: the pairs steer their tails and the fold node's
-#                                    current runs out, gradually
+#   w = uff tanh(e/uff)              the FF pair's current into fd, at most its tails
+#   f = F(s) w                       the FF path up to the injection gates, F = H (1 + s/wp1)/A0
+#                                    (its fd pole wff and the C2-R2 high-pass)
+#   u = umax tanh(e/umax)            fold-node drive: each pair steers at most its tail, the
+#     + uinj tanh(f/uinj)            main pair at once, the injection pair behind its gates
 #   x = A0/(1 + s/wp1) u             X, integrated on Cc
 #   vout = P2(s) x                   output stage, Miller zero and pole
+# The recovery after the kick: the sum nodes' error drives fd, which C2 carries to the
+# injection gates; they pass the injection pair's linear range by far, and come back only at
+# the rate of the FF path's high pole, while the main pair has long left its limit. Until
+# then the injection pair delivers its whole tail into the fold nodes, and X goes on rising.
+# What the injection pair did not deliver in the kick the main pair makes up later, while the
+# C2-R2 high-pass keeps what the FF pair put into fd: the difference is the doublet's slow
+# tail after a large step, and the FF pair's own limit sets its size.
 
 def _blocks(amp):
     wp1 = amp.wp1 * NS
@@ -65,29 +78,47 @@ def _blocks(amp):
 
 
 def _system(amp, beta):
+    """States: the FF path, X, the output path. Inputs: u into X, w into the FF path."""
     (af, bf, cf, df), (ap, bp, cp, dp), wp1 = _blocks(amp)
-    if np.any(dp != 0):
-        raise ValueError("output path must be strictly proper")
+    if np.any(dp != 0) or np.any(df != 0):
+        raise ValueError("output and FF paths must be strictly proper")
     nf, npp = af.shape[0], ap.shape[0]
     n = nf + 1 + npp
     cy = np.zeros(n)
     cy[nf + 1:] = cp[0]
     m = np.zeros((n, n))
     m[:nf, :nf] = af
-    m[:nf, :] -= beta * np.outer(bf[:, 0], cy)
     m[nf, nf] = -wp1
     m[nf + 1:, nf + 1:] = ap
     m[nf + 1:, nf] = bp[:, 0]
     bu = np.zeros(n)
     bu[nf] = amp.a0 * wp1
-    br = np.zeros(n)
-    br[:nf] = beta * bf[:, 0]
-    # g = cg x + dg r
-    cg = np.zeros(n)
-    cg[:nf] = cf[0]
-    cg -= (1 + df[0, 0]) * beta * cy
-    dg = (1 + df[0, 0]) * beta
-    return m, bu, br, cg, dg, cy
+    bw = np.zeros(n)
+    bw[:nf] = bf[:, 0]
+    # e = ce x + de r, f = cff x
+    ce = -beta * cy
+    de = beta
+    cff = np.zeros(n)
+    cff[:nf] = cf[0]
+    return m, bu, bw, ce, de, cff, cy
+
+
+def _limit(value, limit):
+    return value if math.isinf(limit) else limit * math.tanh(value / limit)
+
+
+def drive(amp, e, f):
+    """Fold-node drive u of the error e and the FF path's signal f (main-pair volts)."""
+    return _limit(e, amp.umax) + _limit(f, amp.uinj)
+
+
+def ff_input(amp, e):
+    """The FF pair's current into fd, in volts at its input."""
+    return _limit(e, amp.uff)
+
+
+def _clipping(amp, e, f):
+    return abs(e) > 0.02 * min(amp.umax, amp.uff) or abs(f) > 0.02 * amp.uinj
 
 
 def _discrete(m, inputs, h):
@@ -108,25 +139,22 @@ def step_response(amp, beta, vstep, t_stop=T_FINAL + 50e-9, h_ns=0.002, clear_ns
     for clear_ns, then on as the linear loop, exactly, to t_stop. With t_nonlinear_ns the
     run stops there instead.
     """
-    m, bu, br, cg, dg, cy = _system(amp, beta)
-    phi, gamma = _discrete(m, np.column_stack([bu, br]), h_ns)
-    gu, gr = gamma[:, 0], gamma[:, 1]
+    m, bu, bw, ce, de, cff, cy = _system(amp, beta)
+    phi, gamma = _discrete(m, np.column_stack([bu, bw]), h_ns)
+    gu, gw = gamma[:, 0], gamma[:, 1]
     x = np.zeros(m.shape[0])
     times = [0.0]
     values = [0.0]
     last_clip = 0.0
     t = 0.0
-    limit = amp.umax
     stop_ns = t_nonlinear_ns if t_nonlinear_ns is not None else 2000.0
     while t < stop_ns:
-        g = cg @ x + dg * vstep
-        if math.isinf(limit):
-            u = g
-        else:
-            u = limit * math.tanh(g / limit)
-            if abs(g) > 0.02 * limit:
-                last_clip = t
-        x = phi @ x + gu * u + gr * vstep
+        e = ce @ x + de * vstep
+        f = cff @ x
+        u = drive(amp, e, f)
+        if _clipping(amp, e, f):
+            last_clip = t
+        x = phi @ x + gu * u + gw * ff_input(amp, e)
         t += h_ns
         times.append(t)
         values.append(cy @ x)
@@ -139,8 +167,8 @@ def step_response(amp, beta, vstep, t_stop=T_FINAL + 50e-9, h_ns=0.002, clear_ns
         return np.array(times) * NS, np.array(values)
 
     # LINEAR LOOP
-    mcl = m + np.outer(bu, cg)
-    bcl = br + bu * dg
+    mcl = m + np.outer(bu, ce + cff) + np.outer(bw, ce)
+    bcl = (bu + bw) * de
     for step_ns, end_ns in ((0.01, 200.0), (1.0, 2000.0), (10.0, t_stop / NS)):
         if t >= end_ns:
             continue
@@ -166,23 +194,53 @@ def model_slew(amp, beta, vstep):
     return settling.slew_rate(t, v, 0.0, 0.0, v[-1])
 
 
-def fit_slew(amp, beta, vstep, slew_target):
-    """umax that gives the model the transistors' 10-60 % slope; inf if the linear loop is slower."""
-    linear = model_slew(amp, beta, vstep)
-    if linear <= slew_target:
-        return math.inf
-    low, high = 1e-4, beta * vstep * 10
-    if model_slew(replace(amp, umax=high), beta, vstep) < slew_target:
-        return math.inf
-    for _ in range(30):
-        mid = math.sqrt(low * high)
-        if model_slew(replace(amp, umax=mid), beta, vstep) < slew_target:
-            low = mid
-        else:
-            high = mid
-        if high / low < 1.002:
-            break
-    return math.sqrt(low * high)
+def pair_limit(volts, current):
+    """The current that a pair steers at most (half the span of its DC transfer), and its
+    transconductance at balance, from a sweep of its differential gate voltage: (I, gm)."""
+    v = np.asarray(volts, dtype=float)
+    i = np.asarray(current, dtype=float)
+    if v.size < 5 or np.any(np.diff(v) <= 0) or not (v[0] < 0 < v[-1]):
+        raise ValueError("pair sweep must rise through zero")
+    span = (i[-1] - i[0]) / 2
+    gm = float(np.interp(0.0, v, np.gradient(i, v)))
+    if not (span > 0 and gm > 0):
+        raise ValueError("pair transfer does not rise")
+    return span, gm
+
+
+# X AND THE OUTPUT STAGE
+# X carries vout/A2 and the current that charges the output, over gm2: with the fitted stage
+# vout/vx = -A2 (1 + s/wb)/(1 + s/wa), each side of X moves by (1 + s/wa)/(A2 (1 + s/wb)) of
+# half the differential output, against the output's direction (M2 is an inverter). The side
+# whose output rises loses gate drive on its M2.
+
+def x_swing(amp, beta, vstep, a2, wa, wb, t_ns=40.0):
+    """Largest fall of X on one side in the step (V) from the model's output, small-signal."""
+    t, v = step_response(amp, beta, vstep, t_nonlinear_ns=t_ns)
+    x = -signal.lsim(([1 / (wa * NS), 1.0], [1 / (wb * NS), 1.0]), v / (2 * a2), t / NS)[1]
+    return float(np.max(-x * np.sign(vstep)))
+
+
+# M2 ON ITS OWN CURVE
+# The small-signal fall dx asks M2 to shed gm2 dx of its current; M2 sheds it along its own
+# transfer, which flattens toward threshold, so its gate falls further than dx. Past the whole
+# current the side is off.
+
+def m2_fall(v_gate, i_drain, x0, small_signal_fall):
+    """(gate fall, current left) of M2 from x0 for a small-signal fall, on its DC curve."""
+    v = np.asarray(v_gate, dtype=float)
+    i = np.asarray(i_drain, dtype=float)
+    if v.size < 5 or np.any(np.diff(v) <= 0) or np.any(np.diff(i) <= 0):
+        raise ValueError("M2's current must rise with its gate")
+    if not v[0] <= x0 <= v[-1] + 0.01:
+        raise ValueError(f"held X at {x0:.4g} V is outside M2's sweep")
+    slope = np.gradient(i, v, edge_order=2)
+    i0 = float(np.interp(x0, v, i, right=i[-1] + slope[-1] * (x0 - v[-1])))
+    gm2 = float(np.interp(x0, v, slope))
+    left = i0 - gm2 * small_signal_fall
+    if left <= i[0]:
+        return x0 - v[0], 0.0
+    return x0 - float(np.interp(left, i, v)), left
 
 
 PARAMETERS = ("h0", "w0", "q")

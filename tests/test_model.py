@@ -4,7 +4,11 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from model import equations, fit, settling, stage
+from pathlib import Path
+
+from model import bench, equations, fit, settling, stage
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 TWO_PI = 2 * math.pi
 
@@ -138,18 +142,105 @@ def test_single_pole_loop_settles_at_its_pole():
     assert stage.settling_time(amp, beta, 0.8) == pytest.approx(math.log(1000) / closed, rel=0.01)
 
 
-def test_slew_fit_reproduces_the_slope():
+def test_small_step_settles_in_fewer_time_constants():
+    # 0.4 V to 0.8 mV: ln(500) closed-loop time constants, against ln(1000) for 0.8 V
     amp = single_pole_amplifier()
-    target = 0.5 * stage.model_slew(amp, 0.5, 0.8)
-    umax = stage.fit_slew(amp, 0.5, 0.8, target)
-    assert math.isfinite(umax)
-    assert stage.model_slew(replace(amp, umax=umax), 0.5, 0.8) == pytest.approx(target, rel=0.01)
-    assert stage.settling_time(replace(amp, umax=umax), 0.5, 0.8) > stage.settling_time(amp, 0.5, 0.8)
+    closed = equations.compensated_pole(WP1, Q) * (1 + 0.5 * A0)
+    assert stage.settling_time(amp, 0.5, 0.4) == pytest.approx(math.log(500) / closed, rel=0.01)
+    assert stage.settling_time(amp, 0.5, -0.4) == pytest.approx(math.log(500) / closed, rel=0.01)
 
 
-def test_slew_fit_without_slewing():
+# LIMITS OF THE PAIRS
+
+def test_slope_of_both_pairs_at_their_limits():
+    # In the kick both pairs steer their tails: X is integrated at A0 wp1 (umax + uinj) while x
+    # is small against A0 (umax + uinj), so the output's 10-60 % slope is that rate (the
+    # integrator's leak through wp1 takes 0.5 % of it here).
+    amp = replace(single_pole_amplifier(), umax=0.02, uinj=0.01)
+    slope = stage.model_slew(amp, 0.5, 0.8)
+    assert slope == pytest.approx(A0 * WP1 * 0.03, rel=0.01)
+    # the main pair alone at its limit, the FF path linear: faster than both at their limits
+    main_only = replace(amp, uinj=math.inf)
+    assert stage.model_slew(main_only, 0.5, 0.8) > 1.5 * slope
+
+
+def test_drive_adds_both_pairs_with_their_signs():
+    amp = replace(single_pole_amplifier(), umax=0.1, uinj=0.05)
+    assert stage.drive(amp, 10.0, 10.0) == pytest.approx(0.15, rel=1e-9)
+    assert stage.drive(amp, 10.0, -10.0) == pytest.approx(0.05, rel=1e-9)
+    assert stage.drive(amp, -10.0, 10.0) == pytest.approx(-0.05, rel=1e-9)
+    # inside both linear ranges the drive is e + f, as in the small-signal loop
+    assert stage.drive(amp, 1e-4, 2e-4) == pytest.approx(3e-4, rel=1e-5)
+    linear = single_pole_amplifier()
+    assert stage.drive(linear, 3.0, -1.0) == 2.0
+
+
+def circuit_amplifier(g=1.0):
+    """The paper's main path with the circuit's FF path: G = 1, its doublet exact."""
+    tau2 = equations.doublet_tau2(g, WP1)
+    h0, w0, q = equations.circuit_bandpass(A0, WP1, g, tau2)
+    far = 1e15
+    return stage.Amplifier(a0=A0, wp1=WP1, wp2=far, wz=far * 1.001, wp3=far, h0=h0, w0=w0, q=q, wff=far)
+
+
+def test_injection_limit_slows_the_step():
+    # the injection pair held at its tail while its gates come back: slower than the same loop
+    # with the FF path linear; the 10-60 % slope is A0 wp1 (umax + uinj) once both are at their
+    # limits, A0 wp1 umax plus the linear FF share when the injection pair is not
+    base = replace(circuit_amplifier(), umax=0.1)
+    both = replace(base, uinj=0.05)
+    assert stage.settling_time(both, 0.5, 0.8) > 1.2 * stage.settling_time(base, 0.5, 0.8)
+    assert stage.model_slew(both, 0.5, 0.8) == pytest.approx(A0 * WP1 * 0.15, rel=0.01)
+    assert stage.model_slew(base, 0.5, 0.8) > 2 * stage.model_slew(both, 0.5, 0.8)
+
+
+def test_ff_pair_limit_caps_the_feedforward_share():
+    # the FF pair at its limit uff feeds G uff through the high-pass (G = 1 here) while the main
+    # pair gives umax: the slope is A0 wp1 (umax + G uff), less the high-pass's droop over the
+    # slew (about 1 % of it here)
+    amp = replace(circuit_amplifier(), umax=0.02, uff=0.01)
+    assert stage.model_slew(amp, 0.5, 0.8) == pytest.approx(A0 * WP1 * 0.03, rel=0.02)
+    assert stage.ff_input(amp, 10.0) == pytest.approx(0.01, rel=1e-9)
+    assert stage.ff_input(amp, -10.0) == pytest.approx(-0.01, rel=1e-9)
+    assert stage.ff_input(circuit_amplifier(), -3.0) == -3.0
+
+
+def test_pair_limit_of_a_tanh_pair():
+    volts, current = np.loadtxt(CASES / "pair_tanh.dat", unpack=True)
+    span, gm = stage.pair_limit(volts, current)
+    # written as 180 uA tanh(v / 0.1 V): 180 uA steered at most, 1.8 mS at balance
+    assert span == pytest.approx(180e-6, rel=1e-3)
+    assert gm == pytest.approx(1.8e-3, rel=1e-3)
+    with pytest.raises(ValueError):
+        stage.pair_limit(volts, -current)
+    with pytest.raises(ValueError):
+        stage.pair_limit(volts[::-1], current[::-1])
+
+
+# X AND THE OUTPUT STAGE
+
+def test_fit_output_stage_recovers_its_poles():
+    freq = np.logspace(2, 10, 161)
+    data = fit.output_stage_form(1j * TWO_PI * freq, 21.7, TWO_PI * 9e6, TWO_PI * 800e6)
+    result = fit.fit_output_stage(freq, data, 300e6)
+    assert result["a2"] == pytest.approx(21.7, rel=1e-3)
+    assert result["wa"] / TWO_PI == pytest.approx(9e6, rel=1e-3)
+    assert result["wb"] / TWO_PI == pytest.approx(800e6, rel=1e-2)
+
+
+def test_x_swing_of_a_single_pole_step():
     amp = single_pole_amplifier()
-    assert stage.fit_slew(amp, 0.5, 0.8, 2 * stage.model_slew(amp, 0.5, 0.8)) == math.inf
+    beta, a2 = 0.5, 20.0
+    closed = equations.compensated_pole(WP1, Q) * (1 + beta * A0)
+    # flat output stage: X ends at vout/A2 on each side, half the differential output
+    flat = stage.x_swing(amp, beta, 0.8, a2, 1e18, 1e18)
+    assert flat == pytest.approx(0.8 / (2 * a2), rel=2e-3)
+    # output pole wa under the closed loop's rate: X leads with the output's slope,
+    # (0.8/(2 A2)) (closed/wa) at the step
+    wa = closed / 4
+    assert stage.x_swing(amp, beta, 0.8, a2, wa, 1e18) == pytest.approx(4 * 0.8 / (2 * a2), rel=0.02)
+    # a falling step moves the other side by as much
+    assert stage.x_swing(amp, beta, -0.8, a2, wa, 1e18) == pytest.approx(4 * 0.8 / (2 * a2), rel=0.02)
 
 
 def test_robustness_cases():
@@ -160,3 +251,60 @@ def test_robustness_cases():
     name, worst = settling.worst(cases)
     assert worst > nominal
 
+
+
+def test_m2_fall_on_a_square_law():
+    v_gate, i_drain = np.loadtxt(CASES / "m2_square.dat", unpack=True)
+    # from 0.5 V: 400 uA at 4 mS. A small-signal fall of 50 mV sheds 200 uA, which a square
+    # law from 0.3 V sheds at 0.3 + sqrt(0.02) V: a fall of 58.58 mV, 200 uA left
+    fall, left = stage.m2_fall(v_gate, i_drain, 0.5, 0.05)
+    assert fall == pytest.approx(0.2 - math.sqrt(0.02), rel=2e-3)
+    assert left == pytest.approx(200e-6, rel=2e-3)
+    # 120 mV asks for more than the whole current: the side is off, its gate at the sweep's floor
+    assert stage.m2_fall(v_gate, i_drain, 0.5, 0.12) == (0.5, 0.0)
+    assert stage.m2_fall(v_gate, i_drain, 0.5, 0.0)[0] == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(ValueError):
+        stage.m2_fall(v_gate, -i_drain, 0.5, 0.05)
+
+
+# BENCH INPUTS
+
+def test_read_step_of_a_known_step():
+    step = bench.read_step(CASES / "step_held.dat", 50e-9, 50e-9 + 2e-6)
+    # tau = 1 ns: 0.8 V to 0.8 mV in tau ln(1000); 10 to 60 % in tau ln(0.9/0.4)
+    assert step["t01"] == pytest.approx(1e-9 * math.log(1000), rel=1e-3)
+    assert step["slew"] == pytest.approx(0.4 / (1e-9 * math.log(0.9 / 0.4)), rel=1e-3)
+    assert step["size"] == pytest.approx(0.8, rel=1e-6)
+    # xp falls by 50 mV, vbp3 moves by 1 mV, from the held state's 0.5 V, 0.587 V and 0.4 V
+    assert step["x_fall"] == pytest.approx(0.05, rel=1e-3)
+    assert step["g3_move"] == pytest.approx(1e-3, rel=1e-3)
+    assert step["xp0"] == pytest.approx(0.5, rel=1e-9)
+    assert step["vbp30"] == pytest.approx(0.587, rel=1e-9)
+    assert step["voutp0"] == pytest.approx(0.4, rel=1e-9)
+
+
+def test_limits_read_from_the_pairs_sweep():
+    # every column written from the one tanh pair of 180 uA and 1.8 mS
+    volts, current = np.loadtxt(CASES / "pair_tanh.dat", unpack=True)
+    umax, uinj, uff, currents, gm1 = bench.limits(volts, current, 0.5 * current, 2 * current)
+    assert umax == pytest.approx(0.1, rel=1e-3)
+    assert gm1 == pytest.approx(1.8e-3, rel=1e-3)
+    # the injection pair steering half the main pair's current: half its limit, in the main
+    # pair's units
+    assert uinj == pytest.approx(0.05, rel=1e-3)
+    # the FF pair in its own units: twice the current at twice the gm is the same 0.1 V
+    assert uff == pytest.approx(0.1, rel=1e-3)
+    assert currents == pytest.approx((180e-6, 90e-6, 360e-6), rel=1e-3)
+
+
+def test_deck_log_with_an_error_fails_the_bench():
+    with pytest.raises(bench.BenchError):
+        bench.log_text(CASES / "error.sp")
+
+
+def test_device_line_from_a_cell():
+    line = bench.cell_device("todra_fc", "XM1A", "a b c d")
+    assert line.startswith("XM1A a b c d sg13_lv_pmos w=")
+    assert ";" not in line
+    with pytest.raises(bench.BenchError):
+        bench.cell_device("todra_fc", "XM99", "a b c d")

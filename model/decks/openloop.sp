@@ -28,11 +28,14 @@ Xota gap gan voutp voutn xp xn vocm ibias p1 p1c p1cb p2c p2cb hold pd vdd 0 tod
 .include $ROOT/benches/logic_held.inc
 
 * FEEDFORWARD OFF
-* both names of each source net of the FF pair: 1e12 ohm here, 1 ohm for the FF-off runs
-Rffa xota.xcore.xff.fsa 0 1e12
-Rffb xota.xcore.xff.fsb 0 1e12
-Rffc xota.xcore.xff_fsa 0 1e12
-Rffd xota.xcore.xff_fsb 0 1e12
+* the FF pair's drains (fd) tied together, 1e12 ohm here and 1 ohm for the FF-off runs, both
+* names of each net: no signal reaches C2 and the injection pair, and the operating point stays
+* as with the path on. Taking the FF pair's sources to ground instead moved the operating point,
+* and with R2 at a tenth of its length (tests/faults/r2_short.patch) the FF-off run lost it;
+* tying the injection gates left fd's swing on the sum nodes through the pair's Cgd, which the
+* main-path fit then took as a pole-zero pair near the crossover (doc/failures.md).
+Rffa xota.xcore.xff.fdn xota.xcore.xff.fdp 1e12
+Rffb xota.xcore.xff_fdn xota.xcore.xff_fdp 1e12
 
 * LOOP PROBE
 Vpp gap sump dc 0 ac 0
@@ -102,7 +105,9 @@ end
 
 * LOOP GAIN
 * T = (Tv Ti - 1)/(Tv + Ti + 2), written with the output stage's vout/vx to loop_on.dat and
-* loop_off.dat; beta = bn/(1 + zn yg) at 1 MHz as in benches/loop.sp
+* loop_off.dat; beta = bn/(1 + zn yg) at 1 MHz as in benches/loop.sp. Ten points a decade:
+* every other point of twenty a decade gave the same fits (phase margin within 0.05 deg,
+* agreement within 0.6 % at tt and ss_cold, doc/failures.md) in half the .ac time.
 option reltol=1e-4
 save v(sump) v(sumn) v(gap) v(gan) v(voutp) v(voutn) v(xp) v(xn) i(Vpp) i(Vpn)
 set wr_singlescale
@@ -111,14 +116,12 @@ foreach run 1 2
     if $run = 2
       alter Rffa = 1
       alter Rffb = 1
-      alter Rffc = 1
-      alter Rffd = 1
     end
     alter @Ipp[acmag] = 0
     alter @Ipn[acmag] = 0
     alter @Vpp[acmag] = 0.5
     alter @Vpn[acmag] = 0.5
-    ac dec 20 100 10g
+    ac dec 10 100 10g
     let tv = -(v(sump) - v(sumn))/(v(gap) - v(gan))
     let vsv = v(sump) - v(sumn)
     let vov = v(voutp) - v(voutn)
@@ -130,7 +133,7 @@ foreach run 1 2
     alter @Vpn[acmag] = 0
     alter @Ipp[acmag] = 0.5
     alter @Ipn[acmag] = 0.5
-    ac dec 20 100 10g
+    ac dec 10 100 10g
     let ia = i(Vpp) - i(Vpn)
     let ti = ia/(1 - ia)
     let tv = {$pv}.tv
@@ -171,8 +174,6 @@ end
 if nbad = 0
   alter Rffa = 1e12
   alter Rffb = 1e12
-  alter Rffc = 1e12
-  alter Rffd = 1e12
   alter @Ipp[acmag] = 0
   alter @Ipn[acmag] = 0
   alter @Vpn[acmag] = 0
