@@ -1376,3 +1376,117 @@ The allocation is in `doc/noise_budget.md`. Figures are `noise` at ff_hot on the
   signed off. `transient_convergence` stays in `signoff/pending`; the schematic column keeps
   no settle or power figure at ss_cold. `noise` passed its first operating point on the
   schematic at ss_cold in the same copies; the one it loses there is a later one.
+
+## Model against transistors: the recovery after the kick (review R29)
+- Seen: model bench, extracted core, clean-clone CI run of commit c83a06e: agree_pct 10.32,
+  2.48, 6.29, 15.61 and 7.37 % at tt, ss_cold, ss_hot, ff_cold and ff_hot (t01 of the model
+  10.99, 9.77, 13.50, 6.98, 12.68 ns against the transistors' 9.96, 10.02, 14.41, 8.27,
+  13.69 ns); one tanh limit, fitted to the 10-60 % slope, on the sum of both paths' drive.
+- Probe: a scratch copy of the bench's step deck at tt, cells of this branch, with X, the
+  fold nodes, the injection gates and the NMOS cascodes' currents saved. The cascodes stay
+  on (19 uA on one side, 320 uA on the other: both pairs steer their tails into one fold
+  node, which rises 0.11 V). The injection gates reach 344 mV differential at 1.8 ns, far
+  past the injection pair's range (about 0.12 V), and come back at the fd pole's rate
+  (98 mV at 5 ns, 39 mV at 6 ns), while the sum nodes' error is down to 28 mV at 4 ns: the
+  injection pair delivers its whole tail for some 3 ns after the main pair has left its
+  limit, and the fold node follows it back. One limit on the sum of both paths cut the
+  FF share at the main pair's error instead.
+- Attempt 1: the main pair's and the injection pair's limits apart, the injection pair's
+  behind the FF path's fd pole, both fitted to the transistors' step at tt (offline, data
+  of the bench's run on this branch before the change): rms 9 mV over 0.2 to 20 ns, limits
+  0.115 and 0.069 V at the main pair's input, in the ratio of the two tails (120/200 uA).
+  Not kept: fitted to the output that the row compares.
+- Attempt 2: both limits from a block simulation instead, the pairs alone on their tails
+  (DC sweep, `model/decks/pairs.sp`): 0.107 and 0.071 V at tt. Offline on the bench's
+  earlier loop data: 4.9, 11.7, 5.5, 6.6 and 7.1 % at the five corners. Both scaled to the
+  transistors' 10-60 % slope, as the old fit did: 7.9, 18.1 and 7.7 % at tt, ss_cold and
+  ss_hot; not kept, the slope that the model misses (7 to 14 % low) is not in the pairs.
+- Attempt 3: with the FF-off runs by the fd tie (next note), tt read 19.36 %: model and
+  transistors within 2 mV from 1 to 20 ns, but the model's tail at 20 ns was -0.48 mV
+  against -0.35 mV, and its undershoot at 11 ns -0.89 mV, past the -0.8 mV band, against
+  -0.71 mV: t01 11.89 against 9.96 ns. The linear loop alone leaves -0.016 mV there: the
+  tail is the kick's, what the C2-R2 high-pass saw of it and the injection pair did not
+  deliver.
+- Fix: the FF pair's own limit (its split tails through Rs, 364 uA and 0.216 V at tt) in
+  front of the FF path: C2 sees only what the FF pair delivers into fd. Tail at 20 ns
+  -0.345 mV against -0.353 mV. All three limits come from the pairs deck at the corner; the
+  model is fitted to no step. Figures in the last note of this round.
+
+## Model bench: the planted R2 fault gave no value
+- Seen: `tests/faults/r2_short.patch` on a scratch clone of this branch, `make extract
+  ctrl-netlist`, model bench at tt: "loop gain never falls through 1". The open-loop deck's
+  log holds "Error: Transient op failed, timestep too small" in the FF-off .ac runs, whose
+  loop gain read 0.0006 at 1 kHz; the bench went on with it and stopped in the fit.
+- Cause: the FF-off runs took the FF pair's sources to ground through 1 ohm, which moves the
+  operating point, and with R2 at a tenth of its length the .ac's operating point was lost.
+  The bench did not read its decks' logs for ngspice's errors.
+- Tried: the injection gates tied together for the FF-off runs: the operating point does not
+  move, but fd still swings on the sum nodes through the FF pair's capacitances, and the
+  main-path fit took that as a pole-zero pair at 86 and 103 MHz (365 and 183 MHz otherwise):
+  tt read 29.15 % (model 12.86 against 9.96 ns). Not kept.
+- Fix: the FF pair's drains (fd) tied together through 1 ohm for the FF-off runs: the
+  operating point is that of the pair-on runs and no signal reaches C2. The bench now fails
+  on an "Error:" in any of its decks' logs. Figures of the fault in the last note.
+
+## Model bench over its CPU budget with the small step
+- Seen: with the 0.4 Vppd step and the pairs deck, cpu_s 91 to 100 at tt, ss_cold, ss_hot
+  and ff_cold and 65 at ff_hot (this branch, two runs at a time): at tt the step deck 51 s,
+  the open-loop deck 52 s, the Python part about 10 s.
+- Cause: the step deck runs twice, and numpy's threaded BLAS counted the model's 2.5 s of
+  Python about four times over in its waiting threads.
+- Fix: BLAS on one thread; .ac at ten points a decade (every other point of the twenty-point
+  data gave the phase margin within 0.05 deg and the agreement within 0.6 % at tt and
+  ss_cold); breakpoints for 40 ns after the step instead of 80 (t01 of both steps the same
+  to 0.1 ps at tt). tt then took 84.7 s with another run beside it.
+- Tried: the open-loop deck from the held DC state instead of 30 clocked periods: the same
+  fits at tt (A0 69.42 against 69.43 dB, phase margin 66.86 against 66.84 deg) in 19.5 s
+  against 43 s, but the .ac operating point was lost at ss_cold ("Transient op failed").
+  Ten clocked periods: 14 s less, but A0 0.18 dB lower and fp1 2 % higher, from a clocked
+  state not yet at rest. Neither kept; the bench stays over the plan's 60 s
+  (`cpu_budget`).
+
+## Headroom of X: the small-signal swing under the transistors'
+- Seen: the model's largest fall of X on one side in the 0.8 Vppd step, from its output
+  through the fitted output stage (vout/A2 and the output's slope over gm2): 65 mV at tt
+  against the transistors' 82 mV (this branch).
+- Cause: M2 sheds its current along its own curve, which flattens toward threshold: half
+  its current takes more than half its gate drive.
+- Fix: the small-signal fall is taken as the current that M2 must shed, gm2 times it, and
+  M2's DC curve (pairs deck, a copy of M2 at the held state) gives the gate fall: 78 mV at
+  tt. At ss_cold it reads 66 against 84 mV: the model's slope there is 14 % under the
+  transistors', and X's fall follows the slope.
+
+## Model bench after the R29 round: figures at the five corners
+- Runs: `signoff sim signoff/todra.toml model --corner C --samples 0 -j 1`, extracted core,
+  the model of commit 82297b6 on the cells of this branch, two runs at a time; the fault
+  runs on a scratch clone of the same commit with `tests/faults/r2_short.patch` applied
+  and `make extract ctrl-netlist` run there.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| agree_pct (0.8 Vppd) | 4.48 | 5.01 | 1.49 | 6.70 | 4.31 |
+| t01 model / transistors, ns | 9.51 / 9.96 | 10.52 / 10.02 | 14.20 / 14.41 | 7.72 / 8.27 | 13.10 / 13.69 |
+| agree_small_pct (0.4 Vppd) | 5.15 | 17.50 | 3.96 | 8.65 | 3.49 |
+| t01 small, model / transistors, ns | 7.76 / 8.19 | 6.63 / 8.03 | 9.18 / 9.56 | 6.20 / 6.78 | 10.98 / 11.38 |
+| t01_pm10_ns | 12.08 | 11.05 | 14.48 | 9.34 | 13.26 |
+| umax / uinj / uff, mV | 106.6 / 70.7 / 215.9 | 88.6 / 59.1 / 198.2 | 120.8 / 80.0 / 235.1 | 90.8 / 60.1 / 194.5 | 121.9 / 80.5 / 225.2 |
+| slope 10-60 %, transistors / model, V/us | 218.0 / 202.4 | 218.5 / 188.7 | 189.0 / 173.0 | 255.3 / 239.5 | 208.5 / 199.0 |
+| X's fall, model / transistors, mV | 78.4 / 82.1 | 66.5 / 83.6 | 86.2 / 90.7 | 69.5 / 73.2 | 85.8 / 79.9 |
+| M2's gate drive (headroom) / margin, mV | 228.3 / 149.9 | 196.5 / 130.0 | 262.9 / 176.7 | 198.2 / 128.8 | 262.8 / 177.0 |
+| M2's current left at the fall, % | 48.1 | 47.1 | 50.3 | 46.1 | 50.5 |
+| vbp3's move / M3's gate drive / margin, mV | 0.68 / 260.2 / 259.5 | 0.91 / 225.5 / 224.6 | 0.98 / 279.9 / 278.9 | 0.62 / 236.7 / 236.1 | 0.96 / 278.1 / 277.1 |
+| cpu_s | 77.5 | 70.2 | 63.0 | 81.6 | 62.3 |
+| fault r2_short: t01_pm10_ns / agree_pct | 703.0 / 1.94 | 796.0 / 1.39 | 883.2 / 1.14 | 540.9 / 2.26 | 615.0 / 0.03 |
+
+- `model_agreement` is met at the five corners; with the planted R2 fault
+  `model_robustness` fails with a value at each (at most 20 ns).
+- Not mended: the 0.4 Vppd step at ss_cold (model 6.63 against 8.03 ns). After its
+  overshoot the transistors come back with about 1.1 ns (2.25 mV at 7 ns, 0.83 mV at 8 ns),
+  the model with its loop's own rate (0.10 and -0.51 mV): the sum nodes' common-mode dip
+  and its recovery of review R27, which the differential model does not have. No row
+  judges this figure.
+- Not mended: the model's slope is 4 to 14 % under the transistors' (14 % at ss_cold), so
+  its fall of X there is 66.5 against 83.6 mV; the margin to M2's gate drive stays above
+  110 mV with the transistors' own fall. M3's gate sits on vbp3, outside every
+  differential path of the model; its figure is the transistors' excursion of vbp3 in the
+  step (under 1 mV).
