@@ -82,7 +82,7 @@ Lct lct xcmfb.vctl 1p
 set num_threads=1
 * OPERATING POINT
 * source stepping from zero (benches/harness.inc)
-optran 0 0 1 100n 100u 0
+optran 0 1 1 100n 100u 0
 * results kept across analyses live in the const plot
 setplot const
 let nbad = 0

@@ -83,7 +83,7 @@ Rbk2 bk2 0 1k
 set num_threads=1
 * OPERATING POINT
 * source stepping from zero (benches/harness.inc)
-optran 0 0 1 100n 100u 0
+optran 0 1 1 100n 100u 0
 * results kept across the two runs live in the const plot
 setplot const
 let tsm1 = ts1 + tr/2
@@ -100,13 +100,12 @@ let vsdmin = 9999
 
 * xff_fsa exists only in the extracted core; on the schematic it is a tied node at 0 V
 let nsch = 1
-* a 20 ps transient only tells the netlists apart. An op by ngspice's default order, which did
-* this before, failed at ff_cold on the extracted core; with the runs' settings this first
-* operating point failed at ss_cold on the schematic, with 10 ns steps in the transient to the
-* operating point it converged on both netlists (doc/failures.md)
-optran 0 0 1 10n 100u 0
+* a 20 ps transient only tells the netlists apart, from the runs' nodeset and order of methods
+* (benches/harness.inc), with 10 ns steps in the transient to the operating point, which
+* converged on both netlists at ss_cold when source stepping came first (doc/failures.md)
+optran 0 1 1 10n 100u 0
 tran 10p 20p
-optran 0 0 1 100n 100u 0
+optran 0 1 1 100n 100u 0
 let const.nsch = v(xdut.xota.xcore.xff_fsa)[0] lt 0.1
 foreach dv 0.0084 -0.0084
   if nsch = 1

@@ -11,14 +11,17 @@
 * and places a source from node vid to ground: the input's differential voltage.
 * Beside the transient, the DC values hold the supply up, the clock high (p2), the references
 * at vrd0 and vocm at vdd/2 + dvcm.
-* Each deck takes its first operating point by source stepping from zero, then ngspice's
-* transient to the operating point (optran 0 0 1 100n 100u 0 in its control section). Newton
-* from the starting values and gmin stepping are left out: after either had failed, source
-* stepping and the transient stopped too ("timestep too small" on vdd), in loop at tt and
-* ss_hot and settle at ss_cold on the schematic (doc/failures.md). Where source stepping
-* fails (ss_cold), the transient runs for a fixed time: 100 us, since the closed loop's slow
-* mode near R2 (C2 + Cgi) (1 + G), about 3.4 us at ss_cold, kept about 5 % of its start
-* after 10 us, and the first step of ffoffset carried it as a tail (doc/failures.md).
+* Each deck takes its first operating point from a .nodeset of both outputs at vdd/2 (below):
+* Newton from there, then gmin stepping, source stepping and ngspice's transient to the
+* operating point (optran 0 1 1 100n 100u 0 in its control section). Without the nodeset,
+* any order of these failed somewhere: source stepping first ended at NaN on the schematic
+* at ss_cold and on the two-column core's extraction there, gmin stepping first lost settle
+* at ss_cold on the earlier core's extraction (doc/failures.md, "Operating points lost with
+* the revision 5 cells" and "Schematic operating points at ss_cold"). The nodeset holds only
+* for the first iterations, so the circuit's own operating point is the one reached. Where
+* the transient runs, it runs for a fixed time: 100 us, since the closed loop's slow mode
+* near R2 (C2 + Cgi) (1 + G), about 3.4 us at ss_cold, kept about 5 % of its start after
+* 10 us, and the first step of ffoffset carried it as a tail (doc/failures.md).
 .param tr=100p
 
 * SUPPLY
@@ -72,5 +75,6 @@ Rinn vinns vinn 50
 
 * NEXT STAGE
 * its sampling capacitance, 0.5 pF per side
+.nodeset v(voutp)={vdd/2} v(voutn)={vdd/2}
 Clp voutp 0 0.5p
 Cln voutn 0 0.5p

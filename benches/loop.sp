@@ -33,15 +33,18 @@ Xota gap gan voutp voutn xp xn vocm ibias p1 p1c p1cb p2c p2cb hold pd vdd 0 tod
 .include benches/logic_held.inc
 
 * FEEDFORWARD OFF
-* open here; .control sets 1 ohm for the second pair of .ac runs: each injection gate to vbi,
-* its DC level (R2 carries no current), so the feedforward path injects nothing while every
-* device keeps its operating point, and the pair-off runs start from the same solution. The
-* core's inner nets are named xcore.xff.gfp in its schematic and xcore.xff_gfp in its extracted
-* netlist: each name has its element (the absent one ties a node of its own to vbi).
-Rffa xota.xcore.xff.gfp xota.vbi 1e12
-Rffb xota.xcore.xff.gfn xota.vbi 1e12
-Rffc xota.xcore.xff_gfp xota.vbi 1e12
-Rffd xota.xcore.xff_gfn xota.vbi 1e12
+* 1e-21 F here; .control sets 1 F for the second pair of .ac runs: each injection gate to vbi,
+* its DC level (R2 carries no current), so the feedforward path injects nothing from 100 Hz
+* up while every device keeps its operating point. A capacitor is open at DC, so the pair-off
+* runs solve the same operating point as the pair-on runs; the 1 ohm resistor that did this
+* before changed that matrix, and the pair-off operating point was lost at ss_cold on the
+* two-column core (doc/failures.md). The core's inner nets are named xcore.xff.gfp in its
+* schematic and xcore.xff_gfp in its extracted netlist: each name has its element (the absent
+* one ties a node of its own to vbi).
+Cffa xota.xcore.xff.gfp xota.vbi 1e-21
+Cffb xota.xcore.xff.gfn xota.vbi 1e-21
+Cffc xota.xcore.xff_gfp xota.vbi 1e-21
+Cffd xota.xcore.xff_gfn xota.vbi 1e-21
 
 * FEEDFORWARD PAIR HEADROOM
 * fd and the pair's sources under both names, as above; the absent name reads 0 V
@@ -95,7 +98,7 @@ Lct lct xota.xcmfb.vctl 1p
 set num_threads=1
 * OPERATING POINT
 * source stepping from zero (benches/harness.inc)
-optran 0 0 1 100n 100u 0
+optran 0 1 1 100n 100u 0
 * results kept across analyses live in the const plot
 setplot const
 let nbad = 0
@@ -180,10 +183,10 @@ optran 1 1 1 100n 10u 0
 foreach run 1 2
   if nbad = 0
     if $run = 2
-      alter Rffa = 1
-      alter Rffb = 1
-      alter Rffc = 1
-      alter Rffd = 1
+      alter Cffa = 1
+      alter Cffb = 1
+      alter Cffc = 1
+      alter Cffd = 1
     end
     alter @Ipp[acmag] = 0
     alter @Ipn[acmag] = 0

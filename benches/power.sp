@@ -72,7 +72,7 @@ Bgi gi 0 v = 0.5*(v(xdut.xana.xota.xcore.xff.gfp) + v(xdut.xana.xota.xcore.xff_g
 set num_threads=1
 * OPERATING POINT
 * source stepping from zero (benches/harness.inc)
-optran 0 0 1 100n 100u 0
+optran 0 1 1 100n 100u 0
 let tend = tav + 0.4e-6
 let tstop = tend + 10e-9
 tran 20p $&tstop 0 2n

@@ -90,7 +90,7 @@ Rbk2 bk2 0 1k
 set num_threads=1
 * OPERATING POINT
 * source stepping from zero (benches/harness.inc)
-optran 0 0 1 100n 100u 0
+optran 0 1 1 100n 100u 0
 * results kept across the two runs live in the const plot
 setplot const
 let tsm1 = ts1 + tr/2

@@ -55,7 +55,7 @@ Cck1 ck1 0 31f
 set num_threads=1
 * OPERATING POINT
 * source stepping from zero (benches/harness.inc)
-optran 0 0 1 100n 100u 0
+optran 0 1 1 100n 100u 0
 let na = 30
 let nb0 = floor(ten1/40e-9)
 let nk = nb0 + 30

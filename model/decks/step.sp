@@ -42,15 +42,16 @@ Bct 0 xdut.xota.xcmfb.vctl i = 1e3*v(feed)*(v(xdut.xota.vcmref) + 0.5*(v(voutp) 
 Vbk1 bk1 0 pulse(0 1 {ts1} 50p 50p 50p 200p 200)
 Rbk1 bk1 0 1k
 
-* rshunt and the operating point as in the benches (benches/harness.inc): with ngspice's default
-* order (Newton, then gmin stepping past a singular matrix on the extracted core's floating
-* nets) the run took 510 s at ss_hot, with these 18 s and the same t01 (doc/failures.md)
+* rshunt, the nodeset and the operating point as in the benches (benches/harness.inc); without
+* the nodeset, Newton and then gmin stepping past a singular matrix on the extracted core's
+* floating nets took the run to 510 s at ss_hot, against 18 s by source stepping first
+* (doc/failures.md)
 .options method=gear reltol=1e-4 rshunt=1e12
 .save v(voutp) v(voutn) v(xdut.xp) v(xdut.xn) v(xdut.xota.vbp3)
 
 .control
 set num_threads=1
-optran 0 0 1 100n 100u 0
+optran 0 1 1 100n 100u 0
 let tsm = ts1 + tr/2
 let tstop = tsm + tfin + 1e-9
 tran 20p $&tstop 0 $&tmx

@@ -1490,3 +1490,25 @@ The allocation is in `doc/noise_budget.md`. Figures are `noise` at ff_hot on the
   110 mV with the transistors' own fall. M3's gate sits on vbp3, outside every
   differential path of the model; its figure is the transistors' excursion of vbp3 in the
   step (under 1 mV).
+
+## Operating points with the two-column core: a nodeset of the outputs, and the pair-off tie open at DC
+- Seen: with the two-column core extracted (reduced netlist of m one-finger devices), the
+  benches' order (source stepping first, then the transient to the operating point) lost
+  `settle`'s first operating point at ss_cold (every node NaN after source stepping); the
+  schematic lost it there too ("Schematic operating points at ss_cold").
+- Tried: a `.nodeset` of both outputs at vdd/2 with Newton, gmin stepping, source stepping
+  and the transient in that order (`optran 0 1 1 100n 100u 0`), on copies of every bench's
+  deck of the clean-clone CI run of commit c4c1cfa cut after its first operating point, with
+  the two-column core's reduced netlist and with the schematic: all 92 converged (the order of
+  before lost settle at ss_cold on both, and power at ss_cold on the schematic). Full runs on
+  the merged tree: `settle` at ss_cold t01_ns 7.60, `loop` at ff_hot and ff_cold ran, the
+  model bench at ss_hot 75 s (gmin stepping then source stepping after its reset).
+- Also seen: `loop` of signoff/core.toml at ss_cold lost the operating point of its pair-off
+  .ac runs (dynamic and true gmin stepping, source stepping, then the transient), while the
+  pair-on runs converged by gmin stepping. The pair-off tie (each injection gate to vbi
+  through 1 ohm) leaves the DC solution as it is but changes the matrix.
+- Fix: the benches take the nodeset and the order above (benches/harness.inc, and the
+  model's step deck); `loop` ties the injection gates to vbi through capacitors, 1e-21 F for
+  the pair-on runs and 1 F for the pair-off runs: open at DC, so both solve one operating
+  point, and 1.6 mohm or less from 100 Hz up. On a copy of the failing run: pm_deg 66.03,
+  fc_noff_mhz 62.66, fc_ratio 2.16 at ss_cold.
