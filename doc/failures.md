@@ -1500,8 +1500,8 @@ The allocation is in `doc/noise_budget.md`. Figures are `noise` at ff_hot on the
   and the transient in that order (`optran 0 1 1 100n 100u 0`), on copies of every bench's
   deck of the clean-clone CI run of commit c4c1cfa cut after its first operating point, with
   the two-column core's reduced netlist and with the schematic: all 92 converged (the order of
-  before lost settle at ss_cold on both, and power at ss_cold on the schematic). Full runs on
-  the merged tree: `settle` at ss_cold t01_ns 7.60, `loop` at ff_hot and ff_cold ran, the
+  before lost settle at ss_cold on both, and power at ss_cold on the schematic). Full runs with
+  the two-column core of commit 05bbf1d: `settle` at ss_cold t01_ns 7.60, `loop` at ff_hot and ff_cold ran, the
   model bench at ss_hot 75 s (gmin stepping then source stepping after its reset).
 - Also seen: `loop` of signoff/core.toml at ss_cold lost the operating point of its pair-off
   .ac runs (dynamic and true gmin stepping, source stepping, then the transient), while the
