@@ -3,13 +3,15 @@
 Two reductions that keep the circuit as extracted:
 - Fingers: Magic extracts every finger of a drawn device as a device of its own. Fingers that
   share gate, bulk, length and the same pair of source and drain nets are one schematic
-  device, so they are written back as one instance with ng fingers and the summed w, as, ad,
-  ps and pd. Dummies, whose every terminal sits on one net, become one device a rail.
+  device, so they are written back as one instance of m one-finger devices, with each net's
+  share of the diffusion areas and perimeters (the kit's model with ng fingers instead read
+  10 % less gate capacitance than the fingers as extracted). Dummies, whose every terminal
+  sits on one net, become one device a rail.
 - Floating conductors: pieces of metal or poly that reach no device terminal come out as
   nets of capacitors alone, each held by a 1e15 ohm resistor to ground. Each such net is
   eliminated by the star-mesh transform (capacitors C_i from the net to nodes i become
-  C_i C_j / sum C between every pair i, j), exact for a net of capacitors alone. The 1e15 ohm holders go with them: with them a clocked transient of the stage
-  ran ten times slower.
+  C_i C_j / sum C between every pair i, j), exact for a net of capacitors alone. The 1e15 ohm
+  holders go with them: with them a clocked transient of the stage ran ten times slower.
 Each merged device takes the name of the schematic device with the same nets (XM11A in xff
 becomes Xxff_XM11A), so a bench can address it on either netlist.
 """
@@ -20,7 +22,7 @@ import re
 import sys
 
 NUM = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-SUMMED = ("w", "as", "ad", "ps", "pd")
+SUMMED = ("w", "as", "ad", "ps", "pd")  # a finger's own sizes, replaced in a merged device
 
 
 def value(text):
@@ -64,6 +66,10 @@ def schematic_devices(core):
 
 
 def merge_fingers(lines, names=None):
+    """One instance of m one-finger devices for each group of fingers: the kit's model gives a device
+    of ng fingers about 10 % less gate capacitance than as many one-finger devices of the same width
+    (M1A, 144/0.3 um at its operating point: 271 fF with ng=24, 298 fF as 24 fingers or with m=24),
+    so m keeps the fingers as extracted. Each diffusion's area and perimeter go to its own net."""
     out, groups = [], {}
     for line in lines:
         words = line.split()
@@ -74,26 +80,31 @@ def merge_fingers(lines, names=None):
         params = dict(word.split("=", 1) for word in words[6:])
         if params.get("ng", "1") not in ("1", "1.0"):
             raise ValueError(f"{name}: already has ng={params['ng']}")
-        key = (model, gate, bulk, params["l"], frozenset((drain, source)))
+        key = (model, gate, bulk, params["l"], frozenset((drain, source)), params["w"])  # dummies differ in w
         if key not in groups:
-            groups[key] = {"name": (names or {}).get(key, name), "d": drain, "s": source, "params": params, "sums": dict.fromkeys(SUMMED, 0.0), "ng": 0}
+            groups[key] = {"name": (names or {}).get(key[:5], name), "d": drain, "s": source, "params": params,
+                           "w": value(params["w"]), "area": collections.defaultdict(float),
+                           "perim": collections.defaultdict(float), "m": 0}
             out.append(key)
         group = groups[key]
-        for p in SUMMED:
-            group["sums"][p] += value(params[p])
-        group["ng"] += 1
+        for net, a, p in ((drain, "ad", "pd"), (source, "as", "ps")):
+            group["area"][net] += value(params[a])
+            group["perim"][net] += value(params[p])
+        group["m"] += 1
     text = []
     for item in out:
         if not isinstance(item, tuple):
             text.append(item)
             continue
         group = groups[item]
-        model, gate, bulk, length, _ = item
-        sums = group["sums"]
-        extra = "".join(f" {k}={v}" for k, v in group["params"].items() if k not in SUMMED + ("l", "ng"))
+        model, gate, bulk, length = item[:4]
+        m, d, s = group["m"], group["d"], group["s"]
+        share = 2 * m if d == s else m  # a dummy's drain and source sit on one net
+        extra = "".join(f" {k}={v}" for k, v in group["params"].items() if k not in SUMMED + ("l", "ng", "m"))
         text.append(
-            f"{group['name']} {group['d']} {gate} {group['s']} {bulk} {model} w={sums['w']:.6g} l={length}"
-            f" ng={group['ng']} as={sums['as']:.6g} ad={sums['ad']:.6g} ps={sums['ps']:.6g} pd={sums['pd']:.6g}{extra}\n"
+            f"{group['name']} {d} {gate} {s} {bulk} {model} w={group['w']:.6g} l={length} ng=1 m={m}"
+            f" as={group['area'][s] / share:.6g} ad={group['area'][d] / share:.6g}"
+            f" ps={group['perim'][s] / share:.6g} pd={group['perim'][d] / share:.6g}{extra}\n"
         )
     return text, len(groups)
 

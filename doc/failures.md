@@ -1376,3 +1376,90 @@ The allocation is in `doc/noise_budget.md`. Figures are `noise` at ff_hot on the
   signed off. `transient_convergence` stays in `signoff/pending`; the schematic column keeps
   no settle or power figure at ss_cold. `noise` passed its first operating point on the
   schematic at ss_cold in the same copies; the one it loses there is a later one.
+
+## Core layout: a first two-column floorplan within 3 fF of the wiring target
+- Seen: `layout/todra_core.py` of this branch, first cut of review R30 (main path in column A,
+  the feedforward stack in column B, a Metal3 spine bus between them; C2 as a block in the
+  middle of column B, its injection-gate plates tapped below, its fd plates above; the main
+  pair at the bottom of column A, the feedforward pair at the top of column B): 401.2 x 455.8
+  um and 2,132 fF (`signoff run signoff/core.toml --only pex`), against 2,135 fF; sump/sumn
+  86/85 fF.
+- Cause: the sum nodes ran on spines the height of the core, from the main pair at the bottom
+  of column A to the feedforward pair at the top of column B.
+- Fix: C2 at the bottom of column B with both plates tapped above it, then R2, the injection
+  pair, the CM-sense resistors, the loads, the pair and the tails; column A upside down (Cc at
+  the bottom, the main pair and its tail at the top), so the main and feedforward pairs and
+  the fold rows sit level: 2,072 fF, sump/sumn 59/58 fF.
+
+## Core layout: the X nodes across the Rx block
+- Seen: the floorplan above with Rx (two 2310 um halves in 110 um segments, a block about
+  130 um tall) between the M2 row and the loads: xp/xn 65/67 fF; with Rx moved between M3 and
+  M2 and its X ends at its top (an odd count of segments, tapped into the M2 row's channel),
+  xp/xn 73/80 fF and 2,104 fF.
+- Cause: first, Rx's X taps lay one block-height below the other X rows; then Rz (a 2.2 um
+  segment) at the left end of the row: its X pins, below the row's middle, were tapped down,
+  and the X tracks crossed the whole Rx width. With Rz at the right end the script stopped
+  ("Metal3 taps of xn and xp meet"): Rx's up taps met the M2 row's down taps in one channel.
+- Fix: a resistor's top pin is marked in its unit (not found by height), Rz at the right end
+  of the Rx row and 28 um of room at the row's right end, left of the M2 row's taps: xp/xn
+  52/54 fF, 2,057 fF.
+
+## Core layout: the planted LVS fault's patch against the new placement list
+- Seen: `patch --dry-run -p1 < tests/faults/main_pair_typo.patch` failed on the two-column
+  script ("Hunk #1 FAILED"): the fault would not have been planted.
+- Cause: the hunk's context after the main pair's line is the row of M0 and M13; with fuzz 2
+  GNU patch still needs the one context line on each side of the change.
+- Fix: M13 (the injection pair's tail, on vbp as M0) shares M0's row at the top of column A,
+  next to the main pair; the hunk applies with fuzz 2 and the fault run fails LVS as meant.
+  xff_itail 68 fF (56 fF with M13 beside the injection pair), vbp 73 fF (83 fF), 2,048 fF.
+
+## Wide-metal measure: the least space of each clause read "none under 3.24 um"
+- Seen: the layout script's first per-clause measure printed no space under 3.24 um beside
+  Metal2 to Metal5 wider than 0.39 um, while C2's Metal5 plates sit 1.2 um apart in a column.
+- Cause: KLayout's `separation_check` between a metal and its own wide part (as the kit's deck
+  writes `sep`) returned no pair on these shapes.
+- Fix: `space_check` on the metal (space or notch, run over the clause's length), keeping the
+  pairs with an edge on a wide part: mn_wide 1.200 um on Metal5 (margin 0.960 um).
+
+## Reduced netlist 4 to 6 % fast against the netlist as extracted (review R37)
+- Seen: on the core of this branch, `settle` t01_ns at tt 8.68 ns on the reduced netlist
+  against 9.21 ns on `build/extracted/todra_core.spice` (-5.8 %), at ss_hot 10.65 against
+  11.14 ns (-4.4 %); `loop` at tt 69.02 against 67.96 deg, crossover 126.7 against 117.6 MHz,
+  beta 0.296 against 0.278.
+- Cause: `tools/reduce_extracted.py` wrote the fingers of each device as one instance with
+  ng fingers and the summed width. The kit's model reads a different gate capacitance for ng
+  fingers than for as many one-finger devices: M1A (144/0.3 um, 24 fingers of 6 um) at its tt
+  operating point 271 fF with ng=24 against 298 fF as 24 extracted fingers (and 206, 187, 216,
+  272 fF with ng = 1, 2, 6, 12 at the same total width). Less capacitance on the sum nodes
+  raised beta by 6.6 %.
+- Fix: each device as one instance of m one-finger devices (the fingers' own width), with each
+  net's share of the diffusion areas and perimeters; 298 fF as the fingers. The reduced and the
+  full netlist then agree: settle 9.21 against 9.21 ns at tt, 11.14 against 11.14 ns at
+  ss_hot; loop 67.964 against 67.964 deg at tt, 65.360 against 65.360 deg at ss_hot. With
+  m, the mismatch draws of a device's fingers are one draw, scaled by 1/sqrt(m w l) as the
+  ng form's; only the width offset (4 nm) is read against one finger's width.
+- The core of commit c4c1cfa (CI's extraction) read more: settle at tt 9.98 ns in the
+  clean-clone CI run of commit c83a06e (ng fingers) against 12.32 ns as extracted and 12.35 ns
+  with m fingers; with m fingers it reads 15.27 ns at ss_hot (the row settling is 15 ns) and
+  ff_speedup 1.49 at ff_hot (against 1.5), both hidden by the ng form.
+
+## Operating points lost with the two-column core
+- Seen: with the core of this branch extracted, `settle` at ss_cold lost its first operating
+  point (source stepping failed, then "Transient op failed, timestep too small", trouble with
+  node vdd), on the reduced netlist with ng fingers and with m fingers alike; `loop` lost the
+  AC operating point of its feedforward-off run at ff_hot with ng fingers and at ff_cold with
+  m fingers (gmin and source stepping failed, then the transient); `signoff run
+  signoff/core.toml` with m fingers lost its loop's AC operating point at ss_cold (62.36 to
+  70.19 deg at the other four corners). Each voids its run.
+- Cause: not traced; the decks sit at the edge of `transient_convergence`, where the order of
+  the netlist's lines decides. On copies of settle's deck at ss_cold cut after its first
+  operating point, the reduced netlist with ng fingers lost it in its own order and found it
+  in three random orders of its lines; with m fingers one random order of three found it, and
+  that order ran to the end of the deck only to lose the operating point after its reset.
+  The core of commit c4c1cfa reduced with m fingers lost settle's first operating point at
+  ss_cold as well, while its ng netlist of CI found it. One random order of the ng netlist of
+  this branch ran settle at ss_cold to its end (t01_ns 8.70 ns, ff_speedup 2.48) and another
+  loop at ff_hot (62.88 deg).
+- Not mended: the benches and their harness are outside this round's files; the rows
+  settling, settling_10ns, settling_small and ff_speedup at ss_cold, phase_margin and
+  ff_crossover at ff_cold and core_phase_margin at ss_cold have no value on this branch.
