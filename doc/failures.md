@@ -1440,8 +1440,9 @@ The allocation is in `doc/noise_budget.md`. Figures are `noise` at ff_hot on the
   ng form's; only the width offset (4 nm) is read against one finger's width.
 - The core of commit c4c1cfa (CI's extraction) read more: settle at tt 9.98 ns in the
   clean-clone CI run of commit c83a06e (ng fingers) against 12.32 ns as extracted and 12.35 ns
-  with m fingers; with m fingers it reads 15.27 ns at ss_hot (the row settling is 15 ns) and
-  ff_speedup 1.49 at ff_hot (against 1.5), both hidden by the ng form.
+  with m fingers; at ss_hot 14.41 ns in that CI run against 15.27 ns as extracted and with m
+  fingers (the row settling is 15 ns); with m fingers ff_speedup reads 1.49 at ff_hot (against
+  1.5). The ng form hid both misses.
 
 ## Operating points lost with the two-column core
 - Seen: with the core of this branch extracted, `settle` at ss_cold lost its first operating
@@ -1463,3 +1464,16 @@ The allocation is in `doc/noise_budget.md`. Figures are `noise` at ff_hot on the
 - Not mended: the benches and their harness are outside this round's files; the rows
   settling, settling_10ns, settling_small and ff_speedup at ss_cold, phase_margin and
   ff_crossover at ff_cold and core_phase_margin at ss_cold have no value on this branch.
+
+## Rows that read worse on the two-column core
+- Seen: `signoff run signoff/todra.toml --only spec` on this branch (m fingers) against the
+  clean-clone CI run of commit c83a06e: function 0.148 % at ff_hot (0.121), function_tt 0.115 %
+  (0.094), stage_memory 0.0888 % at ss_cold (0.0806), noise 14.27 nV/rtHz at ff_hot (13.94),
+  model_agreement 20.4 % at ff_cold (15.6).
+- Cause, by runs of each netlist at one corner: stage_memory and noise follow the reduction,
+  not the layout (ng fingers on this core: 0.0767 % and 13.69 nV/rtHz; m fingers on the core of
+  commit c4c1cfa: 0.0936 %). The stage error follows both: ng fingers on this core read
+  0.140 % at ff_hot and 0.123 % at ss_cold (0.121 and 0.113 on the old core). Not traced; a
+  candidate is p1's coupling onto the fd nodes, now one-sided: 0.73 fF to fdn against 3.28 fF to
+  fdp (1.79 and 1.16 fF on the old core), where the p1 reset opens.
+- Not mended in this round.
