@@ -1548,6 +1548,9 @@ The allocation is in `doc/noise_budget.md`. Figures are `noise` at ff_hot on the
 - Fix: M13 (the injection pair's tail, on vbp as M0) shares M0's row at the top of column A,
   next to the main pair; the hunk applies with fuzz 2 and the fault run fails LVS as meant.
   xff_itail 68 fF (56 fF with M13 beside the injection pair), vbp 73 fF (83 fF), 2,048 fF.
+- Then: the patch was written again from the script (`diff -u` of the one changed line), so it
+  applies without fuzz (`git apply --check`); M13 stays beside M0, the two current sources on
+  vbp in one row, which also keeps vbp's wiring at 73 fF.
 
 ## Wide-metal measure: the least space of each clause read "none under 3.24 um"
 - Seen: the layout script's first per-clause measure printed no space under 3.24 um beside
