@@ -40,7 +40,11 @@ Xota gap gan voutp voutn xp xn vocm ibias p1 p1c p1cb p2c p2cb hold pd vdd 0 tod
 * before changed that matrix, and the pair-off operating point was lost at ss_cold on the
 * two-column core (doc/failures.md). The core's inner nets are named xcore.xff.gfp in its
 * schematic and xcore.xff_gfp in its extracted netlist: each name has its element (the absent
-* one ties a node of its own to vbi).
+* one ties a node of its own to vbi; 1e12 ohm beside each capacitor gives those a DC path).
+Rffa xota.xcore.xff.gfp xota.vbi 1e12
+Rffb xota.xcore.xff.gfn xota.vbi 1e12
+Rffc xota.xcore.xff_gfp xota.vbi 1e12
+Rffd xota.xcore.xff_gfn xota.vbi 1e12
 Cffa xota.xcore.xff.gfp xota.vbi 1e-21
 Cffb xota.xcore.xff.gfn xota.vbi 1e-21
 Cffc xota.xcore.xff_gfp xota.vbi 1e-21

@@ -28,14 +28,19 @@ Xota gap gan voutp voutn xp xn vocm ibias p1 p1c p1cb p2c p2cb hold pd vdd 0 tod
 .include $ROOT/benches/logic_held.inc
 
 * FEEDFORWARD OFF
-* the FF pair's drains (fd) tied together, 1e12 ohm here and 1 ohm for the FF-off runs, both
-* names of each net: no signal reaches C2 and the injection pair, and the operating point stays
-* as with the path on. Taking the FF pair's sources to ground instead moved the operating point,
+* the FF pair's drains (fd) tied together, both names of each net, by capacitors: 1e-21 F here
+* and 1 F for the FF-off runs, open at DC (1e12 ohm beside each, as the absent name's nodes
+* need a DC path), so the FF-off runs solve the operating point of the
+* runs with the path on (a 1 ohm tie changed that matrix, and the FF-off operating point was
+* lost at ss_cold on the two-column core); from 100 Hz up no signal reaches C2 and the
+* injection pair. Taking the FF pair's sources to ground instead moved the operating point,
 * and with R2 at a tenth of its length (tests/faults/r2_short.patch) the FF-off run lost it;
 * tying the injection gates left fd's swing on the sum nodes through the pair's Cgd, which the
 * main-path fit then took as a pole-zero pair near the crossover (doc/failures.md).
 Rffa xota.xcore.xff.fdn xota.xcore.xff.fdp 1e12
 Rffb xota.xcore.xff_fdn xota.xcore.xff_fdp 1e12
+Cffa xota.xcore.xff.fdn xota.xcore.xff.fdp 1e-21
+Cffb xota.xcore.xff_fdn xota.xcore.xff_fdp 1e-21
 
 * LOOP PROBE
 Vpp gap sump dc 0 ac 0
@@ -114,8 +119,8 @@ set wr_singlescale
 foreach run 1 2
   if nbad = 0
     if $run = 2
-      alter Rffa = 1
-      alter Rffb = 1
+      alter Cffa = 1
+      alter Cffb = 1
     end
     alter @Ipp[acmag] = 0
     alter @Ipn[acmag] = 0
@@ -172,8 +177,8 @@ end
 * NOISE
 * the FF pair on again, Vpp the differential input as in benches/noise.sp
 if nbad = 0
-  alter Rffa = 1e12
-  alter Rffb = 1e12
+  alter Cffa = 1e-21
+  alter Cffb = 1e-21
   alter @Ipp[acmag] = 0
   alter @Ipn[acmag] = 0
   alter @Vpn[acmag] = 0

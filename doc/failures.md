@@ -1616,3 +1616,9 @@ The allocation is in `doc/noise_budget.md`. Figures are `noise` at ff_hot on the
   candidate is p1's coupling onto the fd nodes, now one-sided: 0.73 fF to fdn against 3.28 fF to
   fdp (1.79 and 1.16 fF on the old core), where the p1 reset opens.
 - Not mended in this round.
+- Then (the model's open-loop deck on the two-column core): its FF-off runs tied fd by 1 ohm,
+  and at ss_cold their operating point was lost the same way; a capacitor alone in place of
+  the resistor lost the pair-on runs' operating point too ("singular matrix" at the absent
+  name's fd nodes, which then had no DC path but rshunt). Both decks now keep their 1e12 ohm
+  resistors and add the capacitors beside them: `loop` of signoff/core.toml at ss_cold 66.03
+  deg, `loop` at ff_cold 70.17 and ff_hot 62.33 deg, the model bench at ss_cold ran.
