@@ -5,8 +5,8 @@ The plan of record was reviewed before design work (cases R1 to R13) and read a 
 time against the specification (cases S1 to S4). The first circuit and revision 2 of the
 plan were reviewed in turn (cases R14 to R25), which led to revision 3. The drawn core
 and revision 4 were reviewed at points of the specification's ranges outside the four
-corners and at another step size (cases R26 to R37; R29, R30 and R37 are the next work),
-which led to the fifth corner ff_hot and the circuit now in ``cells/``. The table keeps each failing case, its
+corners and at another step size (cases R26 to R37), which led to the fifth corner ff_hot, the circuit now in ``cells/``,
+the two-column core layout and the model's three pair limits. The table keeps each failing case, its
 severity, what was done about it, and the bench or run that covers it. Figures are from the
 schematic at the commit named in the README's table of results, unless a row says
 otherwise. Cases D1 to D3 record where the first-cut circuit departs from the plan, and why.
@@ -121,7 +121,9 @@ Cases F1 and F2 were found by the benches on the revision 5 circuit.
        output slews: that is the class-A stage slewing a 0.8 V step, not the feedforward
        share, and it is inside the measured ``slew_ns``.
      - ``settle`` (``t01_rise_ns``, ``t01_fall_ns``, ``slew_ns``); the current probe is a
-       scratch run, not in CI
+       scratch run, not in CI. The model bench budgets the headroom at every corner: its
+       largest fall of X in the step, through M2's own DC curve, against M2's gate drive
+       (``x_margin_mv``), and vbp3's excursion against M3's gate drive (``m3_margin_mv``)
    * - S2
      - Offset times g1 = 50 to 100 saturates the open-loop feedforward pair.
      - serious
@@ -364,11 +366,16 @@ Cases F1 and F2 were found by the benches on the revision 5 circuit.
    * - R30
      - Layout one column of rows, half empty, 2.1 pF of wiring.
      - moderate
-     - Not done here: the next work. The script now draws rsil, the split loads, the fd TG
-       and its inverter and the 24-unit C2; DRC and LVS pass. The FF nodes carry 235 to
-       260 fF of wiring each across the C2 array (``tools/net_caps.py``), which slows the
-       extracted step (``doc/failures.md``, "Phase margin 53 deg with G near 1.2").
-     - ``core.toml`` (drc, lvs), signoff's ``wiring_fF``
+     - Two columns along the signal flow with a Metal3 spine bus between them: the main
+       path from Cc to its tail in one, the feedforward stack from C2 to its tails in the
+       other, the pairs level with the nodes they drive; C2 as ABBA columns tapped above
+       the block; resistor segments joined by Metal4 jumpers. 401.2 x 447.8 um
+       (179,647 um^2 against 293,129), 2,048 fF of wiring against 2,838 fF (2,135 fF on the
+       core the review read); fd 152 and 134 fF (246 and 235), the injection gates 169 and
+       166 fF (239 and 262). The script has 600 lines and prints a margin for each clause
+       of the wide-metal rule. DRC and LVS pass (``doc/failures.md``, the notes of the
+       two-column core).
+     - ``core.toml`` (drc, lvs, ``area_um2``, ``wiring_fF``), the layout PNG
    * - R31
      - CPU: ``stage`` 1,180 to 1,210 s a run against 300.
      - moderate
@@ -434,6 +441,18 @@ Cases F1 and F2 were found by the benches on the revision 5 circuit.
        schematic, under the 0.1 % row (``doc/failures.md``, "Stage memory 0.070 % at
        ss_cold with C2 at 15 pF"); 0.081 % on the extracted core (clean-clone CI run of commit 6d42e5c).
      - ``stage`` (``memory_pct``) at five corners
+   * - R37
+     - The rows simulate the reduced extracted netlist; ``settle`` on it read 5.5 % fast
+       at tt and 7 % slow at ss_hot against the netlist as extracted.
+     - moderate
+     - The reduction merged each device's fingers into one device of ng fingers, which
+       the kit's model gives about 10 % less gate capacitance than the fingers as drawn;
+       on the one-column core it read 9.98 ns at tt against 12.32 ns as extracted, and hid
+       15.27 ns at ss_hot (the settling row is 15 ns) and ff_speedup 1.49 at ff_hot. It
+       now writes m one-finger devices, each net with its own share of diffusion area: on
+       the two-column core settle reads 9.21 and 11.14 ns at tt and ss_hot on both
+       netlists, loop 67.96 and 65.36 deg (README, Layout).
+     - README beside the ``loop`` comparison
    * - D10
      - Departure: Cc = 1.4 pF against the plan's 1 pF.
      - moderate

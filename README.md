@@ -68,27 +68,49 @@ the C2-R2 high-pass would carry it into the following samples (`doc/design_revie
 ## Layout
 
 `layout/todra_core.py` draws `todra_core` from the kit's PCells, reading every device and
-size from the three cell files: the main, feedforward and injection pairs as 2-D common
-centroids with dummies, the resistors as interdigitated segments with dummies, Cc and C2 as
-common-centroid cmim arrays with dummies, substrate and well ties in every row, and every
-port labelled on Metal2. The feedforward path sits in one stack around C2 to keep fd and
-the injection gates short, differential halves never take neighbouring tracks, and the p1
-clock takes no track beside a signal net.
+size from the three cell files, in two columns along the signal flow with a Metal3 spine bus
+between them. Column A holds the main path from Cc up to its tail: Cc, M3, Rx and Rz (X at
+their top), M2, the PMOS loads, the NMOS cascodes, the folding sources, the main pair and its
+tail with M13 (both on vbp). Column B holds the feedforward stack: C2 at the bottom, R2 and
+its switches, the injection pair level with the folding sources, the fd switch, the CM-sense
+resistors, the loads, the feedforward pair level with the main pair, Rs and the split tails.
+Column A's tracks run on Metal2, column B's on Metal4. The main, feedforward and injection
+pairs are 2-D common centroids with dummies, the resistors interdigitated segments with
+dummies, Cc a common-centroid cmim array and C2 ABBA columns of six units with a dummy column
+each side; substrate and well ties sit in every row, and every port is labelled on Metal2.
 
 ![todra_core layout](doc/todra_core_layout.png)
 
 *`doc/todra_core_layout.png`, written by `make layout-png` (the same script).*
 
-The core is simulated from Magic's C-only extraction, reduced by
-`tools/reduce_extracted.py`: the fingers of each device are merged back into one
-multi-finger device named after its schematic instance, and pieces of metal and poly that
-reach no device are eliminated by the star-mesh transform. On the `loop` bench at tt the
-reduced netlist gave the same phase margin and crossover as the netlist as extracted
-(67.315 deg and 128.79 MHz in both) at a tenth of the CPU time (`doc/failures.md`).
+The script prints `ntie_max_um = 15.901` (largest distance from an N+ area outside the
+n-wells to a substrate tie, against 20 um), the least margin of each clause of the
+wide-metal spacing rule against its own value (`m1_wide_margin_um = 0.190`: 0.410 um beside
+Metal1 wider than 0.3 um, against 0.22 um; `mn_wide_margin_um = 0.960`: 1.200 um on Metal2
+to Metal5 beside lines wider than 0.39 um, against 0.24 um; `m15_10um_margin_um = 0.600`:
+1.200 um where width and run pass 10 um, against 0.6 um; on TopMetal2 no shape is wider
+than 5 um, which it says) and the outline, 401.2 x 447.8 um (179,647 um^2, 85 schematic
+devices). signoff's `todra_core.wiring_fF` reads 2,048 fF (2,838 fF on the one-column core
+of the clean-clone CI run of commit c83a06e); fd carries 152 and 134 fF, the injection gates
+169 and 166 fF, X 52 and 54 fF (`tools/net_caps.py`, the two-column core of commit 05bbf1d).
 
-The layout script prints `ntie_max_um = 15.901` (largest distance from an N+ area outside
-the n-wells to a substrate tie, against 20 um) and `wide_space_min_um = 0.410` (least space
-beside a wide metal line); the core is 502.6 x 583.2 um with 85 schematic devices (clean-clone CI run of commit c83a06e).
+The core is simulated from Magic's C-only extraction, reduced by
+`tools/reduce_extracted.py`: the fingers of each device are written as m one-finger
+devices named after its schematic instance, each net with its own share of diffusion area,
+and pieces of metal and poly that reach no device are eliminated by the star-mesh
+transform. The reduction once merged the fingers into one device of ng fingers; the kit's
+model gives that form about 10 % less gate capacitance than the fingers as extracted (M1A:
+271 fF against 298 fF), and on the one-column core `settle` read 9.98 ns at tt on it against
+12.32 ns on the netlist as extracted (`doc/failures.md`). On the two-column core of commit
+05bbf1d, once each:
+
+| netlist | `settle` t01_ns, tt | `settle` t01_ns, ss_hot | `loop` pm_deg / fc_mhz, tt | `loop` pm_deg / fc_mhz, ss_hot |
+|---|---|---|---|---|
+| as extracted | 9.21 | 11.14 | 67.96 / 117.6 | 65.36 / 98.6 |
+| reduced, m one-finger devices (the rows' netlist) | 9.21 | 11.14 | 67.96 / 117.6 | 65.36 / 98.6 |
+| reduced, ng devices (the reduction before) | 8.68 | 10.65 | 69.02 / 126.7 | 66.33 / 106.2 |
+
+`settle` at tt takes 96 CPU seconds on the reduced netlist against 432 s as extracted.
 
 ## Results
 
@@ -240,7 +262,7 @@ On a fresh machine of this project's kind (the kit, ngspice 45 and `signoff` com
 ```
 make test       # what CI runs: the model's tests, layout, extraction, the logic's two netlists,
                 # signoff run on signoff/core.toml and signoff/todra.toml, then signoff/pending
-make layout     # build/layout/todra_core.gds; the script prints ntie_max_um and wide_space_min_um
+make layout     # build/layout/todra_core.gds; the script prints ntie_max_um, the wide-metal margins and the outline
 make extract    # layout, Magic's extraction (layout/extract.toml) and its reduction
 make core-check # DRC and LVS of the core alone
 make schematic  # every bench on the core's schematic, for the side-by-side table
