@@ -11,17 +11,19 @@
 * and places a source from node vid to ground: the input's differential voltage.
 * Beside the transient, the DC values hold the supply up, the clock high (p2), the references
 * at vrd0 and vocm at vdd/2 + dvcm.
-* Each deck takes its first operating point from a .nodeset of both outputs at vdd/2 (below):
-* Newton from there, then gmin stepping, source stepping and ngspice's transient to the
-* operating point (optran 0 1 1 100n 100u 0 in its control section). Without the nodeset,
-* any order of these failed somewhere: source stepping first ended at NaN on the schematic
-* at ss_cold and on the two-column core's extraction there, gmin stepping first lost settle
-* at ss_cold on the earlier core's extraction (doc/failures.md, "Operating points lost with
-* the revision 5 cells" and "Schematic operating points at ss_cold"). The nodeset holds only
-* for the first iterations, so the circuit's own operating point is the one reached. Where
-* the transient runs, it runs for a fixed time: 100 us, since the closed loop's slow mode
-* near R2 (C2 + Cgi) (1 + G), about 3.4 us at ss_cold, kept about 5 % of its start after
-* 10 us, and the first step of ffoffset carried it as a tail (doc/failures.md).
+* Each deck takes its first operating point by gmin stepping from a .nodeset of both outputs
+* at vdd/2 (below), then source stepping, then ngspice's transient to the operating point
+* (optran 0 1 1 100n 100u 0 in its control section: Newton from the starting values is left
+* out). Source stepping first, the order before, ended with every node at NaN on the schematic
+* at ss_cold and on the two-column core's extraction there; gmin stepping first without the
+* nodeset failed on the schematic at ss_cold; with it, the first operating points of every
+* bench at the five corners converged on both netlists (it had lost settle at ss_cold on the
+* earlier one-column core; doc/failures.md, "Schematic operating points at ss_cold" and the
+* notes after it). The nodeset guides only the first iterations; the circuit's own operating
+* point is the one reached. Where the transient runs, it runs for a fixed time: 100 us, since
+* the closed loop's slow mode near R2 (C2 + Cgi) (1 + G), about 3.4 us at ss_cold, kept about
+* 5 % of its start after 10 us, and the first step of ffoffset carried it as a tail
+* (doc/failures.md).
 .param tr=100p
 
 * SUPPLY

@@ -213,16 +213,29 @@ transient_convergence.
 
 `model/` holds the BPFF equations (`equations.py`), the loop fits (`fit.py`), the large-signal
 loop and its predictions (`stage.py`) and the settling extractor (`settling.py`). The
-command bench `model` (`python3 -m model.bench`) runs its own decks (`model/decks/`) on the
-extracted core at signoff's corner. The held p2 loop gain with the feedforward pair on and
-off (Tian's double injection) gives A0, wp1, the output path (wp2, the Miller zero wz and
-the pole wp3) and, with the main path held, the bandpass H0, w0, Q and the path's own high
-pole. The rising 0.8 Vppd step of `settle` gives the transistors' settling and the slope from
-10 to 60 % of the step, to which the model's limit of the fold-node drive (u = umax tanh(g/umax))
-is fitted. The model then predicts 0.1 % settling, the six cases with H0, w0 or Q moved by
-10 % alone, the slow residue and sample-to-sample memory left at the end of p2, and the
-stage noise (an estimate: the p2 `.noise` density at 1 MHz over the loop's noise bandwidth,
-plus kT/C of Cs + Cf).
+command bench `model` (`python3 -m model.bench`) runs its own three decks (`model/decks/`) on
+the extracted core at signoff's corner, and nothing passes from another bench:
+
+- `openloop.sp`: the held p2 loop gain with the feedforward path on and off (Tian's double
+  injection; off: the feedforward pair's drains tied by 1 F, open at DC), which gives A0,
+  wp1, the output path (wp2, the Miller zero wz and the pole wp3) and, with the main path
+  held, the bandpass H0, w0, Q and the path's own high pole;
+- `pairs.sp`: a block simulation of the three pairs alone on their tails (a DC sweep each,
+  device lines read from the cell files), which gives the current that each steers at most
+  and so its limit: the main pair's (umax), the feedforward pair's in front of C2 (uff) and
+  the injection pair's behind the feedforward path's high pole (uinj), so that after
+  slewing the injection pair goes on delivering its tail while its gates come back at that
+  pole's rate, as the transistors' fold node does; and a copy of M2 and M3 at the held state
+  for their gate drive;
+- `step.sp`: the transistors' rising 0.8 and 0.4 Vppd steps of `settle`, with X and vbp3.
+
+No parameter is fitted to the step that the rows compare. The model predicts 0.1 % settling
+of both steps, the six cases with H0, w0 or Q moved by 10 % alone, the slow residue and
+sample-to-sample memory left at the end of p2, the headroom of the output stage's gates in
+the full step (its largest fall of X through M2's own curve against M2's gate drive, and
+vbp3's excursion against M3's, the second review's case S1) and the stage noise (an
+estimate: the p2 `.noise` density at 1 MHz over the loop's noise bandwidth, plus kT/C of
+Cs + Cf).
 
 | figure (model bench, extracted core) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|

@@ -1496,8 +1496,9 @@ The allocation is in `doc/noise_budget.md`. Figures are `noise` at ff_hot on the
   benches' order (source stepping first, then the transient to the operating point) lost
   `settle`'s first operating point at ss_cold (every node NaN after source stepping); the
   schematic lost it there too ("Schematic operating points at ss_cold").
-- Tried: a `.nodeset` of both outputs at vdd/2 with Newton, gmin stepping, source stepping
-  and the transient in that order (`optran 0 1 1 100n 100u 0`), on copies of every bench's
+- Tried: a `.nodeset` of both outputs at vdd/2, then gmin stepping, source stepping and the
+  transient in that order (`optran 0 1 1 100n 100u 0`, which leaves out Newton from the
+  starting values), on copies of every bench's
   deck of the clean-clone CI run of commit c4c1cfa cut after its first operating point, with
   the two-column core's reduced netlist and with the schematic: all 92 converged (the order of
   before lost settle at ss_cold on both, and power at ss_cold on the schematic). Full runs with
@@ -1622,3 +1623,18 @@ The allocation is in `doc/noise_budget.md`. Figures are `noise` at ff_hot on the
   name's fd nodes, which then had no DC path but rshunt). Both decks now keep their 1e12 ohm
   resistors and add the capacitors beside them: `loop` of signoff/core.toml at ss_cold 66.03
   deg, `loop` at ff_cold 70.17 and ff_hot 62.33 deg, the model bench at ss_cold ran.
+
+## Crossings: three held-state operating points lost on the two-column core
+- Seen: `make crossings` at commit f6e2c18 (two-column core, extracted): `dcgain` and
+  `cmloop` at tt_bcs and `noise` at ff_hot_highv lost the operating point after their held
+  transient (Newton from the held state, dynamic and true gmin stepping, source stepping,
+  then "Transient op failed, timestep too small"); every other run of the 42 ran.
+- Tried: those operating points without Newton (`optran 0 1 1 100n 10u 0` in place of
+  `optran 1 1 1 100n 10u 0`) on copies of the three runs: all three converged (source
+  stepping after gmin stepping failed). In full runs of `cmloop`, `dcgain`, `loop` and
+  `noise` at the five corners on both netlists with that change, `noise` at ss_cold
+  (extracted and schematic) and `dcgain` at ff_cold (schematic) lost theirs instead, which
+  the order kept runs.
+- Not kept: the held-state operating points stay by Newton first. The three crossing runs
+  stand as FAILED in doc/crossings.md and in `crossings` (`signoff/pending`), with
+  `transient_convergence`.
