@@ -24,6 +24,7 @@ VSTEP = 0.8          # differential output step, V
 VSTEP_SMALL = 0.4    # the small step of the settle bench
 CS = CF = 0.5e-12    # todra_sc: four cmim squares a side each
 STAGE_GAIN = 2.0
+TWO_PI_MHZ = 2 * math.pi * 1e6   # beta's frequency in the open-loop deck, rad/s
 
 
 class BenchError(RuntimeError):
@@ -38,14 +39,24 @@ def write_decks(work, header, netlist):
     lines += [f"osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/{name}" for name in OSDI]
     (work / ".spiceinit").write_text("\n".join(lines) + "\n")
     decks = {}
+    fdn, fdp = fd_nodes(netlist)
     for name in ("openloop", "step"):
         text = (DECKS / f"{name}.sp").read_text()
         text = text.replace("$SIGNOFF_HEADER", header).replace("$SIGNOFF_NETLIST", netlist)
+        text = text.replace("$FDN", fdn).replace("$FDP", fdp)
         text = text.replace("$ROOT", str(ROOT))
         path = work / f"{name}.sp"
         path.write_text(text)
         decks[name] = path
     return decks
+
+
+def fd_nodes(netlist):
+    """The FF pair's drains as the open-loop deck reaches them: flat in the extracted core
+    (xff_fdn), inside the todra_ff instance in the schematic (xff.fdn)."""
+    text = Path(netlist).read_text(errors="replace")
+    sep = "_" if re.search(r"\sxff_fdn\s", text) else "."
+    return tuple(f"xota.xcore.xff{sep}{name}" for name in ("fdn", "fdp"))
 
 
 def cell_device(cell, name, nodes):
@@ -209,26 +220,31 @@ def analyse(work, temp, corner):
     main_path = fit.fit_main(freq, loop_off)
     ff_path = fit.fit_feedforward(freq, loop_on, main_path)
     out_fit = fit.fit_output_stage(freq, out_stage, 2.5 * fc_tran)
-    a0 = ff_path["k"] / beta
+    # beta of the deck is read at 1 MHz with the FF pair on, its Miller share in it: the
+    # network's own divider (fd still) is beta times 1 + mu/(1 + s/wff) there
+    mu = ff_path["mu"]
+    beta_net = beta * abs(1 + mu / (1 + 1j * TWO_PI_MHZ / ff_path["wff"]))
+    a0 = ff_path["k"] / beta_net
     a2 = abs(np.interp(1e3, freq, np.abs(out_stage)))
     amp = stage.Amplifier(a0=a0, wp1=main_path["wp1"], wp2=main_path["wp2"], wz=main_path["wz"],
                           wp3=main_path["wp3"], h0=ff_path["h"] * a0, w0=ff_path["w0"],
-                          q=ff_path["q"], wff=ff_path["wff"], umax=umax, uinj=uinj, uff=uff)
+                          q=ff_path["q"], wff=ff_path["wff"], umax=umax, uinj=uinj, uff=uff,
+                          miller=mu)
     if not amp.q < 0.5:
         raise BenchError(f"fitted Q = {amp.q:.4g} is not below 0.5")
-    fc_model, pm_model = stage.loop_margins(amp, beta)
+    fc_model, pm_model = stage.loop_margins(amp, beta_net)
     g, tau2 = feedforward_circuit(amp)
     ratio = equations.doublet_ratio(g, tau2, amp.wp1)
 
     # PREDICTIONS
-    t01_model = stage.settling_time(amp, beta, VSTEP)
-    t01_small = stage.settling_time(amp, beta, VSTEP_SMALL)
-    cases = stage.robustness(amp, beta, VSTEP)
+    t01_model = stage.settling_time(amp, beta_net, VSTEP)
+    t01_small = stage.settling_time(amp, beta_net, VSTEP_SMALL)
+    cases = stage.robustness(amp, beta_net, VSTEP)
     worst_case, t01_pm10 = settling.worst(cases)
     agree = abs(t01_model - big["t01"]) / big["t01"] * 100
     agree_small = abs(t01_small - small["t01"]) / small["t01"] * 100
-    slew_model = stage.model_slew(amp, beta, VSTEP)
-    memory = stage.memory(amp, beta, VSTEP)
+    slew_model = stage.model_slew(amp, beta_net, VSTEP)
+    memory = stage.memory(amp, beta_net, VSTEP)
     residue = equations.slow_residue(ratio - 1, beta, a0, g) * VSTEP
     ktc = equations.ktc_noise(temp, CS, CF)
     vn_stage = equations.stage_noise(vn, beta, fc_model, temp, CS, CF, STAGE_GAIN)
@@ -238,7 +254,7 @@ def analyse(work, temp, corner):
     # against M2's gate drive at the held state. M3's gate sits on vbp3, common to both sides and outside every differential
     # path of the model, which moves it by nothing: the figure is the transistors' own
     # excursion of vbp3 in the step, against M3's gate drive.
-    x_linear = stage.x_swing(amp, beta, VSTEP, out_fit["a2"], out_fit["wa"], out_fit["wb"])
+    x_linear = stage.x_swing(amp, beta_net, VSTEP, out_fit["a2"], out_fit["wa"], out_fit["wb"])
     v_gate, i_drain = settling.read_wrdata(work / "m2.dat")
     x_swing, i2_left = stage.m2_fall(v_gate, i_drain, big["xp0"], x_linear)
     g3_swing = big["g3_move"]
@@ -275,6 +291,8 @@ def analyse(work, temp, corner):
         "doublet_ratio": ratio,
         "residue_slow_mv": residue * 1e3,
         "beta": beta,
+        "beta_net": beta_net,
+        "miller_mu": mu,
         "umax_mv": umax * 1e3,
         "uinj_mv": uinj * 1e3,
         "uff_mv": uff * 1e3,

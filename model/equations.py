@@ -42,6 +42,16 @@ def bandpass(h0, w0, q, wff=None):
     return path
 
 
+# MILLER SHARE OF THE FF PAIR
+# fd swings against the sum nodes by the FF pair's gain into it; its Cgd then loads the sum
+# nodes by Cgd (1 + A_fd). With mu = Cgd A_fd / C_total of the network (fd still), the sum
+# node's charge gives e = beta (r - vout) - mu fd/A_fd, so the loop gain is beta A_c over
+# 1 + mu/(1 + s/wff): the feedback factor falls by 1 + mu below fd's pole and comes back above.
+
+def miller_factor(mu, wff):
+    return 1 / (1 + mu / (1 + s / wff))
+
+
 def compensated(a0, wp1, h0, w0, q, wp2=None, wz=None, wp3=None, wff=None):
     """A_c = A + H: both paths add at the fold node and share the output stage."""
     total = dominant(a0, wp1) + bandpass(h0, w0, q, wff)

@@ -31,9 +31,15 @@ def bandpass_form(s, h, w0, q, wff):
     return h * (w0 / q) * s / ((s**2 + (w0 / q) * s + w0**2) * (1 + s / wff))
 
 
-def on_form(s, k, wl, h, w0, q, wff, wp1, wp2, wz, wp3):
-    """Loop gain with the FF pair on: k (1/(1 + s/wp1) + H/A0) times the output path."""
-    return k * leak(s, wl) * (1 / (1 + s / wp1) + bandpass_form(s, h, w0, q, wff)) * output_form(s, wp2, wz, wp3)
+def miller_form(s, mu, wff):
+    return 1 / (1 + mu / (1 + s / wff))
+
+
+def on_form(s, k, wl, h, w0, q, wff, wp1, wp2, wz, wp3, mu=0.0):
+    """Loop gain with the FF pair on: k (1/(1 + s/wp1) + H/A0) times the output path, over the
+    FF pair's Miller share 1 + mu/(1 + s/wff) of the sum nodes' capacitance."""
+    return (k * leak(s, wl) * (1 / (1 + s / wp1) + bandpass_form(s, h, w0, q, wff))
+            * output_form(s, wp2, wz, wp3) * miller_form(s, mu, wff))
 
 
 # COMPLEX LOG RESIDUAL
@@ -108,8 +114,10 @@ def fit_main(freq, loop_off, fmax_over_fc=2.5, residual_limit=0.1):
 
 
 # FEEDFORWARD PATH
-# With the main path fixed, the pair-on loop gain leaves only the bandpass (H0/A0, w0, Q), its
-# high pole wff, and the loop's own scale and leak (the pair's gate capacitance moves beta).
+# With the main path fixed (its gain k too: the FF pair does not load X), the pair-on loop gain
+# leaves only the bandpass (H0/A0, w0, Q), fd's pole wff, the leak, and the Miller share mu of
+# the FF pair's Cgd on the sum nodes: fd swings against them below wff, and the pair-on loop
+# gain falls by 1 + mu there.
 
 def fit_feedforward(freq, loop_on, main, fmax_over_fc=2.5, residual_limit=0.1):
     freq = np.asarray(freq, dtype=float)
@@ -130,19 +138,21 @@ def fit_feedforward(freq, loop_on, main, fmax_over_fc=2.5, residual_limit=0.1):
     w00 = math.sqrt(wp1 / tau0)
     q0 = w00 / (wp1 + 1 / tau0)
     h0 = g0 * wp1 / (wp1 + 1 / tau0)
-    guess = np.log([main["k"], main["wl"], h0, w00, q0, TWO_PI * 3 * fc])
+    k = main["k"]
+    mu0 = max(k / float(np.median(np.abs(loop_on[(freq > 3 * main["wl"] / TWO_PI) & (freq < wp1 / (10 * TWO_PI))]))) - 1, 0.01)
+    guess = np.log([main["wl"], h0, w00, q0, TWO_PI * 3 * fc, mu0])
 
     def residual(p):
-        k, wl, h, w0, q, wff = np.exp(p)
-        return log_residual(on_form(s, k, wl, h, w0, q, wff, *fixed), data, weight)
+        wl, h, w0, q, wff, mu = np.exp(p)
+        return log_residual(on_form(s, k, wl, h, w0, q, wff, *fixed, mu=mu), data, weight)
 
-    lower = np.log([main["k"] / 3, main["wl"] / 100, h0 / 30, w00 / 30, 0.01, TWO_PI * fc / 2])
-    upper = np.log([main["k"] * 3, main["wl"] * 100, h0 * 30, w00 * 30, 5.0, TWO_PI * 1000 * fc])
+    lower = np.log([main["wl"] / 100, h0 / 30, w00 / 30, 0.01, TWO_PI * fc / 10, 1e-4])
+    upper = np.log([main["wl"] * 100, h0 * 30, w00 * 30, 5.0, TWO_PI * 1000 * fc, 2.0])
     result = least_squares(residual, np.clip(guess, lower + 1e-9, upper - 1e-9), bounds=(lower, upper),
                            xtol=1e-12, ftol=1e-12, max_nfev=4000)
     rms = _check(result, residual_limit, "feedforward path")
-    k, wl, h, w0, q, wff = np.exp(result.x)
-    return dict(k=k, wl=wl, h=h, w0=w0, q=q, wff=wff, rms=rms)
+    wl, h, w0, q, wff, mu = np.exp(result.x)
+    return dict(k=k, wl=wl, h=h, w0=w0, q=q, wff=wff, mu=mu, rms=rms)
 
 
 # OUTPUT STAGE

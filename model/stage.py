@@ -31,18 +31,24 @@ class Amplifier:
     umax: float = math.inf
     uinj: float = math.inf
     uff: float = math.inf
+    miller: float = 0.0
 
     def open_loop(self):
         return equations.compensated(self.a0, self.wp1, self.h0, self.w0, self.q,
                                      self.wp2, self.wz, self.wp3, self.wff)
+
+    def loop_gain(self, beta):
+        """beta A_c with the FF pair's Miller share on the sum nodes; beta is the network's
+        own feedback factor, with the fd nodes still."""
+        return beta * self.open_loop() * equations.miller_factor(self.miller, self.wff)
 
     def moved(self, name, factor):
         return replace(self, **{name: getattr(self, name) * factor})
 
 
 def loop_margins(amp, beta):
-    """Crossover (Hz) and phase margin (deg) of beta A_c."""
-    _, pm, _, wc = control.margin(beta * amp.open_loop())
+    """Crossover (Hz) and phase margin (deg) of the loop gain."""
+    _, pm, _, wc = control.margin(amp.loop_gain(beta))
     if not (math.isfinite(pm) and math.isfinite(wc)):
         raise settling.WaveformError("model loop has no crossover")
     return wc / (2 * math.pi), pm
@@ -50,8 +56,10 @@ def loop_margins(amp, beta):
 
 # STATE SPACE
 # Time in ns and rates in rad/ns keep the coefficients near 1. The loop is
-#   e = beta (r - vout)              error at the amplifier input
+#   e = beta (r - vout) - mu d       error at the amplifier input: the network's divider, less
+#                                    the FF pair's Cgd to fd (fd swings against the sum nodes)
 #   w = uff tanh(e/uff)              the FF pair's current into fd, at most its tails
+#   d = w/(1 + s/wff)                fd, in the FF pair's input volts (fd's own pole wff)
 #   f = F(s) w                       the FF path up to the injection gates, F = H (1 + s/wp1)/A0
 #                                    (its fd pole wff and the C2-R2 high-pass)
 #   u = umax tanh(e/umax)            fold-node drive: each pair steers at most its tail, the
@@ -78,25 +86,30 @@ def _blocks(amp):
 
 
 def _system(amp, beta):
-    """States: the FF path, X, the output path. Inputs: u into X, w into the FF path."""
+    """States: the FF path, X, the output path, fd. Inputs: u into X, w into the FF path and
+    fd."""
     (af, bf, cf, df), (ap, bp, cp, dp), wp1 = _blocks(amp)
     if np.any(dp != 0) or np.any(df != 0):
         raise ValueError("output and FF paths must be strictly proper")
     nf, npp = af.shape[0], ap.shape[0]
-    n = nf + 1 + npp
+    n = nf + 1 + npp + 1
+    wd = amp.wff * NS
     cy = np.zeros(n)
-    cy[nf + 1:] = cp[0]
+    cy[nf + 1:n - 1] = cp[0]
     m = np.zeros((n, n))
     m[:nf, :nf] = af
     m[nf, nf] = -wp1
-    m[nf + 1:, nf + 1:] = ap
-    m[nf + 1:, nf] = bp[:, 0]
+    m[nf + 1:n - 1, nf + 1:n - 1] = ap
+    m[nf + 1:n - 1, nf] = bp[:, 0]
+    m[n - 1, n - 1] = -wd
     bu = np.zeros(n)
     bu[nf] = amp.a0 * wp1
     bw = np.zeros(n)
     bw[:nf] = bf[:, 0]
+    bw[n - 1] = wd
     # e = ce x + de r, f = cff x
     ce = -beta * cy
+    ce[n - 1] = -amp.miller
     de = beta
     cff = np.zeros(n)
     cff[:nf] = cf[0]

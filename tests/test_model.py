@@ -109,12 +109,23 @@ def test_fit_feedforward_recovers_bandpass():
     g, tau2 = 0.65, 1 / (TWO_PI * 65e3)
     h0, w0, q = equations.circuit_bandpass(1.0, main["wp1"], g, tau2)
     s = 1j * TWO_PI * freq
-    on = fit.on_form(s, 900.0, TWO_PI * 85, h0, w0, q, TWO_PI * 300e6,
-                     main["wp1"], main["wp2"], main["wz"], main["wp3"])
+    # the FF pair's Miller share takes 7 % off the loop gain below fd's pole at 300 MHz
+    on = fit.on_form(s, 930.0, TWO_PI * 85, h0, w0, q, TWO_PI * 300e6,
+                     main["wp1"], main["wp2"], main["wz"], main["wp3"], mu=0.07)
     result = fit.fit_feedforward(freq, on, main)
     assert result["h"] == pytest.approx(h0, rel=0.02)
     assert result["w0"] == pytest.approx(w0, rel=0.02)
     assert result["q"] == pytest.approx(q, rel=0.02)
+    assert result["mu"] == pytest.approx(0.07, rel=0.05)
+    assert result["wff"] / TWO_PI == pytest.approx(300e6, rel=0.05)
+
+
+def test_miller_factor_below_and_above_fd_pole():
+    wff = TWO_PI * 200e6
+    below = complex(equations.miller_factor(0.08, wff)(1j * TWO_PI * 1e3))
+    above = complex(equations.miller_factor(0.08, wff)(1j * TWO_PI * 1e12))
+    assert below == pytest.approx(1 / 1.08, rel=1e-6)
+    assert abs(above) == pytest.approx(1.0, rel=1e-3)
 
 
 def test_fit_refuses_a_loop_without_crossover():
@@ -140,6 +151,13 @@ def test_single_pole_loop_settles_at_its_pole():
     closed = p3 * (1 + beta * A0)
     # to 0.8 mV of a 0.8 V step: ln(1000) closed-loop time constants
     assert stage.settling_time(amp, beta, 0.8) == pytest.approx(math.log(1000) / closed, rel=0.01)
+
+
+def test_miller_share_slows_the_single_pole_loop():
+    # fd at once (wff far): e = beta (r - vout) - mu e, so the loop runs at beta/(1 + mu)
+    amp = replace(single_pole_amplifier(), miller=0.1)
+    closed = equations.compensated_pole(WP1, Q) * (1 + 0.5 / 1.1 * A0)
+    assert stage.settling_time(amp, 0.5, 0.8) == pytest.approx(math.log(1000) / closed, rel=0.01)
 
 
 def test_small_step_settles_in_fewer_time_constants():
@@ -300,6 +318,15 @@ def test_limits_read_from_the_pairs_sweep():
 def test_deck_log_with_an_error_fails_the_bench():
     with pytest.raises(bench.BenchError):
         bench.log_text(CASES / "error.sp")
+
+
+def test_fd_nodes_of_each_netlist(tmp_path):
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text("Xxff_XM11A xff_fsa sump xff_fdn xff_fsa sg13_lv_pmos w=6e-06\n")
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text("xff sump sumn fp fn vbp vbi p1 hold vdd vss todra_ff\n")
+    assert bench.fd_nodes(str(extracted)) == ("xota.xcore.xff_fdn", "xota.xcore.xff_fdp")
+    assert bench.fd_nodes(str(schematic)) == ("xota.xcore.xff.fdn", "xota.xcore.xff.fdp")
 
 
 def test_device_line_from_a_cell():

@@ -28,19 +28,19 @@ Xota gap gan voutp voutn xp xn vocm ibias p1 p1c p1cb p2c p2cb hold pd vdd 0 tod
 .include $ROOT/benches/logic_held.inc
 
 * FEEDFORWARD OFF
-* the FF pair's drains (fd) tied together, both names of each net, by capacitors: 1e-21 F here
-* and 1 F for the FF-off runs, open at DC (1e12 ohm beside each, as the absent name's nodes
-* need a DC path), so the FF-off runs solve the operating point of the
+* the FF pair's drains (fd) tied together by a capacitor: 1e-21 F here and 1 F for the FF-off
+* runs, open at DC (1e12 ohm beside it), so the FF-off runs solve the operating point of the
 * runs with the path on (a 1 ohm tie changed that matrix, and the FF-off operating point was
 * lost at ss_cold on the two-column core); from 100 Hz up no signal reaches C2 and the
-* injection pair. Taking the FF pair's sources to ground instead moved the operating point,
+* injection pair. The tie takes fd's names in the netlist under test (model/bench.py fills
+* them in):
+* a tie on the absent name's nodes left them an island on rshunt alone, and the pair-on
+* operating point was lost at ff_cold ("singular matrix" at that island). Taking the FF pair's sources to ground instead moved the operating point,
 * and with R2 at a tenth of its length (tests/faults/r2_short.patch) the FF-off run lost it;
 * tying the injection gates left fd's swing on the sum nodes through the pair's Cgd, which the
 * main-path fit then took as a pole-zero pair near the crossover (doc/failures.md).
-Rffa xota.xcore.xff.fdn xota.xcore.xff.fdp 1e12
-Rffb xota.xcore.xff_fdn xota.xcore.xff_fdp 1e12
-Cffa xota.xcore.xff.fdn xota.xcore.xff.fdp 1e-21
-Cffb xota.xcore.xff_fdn xota.xcore.xff_fdp 1e-21
+Rff $FDN $FDP 1e12
+Cff $FDN $FDP 1e-21
 
 * LOOP PROBE
 Vpp gap sump dc 0 ac 0
@@ -68,6 +68,12 @@ Lct lct xota.xcmfb.vctl 1p
 
 .control
 set num_threads=1
+* OPERATING POINTS
+* source stepping from zero for the transient's, as benches/loop.sp; for the .ac runs Newton
+* from the held state (the transient's last solution), as the 1e16 H feeds need. With ngspice's
+* own order the .ac operating point was lost at ss_cold or ff_cold, by the order of the tie's
+* lines (doc/failures.md).
+optran 0 1 1 100n 100u 0
 setplot const
 let nbad = 0
 let beta = 0
@@ -115,12 +121,12 @@ end
 * agreement within 0.6 % at tt and ss_cold, doc/failures.md) in half the .ac time.
 option reltol=1e-4
 save v(sump) v(sumn) v(gap) v(gan) v(voutp) v(voutn) v(xp) v(xn) i(Vpp) i(Vpn)
+optran 1 1 1 100n 10u 0
 set wr_singlescale
 foreach run 1 2
   if nbad = 0
     if $run = 2
-      alter Cffa = 1
-      alter Cffb = 1
+      alter Cff = 1
     end
     alter @Ipp[acmag] = 0
     alter @Ipn[acmag] = 0
@@ -177,8 +183,7 @@ end
 * NOISE
 * the FF pair on again, Vpp the differential input as in benches/noise.sp
 if nbad = 0
-  alter Cffa = 1e-21
-  alter Cffb = 1e-21
+  alter Cff = 1e-21
   alter @Ipp[acmag] = 0
   alter @Ipn[acmag] = 0
   alter @Vpn[acmag] = 0

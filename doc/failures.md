@@ -1622,3 +1622,106 @@ The allocation is in `doc/noise_budget.md`. Figures are `noise` at ff_hot on the
   name's fd nodes, which then had no DC path but rshunt). Both decks now keep their 1e12 ohm
   resistors and add the capacitors beside them: `loop` of signoff/core.toml at ss_cold 66.03
   deg, `loop` at ff_cold 70.17 and ff_hot 62.33 deg, the model bench at ss_cold ran.
+
+## Model bench on the two-column core: the open-loop deck's operating points
+- Seen: model bench, extracted two-column core (m one-finger devices), the open-loop deck of
+  commit a8a7a21: at ff_cold the .ac runs lost their operating point (dynamic and true gmin
+  stepping and source stepping failed, then "singular matrix: check node
+  xota.xcore.xff.fdp" and "Transient op failed"), and the bench stopped on the log's errors.
+- Cause: the FF-off tie of fd was written on both names of the net (schematic xff.fdp,
+  extracted xff_fdp); on the extracted core the schematic names' nodes are an island of
+  1e12 ohm and 1e-21 F on rshunt alone, which the transient operating point could not pivot.
+- Tried: the tie on the netlist's own names only (model/bench.py reads them from the
+  netlist): ff_cold ran (agree_pct 25.76, as before the capacitor tie), but then ss_cold lost
+  the .ac operating point the same way (every node NaN after source stepping): ngspice's own
+  order of methods sits at the edge of convergence, and the lines of the tie decide.
+- Fix: the tie on the netlist's own names, and the operating points in the order of
+  benches/loop.sp: source stepping from zero for the transient (`optran 0 1 1 100n 100u 0`),
+  Newton from the held state for the .ac runs (`optran 1 1 1 100n 10u 0`). The five corners
+  ran without an error; at tt the fits are those of the earlier deck (agree_pct 10.56 with the
+  model of commit a8a7a21 on both).
+
+## Model against transistors on the two-column core
+- Seen: model bench, extracted two-column core, the model of commit a8a7a21: agree_pct 10.56,
+  42.56, 9.95, 25.76 and 0.20 % at tt, ss_cold, ss_hot, ff_cold and ff_hot; ss_cold and
+  ff_cold miss `model_agreement` (15 %). The transistors settle in 7.60 ns at ss_cold (10.02
+  ns on the old core), the model in 10.84 ns.
+- Probe (copies of the bench's decks at ss_cold, outputs of the bench's run): the model's
+  error against the transistors' over 0 to 20 ns. The model is 40 to 57 mV behind from 1 to
+  3 ns (its 10-60 % slope 184 against 217 V/us), catches up by 6 ns, overshoots +0.8 mV at
+  7.2 ns and falls to -2.4 mV at 8.7 ns; the transistors come in from below without
+  overshoot (-1.8 mV at 6.7 ns, -0.6 mV at 8.2 ns) onto the doublet's tail (-0.27 mV at 20
+  ns; the model -0.35 mV). The linear loop alone leaves under 0.1 mV after 8 ns: the dip is
+  the kick's. At ff_cold the waveforms lie within 1.6 mV of each other from 5 ns on, but the
+  transistors overshoot +1.9 mV at 6.2 ns (out of the band at 7.05 ns) and the model dips to
+  -1.3 mV at 7.2 ns (out at 8.86 ns): the 0.1 % band turns a 1.5 mV difference into 1.8 ns.
+- Seen in the same probe: the sum nodes' error just after the step is 249 to 254 mV against
+  the model's beta 0.8 V = 232 mV, and the pair-on loop gain lies 8.6 % under the pair-off
+  one from 100 Hz to 1 MHz (k 857 against 937).
+- Cause, in part: the FF pair's Cgd from the sum nodes to fd, which swings against them by
+  about 2.7 times (an .ac of fd and the injection gates against the sum nodes at ss_cold):
+  below fd's pole it loads the sum nodes by Cgd (1 + A_fd), so the deck's beta (read at
+  1 MHz with the FF pair on) is 7 % under the network's own, while in the first nanosecond
+  fd has not moved and the sum nodes see the network's divider alone.
+- Fix (kept): the Miller share mu of the FF pair on the sum nodes, e = beta (r - vout) - mu
+  fd with fd behind its pole wff; the pair-on fit keeps the main path's gain k and fits mu
+  (0.071 to 0.077 at the five corners) beside the bandpass and wff; beta_net = beta
+  |1 + mu/(1 + j w/wff)| at 1 MHz (0.298 against 0.278 at tt). The model's first error is then
+  0.249 V at ss_cold, as the transistors'. Figures in the next note: tt 10.56 to 6.60 %,
+  ss_hot 9.95 to 5.29 %, ff_cold 25.76 to 22.09 %, ss_cold 42.56 to 41.81 %.
+- Tried, not kept (offline on the bench's data of ss_cold and ff_cold, model with and
+  without the Miller share):
+  - the pairs deck with the devices as the extracted netlist has them (m one-finger
+    devices) in place of the cells' ng form: the same limits to four digits at ss_cold
+    (179.9, 120.0 and 347.5 uA, gm1 2.030 mS).
+  - the pairs' own DC transfers (pairs deck, odd part, interpolated) in place of the three
+    tanh limits of the same span and slope: the curves are up to 5 % (main, injection) and
+    10 % (FF pair) over tanh in mid-range; ss_cold 10.79 against 10.84 ns, ff_cold 8.86
+    against 8.86 ns.
+  - the pair-on fit with the main path's gain-bandwidth k wp1 held in place of wp1 (a DC
+    gain change only): rms 0.076 against 0.071, ss_cold 10.33 ns, ff_cold 8.17 ns.
+  - the FF path from its own .ac (injection gates against the sum nodes, times gm_inj/gm1;
+    a copy of the open-loop deck at ss_cold) in place of the loop-gain fit: it has fd's pole
+    at 157 MHz against 220 MHz fitted and G 1.57 against 1.53; the model loop's phase margin
+    then reads 64.0 deg against the transistors' 65.9 deg and the step overshoots +14.6 mV at
+    7.2 ns (11.19 ns). The loop gain says the injection pair's share reaches the output
+    faster than the gates' own transfer: not traced.
+  - the loop fits up to 4 and 6 times the crossover instead of 2.5: rms 0.13 and 0.20 on the
+    pair-on fit, ss_cold 10.82 and 10.88 ns.
+- Not mended: the model's slope is 6 to 14 % under the transistors' (187 against 217 V/us at
+  ss_cold): A0 wp1 of the fit over the pairs deck's gm1 gives an effective Cc of 1.7 pF at
+  ss_cold against the 1.36 pF drawn (seven 11.4 um cmim squares a side), while the slope
+  reads 1.38 pF; the loop's main-path transconductance is 17 % under the pair's own at
+  balance. A candidate is the fold nodes: one cascode is near off in the kick (fn rises
+  105 mV at ss_cold) and gives back its charge over 4 ns, a large-signal state that the
+  model does not have.
+
+## Model bench on the two-column core: figures at the five corners
+- Runs: `signoff sim signoff/todra.toml model --corner C --samples 0 -j 1`, extracted
+  two-column core (m one-finger devices), the model and open-loop deck of this branch (the
+  two notes above), two runs at a time; "before" is the model of commit a8a7a21 on the same
+  decks' outputs (at ff_cold with the tie on the netlist's own names, which it needs to run;
+  at ss_hot and ff_hot on the outputs of these runs, 9.97 and 0.22 %, and fff_mhz there).
+  The fault run: a scratch clone of this branch with `tests/faults/r2_short.patch` applied and
+  `make extract ctrl-netlist` run there, at tt.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| agree_pct, before | 10.56 | 42.56 | 9.95 | 25.76 | 0.20 |
+| agree_pct | 6.60 | 41.81 | 5.29 | 22.09 | 1.86 |
+| t01 model / transistors, ns | 8.55 / 9.15 | 10.78 / 7.60 | 10.51 / 11.10 | 8.60 / 7.05 | 12.56 / 12.33 |
+| agree_small_pct, before | 13.90 | 93.72 | 8.71 | 11.88 | 27.14 |
+| agree_small_pct | 8.95 | 91.92 | 5.69 | 31.22 | 28.84 |
+| t01 small, model / transistors, ns | 6.70 / 7.36 | 8.03 / 4.18 | 8.38 / 8.89 | 3.83 / 5.56 | 10.32 / 8.01 |
+| t01_pm10_ns | 11.11 | 10.94 | 13.35 | 9.29 | 12.68 |
+| miller_mu | 0.0725 | 0.0719 | 0.0748 | 0.0711 | 0.0773 |
+| fff_mhz, before / now | 206.9 / 179.4 | 219.9 / 188.7 | 169.8 / 147.8 | 260.5 / 224.1 | 212.0 / 182.7 |
+| slope 10-60 %, transistors / model, V/us | 215.0 / 201.2 | 217.2 / 188.0 | 186.2 / 172.0 | 251.8 / 238.1 | 204.8 / 197.0 |
+| pm model / transistors, deg | 68.68 / 67.91 | 66.94 / 65.85 | | 70.98 / 70.09 | |
+| cpu_s | 50.7 | 61.9 | 61.2 | 76.3 | 69.0 |
+| fault r2_short: t01_pm10_ns / agree_pct | 714.75 / 2.54 | | | | |
+
+- `model_agreement` is met at tt, ss_hot and ff_hot and missed at ss_cold (41.81 %) and
+  ff_cold (22.09 %). At ff_cold the small step now reads 3.83 against 5.56 ns: the model's
+  first exit from the band lands before the transistors' overshoot, 0.5 mV the other side of
+  its edge. With the planted R2 fault `model_robustness` fails with a value at tt.
