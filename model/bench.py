@@ -55,7 +55,12 @@ def fd_nodes(netlist):
     """The FF pair's drains as the open-loop deck reaches them: flat in the extracted core
     (xff_fdn), inside the todra_ff instance in the schematic (xff.fdn)."""
     text = Path(netlist).read_text(errors="replace")
-    sep = "_" if re.search(r"\sxff_fdn\s", text) else "."
+    if re.search(r"\sxff_fdn\s", text) and re.search(r"\sxff_fdp\s", text):
+        sep = "_"
+    elif re.search(r"^\.subckt\s+todra_ff\s", text, re.MULTILINE | re.IGNORECASE):
+        sep = "."
+    else:
+        raise BenchError(f"{netlist}: neither the extracted fd nets (xff_fdn, xff_fdp) nor todra_ff")
     return tuple(f"xota.xcore.xff{sep}{name}" for name in ("fdn", "fdp"))
 
 

@@ -322,11 +322,17 @@ def test_deck_log_with_an_error_fails_the_bench():
 
 def test_fd_nodes_of_each_netlist(tmp_path):
     extracted = tmp_path / "extracted.spice"
-    extracted.write_text("Xxff_XM11A xff_fsa sump xff_fdn xff_fsa sg13_lv_pmos w=6e-06\n")
+    extracted.write_text("Xxff_XM11A xff_fsa sump xff_fdn xff_fsa sg13_lv_pmos w=6e-06\n"
+                         "Xxff_XM11B xff_fsb sumn xff_fdp xff_fsb sg13_lv_pmos w=6e-06\n")
     schematic = tmp_path / "schematic.spice"
-    schematic.write_text("xff sump sumn fp fn vbp vbi p1 hold vdd vss todra_ff\n")
+    schematic.write_text(".subckt todra_ff sump sumn fp fn vbp vbi p1 hold vdd vss\n.ends\n"
+                         "xff sump sumn fp fn vbp vbi p1 hold vdd vss todra_ff\n")
+    neither = tmp_path / "neither.spice"
+    neither.write_text("Xxff_XM11A xff_fsa sump net_12 xff_fsa sg13_lv_pmos w=6e-06\n")
     assert bench.fd_nodes(str(extracted)) == ("xota.xcore.xff_fdn", "xota.xcore.xff_fdp")
     assert bench.fd_nodes(str(schematic)) == ("xota.xcore.xff.fdn", "xota.xcore.xff.fdp")
+    with pytest.raises(bench.BenchError):
+        bench.fd_nodes(str(neither))
 
 
 def test_device_line_from_a_cell():
