@@ -1725,3 +1725,5 @@ The allocation is in `doc/noise_budget.md`. Figures are `noise` at ff_hot on the
   ff_cold (22.09 %). At ff_cold the small step now reads 3.83 against 5.56 ns: the model's
   first exit from the band lands before the transistors' overshoot, 0.5 mV the other side of
   its edge. With the planted R2 fault `model_robustness` fails with a value at tt.
+- The schematic core (`--schematic`, tt) takes the tie on the schematic names
+  (xota.xcore.xff.fdn) and runs: agree_pct 9.61 (10.90 against 9.94 ns), miller_mu 0.077.
