@@ -1624,7 +1624,6 @@ The allocation is in `doc/noise_budget.md`. Figures are `noise` at ff_hot on the
   resistors and add the capacitors beside them: `loop` of signoff/core.toml at ss_cold 66.03
   deg, `loop` at ff_cold 70.17 and ff_hot 62.33 deg, the model bench at ss_cold ran.
 
-<<<<<<< HEAD
 ## Crossings: three held-state operating points lost on the two-column core
 - Seen: `make crossings` at commit f6e2c18 (two-column core, extracted): `dcgain` and
   `cmloop` at tt_bcs and `noise` at ff_hot_highv lost the operating point after their held
@@ -1639,7 +1638,7 @@ The allocation is in `doc/noise_budget.md`. Figures are `noise` at ff_hot on the
 - Not kept: the held-state operating points stay by Newton first. The three crossing runs
   stand as FAILED in doc/crossings.md and in `crossings` (`signoff/pending`), with
   `transient_convergence`.
-=======
+
 ## Model bench on the two-column core: the open-loop deck's operating points
 - Seen: model bench, extracted two-column core (m one-finger devices), the open-loop deck of
   commit a8a7a21: at ff_cold the .ac runs lost their operating point (dynamic and true gmin
@@ -1744,4 +1743,3 @@ The allocation is in `doc/noise_budget.md`. Figures are `noise` at ff_hot on the
   its edge. With the planted R2 fault `model_robustness` fails with a value at tt.
 - The schematic core (`--schematic`, tt) takes the tie on the schematic names
   (xota.xcore.xff.fdn) and runs: agree_pct 9.61 (10.90 against 9.94 ns), miller_mu 0.077.
->>>>>>> model13b
