@@ -360,9 +360,17 @@ Cases F1 and F2 were found by the benches on the revision 5 circuit.
    * - R29
      - Model against transistors 18 to 22 %.
      - moderate
-     - Not done here: the next work, on the circuit of R27's mend (``model_agreement``
-       pending).
-     - ``model`` (``agree_pct``)
+     - A block simulation in the model bench (``model/decks/pairs.sp``: the main, injection
+       and feedforward pairs alone on their tails) gives each pair's limit, the injection
+       pair's behind the feedforward path's high pole, so the fold node's recovery after the
+       kick follows from the circuit; the feedforward pair's Miller term on the sum nodes
+       joins the fitted loop; the FF-off runs tie fd by capacitors open at DC. Nothing is
+       fitted to the step. On the two-column core the agreement is met at tt, ss_hot and
+       ff_hot and missed at ss_cold and ff_cold (``todra:spec:model_agreement`` pending with
+       its attempts in ``doc/failures.md``); the model also predicts the 0.4 Vppd step and
+       budgets S1's headroom. With R2 at a tenth of its length ``model_robustness`` fails
+       with a value.
+     - ``model`` (``agree_pct``, ``agree_small_pct``, ``x_margin_mv``), the r2_short fault
    * - R30
      - Layout one column of rows, half empty, 2.1 pF of wiring.
      - moderate
