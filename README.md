@@ -122,92 +122,174 @@ core extracted and on its schematic. Mismatch rows use fixed seeds at tt. Every 
 
 | row | limit | extracted core: worst (corner) | schematic: worst (corner) | unit | status |
 |---|---|---|---|---|---|
-| core_phase_margin | at least 55 | 60.803 (ff_hot) | loop bench of the core configuration | deg | met |
-| function_tt | at most 1 | 0.094275 (tt) | 0.10084 (tt) | % | met |
-| function | at most 1 | 0.12083 (ff_hot) | 0.12964 (ff_hot) | % | met |
-| settling | at most 15 | 14.411 (ss_hot) | none | ns | met |
-| settling_mismatch | at most 15 | 10.11 (tt sample 1) | 10.198 (tt sample 1) | ns | met |
-| settling_10ns | at most 10 | 14.411 (ss_hot) | none | ns | missed (stretch) |
-| dc_gain | at least 66 | 66.703 (ff_hot) | 66.698 (ff_hot) | dB | met |
-| dc_gain_swing | at least 60 | 62.246 (ff_hot) | 62.241 (ff_hot) | dB | met |
-| phase_margin | at least 55 | 60.772 (ff_hot) | 67.05 (ff_hot) | deg | met |
-| cm_phase_margin | at least 50 | 69.168 (ss_cold) | 67.232 (ss_cold) | deg | met |
-| noise | at most 15 | 13.941 (ff_hot) | none | nV/rtHz | met |
-| power | at most 10 | 3.2848 (tt) | 3.2825 (tt) | mW | met |
-| offset_sigma | at most 2 | 0.8492 (tt, sigma of 30 samples) | 1.0398 (tt, sigma of 30 samples) | mV | met (stretch) |
+| core_phase_margin | at least 55 | 62.363 (ff_hot) | loop bench of the core configuration | deg | met |
+| function_tt | at most 1 | 0.11504 (tt) | 0.10084 (tt) | % | met |
+| function | at most 1 | 0.14811 (ff_hot) | 0.12964 (ff_hot) | % | met |
+| settling | at most 15 | 12.33 (ff_hot) | 11.065 (ss_cold) | ns | met |
+| settling_mismatch | at most 15 | 9.32 (tt sample 1) | 10.197 (tt sample 1) | ns | met |
+| settling_10ns | at most 10 | 12.33 (ff_hot) | 11.065 (ss_cold) | ns | missed (stretch) |
+| dc_gain | at least 66 | 66.7 (ff_hot) | none | dB | met |
+| dc_gain_swing | at least 60 | 62.243 (ff_hot) | none | dB | met |
+| phase_margin | at least 55 | 62.326 (ff_hot) | 67.05 (ff_hot) | deg | met |
+| cm_phase_margin | at least 50 | 68.131 (ss_cold) | 67.231 (ss_cold) | deg | met |
+| noise | at most 15 | 14.266 (ff_hot) | none | nV/rtHz | met |
+| power | at most 10 | 3.2839 (tt) | 3.2825 (tt) | mW | met |
+| offset_sigma | at most 2 | 0.86353 (tt, sigma of 30 samples) | 1.0398 (tt, sigma of 30 samples) | mV | met (stretch) |
 | startup | at most 1000 | none | none | ns | no value at some corner, pending |
-| model_robustness | at most 20 | 13.543 (ss_hot) | not run | ns | met |
-| model_agreement | at most 15 | 15.607 (ff_cold) | not run | % | missed, pending |
+| model_robustness | at most 20 | 13.345 (ss_hot) | not run | ns | met |
+| model_agreement | at most 15 | 41.813 (ss_cold) | not run | % | missed, pending |
 | logic_bench | at most 0 | 0 (tt) | not run | count | met |
 | logic_reset | at most 0 | 0 (tt) | not run | count | met |
 | flow_violations | at most 0 | 0 (tt) | not run | count | met |
 | flow_setup_slack | at least 0 | 9.6302 (tt) | not run | ns | met |
 | flow_hold_slack | at least 0 | 0.2086 (tt) | not run | ns | met |
-| stage_memory | at most 0.1 | 0.080625 (ss_cold) | 0.081337 (ss_cold) | % | met |
-| ff_offset_settling | at most 15 | 14.497 (ss_hot) | 11.1 (ss_cold) | ns | met |
-| power_corners | at most 10 | 3.6873 (ff_cold) | none | mW | met |
+| stage_memory | at most 0.1 | 0.088813 (ss_cold) | 0.081337 (ss_cold) | % | met |
+| ff_offset_settling | at most 15 | 12.78 (ff_hot) | 11.1 (ss_cold) | ns | met |
+| power_corners | at most 10 | 3.7399 (ff_cold) | 3.7381 (ff_cold) | mW | met |
 | feedback_switch | at most 900 | 481.04 (ss_cold) | 481.04 (ss_cold) | ohm | met (stretch) |
 | clock_gap | at most 0.8 | 0.858 (ss_cold) | 0.858 (ss_cold) | ns | missed (stretch) |
-| settling_small | at most 15 | 11.39 (ff_hot) | none | ns | met |
-| ff_speedup | at least 1.5 | 1.5256 (ff_hot) | none | ratio | met |
-| ff_crossover | at least 1 | 1.9079 (ff_cold) | 2.1146 (ff_hot) | ratio | met |
-| clocked_settling | at most 15 | 11.69 (ff_hot) | 10.312 (ss_cold) | ns | met |
+| settling_small | at most 15 | 8.92 (ss_hot) | 7.93 (ss_cold) | ns | met |
+| ff_speedup | at least 1.5 | 1.7172 (ff_hot) | 1.8781 (ff_cold) | ratio | met |
+| ff_crossover | at least 1 | 1.9996 (ff_hot) | 2.1165 (ff_hot) | ratio | met |
+| clocked_settling | at most 15 | 9.9389 (ff_hot) | 10.312 (ss_cold) | ns | met |
 | ready_order | at least 0 | none | none | ns | no value at some corner, pending |
 
 Runs: extracted, `signoff run` of signoff/core.toml and signoff/todra.toml in the
-clean-clone CI run of commit c83a06e; schematic, `make schematic` (`signoff sim` of every
-bench with `--schematic`, the same seeds) at commit c1ee318, the same cells with settle's
-overshoot window mended for a one-sided approach (`doc/failures.md`). "None" means that no
-figure was judged at some corner: there the bench printed none or ngspice reported an
-error, which voids the run (`signoff/pending`). On the schematic, `settle`, `noise` and
-`power` lost their first operating point at ss_cold (`transient_convergence`), and
+clean-clone CI run of commit 21f9d8a (the two-column core); schematic, `make schematic`
+(`signoff sim` of every bench with `--schematic`, the same seeds) at commit f6e2c18, the same
+cells and benches. "None" means that no figure was judged at some corner: there the bench
+printed none or ngspice reported an error, which voids the run (`signoff/pending`). On the
+schematic, `dcgain` at ff_cold (its held transient stopped) and `noise` at ss_cold (the
+operating point after its held transient) were lost (`transient_convergence`), and
 `startup` has no value at ss_cold and ff_cold, as on the extracted core; the further
 schematic table gives the figures of the other corners.
 
 Further figures, extracted core:
 
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 0.1 % settling in the clocked stage from the p2 edge, ns (`stage.t01_clocked_ns`) | 7.6231 | 8.2433 | 9.357 | 5.8124 | 9.9389 |
+| sample-to-sample memory after 150-period holds, % of 0.8 V (`stage.memory_pct`) | 0.00235 | 0.0888125 | 0.01005 | 0.0015125 | 0.00315 |
+| 0.1 % settling of the held step, both polarities, ns (`settle.t01_ns`) | 9.21 | 7.60475 | 11.14 | 7.11 | 12.33 |
+| 0.1 % settling of the rising step with the feedforward pair off, ns (`settle.t01_noff_ns`) | 21.4274 | 21.9662 | 25.9631 | 17.2567 | 21.1652 |
+| 0.1 % settling of the 0.4 Vppd step, both polarities, ns (`settle.t01_small_ns`) | 7.39 | 4.2 | 8.92 | 5.6 | 8.02 |
+| overshoot of the 0.4 Vppd step, mV (`settle.overshoot_small_mv`) | 5.2148 | 0.6401 | 9.8043 | 1.7539 | 16.5309 |
+| 0.1 % settling of the rising 0.4 Vppd step with the feedforward pair off, ns (`settle.t01_small_noff_ns`) | 17.7878 | 17.6343 | 21.5467 | 14.1926 | 17.5667 |
+| 0.1 % settling with 8.4 mV forced at the feedforward pair, ns (`ffoffset.t01_ns`) | 9.22 | 7.85368 | 11.15 | 7.16 | 12.7799 |
+| feedforward pair's drains apart under that offset, mV (`ffoffset.ff_split_mv`) | 23.3533 | 23.9846 | 25.1942 | 21.4703 | 22.1668 |
+| smallest source-drain voltage of the feedforward pair under that offset, mV (`ffoffset.ff_vsd_min_mv`) | 350.024 | 372.672 | 337.054 | 356.333 | 317.141 |
+| step to 90 % of its size, ns (`settle.slew_ns`) | 4.43799 | 4.57621 | 5.18262 | 3.74007 | 4.51864 |
+| 0.1 % settling with the feedforward pair off over on (`settle.ff_speedup`) | 2.3409 | 2.88848 | 2.33988 | 2.44932 | 1.71722 |
+| largest fd excursion in the first 50 ns, mV (`settle.fd_exc_mv`) | 189.011 | 199.771 | 207.107 | 170.497 | 179.638 |
+| largest output CM excursion in the first 50 ns, mV (`settle.cm_exc_mv`) | 17.6028 | 25.0641 | 17.2878 | 17.4663 | 17.1405 |
+| phase margin, deg (`loop.pm_deg`) | 67.9636 | 65.9363 | 65.3595 | 70.1728 | 62.3257 |
+| crossover with the feedforward pair off, MHz (`loop.fc_noff_mhz`) | 56.1167 | 62.645 | 45.4678 | 71.9979 | 50.1208 |
+| feedback factor in p2, measured (`loop.beta`) | 0.27761 | 0.290607 | 0.290931 | 0.26191 | 0.264438 |
+| G: loop gain with the feedforward path on over off, less one, at 1 MHz (`loop.g_ff`) | 1.42346 | 1.47406 | 1.55568 | 1.2756 | 1.3342 |
+| smaller source-drain voltage of the feedforward pair, held, mV (`loop.vsd_m11_mv`) | 369.95 | 403.167 | 364.685 | 366.57 | 335.219 |
+| smaller drain-source voltage of the folding sources, mV (`dcgain.vds_m4_mv`) | 301 | 368.573 | 303.072 | 301.814 | 227.425 |
+| smaller drain-source voltage of the NMOS cascodes, mV (`dcgain.vds_m5_mv`) | 188.815 | 175.957 | 226.823 | 153.503 | 209.041 |
+| first-stage gain, dB (`dcgain.a1_db`) | 44.0805 | 44.3301 | 42.7838 | 44.927 | 41.2907 |
+| output-stage gain, dB (`dcgain.a2_db`) | 26.7478 | 26.8301 | 25.3411 | 28.0593 | 25.409 |
+| least source-drain voltage of the feedforward tails, mV (`dcgain.vsd_fftail_mv`) | 457.245 | 255.827 | 318.017 | 602.7 | 422.229 |
+| noise of the main pair at 1 MHz, nV/rtHz (schematic only) (`noise.vn_main_nv`) | none | none | none | none | none |
+| noise of the feedforward path at 1 MHz, nV/rtHz (schematic only) (`noise.vn_ff_nv`) | none | none | none | none | none |
+| of which R2, nV/rtHz (schematic only) (`noise.vn_r2_nv`) | none | none | none | none | none |
+| of which the feedforward pair, nV/rtHz (schematic only) (`noise.vn_ffpair_nv`) | none | none | none | none | none |
+| noise of the folding sources at 1 MHz, nV/rtHz (schematic only) (`noise.vn_fold_nv`) | none | none | none | none | none |
+| noise of the PMOS loads at 1 MHz, nV/rtHz (schematic only) (`noise.vn_load_nv`) | none | none | none | none | none |
+| crossover of the gain-of-2 loop, MHz (`loop.fc_mhz`) | 117.589 | 135.178 | 98.5818 | 144.257 | 100.222 |
+| sign of the output CM response to a vocm step (+1 correct) (`cmloop.cm_step_sign`) | 1 | 1 | 1 | 1 | 1 |
+| output CM minus vocm after start-up, mV (`startup.cm_err_mv`) | -6.7736 | 10.2015 | 5.2785 | -15.5871 | -9.3183 |
+| first correct sample after en rises, following 1 us of power-down, ns (`startup.t_en_ns`) | 629.5 | none | 629.5 | none | 749.5 |
+| ready after the first correct sample, the worse of ramp and en, ns (`startup.ready_margin_ns`) | 41.753 | none | 41.852 | none | -78.2555 |
+| supply current in power-down, clock running, uA (`startup.idd_pd_ua`) | 56.5315 | 48.9222 | 61.5932 | 53.1078 | 75.634 |
+| input-referred noise at 10 MHz, nV/rtHz (`noise.vn_10m_nv`) | 9.24183 | 8.22431 | 10.3317 | 8.0184 | 10.8866 |
+
 Further figures, schematic:
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 0.1 % settling in the clocked stage from the p2 edge, ns (`stage.t01_clocked_ns`) | 7.5075 | 10.3117 | 8.557 | 6.537 | 6.4508 |
+| sample-to-sample memory after 150-period holds, % of 0.8 V (`stage.memory_pct`) | 2.5E-05 | 0.0813375 | 0.003375 | 0 | 0.000125 |
+| 0.1 % settling of the held step, both polarities, ns (`settle.t01_ns`) | 9.9444 | 11.0651 | 10.5911 | 9.04198 | 7.89 |
+| 0.1 % settling of the rising step with the feedforward pair off, ns (`settle.t01_noff_ns`) | 21.0798 | 21.5535 | 25.5103 | 16.9821 | 20.7848 |
+| 0.1 % settling of the 0.4 Vppd step, both polarities, ns (`settle.t01_small_ns`) | 7.30606 | 7.93 | 7.86033 | 6.49635 | 6.33 |
+| overshoot of the 0.4 Vppd step, mV (`settle.overshoot_small_mv`) | 0 | 0 | 0.0119 | 0 | 1.6399 |
+| 0.1 % settling of the rising 0.4 Vppd step with the feedforward pair off, ns (`settle.t01_small_noff_ns`) | 17.5414 | 17.3321 | 21.2463 | 13.9974 | 17.3461 |
+| 0.1 % settling with 8.4 mV forced at the feedforward pair, ns (`ffoffset.t01_ns`) | 10.0158 | 11.0998 | 10.6023 | 9.35045 | 8.12 |
+| feedforward pair's drains apart under that offset, mV (`ffoffset.ff_split_mv`) | 23.1658 | 23.8317 | 25 | 21.2975 | 21.9481 |
+| smallest source-drain voltage of the feedforward pair under that offset, mV (`ffoffset.ff_vsd_min_mv`) | 350.116 | 372.746 | 337.149 | 356.42 | 317.249 |
+| step to 90 % of its size, ns (`settle.slew_ns`) | 4.40251 | 4.51459 | 5.1343 | 3.7126 | 4.47288 |
+| 0.1 % settling with the feedforward pair off over on (`settle.ff_speedup`) | 2.11976 | 1.94788 | 2.40865 | 1.87814 | 2.6363 |
+| largest fd excursion in the first 50 ns, mV (`settle.fd_exc_mv`) | 216.392 | 230.083 | 233.58 | 193.732 | 199.732 |
+| largest output CM excursion in the first 50 ns, mV (`settle.cm_exc_mv`) | 17.7052 | 25.9128 | 17.4624 | 17.3187 | 17.3462 |
+| phase margin, deg (`loop.pm_deg`) | 73.0913 | 69.8746 | 70.8526 | 74.7241 | 67.0499 |
+| crossover with the feedforward pair off, MHz (`loop.fc_noff_mhz`) | 56.7212 | 63.074 | 46.1105 | 72.4179 | 50.7819 |
+| feedback factor in p2, measured (`loop.beta`) | 0.274799 | 0.288032 | 0.289451 | 0.257589 | 0.261399 |
+| G: loop gain with the feedforward path on over off, less one, at 1 MHz (`loop.g_ff`) | 1.42477 | 1.47704 | 1.55796 | 1.27611 | 1.33357 |
+| smaller source-drain voltage of the feedforward pair, held, mV (`loop.vsd_m11_mv`) | 369.909 | 403.188 | 364.676 | 366.492 | 335.164 |
+| smaller drain-source voltage of the folding sources, mV (`dcgain.vds_m4_mv`) | 301 | 368.573 | 303.072 | none | 227.423 |
+| smaller drain-source voltage of the NMOS cascodes, mV (`dcgain.vds_m5_mv`) | 188.812 | 175.956 | 226.821 | none | 209.037 |
+| first-stage gain, dB (`dcgain.a1_db`) | 44.0785 | 44.3289 | 42.7825 | none | 41.2884 |
+| output-stage gain, dB (`dcgain.a2_db`) | 26.7481 | 26.8301 | 25.3412 | none | 25.4095 |
+| least source-drain voltage of the feedforward tails, mV (`dcgain.vsd_fftail_mv`) | 457.334 | 255.835 | 318.06 | none | 422.333 |
+| noise of the main pair at 1 MHz, nV/rtHz (schematic only) (`noise.vn_main_nv`) | 4.6156 | none | 4.80527 | 4.38498 | 5.78542 |
+| noise of the feedforward path at 1 MHz, nV/rtHz (schematic only) (`noise.vn_ff_nv`) | 9.53284 | none | 10.3755 | 8.62281 | 10.8816 |
+| of which R2, nV/rtHz (schematic only) (`noise.vn_r2_nv`) | 2.66525 | none | 2.31704 | 3.04106 | 3.67527 |
+| of which the feedforward pair, nV/rtHz (schematic only) (`noise.vn_ffpair_nv`) | 6.93643 | none | 7.78465 | 6.04938 | 7.68734 |
+| noise of the folding sources at 1 MHz, nV/rtHz (schematic only) (`noise.vn_fold_nv`) | 3.85076 | none | 4.02409 | 3.55087 | 4.71187 |
+| noise of the PMOS loads at 1 MHz, nV/rtHz (schematic only) (`noise.vn_load_nv`) | 4.52333 | none | 5.01794 | 3.88567 | 5.74562 |
+| crossover of the gain-of-2 loop, MHz (`loop.fc_mhz`) | 129.177 | 151.782 | 109.196 | 156.839 | 107.479 |
+| sign of the output CM response to a vocm step (+1 correct) (`cmloop.cm_step_sign`) | 1 | 1 | 1 | 1 | 1 |
+| output CM minus vocm after start-up, mV (`startup.cm_err_mv`) | -6.8337 | 10.1763 | 5.1817 | -15.6302 | -9.3987 |
+| first correct sample after en rises, following 1 us of power-down, ns (`startup.t_en_ns`) | 629.5 | none | 629.5 | none | 749.5 |
+| ready after the first correct sample, the worse of ramp and en, ns (`startup.ready_margin_ns`) | 41.753 | none | 41.852 | none | -78.2555 |
+| supply current in power-down, clock running, uA (`startup.idd_pd_ua`) | 56.2504 | 48.7105 | 61.2197 | 52.8997 | 75.453 |
+| input-referred noise at 10 MHz, nV/rtHz (`noise.vn_10m_nv`) | 9.2929 | none | 10.348 | 8.1044 | 10.9671 |
 
 Schematic targets of the first cut:
 
 | first-cut target | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| A0 >= 2400 at tt (V/V) | 3478 | 3614 | 2548 | 4459 | 2162 |
-| GBW near 200 MHz, estimated as fc A0 / T0 (MHz) | 580.6 | 631.4 | 445.9 | 786.7 | 548 |
-| input pair's tail >= 150 uA (uA) | 184.3 | 172.7 | 179 | 190.3 | 186.1 |
-| gm3/gm2 <= 1.3 | 0.8776 | 0.8578 | 0.9295 | 0.8291 | 0.9254 |
-| power <= 5 mW (mW) | 3.282 | none | 2.873 | 3.686 | 2.954 |
+| A0 >= 2400 at tt (V/V) | 3478 | 3614 | 2548 | none | 2162 |
+| GBW near 200 MHz, estimated as fc A0 / T0 (MHz) | 580.6 | 631.4 | 445.9 | none | 548 |
+| input pair's tail >= 150 uA (uA) | 184.3 | 172.7 | 179 | none | 186.1 |
+| gm3/gm2 <= 1.3 | 0.8776 | 0.8578 | 0.9295 | none | 0.9254 |
+| power <= 5 mW (mW) | 3.282 | 2.872 | 2.873 | 3.738 | 2.954 |
 
 CPU seconds of one ngspice thread (the model: its own count, `cpu_s`) in the same CI run,
 with up to eight runs sharing the eight cores. ngspice's `reset` zeroes its count, so the
 decks that reset print it before each reset and the table adds the parts. The budgets are
-the plan's. That run took 22 min 16 s of wall time and 135 CPU-minutes; `stage` and
-`startup` are within their 10 and 3 minutes, while `settle`, `ffoffset`, `cmloop`, `power`
-and the model bench are still over the plan's budgets (`cpu_budget` in `signoff/pending`).
+the plan's. That run took 20 min 55 s of wall time and 132 CPU-minutes; `stage` and
+`startup` are within their 10 and 3 minutes, while `settle` (four transients), `ffoffset`,
+`power` and the model bench are still over the plan's budgets (`cpu_budget` in
+`signoff/pending`).
 
 | bench | CPU at tt, s | largest over its runs, s | runs | budget, s |
 |---|---|---|---|---|
-| stage | 372 | 399 | 5 | 600 |
-| settle | 117 | 128 | 15 | 120 |
-| ffoffset | 91 | 114 | 5 | 60 |
-| dcgain | 31 | 34 | 5 | 60 |
-| loop | 45 | 51 | 5 | 60 |
-| cmloop | 65 | 76 | 5 | 60 |
-| noise | 43 | 43 | 5 | 60 |
-| power | 70 | 81 | 5 | 60 |
-| startup | 129 | 132 | 5 | 180 |
-| offset | 22 | 32 | 30 | 60 |
-| switch | 0.013 | 0.017 | 5 | 60 |
-| clkgen | 17 | 17 | 5 | 60 |
-| model | 75 | 75 | 5 | 60 |
+| stage | 415 | 439 | 5 | 600 |
+| settle | 160 | 183 | 15 | 120 |
+| ffoffset | 78 | 94 | 5 | 60 |
+| dcgain | 31 | 31 | 5 | 60 |
+| loop | 35 | 42 | 5 | 60 |
+| cmloop | 53 | 60 | 5 | 60 |
+| noise | 32 | 33 | 5 | 60 |
+| power | 68 | 79 | 5 | 60 |
+| startup | 117 | 120 | 5 | 180 |
+| offset | 23 | 25 | 30 | 60 |
+| switch | 0.014 | 0.018 | 5 | 60 |
+| clkgen | 18 | 19 | 5 | 60 |
+| model | 57 | 81 | 5 | 60 |
 
 The rows still missed are listed in `signoff/pending` with their figures, reasons and
-attempts: startup and ready_order (the output CM 10 to 15 mV off vocm at ss_cold and
+attempts: startup and ready_order (the output CM 10 to 16 mV off vocm at ss_cold and
 ff_cold after the fc loads' split; three attempts, the third held it within 2 mV but lost
-the loop bench's operating points), model_agreement (15.6 % at ff_cold) and the planted R2
-fault, which the model bench does not turn into a failed row; then the plan's targets and
-budgets (gain_target, noise_target, crossings, cpu_budget, clkgen_gaps, slew_budget) and
-transient_convergence.
+the loop bench's operating points), model_agreement (41.8 % at ss_cold and 22.1 % at
+ff_cold on the two-column core) and the model's small step, the planted R2 fault (failed
+with a value at four corners, its step deck's operating point lost at ss_cold); then the
+plan's targets and budgets (gain_target, noise_target, crossings, cpu_budget, clkgen_gaps,
+slew_budget) and transient_convergence.
 
 ## Behavioural model
 
@@ -239,34 +321,51 @@ Cs + Cf).
 
 | figure (model bench, extracted core) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| 0.1 % settling, worst of the +-10 % cases, ns (`t01_pm10_ns`) | 11.39 | 9.89 | 13.54 | 9.147 | 13 |
-| 0.1 % settling, model, ns (`t01_model_ns`) | 10.99 | 9.769 | 13.5 | 6.981 | 12.68 |
-| 0.1 % settling, transistors, ns (`t01_tran_ns`) | 9.959 | 10.02 | 14.41 | 8.272 | 13.69 |
-| model against transistors, % (`agree_pct`) | 10.32 | 2.476 | 6.286 | 15.61 | 7.368 |
-| A0, dB (`a0_db`) | 69.44 | 69.91 | 67.01 | 71.4 | 65.61 |
-| fp1, kHz (`fp1_khz`) | 62.51 | 61.62 | 63.94 | 67.5 | 92.34 |
-| H0 (`h0`) | 1205 | 1475 | 1150 | 1241 | 842.6 |
-| f0, kHz (`f0_khz`) | 99.19 | 88.66 | 89.2 | 116.3 | 130.7 |
-| Q (`q`) | 0.4554 | 0.4575 | 0.4608 | 0.4519 | 0.4633 |
-| G (`g`) | 1.417 | 1.482 | 1.553 | 1.273 | 1.349 |
-| tau2 (1 + G) wp1 (`doublet_ratio`) | 0.9818 | 1.125 | 1.215 | 0.8352 | 1.118 |
-| slow residue of the doublet, mV (`residue_slow_mv`) | 0.006995 | 0.04224 | 0.09854 | 0.05689 | 0.07605 |
-| phase margin, transistors, deg (`pm_tran_deg`) | 66.84 | 65.63 | 64.09 | 69.26 | 60.77 |
-| phase margin, model, deg (`pm_model_deg`) | 67.34 | 66.23 | 64.52 | 69.85 | 61.26 |
-| memory at the end of p2 without the p1 reset, % (`memory_pct`) | 0.04749 | 0.03687 | 0.02387 | 0.06138 | 0.0435 |
-| amplifier noise at 1 MHz, nV/rtHz (`vn_nv`) | 11.87 | 10.44 | 13.01 | 10.64 | 13.94 |
-| stage noise estimate, uV rms (`noise_stage_uv`) | 292 | 263.1 | 283.3 | 303.8 | 332.7 |
-| CPU of the bench, s (`cpu_s`) | 74.74 | 72.23 | 69.98 | 72.18 | 54.58 |
+| 0.1 % settling, worst of the +-10 % cases, ns (`t01_pm10_ns`) | 11.11 | 10.94 | 13.34 | 9.289 | 12.68 |
+| 0.1 % settling, model, ns (`t01_model_ns`) | 8.55 | 10.78 | 10.51 | 8.602 | 12.55 |
+| 0.1 % settling, transistors, ns (`t01_tran_ns`) | 9.153 | 7.605 | 11.1 | 7.046 | 12.33 |
+| model against transistors, % (`agree_pct`) | 6.597 | 41.81 | 5.288 | 22.09 | 1.86 |
+| 0.1 % settling of the 0.4 Vppd step, model, ns (`t01_small_model_ns`) | 6.701 | 8.028 | 8.382 | 3.827 | 10.32 |
+| 0.1 % settling of the 0.4 Vppd step, transistors, ns (`t01_small_tran_ns`) | 7.36 | 4.183 | 8.887 | 5.563 | 8.007 |
+| model against transistors at 0.4 Vppd, % (`agree_small_pct`) | 8.947 | 91.92 | 5.686 | 31.22 | 28.84 |
+| main pair's limit at its input, mV (`umax_mv`) | 106.6 | 88.65 | 120.8 | 90.77 | 121.9 |
+| injection pair's limit at the main pair's input, mV (`uinj_mv`) | 70.67 | 59.13 | 80.03 | 60.13 | 80.5 |
+| feedforward pair's limit at its input, mV (`uff_mv`) | 215.9 | 198.2 | 235.1 | 194.5 | 225.2 |
+| largest fall of X in the step, model, mV (`x_swing_model_mv`) | 79.47 | 67.53 | 87.29 | 70.44 | 86.25 |
+| largest fall of X in the step, transistors, mV (`x_swing_tran_mv`) | 81.8 | 82.73 | 90.35 | 72.95 | 80.03 |
+| M2's gate drive less the model's fall of X, mV (`x_margin_mv`) | 148.8 | 129 | 175.6 | 127.8 | 176.6 |
+| M3's gate (vbp3) excursion in the step, transistors, mV (`m3_gate_swing_mv`) | 0.7765 | 1.048 | 1.077 | 0.7079 | 1.061 |
+| M3's gate drive less that excursion, mV (`m3_margin_mv`) | 259.4 | 224.5 | 278.8 | 236 | 277 |
+| A0, dB (`a0_db`) | 69.02 | 69.57 | 66.65 | 70.96 | 65.29 |
+| fp1, kHz (`fp1_khz`) | 65.46 | 64.27 | 66.64 | 70.7 | 95.56 |
+| H0 (`h0`) | 1138 | 1388 | 1083 | 1176 | 799.5 |
+| f0, kHz (`f0_khz`) | 104.2 | 93.5 | 93.31 | 122.3 | 136.1 |
+| Q (`q`) | 0.4445 | 0.4432 | 0.4477 | 0.4419 | 0.4533 |
+| G (`g`) | 1.443 | 1.514 | 1.576 | 1.303 | 1.367 |
+| tau2 (1 + G) wp1 (`doublet_ratio`) | 0.9359 | 1.047 | 1.14 | 0.8017 | 1.059 |
+| slow residue of the doublet, mV (`residue_slow_mv`) | 0.02678 | 0.01721 | 0.06943 | 0.07445 | 0.04121 |
+| phase margin, transistors, deg (`pm_tran_deg`) | 67.91 | 65.85 | 65.35 | 70.09 | 62.32 |
+| phase margin, model, deg (`pm_model_deg`) | 68.68 | 66.94 | 66 | 70.98 | 62.84 |
+| memory at the end of p2 without the p1 reset, % (`memory_pct`) | 0.0513 | 0.04551 | 0.03159 | 0.06308 | 0.04172 |
+| amplifier noise at 1 MHz, nV/rtHz (`vn_nv`) | 12.11 | 10.61 | 13.26 | 10.86 | 14.27 |
+| stage noise estimate, uV rms (`noise_stage_uv`) | 311.7 | 281.3 | 301.8 | 324.5 | 354 |
+| CPU of the bench, s (`cpu_s`) | 57.39 | 62.83 | 70.01 | 81.29 | 69.49 |
 
-The table is from the model bench in the clean-clone CI run of commit c83a06e, printed by
+The table is from the model bench in the clean-clone CI run of commit 21f9d8a, printed by
 `tools/results_table.py`.
 
-On the revision 5 circuit the model, not refitted, is within the specification's 15 % at
-tt, ss_cold, ss_hot and ff_hot and misses it at ff_cold (15.6 %); it still has no recovery
-of the fold node after slewing (`doc/failures.md`, "Model against transistors"). With R2 at
-a tenth of its length (`tests/faults/r2_short.patch`) the model's fit stops at tt in CI's
-fault run, so `model_robustness` gives no value instead of failing and signoff does not
-count the fault as caught; it stands in `signoff/pending` (`todra:faults:r2_short`). `make model-test` runs the model's tests; `make test` runs them first.
+On the two-column core the model agrees with the transistors within 6.6, 5.3 and 1.9 % at
+tt, ss_hot and ff_hot and misses the specification's 15 % at ss_cold (41.8 %) and ff_cold
+(22.1 %), where the transistors now settle faster than before (7.60 and 7.05 ns) and the
+model did not follow: at ss_cold it trails by 40 to 57 mV in the first 3 ns, where its slope
+is 6 to 14 % under the transistors', and a dip of -1.7 mV near 8.7 ns crosses the band
+(`doc/failures.md`, the notes of the model on the two-column core; `signoff/pending`). The
+headroom of S1 holds at every corner: the model's largest fall of X stays 128 mV or more
+under M2's gate drive, and vbp3 moves by about 1 mV against M3's 224 mV or more. With R2 at
+a tenth of its length (`tests/faults/r2_short.patch`) `model_robustness` fails with 549 to
+899 ns at tt, ss_hot, ff_cold and ff_hot; at ss_cold the faulty circuit's step deck loses its
+operating point, so signoff does not count the fault as caught (`todra:faults:r2_short`).
+`make model-test` runs the model's tests; `make test` runs them first.
 
 ## Running
 
