@@ -417,12 +417,12 @@ transient, the AC runs start with Newton from the last solution (`benches/harnes
 | bench | what it runs | figures |
 |---|---|---|
 | `stage` | the clocked stage from its operating point, the logic's running state held: +0.2 V held 150 periods (6 us, 1 ns steps), -0.2 V 150 periods, +0.2 V; then again from the operating point, 10 periods and 16 levels over +-0.2 V (200 ps steps) | `err_pct`, `memory_pct`, `t01_clocked_ns` |
-| `settle` | held in p2 from the held DC state, a 0.8 Vppd reference step each way with the final value 10 us on (at least 5/wp1 at every corner); the rising step again with the feedforward pair off; then a 0.4 Vppd step each way to the same +-0.8 mV | `t01_ns`, `t01_noff_ns`, `ff_speedup`, `slew_ns`, `slew_p_ns`, `slew_n_ns`, `fd_exc_mv`, `cm_exc_mv`, `t01_small_ns`, `overshoot_small_mv`, `sum_cm_small_mv` |
+| `settle` | held in p2 from the held DC state, a 0.8 Vppd reference step each way with the final value 10 us on (at least 5/wp1 at every corner); the rising step again with the feedforward pair off; then a 0.4 Vppd step each way to the same +-0.8 mV, and its rising step with the pair off | `t01_ns`, `t01_noff_ns`, `ff_speedup`, `slew_ns`, `slew_p_ns`, `slew_n_ns`, `fd_exc_mv`, `cm_exc_mv`, `t01_small_ns`, `overshoot_small_mv`, `sum_cm_small_mv`, `t01_small_noff_ns` |
 | `ffoffset` | as `settle`, with 8.4 mV forced at one feedforward device (its threshold), each sign | `t01_ns`, `ff_split_mv`, `ff_vsd_min_mv` |
 | `dcgain` | held in p2, the sum nodes servoed through 1e16 H so the amplifier runs open at DC; one DC sweep of the vod target from 0 to +0.51 V, back and to -0.51 V, the gains as central differences at 0 and +-0.5 V | `a0_db`, `a1v_db`, `a1_db`, `a2_db`, `vsd_tail_mv`, `vsd_fftail_mv`, `vsd_itail_mv`, `vds_m4_mv`, `vds_m5_mv` (the smaller side of the folding sources and of the NMOS cascodes), `vx_mv` |
-| `loop` | held in p2, Tian's double injection between the network's sum nodes and the pairs' gates, with the feedforward path on and off (off: the injection gates tied to vbi, their DC level, so every device keeps its operating point) | `pm_deg`, `fc_mhz`, `t0_db`, `beta`, `fc_noff_mhz`, `fc_ratio`, `g_ff` and `g_ff_10m` (the loop gain with the pair on over off, less one, at 1 and 10 MHz), `vsd_m11_mv` (the feedforward pair's smaller Vsd), `vfd_mv` |
+| `loop` | held in p2, Tian's double injection between the network's sum nodes and the pairs' gates, with the feedforward path on and off (off: the injection gates tied to vbi, their DC level, by 1 F, open at DC, so the pair-off runs solve the pair-on runs' operating point) | `pm_deg`, `fc_mhz`, `t0_db`, `beta`, `fc_noff_mhz`, `fc_ratio`, `g_ff` and `g_ff_10m` (the loop gain with the pair on over off, less one, at 1 and 10 MHz), `vsd_m11_mv` (the feedforward pair's smaller Vsd), `vfd_mv` |
 | `cmloop` | a +10 mV vocm step while clocked; then held in p2, double injection at the CMFB's mirror node | `pm_deg`, `cm_step_sign`, `cm_gain` |
-| `noise` | .noise held in p2, referred to the input; the groups of contributors on the schematic | `vn_nv` (1 MHz), `vn_100k_nv`, `vn_10m_nv`, `vn_main_nv`, `vn_ff_nv` (`vn_ffpair_nv`, `vn_fftail_nv`, `vn_ffload_nv`, `vn_inj_nv`, `vn_r2_nv`), `vn_fold_nv`, `vn_load_nv` (`vn_load_m7_nv`), `vn_rest_nv` |
+| `noise` | .noise held in p2, referred to the input; the groups of contributors on the schematic, at 1 MHz and as densities (noise_groups.txt) | `vn_nv` (1 MHz), `vn_100k_nv`, `vn_10m_nv`, `vn_main_nv`, `vn_ff_nv` (`vn_ffpair_nv`, `vn_fftail_nv`, `vn_ffload_nv`, `vn_inj_nv`, `vn_r2_nv`), `vn_fold_nv`, `vn_load_nv` (`vn_load_m7_nv`), `vn_rest_nv` |
 | `power` | the clocked stage with a +-0.4 V output swing each period, from the operating point | `p_mw` |
 | `startup` | from the supply ramp to a correct sample with the output CM within 10 mV; en low for 1 us, then again to a correct sample; ready against both | `t_ns`, `t_en_ns`, `ready_ns`, `ready_en_ns`, `ready_margin_ns`, `cm_err_mv`, `idd_pd_ua` |
 | `offset` | zero input, clocked; vod over the stage gain | `vos_mv` |
