@@ -33,12 +33,12 @@ Xota gap gan voutp voutn xp xn vocm ibias p1 p1c p1cb p2c p2cb hold pd vdd 0 tod
 * runs with the path on (a 1 ohm tie changed that matrix, and the FF-off operating point was
 * lost at ss_cold on the two-column core); from 100 Hz up no signal reaches C2 and the
 * injection pair. The tie takes fd's names in the netlist under test (model/bench.py fills
-* them in):
-* a tie on the absent name's nodes left them an island on rshunt alone, and the pair-on
-* operating point was lost at ff_cold ("singular matrix" at that island). Taking the FF pair's sources to ground instead moved the operating point,
-* and with R2 at a tenth of its length (tests/faults/r2_short.patch) the FF-off run lost it;
-* tying the injection gates left fd's swing on the sum nodes through the pair's Cgd, which the
-* main-path fit then took as a pole-zero pair near the crossover (doc/failures.md).
+* them in): a tie on the absent name's nodes left them an island on rshunt alone, and the
+* pair-on operating point was lost at ff_cold ("singular matrix" at that island). Taking the
+* FF pair's sources to ground instead moved the operating point, and with R2 at a tenth of
+* its length (tests/faults/r2_short.patch) the FF-off run lost it; tying the injection gates
+* left fd's swing on the sum nodes through the pair's Cgd, which the main-path fit then took
+* as a pole-zero pair near the crossover (doc/failures.md).
 Rff $FDN $FDP 1e12
 Cff $FDN $FDP 1e-21
 
