@@ -82,7 +82,7 @@ Rbk2 bk2 0 1k
 .control
 set num_threads=1
 * OPERATING POINT
-* source stepping from zero (benches/harness.inc)
+* gmin stepping from the outputs' nodeset, then source stepping and the transient (benches/harness.inc)
 optran 0 1 1 100n 100u 0
 * results kept across the two runs live in the const plot
 setplot const

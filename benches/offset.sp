@@ -47,7 +47,7 @@ Xdut vinp vinn vrefp vrefn voutp voutn vocm vicm ibias clk pd hold ck1 vdd 0 tod
 .control
 set num_threads=1
 * OPERATING POINT
-* source stepping from zero (benches/harness.inc)
+* gmin stepping from the outputs' nodeset, then source stepping and the transient (benches/harness.inc)
 optran 0 1 1 100n 100u 0
 let nk = 25
 let tstop = nk*40e-9 + 1e-9

@@ -71,7 +71,7 @@ Bgi gi 0 v = 0.5*(v(xdut.xana.xota.xcore.xff.gfp) + v(xdut.xana.xota.xcore.xff_g
 .control
 set num_threads=1
 * OPERATING POINT
-* source stepping from zero (benches/harness.inc)
+* gmin stepping from the outputs' nodeset, then source stepping and the transient (benches/harness.inc)
 optran 0 1 1 100n 100u 0
 let tend = tav + 0.4e-6
 let tstop = tend + 10e-9

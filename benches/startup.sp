@@ -54,7 +54,7 @@ Cck1 ck1 0 31f
 .control
 set num_threads=1
 * OPERATING POINT
-* source stepping from zero (benches/harness.inc)
+* gmin stepping from the outputs' nodeset, then source stepping and the transient (benches/harness.inc)
 optran 0 1 1 100n 100u 0
 let na = 30
 let nb0 = floor(ten1/40e-9)

@@ -69,7 +69,7 @@ Lct lct xota.xcmfb.vctl 1p
 .control
 set num_threads=1
 * OPERATING POINTS
-* source stepping from zero for the transient's, as benches/loop.sp; for the .ac runs Newton
+* gmin stepping from the outputs' nodeset for the transient's, as benches/loop.sp; for the .ac runs Newton
 * from the held state (the transient's last solution), as the 1e16 H feeds need. With ngspice's
 * own order the .ac operating point was lost at ss_cold or ff_cold, by the order of the tie's
 * lines (doc/failures.md).
