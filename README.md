@@ -81,7 +81,7 @@ each side; substrate and well ties sit in every row, and every port is labelled 
 
 ![todra_core layout](doc/todra_core_layout.png)
 
-*`doc/todra_core_layout.png`, written by `make layout-png` (the same script).*
+*`doc/todra_core_layout.png`, written by `make layout-png` (the same script) from the layout of commit 05bbf1d, which no later commit changed.*
 
 The script prints `ntie_max_um = 15.901` (largest distance from an N+ area outside the
 n-wells to a substrate tie, against 20 um), the least margin of each clause of the

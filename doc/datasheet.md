@@ -237,7 +237,7 @@ on the schematic (`make schematic` at commit f6e2c18). Drawn by `tools/plots.py`
 
 ![todra_core layout](todra_core_layout.png)
 
-*`todra_core`, 401.2 x 447.8 um, drawn by `layout/todra_core.py` (`make layout-png`): the
+*`todra_core`, 401.2 x 447.8 um, drawn by `layout/todra_core.py` (`make layout-png`, the layout of commit 05bbf1d): the
 main path in the left column (Cc at the bottom, the main pair and its tail at the top), the
 feedforward stack in the right (C2 at the bottom, the feedforward pair and its tails at the
 top), the spine bus between them.*
