@@ -491,3 +491,9 @@ Cases F1 and F2 were found by the benches on the revision 5 circuit.
        now runs 100 us, and ``ffoffset`` checks the output's drift before the step. 10.05 ns
        at ss_cold; ``settle`` there 10.04 ns (11.06 before).
      - ``ffoffset`` (``t01_ns``), ``settle``
+   * - F3
+     - A p2 held after clocking drifts for microseconds from the offset C2 passes at each
+       p2 edge to the DC offset, signal or not.
+     - minor
+     - None; stated in the datasheet's Operation.
+     - no bench (``settle`` starts from the held DC state)

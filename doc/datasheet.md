@@ -64,6 +64,11 @@ In p1 the input is sampled on Cs and Cf, the amplifier's outputs and its X nodes
 shorted, and the feedforward path's fd and gi nodes are reset. In p2 Cf is flipped around
 the amplifier and Cs is driven by the reference, so the output is 2 vin - vref
 (differential). The output is read at the end of p2, 19 ns after the p2 edge.
+Each p1 clears C2, so at every p2 edge C2 passes the feedforward pair's own offset to the
+injection pair. The stage's offset at the read instant therefore differs from its DC offset,
+and in a p2 held after clocking the output drifts from one to the other over some
+microseconds, equally with or without a signal. The settling figures of the `settle` bench
+time the step from the held DC state in p2, so they measure the step's own response.
 
 With rst_n or en low, `todra_ctrl` holds pd, which stops every current of the bias, and
 with it the amplifier. The clock generator keeps running (56.5 uA at tt). On enable the logic
